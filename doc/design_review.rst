@@ -1,0 +1,178 @@
+Design review
+=============
+
+``sa_col4`` serves four columns of ``hydsa_bitcell`` with a 4:1 mux, one
+latch-type sense amplifier and one write driver. The design review of the
+architecture found nine cases in which the slice or its checks would have
+failed. Each one is listed below with its severity, the change to the design
+(or the reason there is none) and the test or run that will cover it. Row
+numbers are the specification rows in ``signoff/sa_col4_sky130.limits.toml``.
+
+Only the bitcell is drawn so far, so none of the covering tests exists
+yet. The figures in the failing cases come from the short ngspice decks of
+the design review and not from the project's benches.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 7 30 25
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - An output inverter (n 0.42, p 0.84 into 10 fF) on one latch node and
+       none on the other moves the decision point by -153 to -159 mV over the
+       three corners with nominal devices. A matched pair gives 0.03 mV. Row 1
+       fails before any mismatch, and for one data value ``dout`` has no edge
+       for row 2 to time.
+     - high
+     - Each latch node drives an output inverter of equal size, and both are
+       placed inside the common centroid. The slice has ``dout`` and
+       ``dout_n``, and row 2 times the output that rises.
+     - Not built yet. The ``offset`` bench of issue "latch core" with mismatch
+       off at the three corners must give 0 mV within one bisection step, on
+       the schematic and again after extraction.
+   * - R2
+     - The comparison run of the kickback bench held ``sae`` low, so the
+       isolation switches stayed closed and the cell discharged the latch
+       nodes too. Its difference from the firing run was 63 to 230 mV, while
+       the undischarged bitline rose by 10 to 21 mV at the ``sae`` edge. Row 4
+       would fail a good design. The hand kick of 32 mV was about 2.5 times
+       too high.
+     - high
+     - Row 4 takes the larger of two figures. One is the excursion of the
+       undischarged bitline from its value at the ``sae`` edge. The other is
+       the difference on the discharging bitline against a run in which the
+       isolation switches open at the same time but the footer stays off, so
+       both runs carry the same load. The hand figure keeps the overlap term
+       only.
+     - Not built yet. A capacitive divider with a kick known by hand in
+       ``tests/cases/``, and the ``kickback`` bench at tt printing both
+       figures.
+   * - R3
+     - One 0.42/0.15 precharge pfet restores an 11 fF bitline from 0 V to
+       within 0.04 mV at tt, 2.4 to 2.7 mV at ss 125 C and about 0 mV at
+       ff -40 C in 1 ns. Without the equalisers row 5 breaks only above about
+       12 fF and only at ss 125 C. The first estimate of tens of mV assumed a
+       precharge resistance near 20 kOhm.
+     - high
+     - No change to the design. The precharge is not weakened to expose the
+       fault, and a restore led by the equaliser is taken only if it wins in
+       area or energy. The hand residual is corrected. The ``no_equaliser``
+       fault runs on the extracted slice at all three corners, and if row 5
+       still passes the entry stays in ``signoff/pending`` and in this table
+       with its figures.
+     - Not built yet. The ``no_equaliser`` entry of ``signoff run`` on the
+       extracted slice, and the ``equalise`` bench without the equalisers at
+       ss 125 C.
+   * - R4
+     - The row 2 budget of 60 ps left out the ``sae`` buffer, the common-mode
+       droop of both latch nodes and the output edge. The first sizes gave
+       376 to 412 ps at tt and 532 to 540 ps at ss 125 C against 300 ps. The
+       hand split time was 7 to 11 times too short, because near VDD the mux
+       nfet has almost no gate drive and the latch nodes (about 5 to 13 fF)
+       hang on the bitline until ``sae``. A t_sae taken from it leaves 0 to
+       77 mV at the latch, which is inside the offset, and the read returns
+       wrong data.
+     - high
+     - The hand model runs from the ``sae`` pin to the output at 90 % and
+       adds the mux pfet's resistance to the split at the latch nodes. The
+       latch spends its area on width at the shortest length, the output
+       inverters are larger, and row 2 is closed on the schematic before any
+       layout.
+     - Not built yet. The ``sense`` bench at ss 125 C on the schematic, one
+       ``read`` run with t_sae from ``hydsa size``, and the comparison of
+       every hand figure with one ngspice run of the same circuit.
+   * - R5
+     - A pfet isolation switch held closed turns itself off once the latch
+       node falls below its threshold, and the cell keeps pulling the losing
+       side. Row 2 moved from 232 to 248 ps in one case and from 412 to
+       305 ps in another. Only a design without margin would fail.
+     - high
+     - The design is not slowed to catch the fault. A second entry,
+       ``iso_closed_kickback``, applies the same patch against row 4, where a
+       closed switch lets the latch pull the bitline down. The row 2 entry
+       stays and is listed as a miss if it does not show.
+     - Not built yet. The ``sense`` and ``kickback`` benches at the three
+       corners, nominal and patched, printed side by side.
+   * - R6
+     - The CI estimate of 41 minutes held on 8 cores only. Row 1 at 90
+       samples, its rerun under ``latch_half_width``, the full 16x16 pattern
+       at three corners on both kits and the other benches need at least 115
+       CPU minutes, or 65 to 75 minutes of wall time on 2 cores against the
+       60 minute limit.
+     - high
+     - The budget is set for 2 cores. CI runs the pattern on one slice under
+       its four 16-row columns, and ``hydsa check`` runs its short form
+       without Monte Carlo. The full 16x16 pattern runs at review and for the
+       release. The estimate is now about 47 CPU minutes.
+     - Not measured yet. The first complete ``make test``, timed under
+       ``taskset -c 0,1``, with its figure in the README.
+   * - R7
+     - The SG13G2 layout belongs to a later step, so every SG13G2 row stays
+       open in ``signoff/pending``, and no release can be cut while the list
+       holds a row.
+     - medium
+     - The first release tag waits for the SG13G2 layout (step 10 of the
+       order of work). No row is eased.
+     - Not built yet. ``signoff run signoff/sa_col4_sg13g2.toml --release``,
+       which must end open until the SG13G2 layout is extracted.
+   * - R8
+     - A latch width given as "2.0/0.40, four fingers" can be read as total
+       or per finger. The two readings differ four times in area, which gives
+       21 or 38 mV of 3 sigma offset and moves the row 2 delay by 60 ps.
+     - medium
+     - Every width in the device table is written as fingers x W per finger
+       (8 x 1.0/0.15 for each latch nfet on SKY130).
+     - Not built yet. ``hydsa size`` prints fingers and W for every device,
+       and LVS holds them against the netlist.
+   * - R9
+     - A write through the mux and the write driver needs about 450 ps of
+       wordline at ss 125 C, and a 470 ps pulse lets the cell fall back at
+       ss 125 C and fs 125 C. No pulse width had been given.
+     - medium
+     - The write wordline is 1 ns wide, and the write time is printed.
+     - Not built yet. The ``pattern`` bench at ss 125 C and the fs corner of
+       the crossing study.
+
+Second review
+-------------
+
+A second review of the architecture raised two more cases. Both concern parts that
+are not built yet, and no simulation stands behind either of them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 35 20
+
+   * - Case
+     - Failing case
+     - Rule taken into the design
+     - Status
+   * - C1
+     - The latch nodes ``sa`` and ``sab`` have no precharge of their own and
+       recover only through the 0.42 um isolation pfet in series with the
+       data-line precharge. Reading a 0, restoring for 1 ns and then reading
+       a 1 can leave from tens of mV up to about 160 mV between the latch
+       nodes in favour of the old data. No row sees it, because row 5 reads
+       only the bitlines and row 1 starts from settled nodes.
+     - Precharge and equaliser pfets on ``sa`` and ``sab``, driven by
+       ``pre_n``. The ``equalise`` bench also measures abs(``sa`` - ``sab``)
+       1 ns after a full read and reports the worst case.
+     - Not built yet. Neither the latch nor the ``equalise`` bench exists.
+   * - C2
+     - No row checks that the t_sae given by ``hydsa size`` leaves the latch
+       its split. Hand sizing can place ``sae`` early (for example at 145 ps
+       where the extracted slice needs 240 ps to reach 100 mV), and the latch
+       then fires at about 50 mV. Within the 60 mV offset that row 1 allows
+       it misreads, while rows 1, 2, 3 and the pattern can all pass.
+     - The ``read`` bench measures the split between the latch nodes at the
+       ``sae`` edge on the extracted slice at every corner. It prints
+       ``wl_to_data_ps`` only when the output is correct and the split is at
+       least the ``-split`` value.
+     - Not built yet.
