@@ -51,7 +51,7 @@ proc hydsa::main {words} {
     return 0
 }
 
-foreach name {cli kit size emit layout check} {
+foreach name {cli latch kit size emit layout check} {
     source [file join $hydsa::libdir $name.tcl]
 }
 unset name

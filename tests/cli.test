@@ -114,11 +114,11 @@ test cli-4.4 {size on ihp-sg13g2} -body {
     hydsa size -pdk ihp-sg13g2 -rows 16 -mux 4 -split 100m
 } -result {2 1 {hydsa size: not written yet} {} 1}
 
-test cli-4.5 {emit, layout and check} -body {
-    lmap words {{emit -xschem .} {emit -cace .} {layout -magic .} {check .}} {
+test cli-4.5 {emit -cace and check} -body {
+    lmap words {{emit -cace .} {check .}} {
         lindex [hydsa {*}$words] 2
     }
-} -result {{hydsa emit: not written yet} {hydsa emit: not written yet} {hydsa layout: not written yet} {hydsa check: not written yet}}
+} -result {{hydsa emit: not written yet} {hydsa check: not written yet}}
 
 file delete -force $scratch
 cleanupTests
