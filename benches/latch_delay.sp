@@ -1,0 +1,67 @@
+sa_latch sae to output delay, 100 mV split, both data values
+
+.param split=0.1
+.param tpre=1n tsae=1.1n
+.csparam rail={vdd}
+
+vsupply vdd 0 {vdd}
+vsae sae 0 pwl(0 0 {tsae} 0 {tsae + 50p} {vdd})
+vpre pre 0 pwl(0 {vdd} {tpre} {vdd} {tpre + 10p} 0)
+.model bench_switch sw vt={vdd / 2} vh=0 ron=10 roff=1e15
+
+* dl high, dout rises
+xhigh dl_high dlb_high sae dout_high dout_n_high vdd 0 sa_latch
+vset_dl_high set_dl_high 0 {vdd}
+vset_dlb_high set_dlb_high 0 {vdd - split}
+sdl_high dl_high set_dl_high pre 0 bench_switch
+sdlb_high dlb_high set_dlb_high pre 0 bench_switch
+cdl_high dl_high 0 17f
+cdlb_high dlb_high 0 17f
+cdout_high dout_high 0 10f
+cdout_n_high dout_n_high 0 10f
+
+* dlb high, dout_n rises
+xlow dl_low dlb_low sae dout_low dout_n_low vdd 0 sa_latch
+vset_dl_low set_dl_low 0 {vdd - split}
+vset_dlb_low set_dlb_low 0 {vdd}
+sdl_low dl_low set_dl_low pre 0 bench_switch
+sdlb_low dlb_low set_dlb_low pre 0 bench_switch
+cdl_low dl_low 0 17f
+cdlb_low dlb_low 0 17f
+cdout_low dout_low 0 10f
+cdout_n_low dout_n_low 0 10f
+
+.control
+tran 2p 3n
+
+* outputs at the end of the run
+let high_out = v(dout_high)[length(time) - 1]
+let high_out_n = v(dout_n_high)[length(time) - 1]
+let low_out = v(dout_low)[length(time) - 1]
+let low_out_n = v(dout_n_low)[length(time) - 1]
+if high_out lt 0.8 * rail
+  echo "Error: with dl high, dout ends at $&high_out V"
+end
+if high_out_n gt 0.2 * rail
+  echo "Error: with dl high, dout_n ends at $&high_out_n V"
+end
+if low_out_n lt 0.8 * rail
+  echo "Error: with dlb high, dout_n ends at $&low_out_n V"
+end
+if low_out gt 0.2 * rail
+  echo "Error: with dlb high, dout ends at $&low_out V"
+end
+
+* sae at 50 % to the rising output at 90 %
+meas tran dout_rise trig v(sae) val=0.5*rail rise=1 targ v(dout_high) val=0.9*rail rise=1
+meas tran dout_n_rise trig v(sae) val=0.5*rail rise=1 targ v(dout_n_low) val=0.9*rail rise=1
+let dl_high_ps = 1e12 * dout_rise
+let dlb_high_ps = 1e12 * dout_n_rise
+let sae_to_out_ps = dl_high_ps
+if dlb_high_ps gt dl_high_ps
+  let sae_to_out_ps = dlb_high_ps
+end
+print dl_high_ps dlb_high_ps sae_to_out_ps
+.endc
+
+.end

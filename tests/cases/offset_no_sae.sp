@@ -1,0 +1,14 @@
+offset bench on a level 1 latch whose sae input is tied low
+
+.param vdd=1.8
+.param series=0
+.include offset_level1.inc
+
+.subckt sa_latch dl dlb sae dout dout_n vdd vss
+xlatch dl dlb vss dout dout_n vdd vss level1_latch
+.ends
+
+xdut dl dlb sae dout dout_n vdd 0 sa_latch
+.include ../../benches/offset_bisect.inc
+
+.end
