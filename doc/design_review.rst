@@ -8,8 +8,8 @@ failed. Each one is listed below with its severity, the change to the design
 (or the reason there is none) and the test or run that will cover it. Row
 numbers are the specification rows in ``signoff/sa_col4_sky130.limits.toml``.
 
-Only the bitcell is drawn so far, so none of the covering tests exists
-yet. The figures in the failing cases come from the short ngspice decks of
+The bitcell and the latch core are drawn so far, so most of the covering
+tests do not exist yet. The figures in the failing cases come from the short ngspice decks of
 the design review and not from the project's benches.
 
 Findings
@@ -34,9 +34,11 @@ Findings
      - Each latch node drives an output inverter of equal size, and both are
        placed inside the common centroid. The slice has ``dout`` and
        ``dout_n``, and row 2 times the output that rises.
-     - Not built yet. The ``offset`` bench of issue "latch core" with mismatch
-       off at the three corners must give 0 mV within one bisection step, on
-       the schematic and again after extraction.
+     - The own row ``offset_nominal`` of ``signoff run``: the ``offset``
+       bench with mismatch off on the extracted ``sa_latch`` must stay within
+       one 0.2 mV step of 0 at the three corners. It measured -0.0017,
+       +0.1448 and -0.0017 mV, and the schematic -0.0017 mV at each corner
+       (``doc/latch.md``).
    * - R2
      - The comparison run of the kickback bench held ``sae`` low, so the
        isolation switches stayed closed and the cell discharged the latch
@@ -129,8 +131,9 @@ Findings
      - medium
      - Every width in the device table is written as fingers x W per finger
        (8 x 1.0/0.15 for each latch nfet on SKY130).
-     - Not built yet. ``hydsa size`` prints fingers and W for every device,
-       and LVS holds them against the netlist.
+     - Partly built. The sizes of ``sa_latch`` are fingers x W per finger,
+       one instance per finger, and LVS with sizes holds the layout to the
+       netlist. ``hydsa size``, which is to print them, is not written yet.
    * - R9
      - A write through the mux and the write driver needs about 450 ps of
        wordline at ss 125 C, and a 470 ps pulse lets the cell fall back at

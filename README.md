@@ -8,7 +8,7 @@ The method follows the exercise "Exercise 8: CAM, Part 3: RAM Sense Amplifier" (
 
 | command | what it does |
 |---|---|
-| `make` | builds the bitcell netlist with xschem and the bitcell layout with Magic into `build/` |
+| `make` | builds the bitcell netlist with xschem and its layout with Magic, and the latch core with `hydsa emit` and `hydsa layout`, into `build/` |
 | `make test` | runs the tcltest units, then `signoff run signoff/sa_col4_sky130.toml`, and at the end prints `signoff/pending` and `tests/misses` |
 
 The units also run on their own with `tclsh tests/all.tcl` from the top of the tree. The last line gives the counts as `N passed, N failed`, and the status is non-zero when a test fails or is skipped, or when a test file does not load.
@@ -38,9 +38,9 @@ hydsa runs from the top of the tree, for example `./hydsa size -pdk sky130A -row
 |---|---|---|
 | `hydsa kit -pdk P` | `kits/P.tcl` with the device constants | not written yet |
 | `hydsa size -pdk P -rows N -mux 4 -split V [-cbl auto\|C]` | `build/sa_col4/P/size.tcl` and the printed hand figures | not written yet |
-| `hydsa emit -xschem DIR` | slice schematic, symbol and testbenches with their netlists | not written yet |
+| `hydsa emit -xschem DIR` | schematic, symbol and netlist of the latch core `sa_latch` in `DIR/sky130A/` | latch core only |
 | `hydsa emit -cace DIR` | a CACE datasheet for those testbenches | not written yet |
-| `hydsa layout -magic DIR` | a Magic script, and from Magic the `.mag`, GDS and LEF | not written yet |
+| `hydsa layout -magic DIR` | a Magic script of `sa_latch`, and from Magic its `.mag`, GDS and LEF | latch core only |
 | `hydsa check DIR` | the results over corners and Monte Carlo, from CACE or from `signoff sim` | not written yet |
 
 This release serves 16 rows and a 4:1 mux only. `-split` is the split between the latch nodes at which `sae` fires, in volts, and must lie below the supply of the kit. `-cbl` takes a bitline capacitance such as `5p` in place of the one computed from the bitcell.

@@ -1,0 +1,106 @@
+# sa_latch, the latch core of sa_col4
+
+`sa_latch` is the lower half of the slice: everything between the two data lines and the two outputs. It is the first cell that hydsa generates, and it settles the offset against area trade-off on extracted layout before the rest of the slice is drawn.
+
+Before `sae` rises, both latch nodes (`sa`, `sab`) follow the data lines through two pmos isolation switches, so they sit at VDD and both outputs are low. When `sae` rises, the two-inverter buffer drives `saebuf` high. That opens the isolation switches and turns on the footer, and the cross-coupled pair regenerates from the split it was left with. Exactly one output rises: `dout` when `dl` was higher, `dout_n` when `dlb` was higher.
+
+| port | direction | meaning |
+|---|---|---|
+| `dl`, `dlb` | inout | data lines from the column mux |
+| `sae` | input | sense enable, buffered inside the cell |
+| `dout`, `dout_n` | output | read data and its complement, from equal inverters on `sab` and `sa` |
+| `vdd`, `vss` | supply | |
+
+## Devices
+
+Every size is fingers x W per finger at L = 0.15 um, and every finger is its own instance. The sizes come from `hydsa::latch::start_sizes` in `lib/latch.tcl` until `hydsa size` writes `size.tcl`.
+
+| device | role | type | fingers x W (um) |
+|---|---|---|---|
+| MISOL, MISOR | isolation, `dl` to `sa` and `dlb` to `sab`, gate `saebuf` | pfet | 1 x 0.42 |
+| MNL, MNR | latch pair, drains `sa` and `sab` | nfet | 8 x 1.0 |
+| MPL, MPR | latch pull-ups | pfet | 4 x 1.0 |
+| MFOOT | footer, gate `saebuf` | nfet | 2 x 1.0 |
+| MBUF1N, MBUF1P | first buffer inverter, `sae` to `saeb` | nfet, pfet | 1 x 0.42, 2 x 0.42 |
+| MBUF2N, MBUF2P | second buffer inverter, `saeb` to `saebuf` | nfet, pfet | 2 x 0.5, 2 x 1.0 |
+| MOUTLN, MOUTLP | output inverter on `sa`, drives `dout_n` | nfet, pfet | 1 x 1.0, 2 x 1.0 |
+| MOUTRN, MOUTRP | output inverter on `sab`, drives `dout` | nfet, pfet | 1 x 1.0, 2 x 1.0 |
+
+The buffer keeps the architecture's totals (n 0.42/p 0.84, then n 1.0/p 2.0). Its fingers are split so that the buffer itself is mirror-symmetric (see below).
+
+`hydsa emit -xschem build/sa_col4` writes `sa_latch.sch`, `sa_latch.sym` and the xschem netlist `sa_latch.spice` into `build/sa_col4/sky130A/`. `hydsa layout -magic build/sa_col4` writes the Magic script `sa_latch_layout.tcl` there and runs Magic on it for the `.mag`, GDS and LEF. `make` runs both.
+
+## Layout
+
+![sa_latch, metal3 hidden](latch.png)
+
+The cell is 13.17 um wide, which is 3.11 bitcell pitches (the goal of our own configuration allows 4). It is 9.5 um tall. The picture was made with `klayout -zz -r doc/bitcell_png.py -rd gds=build/sa_col4/sky130A/sa_latch.gds -rd png=doc/latch.png -rd hide=70/20`.
+
+From the bottom up the cell has a substrate-tap strip, the nmos row, the gate band, the pmos row, a well-tap strip, the `sae` buffer and a second substrate-tap strip. Gates are vertical. Every source and drain has a column of contacts under local interconnect, and metal1 tracks run over the rows, so each column joins its net through one mcon. Columns on `vss` and `vdd` reach the tap strips on local interconnect alone. The gate contacts of the nmos row face up and those of the pmos row face down, into the gate band between them.
+
+The nmos row is one diffusion of 20 fingers: a dummy, a footer finger, the 16 latch fingers as pairs that share a drain, a footer finger and a dummy. The pairs run A B B A B A A B (A is MNL, B is MNR). That order is a common centroid, and reflection about the centre of the cell turns every A pair into a B pair. The pmos row uses the same order on single fingers and pairs that share a source, with a dummy at each end. Dummies have gate, source and drain on the row's rail. The output inverters and isolation switches sit outside the latch at mirrored places.
+
+Because reflection swaps A and B, the `sa` and `sab` tracks swap sides at the centre. Each latch node runs on one pair of metal1 levels in the left half and on the other pair in the right half. The two halves of a node join through a metal3 bridge between two metal2 straps, and the `sa` and `sab` bridges cross the centre at two heights. `tests/layout.test` checks that every shape below the well-tap strip, except the bridges, has its mirror image.
+
+### Systematic offset after extraction
+
+A latch that is symmetric on paper can still have an offset after extraction, because every net that switches during the sense can kick the two latch nodes by different amounts. We measured the `offset` bench with mismatch off on the extracted cell after each change of the floorplan, at tt (`signoff sim signoff/sa_col4_sky130.toml offset --corner tt --samples 0`).
+
+| layout | offset at tt (mV) | what was unequal |
+|---|---|---|
+| buffer to the right of the latch, `saebuf` gate tracks ending at the left footer | 16.6 | `saebuf` coupling, 1.22 fF to `sa` against 1.49 fF to `sab` |
+| `saebuf` tracks taken as far out on the left | 3.5 | `sae` ran 0.18 um from the end of a `sab` gate track |
+| `sae` strap moved away, buffer 1.0 and then 1.8 um further out | 2.2, 1.0, 0.73 | fringe coupling from the buffer's gate contacts to `sab` |
+| `vss` guards at the outer ends of the latch gate tracks | 0.44 | the buffer still faces `sab` only |
+| buffer moved onto the mirror axis, mirrored, `saebuf` down two straps outside the latch | 0.29 | the bridges: the lower one sees more of the nmos row and `tail` |
+| bridges raised by 25 nm from the even split | -0.0017 | |
+
+Note that the extraction couples a metal3 run across the buffer to the two bridges about 4 um below by different amounts, so `saebuf` does not use metal3. A strap down the centre line, between the latch nodes, loaded each node with 0.75 fF of `saebuf` and was taken out too.
+
+## Figures
+
+`signoff run signoff/sa_col4_sky130.toml` measures every row below on the netlist that Magic extracts from the layout, with capacitance. The schematic figures come from `signoff sim signoff/sa_col4_sky130.toml BENCH --corner C --schematic`. The offset is v(`dl`) - v(`dlb`) at which the decision flips, so a latch that needs `dl` higher to read a 1 has a positive offset.
+
+### Offset (row 1)
+
+The `offset` bench sets `dl` to VDD and `dlb` to VDD - dV through bench switches, opens them 0.1 ns before `sae`, fires `sae` through the cell's own buffer and bisects dV from -150.15 to +150 mV until the bracket is under 0.2 mV. The lower end lies 0.15 mV further out, so that no step lands on 0 mV, where a matched latch would not decide. The final bracket is 0.1465 mV wide.
+
+| corner | mismatch off, schematic (mV) | mismatch off, layout (mV) | 30 samples, layout: mean - 3 sigma, mean + 3 sigma (mV) |
+|---|---|---|---|
+| tt | -0.0017 | -0.0017 | -32.2, +26.2 |
+| ss_hot | -0.0017 | +0.1448 | -32.0, +25.9 |
+| ff_cold | -0.0017 | -0.0017 | -32.3, +26.3 |
+
+Row 1 holds at every corner with about 28 mV to spare. Our own row `offset_nominal` holds the extracted latch with mismatch off to within one 0.2 mV step of 0, so a one-sided load like the one in finding R1 of the design review fails the run.
+
+### Pelgrom check
+
+The hand figure is 3 sqrt(sigma_n^2 + (g_m,p / g_m,n)^2 sigma_p^2) with sigma = A / sqrt(W L) for one device of the pair (`hydsa::eq::latch_offset_3sigma_mv` in `lib/equations.tcl`). With A_n = 9.9 mV um and A_p = 8.8 mV um, sigma_n = 9.04 mV and sigma_p = 11.36 mV. The g_m ratio comes from `benches/latch_gm.sp` at the metastable point on the schematic (`signoff sim signoff/sa_col4_sky130.toml latch_gm --corner tt --schematic --samples 0`). One nfet finger has 114.3 uS and one pfet finger 94.0 uS, so the ratio of whole devices (4 pfet fingers against 8 nfet fingers) is 0.411.
+
+| figure at tt | 3 sigma (mV) |
+|---|---|
+| hand, Pelgrom | 30.5 |
+| Monte Carlo, layout, 30 samples (mean -3.0 mV) | 29.2 |
+| Monte Carlo, schematic, 30 samples (mean +0.1 mV) | 37.0 |
+
+The hand figure leaves out the isolation switches, the loads and any current-factor mismatch. A 3 sigma from 30 samples is uncertain by about 13 %, and the schematic and the extracted netlist draw different samples, because their devices come in a different order. The schematic run is `signoff sim signoff/sa_col4_sky130.toml offset --corner tt --schematic --samples 30`.
+
+### sae to output
+
+`benches/latch_delay.sp` holds the data lines on 17 fF with a 100 mV split, loads each output with 10 fF and times `sae` at 50 % to the rising output at 90 %, for both data values. It prints the worse one as `latch_sae_to_out`.
+
+| corner | schematic (ps) | layout (ps) |
+|---|---|---|
+| tt | 207.7 | 309.2 |
+| ss_hot | 252.7 | 381.0 |
+| ff_cold | 179.5 | 264.6 |
+
+This is the latch's share of row 2, and it already misses the whole row's 300 ps at ss_hot after extraction. The wiring adds about half again to the schematic delay, because each latch node carries 10.9 fF of extracted wiring and coupling across the 13 um row. Row 2 stays open. Closing it is the job of `hydsa size` (finding R4), together with a shorter latch-node route.
+
+### Planted fault
+
+`tests/faults/latch_half_width.patch` draws and netlists MNL at 8 x 0.5 um. The generator splits the nmos row into islands where the width changes, so the faulted cell still passes DRC. With it applied, sign-off's `faults` check finds that row 1 fails.
+
+## Not built yet
+
+The second review of the architecture asks for precharge and equaliser pfets on `sa` and `sab`, driven by `pre_n` (case C1 in `doc/design_review.rst`). They belong to the slice, where `pre_n` exists, so `sa_latch` has no `pre_n` port yet. The `equalise` bench that will measure abs(`sa` - `sab`) 1 ns after a full read does not exist yet either.
