@@ -107,6 +107,8 @@ proc hydsa::layout::contacts {y0 w} {
 #            finger, contacted over the column between them), or dummy
 #   returns a dict: columns (x of each column), gates (x of each gate),
 #   contacts {column {y1 y2}}, pcs (list of {x net y1 y2 kind})
+# pc_floor keeps the gate contacts of an n island at or above it, and those
+# of a p island at or below it.
 proc hydsa::layout::island {side x0 base nets fingers gate_nets {pc_floor ""} {type ""}} {
     variable end_region
     variable pitch
@@ -165,6 +167,9 @@ proc hydsa::layout::island {side x0 base nets fingers gate_nets {pc_floor ""} {t
         set endcap [expr {$y0 - 0.13}]
     } else {
         set cut_low [expr {$y0 - $pc_gap - 0.17}]
+        if {$pc_floor ne ""} {
+            set cut_low [expr {min($cut_low, $pc_floor - 0.17)}]
+        }
         set endcap [expr {$y1 + 0.13}]
     }
     set cut_high [expr {$cut_low + 0.17}]
@@ -211,7 +216,7 @@ proc hydsa::layout::island {side x0 base nets fingers gate_nets {pc_floor ""} {t
                 } else {
                     error "island at $x0: a dummy must be an end finger"
                 }
-                set bar_low [expr {$side eq "n" ? $y1 + 0.14 : $y0 - 0.29}]
+                set bar_low [expr {$side eq "n" ? $cut_low - 0.05 : $cut_high - 0.055}]
                 set bar_high [expr {$bar_low + 0.15}]
                 rect poly [expr {$g - 0.075}] $endcap [expr {$g + 0.075}] [expr {$side eq "n" ? $bar_high : $bar_low}]
                 rect poly $bar_from $bar_low [expr {$g + ($k == 0 ? 0.075 : -0.075)}] $bar_high
@@ -419,7 +424,9 @@ proc hydsa::layout::sa_latch {sizes} {
     set tap_high 0.55
     set vss_y 0.375
     set n_base 0.82
-    set n_top [expr {$n_base + max($w_MNL, $w_MNR, $w_MFOOT)}]
+    # Each row keeps at least 1 um for its three metal1 levels, however narrow
+    # its devices are.
+    set n_top [expr {$n_base + max($w_MNL, $w_MNR, $w_MFOOT, 1.0)}]
     set nl1 [expr {$n_base + 0.10}]
     set nl2 [expr {$n_base + 0.50}]
     set nl3 [expr {$n_base + 0.90}]
@@ -430,7 +437,8 @@ proc hydsa::layout::sa_latch {sizes} {
     set p3 [expr {$p_bottom - 0.35 - 0.80}]
     set p2 [expr {$p3 + 0.40}]
     set p1 [expr {$p2 + 0.40}]
-    set p_top [expr {$p_bottom + max($w_MPL, $w_MPR, $w_MOUTLP, $w_MOUTRP)}]
+    set p_top [expr {$p_bottom + max($w_MPL, $w_MPR, $w_MOUTLP, $w_MOUTRP, 1.0)}]
+    set p_ceiling [expr {$p_bottom - 0.235}]
     set pl1 [expr {$p_top - 0.10}]
     set pl2 [expr {$p_top - 0.50}]
     set pl3 [expr {$p_top - 0.90}]
@@ -482,7 +490,7 @@ proc hydsa::layout::sa_latch {sizes} {
         [list {sab vdd vdd} [list [list $w_MPR single] [list $w_MPR dummy]] {sa vdd}]]
     foreach unit $units {
         lassign $unit nets fingers gates
-        lappend islands_p [list [island p $x $p_top $nets $fingers $gates]]
+        lappend islands_p [list [island p $x $p_top $nets $fingers $gates $p_ceiling]]
         set x [expr {$x + 0.53 + 0.15 * [llength $fingers] + 0.28 * ([llength $fingers] - 1) + 0.27}]
     }
 
@@ -490,9 +498,9 @@ proc hydsa::layout::sa_latch {sizes} {
     set iso_left [expr {$centre - 4.525}]
     set iso_right [expr {$centre + 3.845 + $shift}]
     lappend islands_p [list [island p $out_left $p_top {vdd dout_n vdd} \
-        [list [list $w_MOUTLP pair] [list $w_MOUTLP pair_end]] {sa sa}]]
+        [list [list $w_MOUTLP pair] [list $w_MOUTLP pair_end]] {sa sa} $p_ceiling]]
     lappend islands_p [list [island p [expr {$centre + 4.795 + $shift}] $p_top {vdd dout vdd} \
-        [list [list $w_MOUTRP pair] [list $w_MOUTRP pair_end]] {sab sab}]]
+        [list [list $w_MOUTRP pair] [list $w_MOUTRP pair_end]] {sab sab} $p_ceiling]]
     # Their gate stubs move outwards, clear of the dummy contacts of the latch row.
     set iso [island p $iso_left $p_top {dl sa} [list [list $w_MISOL single]] {saebuf}]
     lappend islands_p [list [dict set iso shift -0.13]]

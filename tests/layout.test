@@ -95,4 +95,25 @@ test layout-3.1 {refused sizes stop the command with status 2 and write nothing}
     removeDirectory layout_refused
 } -result {2 size.tcl}
 
+# Magic's full DRC of latches that hydsa size may ask for
+foreach {layout_case layout_scale} {3.2 0.6 3.3 1.6} {
+    test layout-$layout_case "latch and outputs at $layout_scale times their widths are DRC clean" -setup {
+        set layout_dir [makeDirectory layout_scaled]
+        file mkdir [file join $layout_dir sky130A]
+        set sizes [hydsa::latch::sizes]
+        foreach name {MNL MNR MPL MPR MFOOT MOUTLN MOUTLP MOUTRN MOUTRP MBUF2N MBUF2P} {
+            dict set sizes $name w [expr {max(0.42, [dict get $sizes $name w] * $layout_scale)}]
+        }
+        makeFile [list set sizes $sizes] [file join $layout_dir sky130A size.tcl]
+    } -body {
+        exec tclsh [file join [file dirname [file normalize [info script]]] .. hydsa] layout -magic $layout_dir
+        set channel [open [file join $layout_dir sky130A sa_latch.magic.log]]
+        set text [read $channel]
+        close $channel
+        regexp -line -inline {^drc: .*$} $text
+    } -cleanup {
+        removeDirectory layout_scaled
+    } -result {{drc: 0 kinds}}
+}
+
 cleanupTests
