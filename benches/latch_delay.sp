@@ -61,7 +61,12 @@ let sae_to_out_ps = dl_high_ps
 if dlb_high_ps gt dl_high_ps
   let sae_to_out_ps = dlb_high_ps
 end
-print dl_high_ps dlb_high_ps sae_to_out_ps
+* regeneration time constant: the latch split grows from 0.2 V to 0.6 V in tau ln 3
+let latch_split = v(xhigh.sa) - v(xhigh.sab)
+meas tran t_small when latch_split=0.2 rise=1
+meas tran t_large when latch_split=0.6 rise=1
+let tau_ps = 1e12 * (t_large - t_small) / ln(3)
+print dl_high_ps dlb_high_ps sae_to_out_ps tau_ps
 .endc
 
 .end
