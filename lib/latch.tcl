@@ -50,15 +50,39 @@ proc hydsa::latch::sizes {{file ""}} {
     if {$file eq ""} {
         return $start_sizes
     }
-    # The size file runs in a safe interpreter with a command budget, so a
-    # broken file stops instead of hanging the command.
-    set interp [interp create -safe]
-    interp limit $interp command -value 100000
-    try {
-        interp invokehidden $interp source $file
-        set sizes [$interp eval {set sizes}]
-    } finally {
-        interp delete $interp
+    # A size file is read, not run: it may hold comments and commands of the
+    # form set NAME {...}, and nothing else, so a broken file cannot hang us.
+    if {![file readable $file]} {
+        error "no size file $file"
+    }
+    set channel [open $file]
+    set text [read $channel]
+    close $channel
+    set values [dict create]
+    set command ""
+    foreach line [split $text \n] {
+        if {$command eq "" && [regexp {^\s*(#|$)} $line]} {
+            continue
+        }
+        append command $line \n
+        if {![info complete $command]} {
+            continue
+        }
+        if {[catch {llength $command} words] || $words != 3 || [lindex $command 0] ne "set"} {
+            error "$file: only set NAME {...} commands may stand in a size file, not: [string trim $command]"
+        }
+        dict set values [lindex $command 1] [lindex $command 2]
+        set command ""
+    }
+    if {$command ne ""} {
+        error "$file: the last command is not complete"
+    }
+    if {![dict exists $values sizes]} {
+        error "$file sets no sizes"
+    }
+    set sizes [dict get $values sizes]
+    if {[catch {dict size $sizes}]} {
+        error "$file: sizes is not a dictionary"
     }
     return $sizes
 }

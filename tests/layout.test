@@ -95,6 +95,22 @@ test layout-3.1 {refused sizes stop the command with status 2 and write nothing}
     removeDirectory layout_refused
 } -result {2 size.tcl}
 
+test layout-3.4 {a size file that would loop is refused, not run} -setup {
+    set layout_file [makeFile "while 1 {}" layout_loop.tcl]
+} -body {
+    hydsa::latch::sizes $layout_file
+} -cleanup {
+    removeFile layout_loop.tcl
+} -returnCodes error -match glob -result {*only set NAME {...} commands may stand in a size file*}
+
+test layout-3.5 {a size file with sizes and other figures is read} -setup {
+    set layout_file [makeFile "# generated\nset sizes {MNL {fingers 8 w 1.2 l 0.15}}\nset figures {t_sae_ps 340}" layout_read.tcl]
+} -body {
+    dict get [hydsa::latch::sizes $layout_file] MNL w
+} -cleanup {
+    removeFile layout_read.tcl
+} -result 1.2
+
 # Magic's full DRC of latches that hydsa size may ask for
 foreach {layout_case layout_scale} {3.2 0.6 3.3 1.6} {
     test layout-$layout_case "latch and outputs at $layout_scale times their widths are DRC clean" -setup {
