@@ -35,9 +35,8 @@ proc hydsa::cli::check {command words} {
             dict with options {}
             kit_name size ${-pdk}
 
-            set served $::hydsa::rows
-            if {![string is integer -strict ${-rows}] || ${-rows} ni $served} {
-                fail size "-rows ${-rows} cannot be served, this release has [join $served { or }] rows"
+            if {![regexp {^[1-9][0-9]*$} ${-rows}]} {
+                fail size "-rows ${-rows} must be a whole number of rows above 0"
             }
 
             if {${-mux} ne "4"} {

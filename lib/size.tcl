@@ -1,5 +1,911 @@
 # hand sizing of sa_col4
 
+source [file join $::hydsa::libdir equations.tcl]
+
+namespace eval hydsa::size {
+    namespace path ::hydsa
+
+    variable corners {tt ss_hot ff_cold}
+    variable keys {vt_v k_ua alpha klin_ua gm_us id_ua cg_ff_um2 cov_ff_um cj_ff_um2 cjsw_ff_um}
+
+    # Set only by the tests, to size against a kit file of their own in place of
+    # kits/P.tcl.
+    variable kit_variable HYDSA_KIT_FILE
+
+    # figures of our own cells, per kit
+    variable cells {}
+
+    # bitcell devices and the pass gate's drain on the bitline, from the extracted cell
+    dict set cells sky130A pass {fingers 1 w 0.42 l 0.15}
+    dict set cells sky130A pulldown {fingers 1 w 0.64 l 0.15}
+    dict set cells sky130A pass_drain {0.1365 1.49}
+    dict set cells sky130A row_pitch 1.72
+    dict set cells sky130A column_pitch 4.24
+
+    # The bitline's wire per row is bl's own share of the 3.93 fF of wiring in the
+    # extracted hydsa_bitcell, summed over every capacitor that touches bl. With vss
+    # on metal1 beside it and the wordline above, that is 0.28 fF per um of metal2.
+    dict set cells sky130A wire_per_row 0.4895
+
+    # column and data-line devices
+    dict set cells sky130A precharge {fingers 1 w 0.42 l 0.15}
+    dict set cells sky130A equaliser {fingers 1 w 0.42 l 0.15}
+    dict set cells sky130A mux_n {fingers 1 w 0.42 l 0.15}
+    dict set cells sky130A mux_p {fingers 1 w 0.84 l 0.15}
+    dict set cells sky130A write {fingers 1 w 1.0 l 0.15}
+
+    # Wiring of the latch core, summed per net from the extracted sa_latch at the
+    # starting sizes. It is held when the widths change, although taller rows make
+    # the straps longer.
+    dict set cells sky130A wire {sa 10.9 sab 10.9 saebuf 6.23 saeb 1.89 dout 1.21}
+    dict set cells sky130A latch_width 13.17
+
+    # each output drives 10 fF, and the sae pin sees the 50 ps edge of the benches
+    dict set cells sky130A load 10.0
+    dict set cells sky130A sae_edge 50.0
+
+    # limits of rows 1 to 5
+    variable limits {offset 60.0 path 300.0 access 1500.0 kickback 30.0 residual 5.0}
+
+    # Row 1 is sized to 0.7 of its limit, because the schematic Monte Carlo came out
+    # 21 % above the Pelgrom figure and a 30-sample 3 sigma scatters by 13 %. Row 2
+    # is sized to 0.85 of its limit, to cover the hand path's error against the
+    # latch_delay runs. t_sae gets 20 % on the slowest split, the allowance of the
+    # discharge check.
+    variable offset_target 42.0
+    variable path_target 255.0
+    variable sae_margin 0.2
+
+    # Widths that move together while sizing, as multiples of the group's own width.
+    # The footer shares the latch pair's diffusion, so it keeps the pair's finger
+    # width and the nmos row stays one island of the starting width.
+    variable groups {
+        latch_n {MNL 1 MNR 1 MFOOT 1}
+        latch_p {MPL 1 MPR 1}
+        buffer1 {MBUF1N 1 MBUF1P 1}
+        buffer2 {MBUF2N 1 MBUF2P 2}
+        output  {MOUTLN 1 MOUTLP 1 MOUTRN 1 MOUTRP 1}
+    }
+    variable step 0.05
+    variable steps 400
+
+    # The four slices of a 16-column array share one sae line, so the first buffer
+    # stage may load its pin with at most 5 fF. That keeps the line within reach of
+    # one strong standard-cell buffer at the 50 ps edge the benches use.
+    variable pin_budget 5.0
+
+    # finger counts that lib/layout.tcl draws
+    variable drawn {
+        MISOL 1 MISOR 1 MNL 8 MNR 8 MPL 4 MPR 4 MFOOT 2 MBUF1N 1 MBUF1P 2
+        MBUF2N 2 MBUF2P 2 MOUTLN 1 MOUTLP 2 MOUTRN 1 MOUTRP 2
+    }
+}
+
 proc hydsa::size {options} {
-    fail size "not written yet"
+    dict with options {}
+    set cells [size::cells ${-pdk}]
+    lassign [size::kit ${-pdk}] kit source
+    set vdd [dict get $kit vdd]
+
+    if {${-cbl} eq "auto"} {
+        set cbl auto
+    } else {
+        set cbl [expr {${-cbl} * 1e15}]
+    }
+    set setup [dict create rows ${-rows} split ${-split} cbl $cbl vdd $vdd]
+
+    set served [expr {${-rows} in $::hydsa::rows}]
+    set path [file join build sa_col4 ${-pdk} size.tcl]
+    set start [latch::sizes]
+    dict for {name count} $size::drawn {
+        if {[dict get $start $name fingers] != $count || [dict get $start $name l] != 0.15} {
+            fail size "the starting size of $name is [dict get $start $name], the layout draws $count fingers of L = 0.15"
+        }
+    }
+    try {
+        lassign [size::choose $kit $cells $setup $start] sizes steps
+        set result [size::evaluate $kit $cells $setup $sizes]
+        set before [size::evaluate $kit $cells $setup $start]
+        set text [size::report $kit $source $cells $setup $start $sizes $steps $result $before]
+        if {$served} {
+            set file [size::file_text $options $source $sizes $result]
+        }
+    } trap {HYDSA REFUSED} {message options} {
+        return -options $options $message
+    } on error message {
+        fail size "hand equations with $source: [lindex [split $message \n] 0]"
+    }
+
+    if {$served} {
+        size::write $path $file
+        lappend text "" "sizes and figures written to $path"
+    } else {
+        set text [linsert $text 2 "The slice is signed off at 16 rows only, so $path is not written."]
+    }
+    puts [join $text \n]
+}
+
+proc hydsa::size::cells {pdk} {
+    variable cells
+    if {![dict exists $cells $pdk]} {
+        fail size "no bitcell and latch figures for $pdk yet, only [join [dict keys $cells] {, }] can be sized"
+    }
+    dict get $cells $pdk
+}
+
+# kit constants and where they came from
+proc hydsa::size::kit {pdk} {
+    variable kit_variable
+    if {[info exists ::env($kit_variable)] && $::env($kit_variable) ne ""} {
+        set path $::env($kit_variable)
+        set kit [read_kit $path]
+        set source "$path (from $kit_variable)"
+    } else {
+        if {[namespace which ::hydsa::kit::load] eq ""} {
+            fail size "kits/$pdk.tcl cannot be read, hydsa::kit::load is missing"
+        }
+        try {
+            set kit [::hydsa::kit::load $pdk]
+        } trap {HYDSA REFUSED} message {
+            regsub {^hydsa( [a-z]+)?: } $message {} message
+            fail size $message
+        } on error message {
+            fail size "kits/$pdk.tcl: [lindex [split $message \n] 0]"
+        }
+        set source "kits/$pdk.tcl"
+    }
+    check_kit $kit $pdk $source
+    list $kit $source
+}
+
+proc hydsa::size::read_kit {path} {
+    if {![file isfile $path]} {
+        fail size "kit file $path does not exist"
+    }
+    set interp [interp create -safe]
+    interp limit $interp command -value 100000
+    try {
+        interp invokehidden $interp source $path
+        set kit [$interp eval {set kit}]
+    } on error message {
+        fail size "kit file $path: [lindex [split $message \n] 0]"
+    } finally {
+        interp delete $interp
+    }
+    return $kit
+}
+
+proc hydsa::size::check_kit {kit pdk source} {
+    variable corners
+    variable keys
+    if {[catch {dict size $kit}]} {
+        fail size "$source: kit is not a dict"
+    }
+    foreach key {pdk vdd corners mismatch} {
+        if {![dict exists $kit $key]} {
+            fail size "$source: $key is missing"
+        }
+    }
+    if {[dict get $kit pdk] ne $pdk} {
+        fail size "$source: the kit is [dict get $kit pdk], not $pdk"
+    }
+    set vdd [dict get $::hydsa::kits $pdk]
+    if {![string is double -strict [dict get $kit vdd]] || abs([dict get $kit vdd] - $vdd) > 1e-9} {
+        fail size "$source: vdd is [dict get $kit vdd], not the $vdd V of $pdk"
+    }
+    set places {}
+    foreach corner $corners {
+        foreach type {nfet pfet} {
+            lappend places [list corners $corner $type] $keys
+        }
+    }
+    lappend places mismatch {nfet_mv_um pfet_mv_um}
+    foreach {place names} $places {
+        if {[catch {dict get $kit {*}$place} part] || [catch {dict size $part}]} {
+            fail size "$source: [join $place] is missing"
+        }
+        foreach key $names {
+            if {![dict exists $part $key]} {
+                fail size "$source: [join $place] $key is missing"
+            }
+            set value [dict get $part $key]
+            if {![string is double -strict $value] || !($value > 0)} {
+                fail size "$source: [join $place] $key is $value, not a positive number"
+            }
+        }
+    }
+}
+
+# the corner with the largest value, the first of equals in the order given
+proc hydsa::size::worst {values} {
+    set pick ""
+    dict for {corner value} $values {
+        if {$pick eq "" || $value > [dict get $values $pick]} {
+            set pick $corner
+        }
+    }
+    return $pick
+}
+
+# Devices
+
+# kit device at a total width, for stack_v
+proc hydsa::size::device {constants width {length 0.15}} {
+    dict create vt_v [dict get $constants vt_v] k_ua [dict get $constants k_ua] \
+        alpha [dict get $constants alpha] klin_ua [dict get $constants klin_ua] w $width l $length
+}
+
+proc hydsa::size::width {size} {
+    expr {[dict get $size fingers] * [dict get $size w]}
+}
+
+proc hydsa::size::full_ua {constants size vgs} {
+    dict with constants {}
+    hydsa::eq::sat_ua $k_ua $alpha $vt_v [width $size] [dict get $size l] $vgs
+}
+
+# The kit's current at 0.85 V stands for half gate drive, as 0.85 V is within
+# 50 mV of VDD/2.
+proc hydsa::size::effective_ua {constants size vdd} {
+    set half [expr {[dict get $constants id_ua] * [width $size]}]
+    hydsa::eq::effective_ua [full_ua $constants $size $vdd] $half
+}
+
+# The gates on the switching nodes belong to devices that are mostly saturated
+# while they switch, so they load with 2/3 of their intrinsic capacitance.
+proc hydsa::size::gate {constants size} {
+    hydsa::eq::gate_ff [dict get $constants cg_ff_um2] [dict get $constants cov_ff_um] \
+        [width $size] [dict get $size l] [expr {2.0 / 3.0}]
+}
+
+proc hydsa::size::overlap {constants size} {
+    expr {[dict get $constants cov_ff_um] * [width $size]}
+}
+
+# Drain area and perimeter as lib/layout.tcl draws them: a single finger has end
+# regions on both sides, and fingers of a multi-finger device share 0.28 um
+# columns, half of each going to either side.
+proc hydsa::size::drain {size} {
+    set end $::hydsa::layout::end_region
+    set gap [expr {$::hydsa::layout::pitch - [dict get $size l]}]
+    set w [dict get $size w]
+    set fingers [dict get $size fingers]
+    if {$fingers == 1} {
+        return [list [expr {$w * $end}] [expr {2.0 * ($w + $end)}]]
+    }
+    list [expr {$fingers * $w * $gap / 2.0}] [expr {$fingers * ($w + $gap)}]
+}
+
+# Junction coefficients: at VDD reverse bias for nodes that sit near VDD, and the
+# mean over the swing for nodes that go rail to rail, when the kit gives both.
+proc hydsa::size::junction {constants size bias {geometry ""}} {
+    if {$geometry eq ""} {
+        set geometry [drain $size]
+    }
+    lassign $geometry ad pd
+    set zero [list [dict get $constants cj_ff_um2] [dict get $constants cjsw_ff_um] \
+        [expr {[dict exists $constants cjgate_ff_um] ? [dict get $constants cjgate_ff_um] : 0.0}]]
+    set coefficients $zero
+    if {[dict exists $constants cj_vdd_ff_um2]} {
+        set high [list [dict get $constants cj_vdd_ff_um2] [dict get $constants cjsw_vdd_ff_um] \
+            [expr {[dict exists $constants cjgate_vdd_ff_um] ? [dict get $constants cjgate_vdd_ff_um] : 0.0}]]
+        if {$bias eq "high"} {
+            set coefficients $high
+        } else {
+            set coefficients [lmap a $zero b $high {expr {($a + $b) / 2.0}}]
+        }
+    }
+    hydsa::eq::junction_ff {*}$coefficients $ad $pd [width $size]
+}
+
+# switch terminal on a line
+proc hydsa::size::terminal {constants size} {
+    expr {[junction $constants $size high] + [overlap $constants $size]}
+}
+
+# latch core nodes: drains, driven gates and extracted wire
+proc hydsa::size::nodes {n p cells sizes} {
+    set wire [dict get $cells wire]
+    set loads {
+        sa     {MNL MPL MISOL}  {MNR MPR MOUTLN MOUTLP} high
+        sab    {MNR MPR MISOR}  {MNL MPL MOUTRN MOUTRP} high
+        saeb   {MBUF1N MBUF1P}  {MBUF2N MBUF2P}         swing
+        saebuf {MBUF2N MBUF2P}  {MISOL MISOR MFOOT}     swing
+        dout   {MOUTRN MOUTRP}  {}                      swing
+    }
+    set result {}
+    foreach {node drains gates bias} $loads {
+        set total [dict get $wire $node]
+        foreach name $drains {
+            set constants [expr {[type $name] eq "nfet" ? $n : $p}]
+            set total [expr {$total + [junction $constants [dict get $sizes $name] $bias]}]
+        }
+        foreach name $gates {
+            set constants [expr {[type $name] eq "nfet" ? $n : $p}]
+            set total [expr {$total + [gate $constants [dict get $sizes $name]]}]
+        }
+        dict set result $node $total
+    }
+    dict set result dout [expr {[dict get $result dout] + [dict get $cells load]}]
+    return $result
+}
+
+proc hydsa::size::type {name} {
+    lindex [dict get $::hydsa::latch::devices $name] 0
+}
+
+# sae pin to the rising output at 90 %
+proc hydsa::size::path {n p cells sizes vdd dv} {
+    dict with sizes {}
+    set c [nodes $n $p $cells $sizes]
+    set result [dict create nodes $c]
+
+    # buffer: saeb falls through MBUF1N, then saebuf rises through MBUF2P
+    set edge [dict get $cells sae_edge]
+    set stages {}
+    set buffer 0.0
+    foreach {node name constants} [list saeb MBUF1N $n saebuf MBUF2P $p] {
+        set current [effective_ua $constants [set $name] $vdd]
+        set delay [hydsa::eq::stage_ps [dict get $c $node] $vdd $current $edge [dict get $constants vt_v] [dict get $constants alpha]]
+        set slope [hydsa::eq::slope_ps $edge [dict get $constants vt_v] $vdd [dict get $constants alpha]]
+        lappend stages [list $node $edge $slope [expr {$delay - $slope}] [dict get $c $node] $current]
+        set buffer [expr {$buffer + $delay}]
+        set edge [hydsa::eq::edge_ps [dict get $c $node] $vdd $current]
+    }
+    set edge2 $edge
+    dict set result buffer $buffer
+    dict set result stages $stages
+
+    # droop: the footer's share of the saebuf edge, then both nodes fall by |vt,p|
+    # at half the current of the pair over the footer
+    set pair [device $n [expr {[width $MNL] + [width $MNR]}]]
+    set footer [device $n [width $MFOOT]]
+    set tail [hydsa::eq::stack_v $pair $footer $vdd]
+    set i_stack [hydsa::eq::stack_upper_ua $pair $vdd $tail]
+    set share [hydsa::eq::slope_ps $edge2 [dict get $n vt_v] $vdd [dict get $n alpha]]
+    set fall [hydsa::eq::ramp_ps [dict get $c sa] [dict get $p vt_v] [expr {$i_stack / 2.0}]]
+    dict set result droop [expr {$share + $fall}]
+    dict set result droop_parts [list $share $fall $tail $i_stack]
+
+    # regeneration at the kit's gm for 0.85 V, close to the metastable point
+    set g_n [expr {[dict get $n gm_us] * [width $MNL]}]
+    set g_p [expr {[dict get $p gm_us] * [width $MPL]}]
+    dict set result regeneration [hydsa::eq::regeneration_ps [dict get $c sa] [expr {$g_n + $g_p}] $dv [expr {0.9 * $vdd}]]
+    dict set result gm [list $g_n $g_p]
+
+    # output inverter from 0 to 90 %
+    set i_out [effective_ua $p $MOUTRP $vdd]
+    dict set result output [hydsa::eq::ramp_ps [dict get $c dout] [expr {0.9 * $vdd}] $i_out]
+    dict set result i_out $i_out
+
+    dict set result total [expr {[dict get $result buffer] + [dict get $result droop]
+        + [dict get $result regeneration] + [dict get $result output]}]
+    return $result
+}
+
+proc hydsa::size::offset {kit n p cells sizes} {
+    dict with sizes {}
+    set c [nodes $n $p $cells $sizes]
+    set area_n [expr {[width $MNL] * [dict get $MNL l]}]
+    set area_p [expr {[width $MPL] * [dict get $MPL l]}]
+    set ratio [expr {[dict get $p gm_us] * [width $MPL] / ([dict get $n gm_us] * [width $MNL])}]
+    set a_n [dict get $kit mismatch nfet_mv_um]
+    set a_p [dict get $kit mismatch pfet_mv_um]
+    set sigma3 [hydsa::eq::pair_offset_mv $a_n $a_p $area_n $area_p $ratio]
+    set mean [hydsa::eq::imbalance_mv [dict get $c sa] [dict get $c sab] [dict get $p vt_v]]
+    dict create sigma3 $sigma3 mean $mean total [expr {abs($mean) + $sigma3}] \
+        area_n $area_n area_p $area_p ratio $ratio a_n $a_n a_p $a_p
+}
+
+# load of the first buffer stage on the sae pin
+proc hydsa::size::pin {n p sizes} {
+    expr {[gate $n [dict get $sizes MBUF1N]] + [gate $p [dict get $sizes MBUF1P]]}
+}
+
+# worst-corner path, offset and sae pin load of one set of sizes
+proc hydsa::size::score {kit cells setup sizes} {
+    variable corners
+    set delays {}
+    set offsets {}
+    set pins {}
+    foreach corner $corners {
+        set n [dict get $kit corners $corner nfet]
+        set p [dict get $kit corners $corner pfet]
+        dict set delays $corner [dict get [path $n $p $cells $sizes [dict get $setup vdd] [dict get $setup split]] total]
+        dict set offsets $corner [dict get [offset $kit $n $p $cells $sizes] total]
+        dict set pins $corner [pin $n $p $sizes]
+    }
+    list [dict get $delays [worst $delays]] [dict get $offsets [worst $offsets]] [dict get $pins [worst $pins]]
+}
+
+proc hydsa::size::grow {sizes group amount} {
+    variable groups
+    dict for {name factor} [dict get $groups $group] {
+        dict set sizes $name w [format %.3f [expr {[dict get $sizes $name w] + $factor * $amount}]]
+    }
+    return $sizes
+}
+
+proc hydsa::size::added_width {sizes group amount} {
+    variable groups
+    set total 0.0
+    dict for {name factor} [dict get $groups $group] {
+        set total [expr {$total + [dict get $sizes $name fingers] * $factor * $amount}]
+    }
+    return $total
+}
+
+# the candidate with the largest gain per um of added gate width
+proc hydsa::size::best {gains} {
+    worst $gains
+}
+
+# Greedy sizing from the starting sizes: each step widens the group that buys the
+# most offset (while row 1 misses its target) or the most delay (while row 2
+# misses) per um of gate width, until both targets hold or no step helps. A step
+# that would load the sae pin beyond its budget is not taken.
+proc hydsa::size::choose {kit cells setup start} {
+    variable groups
+    variable step
+    variable steps
+    variable offset_target
+    variable path_target
+    variable pin_budget
+    set sizes $start
+    lassign [score $kit $cells $setup $sizes] delay offset
+    for {set count 0} {$count < $steps} {incr count} {
+        if {$offset > $offset_target} {
+            set aim 1
+        } elseif {$delay > $path_target} {
+            set aim 0
+        } else {
+            break
+        }
+        set gains {}
+        set trials {}
+        foreach group [dict keys $groups] {
+            set trial [grow $sizes $group $step]
+            set figures [score $kit $cells $setup $trial]
+            if {[lindex $figures 2] > $pin_budget} {
+                continue
+            }
+            set gain [expr {([lindex [list $delay $offset] $aim] - [lindex $figures $aim]) / [added_width $sizes $group $step]}]
+            if {$gain > 0} {
+                dict set gains $group $gain
+                dict set trials $group [list $trial {*}[lrange $figures 0 1]]
+            }
+        }
+        if {[dict size $gains] == 0} {
+            break
+        }
+        lassign [dict get $trials [best $gains]] sizes delay offset
+    }
+    list $sizes $count
+}
+
+# Every figure at every corner for one set of sizes
+proc hydsa::size::evaluate {kit cells setup sizes} {
+    variable corners
+    variable sae_margin
+    set vdd [dict get $setup vdd]
+    set split [dict get $setup split]
+    set rows [dict get $setup rows]
+    set result {}
+
+    foreach corner $corners {
+        set n [dict get $kit corners $corner nfet]
+        set p [dict get $kit corners $corner pfet]
+        set figures {}
+
+        # bitline
+        set pass [dict get $cells pass]
+        set cell_junction [junction $n $pass high [dict get $cells pass_drain]]
+        set cell_overlap [overlap $n $pass]
+        set column [expr {[terminal $p [dict get $cells precharge]] + [terminal $p [dict get $cells equaliser]]
+            + [terminal $n [dict get $cells mux_n]] + [terminal $p [dict get $cells mux_p]]}]
+        set wire [dict get $cells wire_per_row]
+        set c_auto [hydsa::eq::bitline_ff $rows [expr {$cell_junction + $cell_overlap}] $wire $column]
+        set c_bl [expr {[dict get $setup cbl] eq "auto" ? $c_auto : [dict get $setup cbl]}]
+        dict set figures bitline [list $c_bl $c_auto $cell_junction $cell_overlap $wire $column]
+
+        # data line: four mux terminals, its own precharge, equaliser and write
+        # stack, the isolation switch, and a wire across the slice
+        set latch [nodes $n $p $cells $sizes]
+        set per_um [expr {$wire / [dict get $cells row_pitch]}]
+        set length [expr {4 * [dict get $cells column_pitch]}]
+        set devices [expr {4 * ([terminal $n [dict get $cells mux_n]] + [terminal $p [dict get $cells mux_p]])
+            + [terminal $p [dict get $cells precharge]] + [terminal $p [dict get $cells equaliser]]
+            + [terminal $n [dict get $cells write]] + [terminal $p [dict get $sizes MISOL]]}]
+        set c_dl [expr {$devices + $per_um * $length}]
+        set c_sa [dict get $latch sa]
+        set c_read [expr {$c_bl + $c_dl + $c_sa}]
+        dict set figures dataline [list $c_dl $devices $per_um $length]
+        dict set figures read_load [list $c_read $c_bl $c_dl $c_sa]
+
+        # read current
+        set pulldown [dict get $cells pulldown]
+        set q [hydsa::eq::stack_v [device $n [width $pass]] [device $n [width $pulldown]] $vdd]
+        set i_read [hydsa::eq::stack_upper_ua [device $n [width $pass]] $vdd $q]
+        dict set figures read [list $i_read $q]
+
+        # discharge and split
+        set t_bl_split [hydsa::eq::ramp_ps $c_bl $split $i_read]
+        set t_bl_half [hydsa::eq::ramp_ps $c_bl [expr {$vdd / 2.0}] $i_read]
+        set t_line_half [hydsa::eq::ramp_ps [expr {$c_bl + $c_dl}] [expr {$vdd / 2.0}] $i_read]
+        dict set figures discharge [list $t_bl_split $t_bl_half $t_line_half]
+        set r_mux [hydsa::eq::on_kohm [dict get $p klin_ua] [dict get $p vt_v] [width [dict get $cells mux_p]] 0.15 $vdd]
+        set r_iso [hydsa::eq::on_kohm [dict get $p klin_ua] [dict get $p vt_v] [width [dict get $sizes MISOL]] 0.15 $vdd]
+        set lag [hydsa::eq::ladder_lag_ps $r_mux $r_iso $c_bl $c_dl $c_sa]
+        set ramp [hydsa::eq::ramp_ps $c_read $split $i_read]
+        dict set figures split [list [expr {$ramp + $lag}] $ramp $lag $r_mux $r_iso]
+
+        dict set figures path [path $n $p $cells $sizes $vdd $split]
+        dict set figures offset [offset $kit $n $p $cells $sizes]
+
+        # kickback: the overlap term, with the channel charge beside it
+        set iso [dict get $sizes MISOL]
+        set c_ov [overlap $p $iso]
+        set kick [hydsa::eq::kickback_mv $c_ov $vdd [expr {$c_bl + $c_dl}]]
+        set channel [expr {0.5 * [width $iso] * [dict get $iso l] * [dict get $p cg_ff_um2] * ($vdd - [dict get $p vt_v])}]
+        dict set figures kickback [list $kick $c_ov [expr {1000.0 * $channel / ($c_bl + $c_dl)}] $channel]
+
+        # residual after 1 ns, with and without the equaliser
+        set precharge [dict get $cells precharge]
+        set equaliser [dict get $cells equaliser]
+        set overdrive [expr {$vdd - [dict get $p vt_v]}]
+        set i_pre [full_ua $p $precharge $vdd]
+        set g_pre [expr {1000.0 / [hydsa::eq::on_kohm [dict get $p klin_ua] [dict get $p vt_v] [width $precharge] 0.15 $vdd]}]
+        set i_eq [full_ua $p $equaliser $vdd]
+        set g_eq [expr {1000.0 / [hydsa::eq::on_kohm [dict get $p klin_ua] [dict get $p vt_v] [width $equaliser] 0.15 $vdd]}]
+        set alone [hydsa::eq::restore_mv $vdd $overdrive 1000.0 $c_bl $i_pre $g_pre]
+        set both [hydsa::eq::restore_mv $vdd $overdrive 1000.0 $c_bl [expr {$i_pre + 2 * $i_eq}] [expr {$g_pre + 2 * $g_eq}]]
+        dict set figures residual [list $both $alone $i_pre $g_pre $i_eq $g_eq $overdrive]
+
+        dict set result $corner $figures
+    }
+
+    # t_sae from the slowest split
+    set splits {}
+    foreach corner $corners {
+        dict set splits $corner [lindex [dict get $result $corner split] 0]
+    }
+    set slowest [worst $splits]
+    set t_sae [expr {5.0 * ceil((1.0 + $sae_margin) * [dict get $splits $slowest] / 5.0)}]
+    dict set result t_sae [list $t_sae $slowest [dict get $splits $slowest]]
+
+    # access and energy with the wordline held until the output is valid
+    foreach corner $corners {
+        set n [dict get $kit corners $corner nfet]
+        set p [dict get $kit corners $corner pfet]
+        set figures [dict get $result $corner]
+        lassign [dict get $figures split] t_split ramp lag
+        lassign [dict get $figures read_load] c_read c_bl c_dl c_sa
+        set i_read [lindex [dict get $figures read] 0]
+        set at_sae [expr {min($vdd, $i_read * max(0.0, $t_sae - $lag) / (1000.0 * $c_read))}]
+        set at_sae [expr {max($at_sae, 1e-3)}]
+        set sense [path $n $p $cells $sizes $vdd [expr {min($at_sae, 0.8 * $vdd)}]]
+        set access [expr {$t_sae + [dict get $sense total]}]
+        dict set figures access [list $access $at_sae [dict get $sense total]]
+
+        set line [expr {$c_bl + $c_dl}]
+        set swing_line [expr {min($vdd, $i_read * $access / (1000.0 * $line))}]
+        set swing_half [expr {min($vdd, $i_read * $access / (1000.0 * $c_bl))}]
+        set c [dict get $sense nodes]
+        set swings [list [list $line $swing_line] [list [expr {3 * $c_bl}] $swing_half] \
+            [list [dict get $c sa] $vdd] [list [dict get $c sa] [dict get $p vt_v]] \
+            [list [dict get $c dout] $vdd] [list [dict get $c saeb] $vdd] [list [dict get $c saebuf] $vdd]]
+        dict set figures energy [list [hydsa::eq::energy_pj $vdd $swings] $swings $access]
+        dict set result $corner $figures
+    }
+    return $result
+}
+
+# Printout
+
+proc hydsa::size::report {kit source cells setup start sizes steps result before} {
+    variable corners
+    variable limits
+    variable offset_target
+    variable path_target
+    variable sae_margin
+    dict with setup {}
+    set mv [format %.0f [expr {1000 * $split}]]
+    set lines {}
+    set bitline [expr {$cbl eq "auto" ? "C_bl from the bitcell" : "C_bl given as [format %.4g $cbl] fF"}]
+    lappend lines "hydsa size: [dict get $kit pdk] at $vdd V, $rows rows, 4:1 mux, split $mv mV at the latch, $bitline"
+    lappend lines "kit: $source"
+
+    lappend lines "" "Bitline and read current"
+    foreach corner $corners {
+        set figures [dict get $result $corner]
+        lassign [dict get $figures bitline] c_bl c_auto junction overlap wire column
+        set equation [format "%d rows x (%.3f junction + %.3f pass-gate overlap + %.3f wire) + %.2f precharge, equaliser and mux" \
+            $rows $junction $overlap $wire $column]
+        if {$cbl eq "auto"} {
+            lappend lines [format "  C_bl %-7s = %7.2f fF = %s" $corner $c_bl $equation]
+        } else {
+            lappend lines [format "  C_bl %-7s = %7.2f fF, given by -cbl (from the bitcell it would be %.2f fF = %s)" \
+                $corner $c_bl $c_auto $equation]
+        }
+    }
+    foreach corner $corners {
+        lassign [dict get $result $corner dataline] c_dl devices per_um length
+        lappend lines [format "  C_dl %-7s = %7.2f fF = %.2f fF of mux, precharge, equaliser, write and isolation terminals + %.3f fF/um x %.2f um of wire" \
+            $corner $c_dl $devices $per_um $length]
+    }
+    foreach corner $corners {
+        lassign [dict get $result $corner read_load] c_read c_bl c_dl c_sa
+        lappend lines [format "  C_read %-7s = C_bl + C_dl + C_sa = %.2f + %.2f + %.2f = %.2f fF (C_sa is the latch node with its output inverter)" \
+            $corner $c_bl $c_dl $c_sa $c_read]
+    }
+    foreach corner $corners {
+        lassign [dict get $result $corner read] i_read q
+        lappend lines [format "  I_read %-7s = %6.1f uA: pass gate %s sat, pull-down %s triode, solved at V(q) = %.3f V" \
+            $corner $i_read [size_text [dict get $cells pass]] [size_text [dict get $cells pulldown]] $q]
+    }
+
+    lappend lines "" "Discharge, t = C dV / I"
+    foreach corner $corners {
+        set figures [dict get $result $corner]
+        lassign [dict get $figures discharge] t_split t_half t_line
+        lassign [dict get $figures read_load] c_read c_bl c_dl
+        set i_read [lindex [dict get $figures read] 0]
+        lappend lines [format "  t_bl %-7s = %.2f fF x %s mV / %.1f uA = %.1f ps to the split, x %.2f V = %.1f ps to VDD/2, with C_dl %.1f ps to VDD/2" \
+            $corner $c_bl $mv $i_read $t_split [expr {$vdd / 2}] $t_half $t_line]
+    }
+
+    lappend lines "" "Split at the latch nodes, through the mux pfet and the isolation pfet (the mux nfet has no gate drive near VDD)"
+    foreach corner $corners {
+        set figures [dict get $result $corner]
+        lassign [dict get $figures split] t_split ramp lag r_mux r_iso
+        lassign [dict get $figures read_load] c_read c_bl c_dl c_sa
+        set i_read [lindex [dict get $figures read] 0]
+        lappend lines [format "  t_split %-7s = C_read dV / I + lag = %.2f fF x %s mV / %.1f uA + %.1f ps = %.1f ps" \
+            $corner $c_read $mv $i_read $lag $t_split]
+        lappend lines [format "      lag = R_mux (C_dl + C_sa) C_bl / C_read + R_iso C_sa (C_bl + C_dl) / C_read, R_mux %.2f kOhm, R_iso %.2f kOhm" \
+            $r_mux $r_iso]
+    }
+    lassign [dict get $result t_sae] t_sae slowest t_slowest
+    lappend lines [format "  t_sae = %.1f ps at %s (slowest) x %.2f, rounded up to 5 ps = %.0f ps after the wordline" \
+        $t_slowest $slowest [expr {1 + $sae_margin}] $t_sae]
+    foreach corner $corners {
+        lassign [dict get $result $corner access] access at_sae sense
+        lappend lines [format "  split at t_sae %-7s = %.0f mV, access = t_sae + sae to output = %.0f + %.1f = %.1f ps, row 3 %s" \
+            $corner [expr {1000 * $at_sae}] $t_sae $sense $access [verdict $access [dict get $limits access]]]
+    }
+
+    lappend lines "" "sae to output at 90 %, with a $mv mV split = t_buffer + t_droop + tau ln(0.9 VDD / dV) + t_out"
+    lappend lines "  each stage = slope share of its input edge + C (VDD/2) / I_eff, I_eff = (I_sat at VDD + I at 0.85 V) / 2"
+    foreach corner $corners {
+        lappend lines {*}[path_lines $corner [dict get $result $corner path] $vdd $split \
+            [dict get $kit corners $corner pfet vt_v]]
+    }
+    set totals {}
+    set starting {}
+    foreach corner $corners {
+        dict set totals $corner [dict get $result $corner path total]
+        dict set starting $corner [dict get $before $corner path total]
+    }
+    set corner [worst $totals]
+    set total [dict get $totals $corner]
+    set limit [dict get $limits path]
+    if {$total <= $path_target} {
+        lappend lines [format "  row 2 holds by hand: %.1f ps at %s (worst), target %.0f ps, limit %.0f ps" $total $corner $path_target $limit]
+    } elseif {$total <= $limit} {
+        lappend lines [format "  row 2 holds by hand without its margin: %.1f ps at %s (worst), %.1f ps over the %.0f ps target" \
+            $total $corner [expr {$total - $path_target}] $path_target]
+    } else {
+        lappend lines [format "  row 2 does not close by hand: %.1f ps at %s (worst), %.1f ps over the %.0f ps limit and %.1f ps over the target" \
+            $total $corner [expr {$total - $limit}] $limit [expr {$total - $path_target}]]
+    }
+    set corner [worst $starting]
+    set parts [dict get $before $corner path]
+    set largest [worst [dict filter $parts key buffer droop regeneration output]]
+    lappend lines [format "  at the starting sizes: %s, worst %.1f ps at %s, of which the %s is %.1f ps" \
+        [join [lmap {c v} $starting {format "%s %.1f" $c $v}] {, }] [dict get $starting $corner] $corner \
+        $largest [dict get $parts $largest]]
+    set plain [path [dict get $kit corners $corner nfet] [dict get $kit corners $corner pfet] \
+        [dict replace $cells wire {sa 0 sab 0 saebuf 0 saeb 0 dout 0}] $start $vdd $split]
+    lappend lines [format "  the extracted wiring of the latch core adds %.1f ps of it at %s (buffer %.1f, droop %.1f, regeneration %.1f, output %.1f)" \
+        [expr {[dict get $parts total] - [dict get $plain total]}] $corner \
+        {*}[lmap part {buffer droop regeneration output} {expr {[dict get $parts $part] - [dict get $plain $part]}}]]
+
+    lappend lines "" "Offset = |mean| + 3 sqrt(sigma_n^2 + (g_m,p / g_m,n)^2 sigma_p^2), sigma = A / sqrt(W L)"
+    set offsets {}
+    foreach corner $corners {
+        set o [dict get $result $corner offset]
+        dict with o {}
+        set c [dict get $result $corner path nodes]
+        lappend lines [format "  offset %-7s = |%.2f| + 3 sqrt((%.2f / sqrt(%.3f))^2 + (%.3f x %.2f / sqrt(%.3f))^2) = %.2f + %.2f = %.2f mV" \
+            $corner $mean $a_n $area_n $ratio $a_p $area_p [expr {abs($mean)}] $sigma3 $total]
+        lappend lines [format "      mean = |vt,p| (C_sa - C_sab) / C = %.3f V x (%.3f - %.3f) fF / %.3f fF" \
+            [dict get $kit corners $corner pfet vt_v] [dict get $c sa] [dict get $c sab] \
+            [expr {([dict get $c sa] + [dict get $c sab]) / 2}]]
+        dict set offsets $corner $total
+    }
+    set corner [worst $offsets]
+    set o [dict get $result $corner offset]
+    set least_limit [hydsa::eq::least_area_um2 [dict get $o area_n] [dict get $o sigma3] [dict get $limits offset] [dict get $o mean]]
+    set least_target [hydsa::eq::least_area_um2 [dict get $o area_n] [dict get $o sigma3] $offset_target [dict get $o mean]]
+    lappend lines [format "  worst %.2f mV at %s. A latch nfet needs W L = %.3f um2 for the %.0f mV limit and %.3f um2 for the %.0f mV target, and has %.3f um2" \
+        [dict get $offsets $corner] $corner $least_limit [dict get $limits offset] $least_target $offset_target [dict get $o area_n]]
+    lappend lines "      (the pfet pair scaled with it, g_m ratio held)"
+
+    lappend lines "" "Kickback = C_ov,iso VDD / (C_bl + C_dl)"
+    foreach corner $corners {
+        lassign [dict get $result $corner kickback] kick c_ov channel_mv channel
+        lassign [dict get $result $corner read_load] c_read c_bl c_dl
+        lappend lines [format "  kick %-7s = %.4f fF x %.1f V / %.2f fF = %.2f mV, row 4 %s. Half the channel charge, %.3f fC, would add %.2f mV" \
+            $corner $c_ov $vdd [expr {$c_bl + $c_dl}] $kick [verdict $kick [dict get $limits kickback]] $channel $channel_mv]
+    }
+
+    lappend lines "" "Residual after 1 ns of precharge: saturated to |Vds| = Vov, then v = 2 Vov / (1 + exp(t / tau)), tau = C_bl / g"
+    foreach corner $corners {
+        lassign [dict get $result $corner residual] both alone i_pre g_pre i_eq g_eq overdrive
+        set c_bl [lindex [dict get $result $corner bitline] 0]
+        lappend lines [format "  residual %-7s = %.3g mV with the equaliser (I %.1f + 2 x %.1f uA, g %.1f + 2 x %.1f uS), row 5 %s" \
+            $corner $both $i_pre $i_eq $g_pre $g_eq [verdict $both [dict get $limits residual]]]
+        lappend lines [format "      %.3g mV without it (I %.1f uA, g %.1f uS, tau %.1f ps), Vov %.3f V" \
+            $alone $i_pre $g_pre [expr {1000 * $c_bl / $g_pre}] $overdrive]
+    }
+
+    lappend lines "" "Energy per read = VDD sum(C dV), wordline held until the output is valid"
+    foreach corner $corners {
+        lassign [dict get $result $corner energy] energy swings access
+        lassign $swings line half loser winner out saeb saebuf
+        lappend lines [format "  E %-7s = %.1f V x (%.1f fF x %.3f V selected line + %.1f fF x %.3f V three half-selected bitlines + %.1f fF x (%.1f + %.3f) V latch nodes + %.1f fF x %.1f V output + %.1f + %.1f fF x %.1f V sae buffer) = %.3f pJ" \
+            $corner $vdd {*}$line {*}$half [lindex $loser 0] [lindex $loser 1] [lindex $winner 1] {*}$out \
+            [lindex $saeb 0] [lindex $saebuf 0] $vdd $energy]
+    }
+
+    lappend lines "" "Sizes after $steps steps of [format %.2f $::hydsa::size::step] um (fingers x W / L in um; the layout draws these finger counts and L = 0.15 only)"
+    dict for {name size} $sizes {
+        set was [dict get $start $name]
+        set mark [expr {[dict get $was w] == [dict get $size w] ? "" : "   (starting [format %g [dict get $was w]])"}]
+        lappend lines [format "  %-7s %s%s" $name [size_text $size] $mark]
+    }
+    set pins {}
+    foreach corner $corners {
+        dict set pins $corner [pin [dict get $kit corners $corner nfet] [dict get $kit corners $corner pfet] $sizes]
+    }
+    set corner [worst $pins]
+    lappend lines [format "  sae pin %.2f fF at %s, budget %.1f fF" [dict get $pins $corner] $corner $::hydsa::size::pin_budget]
+    lappend lines [format "  latch core width %.2f um of %.2f um (4 bitcell pitches), as finger widths set the height only" \
+        [dict get $cells latch_width] [expr {4 * [dict get $cells column_pitch]}]]
+
+    lappend lines "" "Rows by hand, worst corner"
+    foreach {row label key part index unit} {
+        1 "offset, |mean| + 3 sigma" offset offset total mV
+        2 "sae to output" path path total ps
+        3 "wordline to output" access access 0 ps
+        4 "kickback, overlap term" kickback kickback 0 mV
+        5 "residual after 1 ns" residual residual 0 mV
+    } {
+        set values {}
+        foreach corner $corners {
+            set figure [dict get $result $corner $part]
+            dict set values $corner [expr {[string is integer $index] ? [lindex $figure $index] : [dict get $figure $index]}]
+        }
+        set corner [worst $values]
+        set value [dict get $values $corner]
+        lappend lines [format "  row %d %-26s %9.3g %s at %-7s limit %g %s, %s" $row $label $value $unit $corner \
+            [dict get $limits $key] $unit [verdict $value [dict get $limits $key]]]
+    }
+
+    # The split that sae meets must clear the offset at the same corner, or the
+    # read decides on mismatch.
+    set shortfalls {}
+    foreach corner $corners {
+        set at_sae [expr {1000 * [lindex [dict get $result $corner access] 1]}]
+        dict set shortfalls $corner [expr {[dict get $result $corner offset total] - $at_sae}]
+    }
+    set corner [worst $shortfalls]
+    set margin [expr {-[dict get $shortfalls $corner]}]
+    lappend lines [format "  split at t_sae less the offset  %9.3g mV at %-7s %s" $margin $corner \
+        [expr {$margin > 0 ? "the read decides on the signal" : "the read decides on mismatch"}]]
+    return $lines
+}
+
+proc hydsa::size::verdict {value limit} {
+    if {$value <= $limit} {
+        return "holds"
+    }
+    format "misses by %.3g" [expr {$value - $limit}]
+}
+
+proc hydsa::size::path_lines {corner parts vdd split vt_p} {
+    dict with parts {}
+    lassign $droop_parts share fall tail i_stack
+    lassign $gm g_n g_p
+    set lines {}
+    lappend lines [format "  sae to output %-7s = %.1f + %.1f + %.1f + %.1f = %.1f ps" \
+        $corner $buffer $droop $regeneration $output $total]
+    set terms {}
+    foreach stage $stages {
+        lassign $stage node edge slope ramp c current
+        lappend terms [format "%s %.1f + %.2f fF x %.2f V / %.1f uA = %.1f ps after a %.0f ps edge" \
+            $node $slope $c [expr {$vdd / 2}] $current [expr {$slope + $ramp}] $edge]
+    }
+    lappend lines "      buffer = [join $terms {, }]"
+    lappend lines [format "      droop = %.1f ps footer turn-on + C_sa |vt,p| / (I / 2) = %.1f + %.2f fF x %.3f V / %.1f uA = %.1f ps, tail at %.3f V" \
+        $share $share [dict get $nodes sa] $vt_p [expr {$i_stack / 2}] $droop $tail]
+    lappend lines [format "      regeneration = tau ln(0.9 VDD / dV) = %.2f fF / (%.0f + %.0f uS) x ln(%.2f / %.3f) = %.2f ps x %.3f" \
+        [dict get $nodes sa] $g_n $g_p [expr {0.9 * $vdd}] $split \
+        [expr {1000 * [dict get $nodes sa] / ($g_n + $g_p)}] [expr {log(0.9 * $vdd / $split)}]]
+    lappend lines [format "      output = C_out 0.9 VDD / I_eff = %.2f fF x %.2f V / %.1f uA = %.1f ps" \
+        [dict get $nodes dout] [expr {0.9 * $vdd}] $i_out $output]
+    return $lines
+}
+
+proc hydsa::size::size_text {size} {
+    dict with size {}
+    if {$fingers == 1} {
+        return [format "%g/%g" $w $l]
+    }
+    format "%d x %g/%g" $fingers $w $l
+}
+
+# Output file
+
+proc hydsa::size::file_text {options source sizes result} {
+    variable corners
+    dict with options {}
+    set cbl [expr {${-cbl} eq "auto" ? "auto" : [format %g ${-cbl}]}]
+    set command "hydsa size -pdk ${-pdk} -rows ${-rows} -mux ${-mux} -split [format %g ${-split}] -cbl $cbl"
+    set lines [list "# generated by $command" "set sizes \{"]
+    dict for {name size} $sizes {
+        lappend lines [format "    %-7s {fingers %d w %s l %s}" $name [dict get $size fingers] \
+            [format %g [dict get $size w]] [format %g [dict get $size l]]]
+    }
+    lappend lines "\}" "" "set figures \{"
+    lappend lines "    kit {$source}"
+    lappend lines "    t_sae_ps [format %g [lindex [dict get $result t_sae] 0]]"
+    foreach {key part index format} {
+        c_bl_ff bitline 0 %.3f
+        c_dl_ff dataline 0 %.3f
+        c_read_ff read_load 0 %.3f
+        i_read_ua read 0 %.2f
+        t_bl_split_ps discharge 0 %.2f
+        t_bl_half_ps discharge 1 %.2f
+        t_split_ps split 0 %.2f
+        access_ps access 0 %.2f
+        kickback_mv kickback 0 %.3f
+        residual_mv residual 0 %.4g
+        residual_no_equaliser_mv residual 1 %.4g
+        energy_pj energy 0 %.4f
+    } {
+        set values [lmap corner $corners {
+            list $corner [format $format [lindex [dict get $result $corner $part] $index]]
+        }]
+        lappend lines "    $key {[join [concat {*}$values]]}"
+    }
+    foreach {key part field} {sae_to_out_ps path total offset_mv offset total} {
+        set values [lmap corner $corners {
+            list $corner [format %.2f [dict get $result $corner $part $field]]
+        }]
+        lappend lines "    $key {[join [concat {*}$values]]}"
+    }
+
+    # regeneration time constant C_sa / (g_m,n + g_m,p)
+    set values [lmap corner $corners {
+        set path [dict get $result $corner path]
+        lassign [dict get $path gm] g_n g_p
+        list $corner [format %.2f [expr {1000.0 * [dict get $path nodes sa] / ($g_n + $g_p)}]]
+    }]
+    lappend lines "    tau_ps {[join [concat {*}$values]]}"
+    lappend lines "\}"
+    return [join $lines \n]\n
+}
+
+proc hydsa::size::write {path text} {
+    try {
+        file mkdir [file dirname $path]
+        set partial $path.partial
+        set channel [open $partial w]
+        puts -nonewline $channel $text
+        close $channel
+        file rename -force $partial $path
+    } on error message {
+        fail size "cannot write $path: $message"
+    }
 }

@@ -6,6 +6,12 @@ package require tcltest 2
 # file's cleanupTests unless it believes it runs under an all file.
 set tcltest::testSingleFile false
 
+# scratch files of makeFile and makeDirectory go to a folder of their own
+close [file tempfile scratch]
+file delete $scratch
+file mkdir $scratch
+tcltest::configure -tmpdir $scratch
+
 set files [lsort [glob -nocomplain -directory [file dirname [file normalize [info script]]] *.test]]
 set errors 0
 if {[llength $files] == 0} {
@@ -25,5 +31,6 @@ set failed [expr {$tcltest::numTests(Failed) + $tcltest::numTests(Skipped) + $er
 if {$tcltest::numTests(Skipped)} {
     puts "skipped: [array get tcltest::skippedBecause]"
 }
+file delete -force $scratch
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]

@@ -85,9 +85,9 @@ test cli-3.5 {size without -split} -body {
     hydsa size -pdk sky130A -rows 16 -mux 4
 } -match glob -result {2 1 {hydsa size: *-split*} {} 1}
 
-test cli-3.6 {rows not served} -body {
-    hydsa size -pdk sky130A -rows 32 -mux 4 -split 0.1
-} -match glob -result {2 1 {hydsa size: *-rows 32*} {} 1}
+test cli-3.6 {no rows} -body {
+    hydsa size -pdk sky130A -rows 0 -mux 4 -split 0.1
+} -match glob -result {2 1 {hydsa size: *-rows 0*} {} 1}
 
 test cli-3.7 {split above the supply} -body {
     hydsa size -pdk ihp-sg13g2 -rows 16 -mux 4 -split 1.5
@@ -97,22 +97,14 @@ test cli-3.8 {emit into a missing folder} -body {
     hydsa emit -xschem out
 } -match glob -result {2 1 {hydsa emit: *out*} {} 1}
 
-# accepted, not written yet
-test cli-4.1 {kit on sky130A} -body {
-    hydsa kit -pdk sky130A
-} -result {2 1 {hydsa kit: not written yet} {} 1}
-
+# accepted, not written yet for this kit
 test cli-4.2 {kit on ihp-sg13g2} -body {
     hydsa kit -pdk ihp-sg13g2
 } -result {2 1 {hydsa kit: not written yet} {} 1}
 
-test cli-4.3 {size on sky130A} -body {
-    hydsa size -pdk sky130A -rows 16 -mux 4 -split 0.1 -cbl 5p
-} -result {2 1 {hydsa size: not written yet} {} 1}
-
 test cli-4.4 {size on ihp-sg13g2} -body {
     hydsa size -pdk ihp-sg13g2 -rows 16 -mux 4 -split 100m
-} -result {2 1 {hydsa size: not written yet} {} 1}
+} -match glob -result {2 1 {hydsa size: *ihp-sg13g2*} {} 1}
 
 test cli-4.5 {emit -cace and check} -body {
     lmap words {{emit -cace .} {check .}} {

@@ -333,7 +333,13 @@ foreach {emit_name emit_title emit_message emit_body} $emit_faults {
     } -match glob -result [list 2 {} [list "hydsa emit: $emit_message"] 0]
 }
 
-array unset env
+# Restore the variables one by one, because unsetting the whole env array
+# would cut it loose from the real environment for every later test file.
+foreach emit_name [array names env] {
+    if {![dict exists $emit_saved_env $emit_name]} {
+        unset env($emit_name)
+    }
+}
 array set env $emit_saved_env
 file delete -force $emit_scratch
 cleanupTests

@@ -1,0 +1,478 @@
+# hydsa size: hand equations, corner picks, refusals and printout
+
+package require tcltest 2
+namespace import ::tcltest::*
+
+set size_repo [file dirname [file dirname [file normalize [info script]]]]
+set size_kit [file join $size_repo tests cases kit_provisional.tcl]
+set auto_path [linsert $auto_path 0 [file join $size_repo lib]]
+package require hydsa
+
+close [file tempfile size_scratch]
+file delete $size_scratch
+file mkdir $size_scratch
+
+proc size_contents {folder} {
+    lsort [lmap name [glob -nocomplain -tails -directory $folder * .*] {
+        if {$name in {. ..}} continue
+        set name
+    }]
+}
+
+proc size_repo_state {} {
+    exec git -C $::size_repo --no-optional-locks status --porcelain --ignored --untracked-files=all
+}
+
+# Run hydsa size in the emptied scratch folder against a kit file. Gives back the
+# status, the stderr lines, stdout, what appeared in the scratch folder and
+# whether the repo's git status stayed the same.
+proc size_run {kit args} {
+    file delete -force {*}[lmap name [size_contents $::size_scratch] {file join $::size_scratch $name}]
+    set before [size_repo_state]
+    lassign [chan pipe] errors_in errors_out
+    lassign [chan pipe] output_in output_out
+    set here [pwd]
+    cd $::size_scratch
+    # The kit goes through env(1), so the environment of the test process stays as it is.
+    try {
+        set status [catch {
+            exec env HYDSA_KIT_FILE=$kit [info nameofexecutable] [file join $::size_repo hydsa] size {*}$args \
+                >@ $output_out 2>@ $errors_out
+        } message options]
+    } finally {
+        cd $here
+    }
+    close $errors_out
+    close $output_out
+    set errors [split [string trimright [read $errors_in] \n] \n]
+    set output [read $output_in]
+    close $errors_in
+    close $output_in
+    if {$status} {
+        set code [dict get $options -errorcode]
+        set status [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : "error $message"}]
+    }
+    list $status $errors $output [size_contents $::size_scratch] [expr {[size_repo_state] eq $before}]
+}
+
+proc size_figures {path} {
+    set interp [interp create -safe]
+    try {
+        interp invokehidden $interp source $path
+        return [$interp eval {set figures}]
+    } finally {
+        interp delete $interp
+    }
+}
+
+proc size_file {} {
+    file join $::size_scratch build sa_col4 sky130A size.tcl
+}
+
+proc size_kit_dict {} {
+    hydsa::size::read_kit $::size_kit
+}
+
+# a kit file written outside the scratch folder
+proc size_kit_file {text} {
+    set channel [file tempfile path]
+    puts $channel $text
+    close $channel
+    return $path
+}
+
+# Corner and candidate picks
+
+test size-worst-1 {the largest value wins, largest in the middle} -body {
+    hydsa::size::worst {tt 1.0 ss_hot 3.0 ff_cold 2.0}
+} -result ss_hot
+
+test size-worst-2 {the largest value wins, largest first} -body {
+    hydsa::size::worst {tt 3.0 ss_hot 1.0 ff_cold 2.0}
+} -result tt
+
+test size-worst-3 {the largest value wins, largest last} -body {
+    hydsa::size::worst {tt 1.0 ss_hot 2.0 ff_cold 3.0}
+} -result ff_cold
+
+test size-worst-4 {equal values keep the first} -body {
+    hydsa::size::worst {tt 2.0 ss_hot 2.0 ff_cold 1.0}
+} -result tt
+
+test size-best-1 {the largest gain wins} -body {
+    list [hydsa::size::best {buffer1 4.0 output 9.0}] [hydsa::size::best {buffer1 9.0 output 4.0}]
+} -result {output buffer1}
+
+# t_sae comes from the slowest split, whichever corner that is
+test size-slowest-1 {ss_hot is slowest with the kit as it is} -body {
+    set size_kit_data [size_kit_dict]
+    set size_cells [hydsa::size::cells sky130A]
+    set size_setup {rows 16 split 0.1 cbl auto vdd 1.8}
+    lindex [dict get [hydsa::size::evaluate $size_kit_data $size_cells $size_setup [hydsa::latch::sizes]] t_sae] 1
+} -result ss_hot
+
+test size-slowest-2 {ff_cold is slowest once its devices are the slow ones} -body {
+    set size_kit_data [size_kit_dict]
+    set size_slow [dict get $size_kit_data corners ss_hot]
+    dict set size_kit_data corners ss_hot [dict get $size_kit_data corners ff_cold]
+    dict set size_kit_data corners ff_cold $size_slow
+    set size_cells [hydsa::size::cells sky130A]
+    set size_setup {rows 16 split 0.1 cbl auto vdd 1.8}
+    lindex [dict get [hydsa::size::evaluate $size_kit_data $size_cells $size_setup [hydsa::latch::sizes]] t_sae] 1
+} -result ff_cold
+
+# the row 2 figure and the offset pick the worse of two corners either way round
+test size-score-1 {the score takes the worst corner of each figure, in both orders} -body {
+    set size_kit_data [size_kit_dict]
+    set size_cells [hydsa::size::cells sky130A]
+    set size_setup {rows 16 split 0.1 cbl auto vdd 1.8}
+    set size_sizes [hydsa::latch::sizes]
+    set size_plain [hydsa::size::score $size_kit_data $size_cells $size_setup $size_sizes]
+    set size_slow [dict get $size_kit_data corners ss_hot]
+    dict set size_kit_data corners ss_hot [dict get $size_kit_data corners tt]
+    dict set size_kit_data corners tt $size_slow
+    set size_swapped [hydsa::size::score $size_kit_data $size_cells $size_setup $size_sizes]
+    set size_n [dict get $size_kit_data corners tt nfet]
+    set size_p [dict get $size_kit_data corners tt pfet]
+    set size_slow_path [dict get [hydsa::size::path $size_n $size_p $size_cells $size_sizes 1.8 0.1] total]
+    list [expr {abs([lindex $size_plain 0] - [lindex $size_swapped 0]) < 1e-9}] \
+        [expr {abs([lindex $size_plain 1] - [lindex $size_swapped 1]) < 1e-9}] \
+        [expr {abs([lindex $size_swapped 0] - $size_slow_path) < 1e-9}]
+} -result {1 1 1}
+
+# Equations against values worked by hand
+
+test size-eq-sat-1 {alpha 2, W/L 4, 0.5 V overdrive: 50 x 4 x 0.25} -body {
+    format %.4f [hydsa::eq::sat_ua 50 2 0.5 1.0 0.25 1.0]
+} -result 50.0000
+
+test size-eq-sat-2 {below threshold} -body {
+    hydsa::eq::sat_ua 50 2 0.5 1.0 0.25 0.4
+} -result 0.0
+
+test size-eq-triode-1 {100 x 2 x (1.0 - 0.1) x 0.2} -body {
+    format %.4f [hydsa::eq::triode_ua 100 0.5 1.0 0.5 1.5 0.2]
+} -result 36.0000
+
+test size-eq-triode-2 {held at the peak past the overdrive: 100 x 2 x 0.5 x 1.0} -body {
+    format %.4f [hydsa::eq::triode_ua 100 0.5 1.0 0.5 1.5 2.0]
+} -result 100.0000
+
+test size-eq-on-1 {1000 x 0.2 / (100 x 2 x 1.0)} -body {
+    format %.4f [hydsa::eq::on_kohm 100 0.5 2.0 0.2 1.5]
+} -result 1.0000
+
+test size-eq-on-2 {a switch without gate drive} -body {
+    hydsa::eq::on_kohm 100 0.5 2.0 0.2 0.4
+} -returnCodes error -match glob -result {*is off}
+
+# With alpha 1 and both factors 100 uA/V: 100 (1 - v) = 100 (1 - v/2) v, so
+# v = 2 - sqrt(2) and I = 100 (sqrt(2) - 1)
+test size-eq-stack-1 {saturated over triode with a closed form} -body {
+    set size_upper {vt_v 0.5 k_ua 50 alpha 1 klin_ua 50 w 0.3 l 0.15}
+    set size_lower {vt_v 0.5 k_ua 50 alpha 1 klin_ua 50 w 0.3 l 0.15}
+    set size_v [hydsa::eq::stack_v $size_upper $size_lower 1.5]
+    list [format %.6f $size_v] [format %.4f [hydsa::eq::stack_upper_ua $size_upper 1.5 $size_v]]
+} -result {0.585786 41.4214}
+
+test size-eq-stack-2 {a device without klin} -body {
+    hydsa::eq::stack_v {vt_v 0.5 k_ua 50 alpha 1 w 1 l 0.15} {vt_v 0.5 k_ua 50 alpha 1 klin_ua 50 w 1 l 0.15} 1.5
+} -returnCodes error -match glob -result {*has no klin_ua}
+
+test size-eq-gate {2 x (1.0 x 0.15 x 8 + 0.5), then with half the intrinsic part} -body {
+    list [format %.4f [hydsa::eq::gate_ff 8 0.25 2.0 0.15 1.0]] [format %.4f [hydsa::eq::gate_ff 8 0.25 2.0 0.15 0.5]]
+} -result {3.4000 2.2000}
+
+test size-eq-junction {0.3 x 1 + 2 x 0.1 + 1 x 0.05} -body {
+    format %.4f [hydsa::eq::junction_ff 1.0 0.1 0.05 0.3 2.0 1.0]
+} -result 0.5500
+
+test size-eq-bitline {16 x (0.3 + 0.5) + 1.2} -body {
+    format %.4f [hydsa::eq::bitline_ff 16 0.3 0.5 1.2]
+} -result 14.0000
+
+test size-eq-ramp-1 {10 fF x 0.1 V / 100 uA} -body {
+    format %.4f [hydsa::eq::ramp_ps 10 0.1 100]
+} -result 10.0000
+
+test size-eq-ramp-2 {no current} -body {
+    hydsa::eq::ramp_ps 10 0.1 0
+} -returnCodes error -match glob -result {no current*}
+
+test size-eq-lag {2 x 10 x 10 / 20 + 4 x 5 x 15 / 20} -body {
+    format %.4f [hydsa::eq::ladder_lag_ps 2 4 10 5 5]
+} -result 25.0000
+
+test size-eq-effective {(300 + 20) / 2} -body {
+    format %.4f [hydsa::eq::effective_ua 300 20]
+} -result 160.0000
+
+# share = 0.5 - (1 - 0.25) / 2 = 0.125, so 0.125 x 40 + 10 x 1 / 100
+test size-eq-slope {0.125 of a 40 ps edge, and none below zero} -body {
+    list [format %.4f [hydsa::eq::slope_ps 40 0.5 2.0 1.0]] [format %.4f [hydsa::eq::slope_ps 40 0.1 2.0 0.5]]
+} -result {5.0000 0.0000}
+
+test size-eq-stage {an input edge of 40 ps into 10 fF} -body {
+    list [format %.4f [hydsa::eq::stage_ps 10 2.0 100 40 0.5 1.0]] [format %.4f [hydsa::eq::edge_ps 10 2.0 100]]
+} -result {105.0000 200.0000}
+
+test size-eq-regeneration {20 fF / 1000 uS x ln(16)} -body {
+    format %.4f [hydsa::eq::regeneration_ps 20 1000 0.1 1.6]
+} -result 55.4518
+
+test size-eq-offset {3 sqrt(10^2 + (0.5 x 8 / 0.8)^2) = 3 sqrt(125)} -body {
+    format %.4f [hydsa::eq::pair_offset_mv 10 8 1.0 0.64 0.5]
+} -result 33.5410
+
+test size-eq-imbalance {0.5 V x 2 fF / 10 fF, and its sign} -body {
+    list [format %.4f [hydsa::eq::imbalance_mv 11 9 0.5]] [format %.4f [hydsa::eq::imbalance_mv 9 11 0.5]]
+} -result {100.0000 -100.0000}
+
+test size-eq-least-area {1.2 x (30 / (42 - 2))^2} -body {
+    format %.4f [hydsa::eq::least_area_um2 1.2 30 42 -2]
+} -result 0.6750
+
+test size-eq-kickback {0.1 fF x 1.8 V / 18 fF} -body {
+    format %.4f [hydsa::eq::kickback_mv 0.1 1.8 17.9]
+} -result 10.0000
+
+# 100 ps saturated from 1.8 to 1.0 V, then 2 V / (1 + exp(400 / 100))
+test size-eq-restore {saturated phase, then the triode tail} -body {
+    list [format %.4f [hydsa::eq::restore_mv 1.8 1.0 50 10 80 100]] \
+        [format %.4f [hydsa::eq::restore_mv 1.8 1.0 500 10 80 100]]
+} -result {1400.0000 35.9724}
+
+test size-eq-energy {1.8 V x (10 x 1.8 + 20 x 0.5) fC} -body {
+    format %.4f [hydsa::eq::energy_pj 1.8 {{10 1.8} {20 0.5}}]
+} -result 0.0504
+
+# drains as the layout draws them, against the extracted sa_latch
+test size-drain {a single 0.42 finger and eight shared 1.0 fingers} -body {
+    lmap size_size {{fingers 1 w 0.42 l 0.15} {fingers 8 w 1.0 l 0.15}} {
+        lmap size_value [hydsa::size::drain $size_size] {format %.4f $size_value}
+    }
+} -result {{0.1113 1.3700} {1.1200 10.2400}}
+
+# The hand figures against the runs in doc/bitcell.md (schematic read current) and
+# doc/latch.md (extracted latch core, sae to output), within 30 %. That catches a
+# factor of 2 and swapped corners.
+test size-model-read {I_read against the schematic cell} -body {
+    set size_kit_data [size_kit_dict]
+    set size_cells [hydsa::size::cells sky130A]
+    set size_setup {rows 16 split 0.1 cbl auto vdd 1.8}
+    set size_result [hydsa::size::evaluate $size_kit_data $size_cells $size_setup [hydsa::latch::sizes]]
+    lmap {size_corner size_measured} {tt 130.7 ss_hot 87.5 ff_cold 184.5} {
+        set size_hand [lindex [dict get $size_result $size_corner read] 0]
+        expr {abs($size_hand / $size_measured - 1) < 0.3 ? "ok" : "$size_corner $size_hand"}
+    }
+} -result {ok ok ok}
+
+test size-model-path {sae to output at the starting sizes against the extracted latch core} -body {
+    set size_kit_data [size_kit_dict]
+    set size_cells [hydsa::size::cells sky130A]
+    lmap {size_corner size_measured} {tt 309.2 ss_hot 381.0 ff_cold 264.6} {
+        set size_n [dict get $size_kit_data corners $size_corner nfet]
+        set size_p [dict get $size_kit_data corners $size_corner pfet]
+        set size_hand [dict get [hydsa::size::path $size_n $size_p $size_cells [hydsa::latch::sizes] 1.8 0.1] total]
+        expr {abs($size_hand / $size_measured - 1) < 0.3 ? "ok" : "$size_corner $size_hand"}
+    }
+} -result {ok ok ok}
+
+# Refusals: one line, status 2, nothing written
+
+test size-refuse-rows-0 {-rows 0} -body {
+    lassign [size_run $size_kit -pdk sky130A -rows 0 -mux 4 -split 0.1] size_status size_errors size_output size_made size_same
+    list $size_status [llength $size_errors] [string match {hydsa size: *-rows 0*} [lindex $size_errors 0]] $size_output $size_made $size_same
+} -result {2 1 1 {} {} 1}
+
+test size-refuse-rows-other {negative, fraction, octal look and text} -body {
+    lmap size_rows {-3 1.5 016 abc} {
+        lassign [size_run $size_kit -pdk sky130A -rows $size_rows -mux 4 -split 0.1] size_status size_errors size_output size_made size_same
+        list $size_status [llength $size_errors] $size_output $size_made $size_same
+    }
+} -result {{2 1 {} {} 1} {2 1 {} {} 1} {2 1 {} {} 1} {2 1 {} {} 1}}
+
+test size-refuse-split {-split abc} -body {
+    lassign [size_run $size_kit -pdk sky130A -rows 16 -mux 4 -split abc] size_status size_errors size_output size_made size_same
+    list $size_status [llength $size_errors] [string match {hydsa size: *-split abc*} [lindex $size_errors 0]] $size_output $size_made $size_same
+} -result {2 1 1 {} {} 1}
+
+test size-refuse-kit-missing {a kit file that does not exist} -body {
+    set size_missing [file join $size_repo tests cases no_such_kit.tcl]
+    lassign [size_run $size_missing -pdk sky130A -rows 16 -mux 4 -split 0.1] size_status size_errors size_output size_made size_same
+    list $size_status [llength $size_errors] [string match {hydsa size: *no_such_kit.tcl*} [lindex $size_errors 0]] $size_output $size_made $size_same
+} -result {2 1 1 {} {} 1}
+
+test size-refuse-kit-key {a kit without the pfet gm at ss_hot} -body {
+    set size_kit_data [size_kit_dict]
+    dict unset size_kit_data corners ss_hot pfet gm_us
+    set size_path [size_kit_file [list set kit $size_kit_data]]
+    lassign [size_run $size_path -pdk sky130A -rows 16 -mux 4 -split 0.1] size_status size_errors size_output size_made size_same
+    file delete $size_path
+    list $size_status [llength $size_errors] [string match {*ss_hot pfet gm_us is missing} [lindex $size_errors 0]] $size_output $size_made $size_same
+} -result {2 1 1 {} {} 1}
+
+test size-refuse-kit-broken {a kit file that does not parse} -body {
+    set size_path [size_kit_file "set size_kit_data \{pdk sky130A"]
+    lassign [size_run $size_path -pdk sky130A -rows 16 -mux 4 -split 0.1] size_status size_errors size_output size_made size_same
+    file delete $size_path
+    list $size_status [llength $size_errors] $size_output $size_made $size_same
+} -result {2 1 {} {} 1}
+
+test size-refuse-kit-other {a kit of another pdk} -body {
+    set size_kit_data [size_kit_dict]
+    dict set size_kit_data pdk ihp-sg13g2
+    set size_path [size_kit_file [list set kit $size_kit_data]]
+    lassign [size_run $size_path -pdk sky130A -rows 16 -mux 4 -split 0.1] size_status size_errors size_output size_made size_same
+    file delete $size_path
+    list $size_status [llength $size_errors] [string match {*the kit is ihp-sg13g2, not sky130A} [lindex $size_errors 0]] $size_output $size_made $size_same
+} -result {2 1 1 {} {} 1}
+
+test size-refuse-pdk {a kit without bitcell figures} -body {
+    lassign [size_run $size_kit -pdk ihp-sg13g2 -rows 16 -mux 4 -split 0.1] size_status size_errors size_output size_made size_same
+    list $size_status [llength $size_errors] [string match {hydsa size: no bitcell and latch figures for ihp-sg13g2*} [lindex $size_errors 0]] $size_output $size_made $size_same
+} -result {2 1 1 {} {} 1}
+
+test size-refuse-kit-load {a refusal of hydsa::kit::load comes out as one of size} -body {
+    rename hydsa::kit::load size_saved_load
+    proc hydsa::kit::load {pdk} {
+        hydsa::fail "" "no $pdk.tcl, run hydsa kit -pdk $pdk first"
+    }
+    try {
+        catch {hydsa::size::kit sky130A} size_message size_options
+    } finally {
+        rename hydsa::kit::load ""
+        rename size_saved_load hydsa::kit::load
+    }
+    list [dict get $size_options -errorcode] $size_message
+} -result {{HYDSA REFUSED} {hydsa size: no sky130A.tcl, run hydsa kit -pdk sky130A first}}
+
+test size-kit-committed {kits/sky130A.tcl loads through hydsa::kit::load and has every key size needs} -body {
+    lindex [hydsa::size::kit sky130A] 1
+} -result kits/sky130A.tcl
+
+# Printout at 16 rows
+
+set size_auto [size_run $size_kit -pdk sky130A -rows 16 -mux 4 -split 0.10 -cbl auto]
+set size_auto_figures [expr {[file exists [size_file]] ? [size_figures [size_file]] : {}}]
+set size_auto_sizes [expr {[file exists [size_file]] ? [hydsa::latch::sizes [size_file]] : {}}]
+
+test size-print-status {runs clean and writes only build/} -body {
+    lassign $size_auto size_status size_errors size_output size_made size_same
+    list $size_status $size_errors $size_made $size_same
+} -result {0 {} build 1}
+
+test size-print-figures {every figure at every corner} -body {
+    set size_output [lindex $size_auto 2]
+    set size_missing {}
+    foreach size_corner {tt ss_hot ff_cold} {
+        foreach size_pattern [list \
+            "C_bl $size_corner *= * fF = 16 rows x (* junction + * pass-gate overlap + * wire) + *" \
+            "C_dl $size_corner *= * fF = *" \
+            "C_read $size_corner *= C_bl + C_dl + C_sa = * fF*" \
+            "I_read $size_corner *= * uA: pass gate * sat, pull-down * triode, solved at V(q) = * V" \
+            "t_bl $size_corner *= * ps to the split, x * V = * ps to VDD/2*" \
+            "t_split $size_corner *= C_read dV / I + lag = * ps" \
+            "split at t_sae $size_corner *= * mV, access = *" \
+            "sae to output $size_corner *= * + * + * + * = * ps" \
+            "offset $size_corner *= |*| + 3 sqrt(*) = * mV" \
+            "kick $size_corner *= * fF x * V / * fF = * mV, row 4 *" \
+            "residual $size_corner *= * mV with the equaliser *" \
+            "E $size_corner *= * pJ"] {
+            if {![regexp -line -- "^ *[string map {* .* ( \\( ) \\) + \\+ | \\| / /} $size_pattern]\$" $size_output]} {
+                lappend size_missing $size_pattern
+            }
+        }
+    }
+    foreach size_pattern {
+        {buffer = saeb * + * fF x * V / * uA = * ps after a 50 ps edge, saebuf * + * fF x * V / * uA = * ps after a * ps edge}
+        {droop = * ps footer turn-on + C_sa |vt,p| / (I / 2) = * + * fF x * V / * uA = * ps, tail at * V} {regeneration = tau ln(0.9 VDD / dV) = *}
+        {output = C_out 0.9 VDD / I_eff = *} {mean = |vt,p| (C_sa - C_sab) / C = *}
+        {lag = R_mux (C_dl + C_sa) C_bl / C_read + R_iso *} {* mV without it *}
+        {t_sae = * ps at * (slowest) x 1.20, rounded up to 5 ps = * ps after the wordline}
+        {worst * mV at *. A latch nfet needs W L = * um2 for the 60 mV limit *}
+        {row 2 * ps at * (worst)*} {*the extracted wiring of the latch core adds * ps*}
+    } {
+        if {![regexp -line -- "^ *[string map {* .* ( \\( ) \\) + \\+ | \\| / / . \\.} $size_pattern]\$" $size_output]} {
+            lappend size_missing $size_pattern
+        }
+    }
+    set size_missing
+} -result {}
+
+test size-print-every-device {one size line per latch device} -body {
+    set size_output [lindex $size_auto 2]
+    lmap size_name [dict keys $hydsa::latch::devices] {
+        regexp -line -- "^  $size_name +(\[0-9\]+ x )?\[0-9.\]+/0.15" $size_output
+    }
+} -result {1 1 1 1 1 1 1 1 1 1 1 1 1 1 1}
+
+test size-file-sizes {the file holds every latch device, and the generators take it} -body {
+    set size_fingers [hydsa::latch::fingers $size_auto_sizes]
+    hydsa::layout::sa_latch $size_auto_sizes
+    list [lsort [dict keys $size_auto_sizes]] [llength $size_fingers]
+} -result [list [lsort [dict keys $hydsa::latch::devices]] 41]
+
+test size-file-header {the first line names the command} -body {
+    set size_channel [open [size_file]]
+    set size_first [gets $size_channel]
+    close $size_channel
+    set size_first
+} -result {# generated by hydsa size -pdk sky130A -rows 16 -mux 4 -split 0.1 -cbl auto}
+
+test size-file-figures {t_sae and per-corner figures} -body {
+    list [string is double -strict [dict get $size_auto_figures t_sae_ps]] \
+        [lsort [dict keys [dict get $size_auto_figures c_bl_ff]]] \
+        [lsort [dict keys [dict get $size_auto_figures sae_to_out_ps]]]
+} -result {1 {ff_cold ss_hot tt} {ff_cold ss_hot tt}}
+
+test size-file-targets {the chosen sizes meet the row 1 and row 2 targets by hand} -body {
+    list [expr {[tcl::mathfunc::max {*}[dict values [dict get $size_auto_figures offset_mv]]] <= $hydsa::size::offset_target}] \
+        [expr {[tcl::mathfunc::max {*}[dict values [dict get $size_auto_figures sae_to_out_ps]]] <= $hydsa::size::path_target}]
+} -result {1 1}
+
+test size-file-drawn {finger counts and length are those the layout draws} -body {
+    set size_wrong {}
+    dict for {size_name size_size} $size_auto_sizes {
+        if {[dict get $size_size fingers] != [dict get $hydsa::size::drawn $size_name] || [dict get $size_size l] != 0.15
+            || [dict get $size_size w] < 0.42} {
+            lappend size_wrong $size_name
+        }
+    }
+    set size_wrong
+} -result {}
+
+# Other row counts
+
+test size-rows-32 {prints the figures and the note, writes nothing} -body {
+    lassign [size_run $size_kit -pdk sky130A -rows 32 -mux 4 -split 0.1] size_status size_errors size_output size_made size_same
+    list $size_status $size_made $size_same \
+        [regexp -line {^The slice is signed off at 16 rows only} $size_output] \
+        [regexp -line {^  C_bl tt += +[0-9.]+ fF = 32 rows} $size_output]
+} -result {0 {} 1 1 1}
+
+test size-rows-16-no-note {no note at 16 rows} -body {
+    regexp {signed off at 16 rows only} [lindex $size_auto 2]
+} -result 0
+
+# The given bus replaces C_bl, and the bare discharge time scales with it
+
+test size-cbl-5p {C_bl and the discharge to VDD/2 by the ratio 5 pF / C_bl} -body {
+    lassign [size_run $size_kit -pdk sky130A -rows 16 -mux 4 -split 0.1 -cbl 5p] size_status size_errors size_output size_made size_same
+    set size_given [size_figures [size_file]]
+    set size_result [list $size_status]
+    foreach size_corner {tt ss_hot ff_cold} {
+        set size_auto_c [dict get $size_auto_figures c_bl_ff $size_corner]
+        set size_ratio [expr {[dict get $size_given t_bl_half_ps $size_corner] / [dict get $size_auto_figures t_bl_half_ps $size_corner]}]
+        lappend size_result [format %.2f [dict get $size_given c_bl_ff $size_corner]] \
+            [expr {abs($size_ratio / (5000.0 / $size_auto_c) - 1) < 1e-3}]
+    }
+    lappend size_result [regexp -line {^  C_bl tt += 5000.00 fF, given by -cbl} $size_output]
+} -result {0 5000.00 1 5000.00 1 5000.00 1 1}
+
+file delete -force $size_scratch
+set size_failed $::tcltest::numTests(Failed)
+cleanupTests
+if {$size_failed && [file normalize [info script]] eq [file normalize $::argv0]} {
+    exit 1
+}
