@@ -50,6 +50,19 @@ proc hydsa::latch::sizes {{file ""}} {
     if {$file eq ""} {
         return $start_sizes
     }
+    set values [size_file_values $file]
+    if {![dict exists $values sizes]} {
+        error "$file sets no sizes"
+    }
+    set sizes [dict get $values sizes]
+    if {[catch {dict size $sizes}]} {
+        error "$file: sizes is not a dictionary"
+    }
+    return $sizes
+}
+
+# every set NAME {...} of a size file, as a dict
+proc hydsa::latch::size_file_values {file} {
     # A size file is read, not run: it may hold comments and commands of the
     # form set NAME {...}, and nothing else, so a broken file cannot hang us.
     if {![file readable $file]} {
@@ -77,14 +90,7 @@ proc hydsa::latch::sizes {{file ""}} {
     if {$command ne ""} {
         error "$file: the last command is not complete"
     }
-    if {![dict exists $values sizes]} {
-        error "$file sets no sizes"
-    }
-    set sizes [dict get $values sizes]
-    if {[catch {dict size $sizes}]} {
-        error "$file: sizes is not a dictionary"
-    }
-    return $sizes
+    return $values
 }
 
 # one instance per finger: name, type, drain, gate, source, bulk, w, l

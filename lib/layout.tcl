@@ -426,7 +426,7 @@ proc hydsa::layout::sa_latch {sizes} {
     set n_base 0.82
     # Each row keeps at least 1 um for its three metal1 levels, however narrow
     # its devices are.
-    set n_top [expr {$n_base + max($w_MNL, $w_MNR, $w_MFOOT, 1.0)}]
+    set n_top [expr {$n_base + max($w_MNL, $w_MNR, $w_MFOOT, $w_MOUTLN, $w_MOUTRN, 1.0)}]
     set nl1 [expr {$n_base + 0.10}]
     set nl2 [expr {$n_base + 0.50}]
     set nl3 [expr {$n_base + 0.90}]
@@ -437,7 +437,7 @@ proc hydsa::layout::sa_latch {sizes} {
     set p3 [expr {$p_bottom - 0.35 - 0.80}]
     set p2 [expr {$p3 + 0.40}]
     set p1 [expr {$p2 + 0.40}]
-    set p_top [expr {$p_bottom + max($w_MPL, $w_MPR, $w_MOUTLP, $w_MOUTRP, 1.0)}]
+    set p_top [expr {$p_bottom + max($w_MPL, $w_MPR, $w_MOUTLP, $w_MOUTRP, $w_MISOL, $w_MISOR, 1.0)}]
     set p_ceiling [expr {$p_bottom - 0.235}]
     set pl1 [expr {$p_top - 0.10}]
     set pl2 [expr {$p_top - 0.50}]

@@ -1,0 +1,81 @@
+package require tcltest 2
+namespace import ::tcltest::*
+
+set hand_cases [file join [file dirname [file normalize [info script]]] cases]
+source [file join $hand_cases .. .. lib latch.tcl]
+source [file join $hand_cases .. .. benches hand.tcl]
+
+test hand-1.1 {error of a hand figure above the simulated one} -body {
+    format %.3f [hand::error_pct 12.0 10.0]
+} -result 20.000
+
+test hand-1.2 {the same error for a hand figure as far below} -body {
+    format %.3f [hand::error_pct 8.0 10.0]
+} -result 20.000
+
+test hand-1.3 {a factor of 2 low and high} -body {
+    list [hand::error_pct 5.0 10.0] [hand::error_pct 20.0 10.0]
+} -result {50.0 100.0}
+
+test hand-1.4 {no error against a zero or negative simulation} -body {
+    hand::error_pct 1.0 0
+} -returnCodes error -match glob -result {no error of hand*}
+
+test hand-2.1 {figures printed by a deck} -body {
+    dict get [hand::read_log [file join $hand_cases hand_run.log]] cbl_ff
+} -result 1.3210025000e+01
+
+test hand-2.2 {a figure that is not a number} -body {
+    hand::read_log [file join $hand_cases hand_garbled.log]
+} -returnCodes error -match glob -result {*split_ps = abc is not a number}
+
+test hand-2.3 {no run log} -body {
+    hand::read_log [file join $hand_cases no_such_run.log]
+} -returnCodes error -match glob -result {*no such file}
+
+test hand-3.1 {hand figures at one corner} -body {
+    hand::read_size [file join $hand_cases hand_size.tcl] ss_hot
+} -result {c_bl_ff 14.007 t_bl_split_ps 13.65}
+
+# Full runs of the script, as sign-off's post step makes them: from a folder
+# that holds the size file at its usual place, with the run log in SIGNOFF_DIR.
+proc hand_run {corner args} {
+    set top [makeDirectory hand_top]
+    file mkdir [file join $top build sa_col4 sky130A] [file join $top run]
+    file copy -force [file join $::hand_cases hand_size.tcl] [file join $top build sa_col4 sky130A size.tcl]
+    file copy -force [file join $::hand_cases hand_run.log] [file join $top run run.log]
+    set script [file join $::hand_cases .. .. benches hand.tcl]
+    set here [pwd]
+    cd $top
+    try {
+        set status [catch {
+            exec env SIGNOFF_DIR=[file join $top run] SIGNOFF_CORNER=$corner tclsh $script {*}$args 2>@1
+        } output]
+    } finally {
+        cd $here
+        removeDirectory hand_top
+    }
+    list $status [string trim $output]
+}
+
+test hand-4.1 {errors of two figures at tt} -body {
+    hand_run tt cbl_error_pct=cbl_ff:c_bl_ff hand_error_pct=split_ps:t_bl_split_ps
+} -result [list 0 "cbl_error_pct = 2.35\nhand_error_pct = 68.54"]
+
+test hand-4.2 {a corner the size file does not hold} -body {
+    hand_run ff_cold cbl_error_pct=cbl_ff:c_bl_ff
+} -match glob -result {1 {Error: *size.tcl has no c_bl_ff at ff_cold*}}
+
+test hand-4.3 {a figure the deck did not print} -body {
+    hand_run tt tau_error_pct=tau_ps:c_bl_ff
+} -match glob -result {1 {Error: the deck printed no tau_ps*}}
+
+test hand-4.4 {a garbled comparison} -body {
+    hand_run tt cbl_ff
+} -match glob -result {1 {Error: cbl_ff is not NAME=SIM:HAND*}}
+
+test hand-4.5 {no comparison at all} -body {
+    hand_run tt
+} -match glob -result {1 {Error: no comparison given*}}
+
+cleanupTests
