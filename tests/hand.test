@@ -37,6 +37,17 @@ test hand-3.1 {hand figures at one corner} -body {
     hand::read_size [file join $hand_cases hand_size.tcl] ss_hot
 } -result {c_bl_ff 14.007 t_bl_split_ps 13.65}
 
+# ratio of the bus discharge: 5 pF x 0.9 V / 125 uA = 36 ns by hand
+test hand-5.1 {hand over simulated time of the 5 pF bus} -setup {
+    source [file join $hand_cases .. .. benches bus5p.tcl]
+} -body {
+    list [format %.3f [hand::bus_ratio 125.0 1.8 36.0]] [format %.3f [hand::bus_ratio 125.0 1.8 72.0]]
+} -result {1.000 0.500}
+
+test hand-5.2 {no ratio without a read current} -body {
+    hand::bus_ratio 0 1.8 36.0
+} -returnCodes error -match glob -result {no ratio*}
+
 # Full runs of the script, as sign-off's post step makes them: from a folder
 # that holds the size file at its usual place, with the run log in SIGNOFF_DIR.
 proc hand_run {corner args} {

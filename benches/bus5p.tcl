@@ -1,0 +1,37 @@
+# Hand discharge of the 5 pF bus against the bench: t = C (VDD / 2) / I_read,
+# with the read current that hydsa size solved at this corner.
+
+source [file join [file dirname [file normalize [info script]]] hand.tcl]
+source [file join [file dirname [file normalize [info script]]] .. lib latch.tcl]
+
+proc hand::bus_ratio {i_read_ua vdd t_sim_ns} {
+    if {!($i_read_ua > 0) || !($t_sim_ns > 0)} {
+        error "no ratio for I_read $i_read_ua uA and $t_sim_ns ns"
+    }
+    set t_hand_ns [expr {5000.0 * ($vdd / 2.0) / $i_read_ua}]
+    expr {$t_hand_ns / $t_sim_ns}
+}
+
+proc hand::bus_main {} {
+    foreach name {SIGNOFF_DIR SIGNOFF_CORNER SIGNOFF_VDD} {
+        if {![info exists ::env($name)]} {
+            error "$name is not set"
+        }
+    }
+    set simulated [hand::read_log [file join $::env(SIGNOFF_DIR) run.log]]
+    if {![dict exists $simulated t_half_ns]} {
+        error "the deck printed no t_half_ns"
+    }
+    set hands [hand::read_size $hand::size_file $::env(SIGNOFF_CORNER)]
+    if {![dict exists $hands i_read_ua]} {
+        error "$hand::size_file has no i_read_ua at $::env(SIGNOFF_CORNER)"
+    }
+    puts [format "hand_ratio = %.3f" [hand::bus_ratio [dict get $hands i_read_ua] $::env(SIGNOFF_VDD) [dict get $simulated t_half_ns]]]
+}
+
+if {[file normalize [info script]] eq [file normalize $::argv0]} {
+    if {[catch hand::bus_main message]} {
+        puts stderr "Error: $message"
+        exit 1
+    }
+}
