@@ -8,14 +8,14 @@ The method follows the exercise "Exercise 8: CAM, Part 3: RAM Sense Amplifier" (
 
 | command | what it does |
 |---|---|
-| `make` | builds the bitcell netlist with xschem and its layout with Magic, and the latch core with `hydsa emit` and `hydsa layout`, into `build/` |
+| `make` | builds the bitcell netlist with xschem and its layout with Magic, sizes the latch core with `hydsa size` and builds it with `hydsa emit` and `hydsa layout`, into `build/` |
 | `make test` | runs the tcltest units, then `signoff run signoff/sa_col4_sky130.toml`, and at the end prints `signoff/pending` and `tests/misses` |
 
 The units also run on their own with `tclsh tests/all.tcl` from the top of the tree. The last line gives the counts as `N passed, N failed`, and the status is non-zero when a test fails or is skipped, or when a test file does not load.
 
 Only a sign-off run whose last line is `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` has failing items, and every one of them is listed in `signoff/pending`.
 
-A complete `bash .ci/run` on a fresh clone, with an empty HOME and under `taskset -c 0,1`, took 5 min 14 s of wall time and 9 min 56 s of CPU. Most of it is the 90 Monte Carlo runs of row 1 and their repeat under the planted fault. The bitcell and the latch core are built so far, so this figure will grow with every block.
+A complete `bash .ci/run` on a fresh clone, with an empty HOME and under `taskset -c 0,1`, took 6 min 1 s of wall time and 11 min 1 s of CPU. Most of it is the 90 Monte Carlo runs of row 1 and their repeat under the planted fault. The bitcell and the latch core are built so far, so this figure will grow with every block.
 
 ## Tools
 
@@ -36,11 +36,11 @@ hydsa runs from the top of the tree, for example `./hydsa size -pdk sky130A -row
 
 | command | writes | state |
 |---|---|---|
-| `hydsa kit -pdk P` | `kits/P.tcl` with the device constants | not written yet |
-| `hydsa size -pdk P -rows N -mux 4 -split V [-cbl auto\|C]` | `build/sa_col4/P/size.tcl` and the printed hand figures | not written yet |
+| `hydsa kit -pdk P` | `kits/P.tcl` with the device constants, from ngspice runs on the kit's models | SKY130 only |
+| `hydsa size -pdk P -rows N -mux 4 -split V [-cbl auto\|C]` | `build/sa_col4/P/size.tcl` and the printed hand figures (`doc/hand_figures.md`) | SKY130 only |
 | `hydsa emit -xschem DIR` | schematic, symbol and netlist of the latch core `sa_latch` in `DIR/sky130A/` | latch core only |
 | `hydsa emit -cace DIR` | a CACE datasheet for those testbenches | not written yet |
 | `hydsa layout -magic DIR` | a Magic script of `sa_latch`, and from Magic its `.mag`, GDS and LEF | latch core only |
 | `hydsa check DIR` | the results over corners and Monte Carlo, from CACE or from `signoff sim` | not written yet |
 
-This release serves 16 rows and a 4:1 mux only. `-split` is the split between the latch nodes at which `sae` fires, in volts, and must lie below the supply of the kit. `-cbl` takes a bitline capacitance such as `5p` in place of the one computed from the bitcell.
+The slice is signed off at 16 rows and a 4:1 mux only. `size` prints its figures for other row counts too, and says so. `-split` is the split between the latch nodes at which `sae` fires, in volts, and must lie below the supply of the kit. `-cbl` takes a bitline capacitance such as `5p` in place of the one computed from the bitcell.

@@ -13,20 +13,20 @@ Before `sae` rises, both latch nodes (`sa`, `sab`) follow the data lines through
 
 ## Devices
 
-Every size is fingers x W per finger at L = 0.15 um, and every finger is its own instance. The sizes come from `hydsa::latch::start_sizes` in `lib/latch.tcl` until `hydsa size` writes `size.tcl`.
+Every size is fingers x W per finger at L = 0.15 um, and every finger is its own instance. `make` runs `hydsa size`, which writes `build/sa_col4/sky130A/size.tcl`, and both generators take the sizes from there. Without that file they fall back on the starting sizes in `lib/latch.tcl`. How `hydsa size` picks its sizes is in `doc/hand_figures.md`.
 
-| device | role | type | fingers x W (um) |
-|---|---|---|---|
-| MISOL, MISOR | isolation, `dl` to `sa` and `dlb` to `sab`, gate `saebuf` | pfet | 1 x 0.42 |
-| MNL, MNR | latch pair, drains `sa` and `sab` | nfet | 8 x 1.0 |
-| MPL, MPR | latch pull-ups | pfet | 4 x 1.0 |
-| MFOOT | footer, gate `saebuf` | nfet | 2 x 1.0 |
-| MBUF1N, MBUF1P | first buffer inverter, `sae` to `saeb` | nfet, pfet | 1 x 0.42, 2 x 0.42 |
-| MBUF2N, MBUF2P | second buffer inverter, `saeb` to `saebuf` | nfet, pfet | 2 x 0.5, 2 x 1.0 |
-| MOUTLN, MOUTLP | output inverter on `sa`, drives `dout_n` | nfet, pfet | 1 x 1.0, 2 x 1.0 |
-| MOUTRN, MOUTRP | output inverter on `sab`, drives `dout` | nfet, pfet | 1 x 1.0, 2 x 1.0 |
+| device | role | type | starting, fingers x W (um) | from `hydsa size` |
+|---|---|---|---|---|
+| MISOL, MISOR | isolation, `dl` to `sa` and `dlb` to `sab`, gate `saebuf` | pfet | 1 x 0.42 | 1 x 0.42 |
+| MNL, MNR | latch pair, drains `sa` and `sab` | nfet | 8 x 1.0 | 8 x 1.4 |
+| MPL, MPR | latch pull-ups | pfet | 4 x 1.0 | 4 x 1.0 |
+| MFOOT | footer, gate `saebuf` | nfet | 2 x 1.0 | 2 x 1.4 |
+| MBUF1N, MBUF1P | first buffer inverter, `sae` to `saeb` | nfet, pfet | 1 x 0.42, 2 x 0.42 | 1 x 1.57, 2 x 1.57 |
+| MBUF2N, MBUF2P | second buffer inverter, `saeb` to `saebuf` | nfet, pfet | 2 x 0.5, 2 x 1.0 | 2 x 1.05, 2 x 2.1 |
+| MOUTLN, MOUTLP | output inverter on `sa`, drives `dout_n` | nfet, pfet | 1 x 1.0, 2 x 1.0 | 1 x 2.45, 2 x 2.45 |
+| MOUTRN, MOUTRP | output inverter on `sab`, drives `dout` | nfet, pfet | 1 x 1.0, 2 x 1.0 | 1 x 2.45, 2 x 2.45 |
 
-The buffer keeps the architecture's totals (n 0.42/p 0.84, then n 1.0/p 2.0). Its fingers are split so that the buffer itself is mirror-symmetric (see below).
+The starting buffer keeps the architecture's totals (n 0.42/p 0.84, then n 1.0/p 2.0). Its fingers are split so that the buffer itself is mirror-symmetric (see below).
 
 `hydsa emit -xschem build/sa_col4` writes `sa_latch.sch`, `sa_latch.sym` and the xschem netlist `sa_latch.spice` into `build/sa_col4/sky130A/`. `hydsa layout -magic build/sa_col4` writes the Magic script `sa_latch_layout.tcl` there and runs Magic on it for the `.mag`, GDS and LEF. `make` runs both.
 
@@ -34,7 +34,7 @@ The buffer keeps the architecture's totals (n 0.42/p 0.84, then n 1.0/p 2.0). It
 
 ![sa_latch, metal3 hidden](latch.png)
 
-The cell is 13.17 um wide, which is 3.11 bitcell pitches (the goal of our own configuration allows 4). It is 9.5 um tall. The picture was made with `klayout -zz -r doc/bitcell_png.py -rd gds=build/sa_col4/sky130A/sa_latch.gds -rd png=doc/latch.png -rd hide=70/20`.
+The cell is 13.17 um wide, which is 3.11 bitcell pitches (the goal of our own configuration allows 4). At the sizes of `hydsa size` it is 14.5 um tall, and at the starting sizes 9.5 um, because finger widths set the height only. The picture was made with `klayout -zz -r doc/bitcell_png.py -rd gds=build/sa_col4/sky130A/sa_latch.gds -rd png=doc/latch.png -rd hide=70/20`.
 
 From the bottom up the cell has a substrate-tap strip, the nmos row, the gate band, the pmos row, a well-tap strip, the `sae` buffer and a second substrate-tap strip. Gates are vertical. Every source and drain has a column of contacts under local interconnect, and metal1 tracks run over the rows, so each column joins its net through one mcon. Columns on `vss` and `vdd` reach the tap strips on local interconnect alone. The gate contacts of the nmos row face up and those of the pmos row face down, into the gate band between them.
 
@@ -44,7 +44,7 @@ Because reflection swaps A and B, the `sa` and `sab` tracks swap sides at the ce
 
 ### Systematic offset after extraction
 
-A latch that is symmetric on paper can still have an offset after extraction, because every net that switches during the sense can kick the two latch nodes by different amounts. We measured the `offset` bench with mismatch off on the extracted cell after each change of the floorplan, at tt (`signoff sim signoff/sa_col4_sky130.toml offset --corner tt --samples 0`).
+A latch that is symmetric on paper can still have an offset after extraction, because every net that switches during the sense can kick the two latch nodes by different amounts. We measured the `offset` bench with mismatch off on the extracted cell after each change of the floorplan, at tt and at the starting sizes (`signoff sim signoff/sa_col4_sky130.toml offset --corner tt --samples 0`).
 
 | layout | offset at tt (mV) | what was unequal |
 |---|---|---|
@@ -67,39 +67,39 @@ The `offset` bench sets `dl` to VDD and `dlb` to VDD - dV through bench switches
 
 | corner | mismatch off, schematic (mV) | mismatch off, layout (mV) | 30 samples, layout: mean - 3 sigma, mean + 3 sigma (mV) |
 |---|---|---|---|
-| tt | -0.0017 | -0.0017 | -32.2, +26.2 |
-| ss_hot | -0.0017 | +0.1448 | -32.0, +25.9 |
-| ff_cold | -0.0017 | -0.0017 | -32.3, +26.3 |
+| tt | -0.0017 | +0.1448 | -25.1, +24.3 |
+| ss_hot | -0.0017 | +0.1448 | -25.0, +24.1 |
+| ff_cold | -0.0017 | -0.0017 | -25.1, +24.3 |
 
-Row 1 holds at every corner with about 28 mV to spare. Our own row `offset_nominal` holds the extracted latch with mismatch off to within one 0.2 mV step of 0, so a one-sided load like the one in finding R1 of the design review fails the run.
+These are the figures of `signoff run signoff/sa_col4_sky130.toml` at the sizes of `hydsa size` (the schematic column from `signoff sim ... offset --corner C --schematic --samples 0` at the starting sizes). Row 1 holds at every corner with about 35 mV to spare. Our own row `offset_nominal` holds the extracted latch with mismatch off to within one 0.2 mV step of 0, so a one-sided load like the one in finding R1 of the design review fails the run. At the starting sizes the same run gave -32.3 to +26.3 mV.
 
 ### Pelgrom check
 
-The hand figure is 3 sqrt(sigma_n^2 + (g_m,p / g_m,n)^2 sigma_p^2) with sigma = A / sqrt(W L) for one device of the pair (`hydsa::eq::latch_offset_3sigma_mv` in `lib/equations.tcl`). With A_n = 9.9 mV um and A_p = 8.8 mV um, sigma_n = 9.04 mV and sigma_p = 11.36 mV. The g_m ratio comes from `benches/latch_gm.sp` at the metastable point on the schematic (`signoff sim signoff/sa_col4_sky130.toml latch_gm --corner tt --schematic --samples 0`). One nfet finger has 114.3 uS and one pfet finger 94.0 uS, so the ratio of whole devices (4 pfet fingers against 8 nfet fingers) is 0.411.
+The hand figure is 3 sqrt(sigma_n^2 + (g_m,p / g_m,n)^2 sigma_p^2) with sigma = A / sqrt(W L) for one device of the pair (`hydsa::eq::latch_offset_3sigma_mv` in `lib/equations.tcl`). At the starting sizes, with the architecture's A_n = 9.9 mV um and A_p = 8.8 mV um, sigma_n = 9.04 mV and sigma_p = 11.36 mV. The g_m ratio came from `benches/latch_gm.sp` at the metastable point on the schematic (`signoff sim signoff/sa_col4_sky130.toml latch_gm --corner tt --schematic --samples 0`). One nfet finger has 114.3 uS and one pfet finger 94.0 uS, so the ratio of whole devices (4 pfet fingers against 8 nfet fingers) is 0.411.
 
-| figure at tt | 3 sigma (mV) |
+| figure at tt, starting sizes | 3 sigma (mV) |
 |---|---|
 | hand, Pelgrom | 30.5 |
 | Monte Carlo, layout, 30 samples (mean -3.0 mV) | 29.2 |
 | Monte Carlo, schematic, 30 samples (mean +0.1 mV) | 37.0 |
 
-The hand figure leaves out the isolation switches, the loads and any current-factor mismatch. A 3 sigma from 30 samples is uncertain by about 13 %, and the schematic and the extracted netlist draw different samples, because their devices come in a different order. The schematic run is `signoff sim signoff/sa_col4_sky130.toml offset --corner tt --schematic --samples 30`.
+The hand figure leaves out the isolation switches, the loads and any current-factor mismatch. A 3 sigma from 30 samples is uncertain by about 13 %, and the schematic and the extracted netlist draw different samples, because their devices come in a different order. The schematic run is `signoff sim signoff/sa_col4_sky130.toml offset --corner tt --schematic --samples 30`. At the sizes of `hydsa size`, which uses the kit's own coefficients (A_n = 11.5 and A_p = 7.4 mV um), the hand figure is 26.8 mV against 24.7 mV from the layout's Monte Carlo (`doc/hand_figures.md`).
 
 ### sae to output
 
-`benches/latch_delay.sp` holds the data lines on 17 fF with a 100 mV split, loads each output with 10 fF and times `sae` at 50 % to the rising output at 90 %, for both data values. It prints the worse one as `latch_sae_to_out`.
+`benches/latch_delay.sp` holds the data lines on 17 fF with a 100 mV split, loads each output with 10 fF and times `sae` at 50 % to the rising output at 90 %, for both data values. It prints the worse one as `latch_sae_to_out`, and the time constant of the regeneration, from the split growing from 0.2 to 0.6 V.
 
-| corner | schematic (ps) | layout (ps) |
-|---|---|---|
-| tt | 207.7 | 309.2 |
-| ss_hot | 252.7 | 381.0 |
-| ff_cold | 179.5 | 264.6 |
+| corner | starting sizes, schematic (ps) | starting sizes, layout (ps) | sizes of `hydsa size`, layout (ps) | tau, layout (ps) |
+|---|---|---|---|---|
+| tt | 207.7 | 309.2 | 207.0 | 29.0 |
+| ss_hot | 252.7 | 381.0 | 250.9 | 38.6 |
+| ff_cold | 179.5 | 264.6 | 174.3 | 22.5 |
 
-This is the latch's share of row 2, and it already misses the whole row's 300 ps at ss_hot after extraction. The wiring adds about half again to the schematic delay, because each latch node carries 10.9 fF of extracted wiring and coupling across the 13 um row. Row 2 stays open. Closing it is the job of `hydsa size` (finding R4), together with a shorter latch-node route.
+This is the latch's share of row 2. At the starting sizes it missed the whole row's 300 ps at ss_hot after extraction, because the wiring added half again to the schematic delay, mostly on the buffer nodes. With the larger buffer and output inverters that `hydsa size` chose, it fits at every corner. Row 2 itself stays open until the `sense` bench reads a real cell through the mux.
 
 ### Planted fault
 
-`tests/faults/latch_half_width.patch` draws and netlists MNL at 8 x 0.5 um. The generator splits the nmos row into islands where the width changes, so the faulted cell still passes DRC. With it applied, sign-off's `faults` check finds that row 1 fails.
+`tests/faults/latch_half_width.patch` halves the width of MNL where both generators read their sizes, so MNL is drawn and netlisted at 8 x 0.7 um against 8 x 1.4 um for MNR. The generator splits the nmos row into islands where the width changes, so the faulted cell still passes DRC. With it applied, sign-off's `faults` check finds that row 1 fails.
 
 ## Not built yet
 

@@ -1,0 +1,302 @@
+# Hand figures of hydsa size
+
+`hydsa size` computes every figure of the read path from the device constants in `kits/sky130A.tcl` and the drawn geometry of the bitcell and latch core. It then picks t_sae and the latch-core sizes, and writes both to `build/sa_col4/sky130A/size.tcl`, from which `make` rebuilds the latch core. This page holds each kind of hand figure against one simulation of the same circuit, and names every figure that misses by more than 20 %.
+
+The device constants come from `hydsa kit -pdk sky130A`, which runs four short ngspice decks on the kit's models (one per locked corner and a 400-pair Monte Carlo at tt). It is not rerun by `make`. `tests/kit.test` reruns it and holds every constant to the committed file within 1 %.
+
+## Comparison
+
+Every simulated figure below comes from `signoff run signoff/sa_col4_sky130.toml`, on the netlists that Magic extracts from the layout, with the latch core built at the sizes of `size.tcl`. The post script `benches/hand.tcl` prints the error of the hand figure, 100 abs(hand - sim) / sim, and our own rows hold it under 40 %. A factor of 2 either way is at least 50 %, so those rows catch it.
+
+| figure | bench | corner | hand | simulated | error |
+|---|---|---|---|---|---|
+| C_bl, 16 rows with precharge, equaliser and mux | `discharge`, charge on a 200 mV ramp | tt | 13.52 fF | 13.21 fF | 2.4 % |
+| | | ss_hot | 14.01 fF | 13.71 fF | 2.2 % |
+| | | ff_cold | 12.99 fF | 12.71 fF | 2.2 % |
+| I_read into a bitline at VDD | `bitcell_read`, DC | tt | 139.7 uA | 124.8 uA | 11.9 % |
+| | | ss_hot | 102.6 uA | 84.7 uA | 21.2 % (miss) |
+| | | ff_cold | 180.2 uA | 173.3 uA | 4.0 % |
+| bare bitline to the 100 mV split | `discharge`, transient | tt | 9.7 ps | 30.7 ps | 68.5 % (miss) |
+| | | ss_hot | 13.6 ps | 40.8 ps | 66.6 % (miss) |
+| | | ff_cold | 7.2 ps | 24.5 ps | 70.6 % (miss) |
+| bare bitline to VDD/2 | `discharge`, transient | tt | 87.1 ps | 120.7 ps | 27.8 % (miss) |
+| | | ss_hot | 122.8 ps | 178.9 ps | 31.4 % (miss) |
+| | | ff_cold | 64.9 ps | 87.4 ps | 25.8 % (miss) |
+| `sae` to the rising output at 90 %, 100 mV split | `latch_delay` | tt | 231.4 ps | 207.0 ps | 11.8 % |
+| | | ss_hot | 254.5 ps | 250.9 ps | 1.4 % |
+| | | ff_cold | 209.2 ps | 174.3 ps | 20.1 % (miss) |
+| regeneration tau = C_sa / (g_m,n + g_m,p) | `latch_delay`, split from 0.2 to 0.6 V | tt | 15.8 ps | 29.0 ps | 45.7 % (miss) |
+| | | ss_hot | 19.2 ps | 38.6 ps | 50.2 % (miss) |
+| | | ff_cold | 11.8 ps | 22.5 ps | 47.6 % (miss) |
+| offset, 3 sigma | `offset`, 30 samples | tt | 26.8 mV | 24.7 mV | 8.6 % |
+| | | ss_hot | 27.0 mV | 24.5 mV | 10.4 % |
+| | | ff_cold | 26.7 mV | 24.7 mV | 8.2 % |
+| 5 pF bus to VDD/2, t = C dV / I | `bus5p` | tt | 32.2 ns | 37.9 ns | 15.0 % |
+| | | ss_hot | 43.8 ns | 55.9 ns | 21.5 % (miss) |
+| | | ff_cold | 25.0 ns | 27.6 ns | 9.6 % |
+
+The tau and split rows are stretch rows, so they are printed and gate nothing. The offset errors are worked out from the mean and 3 sigma that sign-off prints for row 1. The bus errors come from the ratio that `benches/bus5p.tcl` prints. The locked stretch row `hand_error` is the split error of the bare bitline, and it misses its 20 %.
+
+### Why the misses miss
+
+- The bare discharge by hand starts at full read current the moment the wordline crosses 50 %. In the bench the wordline takes 25 ps more to reach VDD, and the storage node has to settle at its read bump. At tt the bench is 21 ps later to the split and 34 ps later to VDD/2, and for the split that is twice the whole hand figure.
+- The hand tau uses g_m at the metastable point, while the bench times the split from 0.2 to 0.6 V, where both pairs are well out of small-signal operation and g_m has dropped. Note also that the kit's g_m is taken at |Vgs| = |Vds| = 0.85 V, which puts the g_m ratio of the latch pair at 0.104 at tt against 0.411 in the `latch_gm` bench at the true operating point.
+- The hand read current has no body effect and no narrow-width term. Against the schematic it is 7 % high at tt and 17 % at ss_hot (`doc/bitcell.md`), and the 185 ohm contacts of the extracted cell add the rest.
+- The hand path runs high at ff_cold. Its stage model counts every gate at a fixed 2/3 of its intrinsic capacitance, which is likely too much where the edges are as short as there.
+- The bus discharge by hand keeps the current of a bitline at VDD. The pass gate leaves saturation as the bus falls, so the real current drops and the hand time is short.
+
+### Not compared yet
+
+These hand figures have no bench of the same circuit yet, so they are printed and not checked: the split at the latch nodes through the mux and isolation pfets (t_split and t_sae), wordline to data (row 3), kickback (row 4), residual (row 5) and energy per read. Each needs the slice, with its mux, data line and equalisers, which does not exist yet. Note that two of them already disagree with the design review's runs: the residual without the equaliser is 9.2 mV at ss_hot on 14 fF by hand against 2.4 to 2.7 mV on 11 fF, and the kickback overlap term is 2.5 mV against 11 to 15 mV, which the channel-charge term (12 to 14 mV) matches better.
+
+## Sizes
+
+`hydsa size` widens one group of devices at a time by 0.05 um until row 1 holds at 0.7 of its limit (42 mV) and row 2 at 0.85 of its limit (255 ps) at every corner by hand. Finger counts stay as the layout generator draws them, so the latch core stays 13.17 um wide. The first buffer stage may load the `sae` pin with at most 5 fF. t_sae is the slowest corner's split time at the latch nodes plus 20 %.
+
+| device | starting size | size from `hydsa size` |
+|---|---|---|
+| MNL, MNR | 8 x 1.0 | 8 x 1.4 |
+| MFOOT | 2 x 1.0 | 2 x 1.4 |
+| MPL, MPR | 4 x 1.0 | 4 x 1.0 |
+| MISOL, MISOR | 1 x 0.42 | 1 x 0.42 |
+| MBUF1N, MBUF1P | 1 x 0.42, 2 x 0.42 | 1 x 1.57, 2 x 1.57 |
+| MBUF2N, MBUF2P | 2 x 0.5, 2 x 1.0 | 2 x 1.05, 2 x 2.1 |
+| MOUTLN/RN, MOUTLP/RP | 1 x 1.0, 2 x 1.0 | 1 x 2.45, 2 x 2.45 |
+
+At the starting sizes the extracted latch core took 309, 381 and 265 ps from `sae` to the output at tt, ss_hot and ff_cold. At these sizes it takes 207, 251 and 174 ps (`latch_delay` in the same run as above), so its share of row 2 now fits under 300 ps at every corner.
+
+## Printout for 16 rows
+
+`./hydsa size -pdk sky130A -rows 16 -mux 4 -split 0.10 -cbl auto`, as `make` runs it:
+
+```
+hydsa size: sky130A at 1.8 V, 16 rows, 4:1 mux, split 100 mV at the latch, C_bl from the bitcell
+kit: kits/sky130A.tcl
+
+Bitline and read current
+  C_bl tt      =   13.52 fF = 16 rows x (0.189 junction + 0.103 pass-gate overlap + 0.489 wire) + 1.02 precharge, equaliser and mux
+  C_bl ss_hot  =   14.01 fF = 16 rows x (0.219 junction + 0.100 pass-gate overlap + 0.489 wire) + 1.08 precharge, equaliser and mux
+  C_bl ff_cold =   12.99 fF = 16 rows x (0.156 junction + 0.107 pass-gate overlap + 0.489 wire) + 0.94 precharge, equaliser and mux
+  C_dl tt      =    8.52 fF = 3.69 fF of mux, precharge, equaliser, write and isolation terminals + 0.285 fF/um x 16.96 um of wire
+  C_dl ss_hot  =    8.77 fF = 3.94 fF of mux, precharge, equaliser, write and isolation terminals + 0.285 fF/um x 16.96 um of wire
+  C_dl ff_cold =    8.24 fF = 3.41 fF of mux, precharge, equaliser, write and isolation terminals + 0.285 fF/um x 16.96 um of wire
+  C_read tt      = C_bl + C_dl + C_sa = 13.52 + 8.52 + 38.85 = 60.89 fF (C_sa is the latch node with its output inverter)
+  C_read ss_hot  = C_bl + C_dl + C_sa = 14.01 + 8.77 + 38.91 = 61.68 fF (C_sa is the latch node with its output inverter)
+  C_read ff_cold = C_bl + C_dl + C_sa = 12.99 + 8.24 + 38.72 = 59.95 fF (C_sa is the latch node with its output inverter)
+  I_read tt      =  139.7 uA: pass gate 0.42/0.15 sat, pull-down 0.64/0.15 triode, solved at V(q) = 0.248 V
+  I_read ss_hot  =  102.6 uA: pass gate 0.42/0.15 sat, pull-down 0.64/0.15 triode, solved at V(q) = 0.261 V
+  I_read ff_cold =  180.2 uA: pass gate 0.42/0.15 sat, pull-down 0.64/0.15 triode, solved at V(q) = 0.240 V
+
+Discharge, t = C dV / I
+  t_bl tt      = 13.52 fF x 100 mV / 139.7 uA = 9.7 ps to the split, x 0.90 V = 87.1 ps to VDD/2, with C_dl 142.0 ps to VDD/2
+  t_bl ss_hot  = 14.01 fF x 100 mV / 102.6 uA = 13.6 ps to the split, x 0.90 V = 122.8 ps to VDD/2, with C_dl 199.7 ps to VDD/2
+  t_bl ff_cold = 12.99 fF x 100 mV / 180.2 uA = 7.2 ps to the split, x 0.90 V = 64.9 ps to VDD/2, with C_dl 106.0 ps to VDD/2
+
+Split at the latch nodes, through the mux pfet and the isolation pfet (the mux nfet has no gate drive near VDD)
+  t_split tt      = C_read dV / I + lag = 60.89 fF x 100 mV / 139.7 uA + 195.6 ps = 239.2 ps
+      lag = R_mux (C_dl + C_sa) C_bl / C_read + R_iso C_sa (C_bl + C_dl) / C_read, R_mux 5.06 kOhm, R_iso 10.12 kOhm
+  t_split ss_hot  = C_read dV / I + lag = 61.68 fF x 100 mV / 102.6 uA + 222.7 ps = 282.8 ps
+      lag = R_mux (C_dl + C_sa) C_bl / C_read + R_iso C_sa (C_bl + C_dl) / C_read, R_mux 5.63 kOhm, R_iso 11.26 kOhm
+  t_split ff_cold = C_read dV / I + lag = 59.95 fF x 100 mV / 180.2 uA + 172.9 ps = 206.2 ps
+      lag = R_mux (C_dl + C_sa) C_bl / C_read + R_iso C_sa (C_bl + C_dl) / C_read, R_mux 4.60 kOhm, R_iso 9.20 kOhm
+  t_sae = 282.8 ps at ss_hot (slowest) x 1.20, rounded up to 5 ps = 340 ps after the wordline
+  split at t_sae tt      = 331 mV, access = t_sae + sae to output = 340 + 212.5 = 552.5 ps, row 3 holds
+  split at t_sae ss_hot  = 195 mV, access = t_sae + sae to output = 340 + 241.6 = 581.6 ps, row 3 holds
+  split at t_sae ff_cold = 502 mV, access = t_sae + sae to output = 340 + 190.2 = 530.2 ps, row 3 holds
+
+sae to output at 90 %, with a 100 mV split = t_buffer + t_droop + tau ln(0.9 VDD / dV) + t_out
+  each stage = slope share of its input edge + C (VDD/2) / I_eff, I_eff = (I_sat at VDD + I at 0.85 V) / 2
+  sae to output tt      = 77.0 + 57.8 + 43.9 + 52.7 = 231.4 ps
+      buffer = saeb 11.7 + 10.03 fF x 0.90 V / 377.2 uA = 35.7 ps after a 50 ps edge, saebuf 11.2 + 12.15 fF x 0.90 V / 362.5 uA = 41.3 ps after a 48 ps edge
+      droop = 14.2 ps footer turn-on + C_sa |vt,p| / (I / 2) = 14.2 + 38.85 fF x 0.724 V / 644.9 uA = 57.8 ps, tail at 0.868 V
+      regeneration = tau ln(0.9 VDD / dV) = 38.85 fF / (2231 + 232 uS) x ln(1.62 / 0.100) = 15.77 ps x 2.785
+      output = C_out 0.9 VDD / I_eff = 13.75 fF x 1.62 V / 422.9 uA = 52.7 ps
+  sae to output ss_hot  = 87.6 + 59.2 + 53.6 + 54.1 = 254.5 ps
+      buffer = saeb 11.9 + 10.17 fF x 0.90 V / 289.6 uA = 43.5 ps after a 50 ps edge, saebuf 13.5 + 12.31 fF x 0.90 V / 361.6 uA = 44.1 ps after a 63 ps edge
+      droop = 14.5 ps footer turn-on + C_sa |vt,p| / (I / 2) = 14.5 + 38.91 fF x 0.563 V / 490.9 uA = 59.2 ps, tail at 0.871 V
+      regeneration = tau ln(0.9 VDD / dV) = 38.91 fF / (1748 + 275 uS) x ln(1.62 / 0.100) = 19.24 ps x 2.785
+      output = C_out 0.9 VDD / I_eff = 14.10 fF x 1.62 V / 421.9 uA = 54.1 ps
+  sae to output ff_cold = 69.7 + 53.9 + 32.8 + 52.8 = 209.2 ps
+      buffer = saeb 11.2 + 9.89 fF x 0.90 V / 468.6 uA = 30.2 ps after a 50 ps edge, saebuf 8.9 + 12.00 fF x 0.90 V / 352.9 uA = 39.5 ps after a 38 ps edge
+      droop = 13.7 ps footer turn-on + C_sa |vt,p| / (I / 2) = 13.7 + 38.72 fF x 0.832 V / 800.0 uA = 53.9 ps, tail at 0.887 V
+      regeneration = tau ln(0.9 VDD / dV) = 38.72 fF / (3083 + 201 uS) x ln(1.62 / 0.100) = 11.79 ps x 2.785
+      output = C_out 0.9 VDD / I_eff = 13.41 fF x 1.62 V / 411.8 uA = 52.8 ps
+  row 2 holds by hand: 254.5 ps at ss_hot (worst), target 255 ps, limit 300 ps
+  at the starting sizes: tt 370.2, ss_hot 402.8, ff_cold 342.9, worst 402.8 ps at ss_hot, of which the buffer is 157.0 ps
+  the extracted wiring of the latch core adds 128.2 ps of it at ss_hot (buffer 63.9, droop 33.0, regeneration 19.9, output 11.4)
+
+Offset = |mean| + 3 sqrt(sigma_n^2 + (g_m,p / g_m,n)^2 sigma_p^2), sigma = A / sqrt(W L)
+  offset tt      = |0.00| + 3 sqrt((11.52 / sqrt(1.680))^2 + (0.104 x 7.41 / sqrt(0.600))^2) = 0.00 + 26.83 = 26.83 mV
+      mean = |vt,p| (C_sa - C_sab) / C = 0.724 V x (38.847 - 38.847) fF / 38.847 fF
+  offset ss_hot  = |0.00| + 3 sqrt((11.52 / sqrt(1.680))^2 + (0.157 x 7.41 / sqrt(0.600))^2) = 0.00 + 27.04 = 27.04 mV
+      mean = |vt,p| (C_sa - C_sab) / C = 0.563 V x (38.912 - 38.912) fF / 38.912 fF
+  offset ff_cold = |0.00| + 3 sqrt((11.52 / sqrt(1.680))^2 + (0.065 x 7.41 / sqrt(0.600))^2) = 0.00 + 26.73 = 26.73 mV
+      mean = |vt,p| (C_sa - C_sab) / C = 0.832 V x (38.725 - 38.725) fF / 38.725 fF
+  worst 27.04 mV at ss_hot. A latch nfet needs W L = 0.341 um2 for the 60 mV limit and 0.696 um2 for the 42 mV target, and has 1.680 um2
+      (the pfet pair scaled with it, g_m ratio held)
+
+Kickback = C_ov,iso VDD / (C_bl + C_dl)
+  kick tt      = 0.0311 fF x 1.8 V / 22.04 fF = 2.54 mV, row 4 holds. Half the channel charge, 0.274 fC, would add 12.43 mV
+  kick ss_hot  = 0.0302 fF x 1.8 V / 22.77 fF = 2.38 mV, row 4 holds. Half the channel charge, 0.313 fC, would add 13.77 mV
+  kick ff_cold = 0.0321 fF x 1.8 V / 21.22 fF = 2.71 mV, row 4 holds. Half the channel charge, 0.248 fC, would add 11.68 mV
+
+Residual after 1 ns of precharge: saturated to |Vds| = Vov, then v = 2 Vov / (1 + exp(t / tau)), tau = C_bl / g
+  residual tt      = 1.82e-06 mV with the equaliser (I 69.3 + 2 x 69.3 uA, g 98.8 + 2 x 98.8 uS), row 5 holds
+      4.05 mV without it (I 69.3 uA, g 98.8 uS, tau 136.8 ps), Vov 1.076 V
+  residual ss_hot  = 2.88e-05 mV with the equaliser (I 66.4 + 2 x 66.4 uA, g 88.8 + 2 x 88.8 uS), row 5 holds
+      9.23 mV without it (I 66.4 uA, g 88.8 uS, tau 157.7 ps), Vov 1.237 V
+  residual ff_cold = 8.97e-08 mV with the equaliser (I 68.6 + 2 x 68.6 uA, g 108.7 + 2 x 108.7 uS), row 5 holds
+      1.67 mV without it (I 68.6 uA, g 108.7 uS, tau 119.5 ps), Vov 0.968 V
+
+Energy per read = VDD sum(C dV), wordline held until the output is valid
+  E tt      = 1.8 V x (22.0 fF x 1.800 V selected line + 40.6 fF x 1.800 V three half-selected bitlines + 38.8 fF x (1.8 + 0.724) V latch nodes + 13.8 fF x 1.8 V output + 10.0 + 12.2 fF x 1.8 V sae buffer) = 0.496 pJ
+  E ss_hot  = 1.8 V x (22.8 fF x 1.800 V selected line + 42.0 fF x 1.800 V three half-selected bitlines + 38.9 fF x (1.8 + 0.563) V latch nodes + 14.1 fF x 1.8 V output + 10.2 + 12.3 fF x 1.8 V sae buffer) = 0.494 pJ
+  E ff_cold = 1.8 V x (21.2 fF x 1.800 V selected line + 39.0 fF x 1.800 V three half-selected bitlines + 38.7 fF x (1.8 + 0.832) V latch nodes + 13.4 fF x 1.8 V output + 9.9 + 12.0 fF x 1.8 V sae buffer) = 0.493 pJ
+
+Sizes after 71 steps of 0.05 um (fingers x W / L in um; the layout draws these finger counts and L = 0.15 only)
+  MISOL   0.42/0.15
+  MISOR   0.42/0.15
+  MNL     8 x 1.4/0.15   (starting 1)
+  MNR     8 x 1.4/0.15   (starting 1)
+  MPL     4 x 1/0.15
+  MPR     4 x 1/0.15
+  MFOOT   2 x 1.4/0.15   (starting 1)
+  MBUF1N  1.57/0.15   (starting 0.42)
+  MBUF1P  2 x 1.57/0.15   (starting 0.42)
+  MBUF2N  2 x 1.05/0.15   (starting 0.5)
+  MBUF2P  2 x 2.1/0.15   (starting 1)
+  MOUTLN  2.45/0.15   (starting 1)
+  MOUTLP  2 x 2.45/0.15   (starting 1)
+  MOUTRN  2.45/0.15   (starting 1)
+  MOUTRP  2 x 2.45/0.15   (starting 1)
+  sae pin 4.91 fF at ff_cold, budget 5.0 fF
+  latch core width 13.17 um of 16.96 um (4 bitcell pitches), as finger widths set the height only
+
+Rows by hand, worst corner
+  row 1 offset, |mean| + 3 sigma          27 mV at ss_hot  limit 60 mV, holds
+  row 2 sae to output                    254 ps at ss_hot  limit 300 ps, holds
+  row 3 wordline to output               582 ps at ss_hot  limit 1500 ps, holds
+  row 4 kickback, overlap term          2.71 mV at ff_cold limit 30 mV, holds
+  row 5 residual after 1 ns         2.88e-05 mV at ss_hot  limit 5 mV, holds
+  split at t_sae less the offset        168 mV at ss_hot  the read decides on the signal
+
+sizes and figures written to build/sa_col4/sky130A/size.tcl
+```
+
+## Printout for the 5 pF bus
+
+`./hydsa size -pdk sky130A -rows 16 -mux 4 -split 0.10 -cbl 5p`, run from a scratch folder so that it does not replace the build's `size.tcl`. The 5 pF bus exists only for the reference's bare discharge, so rows 3 and 5 are expected to miss.
+
+```
+hydsa size: sky130A at 1.8 V, 16 rows, 4:1 mux, split 100 mV at the latch, C_bl given as 5000 fF
+kit: kits/sky130A.tcl
+
+Bitline and read current
+  C_bl tt      = 5000.00 fF, given by -cbl (from the bitcell it would be 13.52 fF = 16 rows x (0.189 junction + 0.103 pass-gate overlap + 0.489 wire) + 1.02 precharge, equaliser and mux)
+  C_bl ss_hot  = 5000.00 fF, given by -cbl (from the bitcell it would be 14.01 fF = 16 rows x (0.219 junction + 0.100 pass-gate overlap + 0.489 wire) + 1.08 precharge, equaliser and mux)
+  C_bl ff_cold = 5000.00 fF, given by -cbl (from the bitcell it would be 12.99 fF = 16 rows x (0.156 junction + 0.107 pass-gate overlap + 0.489 wire) + 0.94 precharge, equaliser and mux)
+  C_dl tt      =    8.52 fF = 3.69 fF of mux, precharge, equaliser, write and isolation terminals + 0.285 fF/um x 16.96 um of wire
+  C_dl ss_hot  =    8.77 fF = 3.94 fF of mux, precharge, equaliser, write and isolation terminals + 0.285 fF/um x 16.96 um of wire
+  C_dl ff_cold =    8.24 fF = 3.41 fF of mux, precharge, equaliser, write and isolation terminals + 0.285 fF/um x 16.96 um of wire
+  C_read tt      = C_bl + C_dl + C_sa = 5000.00 + 8.52 + 38.85 = 5047.37 fF (C_sa is the latch node with its output inverter)
+  C_read ss_hot  = C_bl + C_dl + C_sa = 5000.00 + 8.77 + 38.91 = 5047.68 fF (C_sa is the latch node with its output inverter)
+  C_read ff_cold = C_bl + C_dl + C_sa = 5000.00 + 8.24 + 38.72 = 5046.96 fF (C_sa is the latch node with its output inverter)
+  I_read tt      =  139.7 uA: pass gate 0.42/0.15 sat, pull-down 0.64/0.15 triode, solved at V(q) = 0.248 V
+  I_read ss_hot  =  102.6 uA: pass gate 0.42/0.15 sat, pull-down 0.64/0.15 triode, solved at V(q) = 0.261 V
+  I_read ff_cold =  180.2 uA: pass gate 0.42/0.15 sat, pull-down 0.64/0.15 triode, solved at V(q) = 0.240 V
+
+Discharge, t = C dV / I
+  t_bl tt      = 5000.00 fF x 100 mV / 139.7 uA = 3579.6 ps to the split, x 0.90 V = 32216.7 ps to VDD/2, with C_dl 32271.6 ps to VDD/2
+  t_bl ss_hot  = 5000.00 fF x 100 mV / 102.6 uA = 4871.0 ps to the split, x 0.90 V = 43838.9 ps to VDD/2, with C_dl 43915.8 ps to VDD/2
+  t_bl ff_cold = 5000.00 fF x 100 mV / 180.2 uA = 2774.8 ps to the split, x 0.90 V = 24973.5 ps to VDD/2, with C_dl 25014.6 ps to VDD/2
+
+Split at the latch nodes, through the mux pfet and the isolation pfet (the mux nfet has no gate drive near VDD)
+  t_split tt      = C_read dV / I + lag = 5047.37 fF x 100 mV / 139.7 uA + 627.6 ps = 4241.2 ps
+      lag = R_mux (C_dl + C_sa) C_bl / C_read + R_iso C_sa (C_bl + C_dl) / C_read, R_mux 5.06 kOhm, R_iso 10.12 kOhm
+  t_split ss_hot  = C_read dV / I + lag = 5047.68 fF x 100 mV / 102.6 uA + 700.6 ps = 5618.1 ps
+      lag = R_mux (C_dl + C_sa) C_bl / C_read + R_iso C_sa (C_bl + C_dl) / C_read, R_mux 5.63 kOhm, R_iso 11.26 kOhm
+  t_split ff_cold = C_read dV / I + lag = 5046.96 fF x 100 mV / 180.2 uA + 567.5 ps = 3368.4 ps
+      lag = R_mux (C_dl + C_sa) C_bl / C_read + R_iso C_sa (C_bl + C_dl) / C_read, R_mux 4.60 kOhm, R_iso 9.20 kOhm
+  t_sae = 5618.1 ps at ss_hot (slowest) x 1.20, rounded up to 5 ps = 6745 ps after the wordline
+  split at t_sae tt      = 169 mV, access = t_sae + sae to output = 6745 + 223.1 = 6968.1 ps, row 3 misses by 5.47e+03
+  split at t_sae ss_hot  = 123 mV, access = t_sae + sae to output = 6745 + 250.5 = 6995.5 ps, row 3 misses by 5.5e+03
+  split at t_sae ff_cold = 221 mV, access = t_sae + sae to output = 6745 + 199.9 = 6944.9 ps, row 3 misses by 5.44e+03
+
+sae to output at 90 %, with a 100 mV split = t_buffer + t_droop + tau ln(0.9 VDD / dV) + t_out
+  each stage = slope share of its input edge + C (VDD/2) / I_eff, I_eff = (I_sat at VDD + I at 0.85 V) / 2
+  sae to output tt      = 77.0 + 57.8 + 43.9 + 52.7 = 231.4 ps
+      buffer = saeb 11.7 + 10.03 fF x 0.90 V / 377.2 uA = 35.7 ps after a 50 ps edge, saebuf 11.2 + 12.15 fF x 0.90 V / 362.5 uA = 41.3 ps after a 48 ps edge
+      droop = 14.2 ps footer turn-on + C_sa |vt,p| / (I / 2) = 14.2 + 38.85 fF x 0.724 V / 644.9 uA = 57.8 ps, tail at 0.868 V
+      regeneration = tau ln(0.9 VDD / dV) = 38.85 fF / (2231 + 232 uS) x ln(1.62 / 0.100) = 15.77 ps x 2.785
+      output = C_out 0.9 VDD / I_eff = 13.75 fF x 1.62 V / 422.9 uA = 52.7 ps
+  sae to output ss_hot  = 87.6 + 59.2 + 53.6 + 54.1 = 254.5 ps
+      buffer = saeb 11.9 + 10.17 fF x 0.90 V / 289.6 uA = 43.5 ps after a 50 ps edge, saebuf 13.5 + 12.31 fF x 0.90 V / 361.6 uA = 44.1 ps after a 63 ps edge
+      droop = 14.5 ps footer turn-on + C_sa |vt,p| / (I / 2) = 14.5 + 38.91 fF x 0.563 V / 490.9 uA = 59.2 ps, tail at 0.871 V
+      regeneration = tau ln(0.9 VDD / dV) = 38.91 fF / (1748 + 275 uS) x ln(1.62 / 0.100) = 19.24 ps x 2.785
+      output = C_out 0.9 VDD / I_eff = 14.10 fF x 1.62 V / 421.9 uA = 54.1 ps
+  sae to output ff_cold = 69.7 + 53.9 + 32.8 + 52.8 = 209.2 ps
+      buffer = saeb 11.2 + 9.89 fF x 0.90 V / 468.6 uA = 30.2 ps after a 50 ps edge, saebuf 8.9 + 12.00 fF x 0.90 V / 352.9 uA = 39.5 ps after a 38 ps edge
+      droop = 13.7 ps footer turn-on + C_sa |vt,p| / (I / 2) = 13.7 + 38.72 fF x 0.832 V / 800.0 uA = 53.9 ps, tail at 0.887 V
+      regeneration = tau ln(0.9 VDD / dV) = 38.72 fF / (3083 + 201 uS) x ln(1.62 / 0.100) = 11.79 ps x 2.785
+      output = C_out 0.9 VDD / I_eff = 13.41 fF x 1.62 V / 411.8 uA = 52.8 ps
+  row 2 holds by hand: 254.5 ps at ss_hot (worst), target 255 ps, limit 300 ps
+  at the starting sizes: tt 370.2, ss_hot 402.8, ff_cold 342.9, worst 402.8 ps at ss_hot, of which the buffer is 157.0 ps
+  the extracted wiring of the latch core adds 128.2 ps of it at ss_hot (buffer 63.9, droop 33.0, regeneration 19.9, output 11.4)
+
+Offset = |mean| + 3 sqrt(sigma_n^2 + (g_m,p / g_m,n)^2 sigma_p^2), sigma = A / sqrt(W L)
+  offset tt      = |0.00| + 3 sqrt((11.52 / sqrt(1.680))^2 + (0.104 x 7.41 / sqrt(0.600))^2) = 0.00 + 26.83 = 26.83 mV
+      mean = |vt,p| (C_sa - C_sab) / C = 0.724 V x (38.847 - 38.847) fF / 38.847 fF
+  offset ss_hot  = |0.00| + 3 sqrt((11.52 / sqrt(1.680))^2 + (0.157 x 7.41 / sqrt(0.600))^2) = 0.00 + 27.04 = 27.04 mV
+      mean = |vt,p| (C_sa - C_sab) / C = 0.563 V x (38.912 - 38.912) fF / 38.912 fF
+  offset ff_cold = |0.00| + 3 sqrt((11.52 / sqrt(1.680))^2 + (0.065 x 7.41 / sqrt(0.600))^2) = 0.00 + 26.73 = 26.73 mV
+      mean = |vt,p| (C_sa - C_sab) / C = 0.832 V x (38.725 - 38.725) fF / 38.725 fF
+  worst 27.04 mV at ss_hot. A latch nfet needs W L = 0.341 um2 for the 60 mV limit and 0.696 um2 for the 42 mV target, and has 1.680 um2
+      (the pfet pair scaled with it, g_m ratio held)
+
+Kickback = C_ov,iso VDD / (C_bl + C_dl)
+  kick tt      = 0.0311 fF x 1.8 V / 5008.52 fF = 0.01 mV, row 4 holds. Half the channel charge, 0.274 fC, would add 0.05 mV
+  kick ss_hot  = 0.0302 fF x 1.8 V / 5008.77 fF = 0.01 mV, row 4 holds. Half the channel charge, 0.313 fC, would add 0.06 mV
+  kick ff_cold = 0.0321 fF x 1.8 V / 5008.24 fF = 0.01 mV, row 4 holds. Half the channel charge, 0.248 fC, would add 0.05 mV
+
+Residual after 1 ns of precharge: saturated to |Vds| = Vov, then v = 2 Vov / (1 + exp(t / tau)), tau = C_bl / g
+  residual tt      = 1.76e+03 mV with the equaliser (I 69.3 + 2 x 69.3 uA, g 98.8 + 2 x 98.8 uS), row 5 misses by 1.75e+03
+      1.79e+03 mV without it (I 69.3 uA, g 98.8 uS, tau 50606.3 ps), Vov 1.076 V
+  residual ss_hot  = 1.76e+03 mV with the equaliser (I 66.4 + 2 x 66.4 uA, g 88.8 + 2 x 88.8 uS), row 5 misses by 1.76e+03
+      1.79e+03 mV without it (I 66.4 uA, g 88.8 uS, tau 56298.8 ps), Vov 1.237 V
+  residual ff_cold = 1.76e+03 mV with the equaliser (I 68.6 + 2 x 68.6 uA, g 108.7 + 2 x 108.7 uS), row 5 misses by 1.75e+03
+      1.79e+03 mV without it (I 68.6 uA, g 108.7 uS, tau 45994.0 ps), Vov 0.968 V
+
+Energy per read = VDD sum(C dV), wordline held until the output is valid
+  E tt      = 1.8 V x (5008.5 fF x 0.194 V selected line + 15000.0 fF x 0.195 V three half-selected bitlines + 38.8 fF x (1.8 + 0.724) V latch nodes + 13.8 fF x 1.8 V output + 10.0 + 12.2 fF x 1.8 V sae buffer) = 7.301 pJ
+  E ss_hot  = 1.8 V x (5008.8 fF x 0.143 V selected line + 15000.0 fF x 0.144 V three half-selected bitlines + 38.9 fF x (1.8 + 0.563) V latch nodes + 14.1 fF x 1.8 V output + 10.2 + 12.3 fF x 1.8 V sae buffer) = 5.454 pJ
+  E ff_cold = 1.8 V x (5008.2 fF x 0.250 V selected line + 15000.0 fF x 0.250 V three half-selected bitlines + 38.7 fF x (1.8 + 0.832) V latch nodes + 13.4 fF x 1.8 V output + 9.9 + 12.0 fF x 1.8 V sae buffer) = 9.308 pJ
+
+Sizes after 71 steps of 0.05 um (fingers x W / L in um; the layout draws these finger counts and L = 0.15 only)
+  MISOL   0.42/0.15
+  MISOR   0.42/0.15
+  MNL     8 x 1.4/0.15   (starting 1)
+  MNR     8 x 1.4/0.15   (starting 1)
+  MPL     4 x 1/0.15
+  MPR     4 x 1/0.15
+  MFOOT   2 x 1.4/0.15   (starting 1)
+  MBUF1N  1.57/0.15   (starting 0.42)
+  MBUF1P  2 x 1.57/0.15   (starting 0.42)
+  MBUF2N  2 x 1.05/0.15   (starting 0.5)
+  MBUF2P  2 x 2.1/0.15   (starting 1)
+  MOUTLN  2.45/0.15   (starting 1)
+  MOUTLP  2 x 2.45/0.15   (starting 1)
+  MOUTRN  2.45/0.15   (starting 1)
+  MOUTRP  2 x 2.45/0.15   (starting 1)
+  sae pin 4.91 fF at ff_cold, budget 5.0 fF
+  latch core width 13.17 um of 16.96 um (4 bitcell pitches), as finger widths set the height only
+
+Rows by hand, worst corner
+  row 1 offset, |mean| + 3 sigma          27 mV at ss_hot  limit 60 mV, holds
+  row 2 sae to output                    254 ps at ss_hot  limit 300 ps, holds
+  row 3 wordline to output             7e+03 ps at ss_hot  limit 1500 ps, misses by 5.5e+03
+  row 4 kickback, overlap term        0.0115 mV at ff_cold limit 30 mV, holds
+  row 5 residual after 1 ns         1.76e+03 mV at ss_hot  limit 5 mV, misses by 1.76e+03
+  split at t_sae less the offset       95.9 mV at ss_hot  the read decides on the signal
+
+sizes and figures written to build/sa_col4/sky130A/size.tcl
+```
