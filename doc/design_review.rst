@@ -178,4 +178,10 @@ are not built yet, and no simulation stands behind either of them.
        ``sae`` edge on the extracted slice at every corner. It prints
        ``wl_to_data_ps`` only when the output is correct and the split is at
        least the ``-split`` value.
-     - Not built yet.
+     - Built for the latch core. The own row ``sae_split`` of
+       ``signoff run`` reads one column through the mux onto the data lines
+       and the extracted latch core, and needs 100 mV between the latch nodes
+       at the t_sae of ``hydsa size``. It measured 187, 127 and 258 mV at
+       tt, ss_hot and ff_cold.
+       The ``read`` bench of the slice, which is to print ``wl_to_data_ps``
+       only with a correct output and that split, is not built yet.

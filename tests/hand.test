@@ -48,6 +48,25 @@ test hand-5.2 {no ratio without a read current} -body {
     hand::bus_ratio 0 1.8 36.0
 } -returnCodes error -match glob -result {no ratio*}
 
+# split waveform of read_core, read at t_sae
+test hand-6.1 {value between two points of a waveform} -setup {
+    source [file join $hand_cases .. .. benches read_core.tcl]
+} -body {
+    format %.4f [hand::value_at [file join $hand_cases hand_split.txt] 1.5e-9]
+} -result 0.0600
+
+test hand-6.2 {a waveform that ends before the time asked for} -body {
+    hand::value_at [file join $hand_cases hand_split.txt] 3e-9
+} -returnCodes error -match glob -result {*ends before 3000* ps}
+
+test hand-6.3 {a garbled waveform} -body {
+    hand::value_at [file join $hand_cases hand_split_garbled.txt] 1.5e-9
+} -returnCodes error -match glob -result {*is not a time and a value}
+
+test hand-6.4 {no waveform} -body {
+    hand::value_at [file join $hand_cases no_such_split.txt] 1e-9
+} -returnCodes error -match glob -result {*no such file}
+
 # Full runs of the script, as sign-off's post step makes them: from a folder
 # that holds the size file at its usual place, with the run log in SIGNOFF_DIR.
 proc hand_run {corner args} {

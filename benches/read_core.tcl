@@ -1,0 +1,70 @@
+# Post step of read_core: the hand split time against the bench, and the split
+# between the latch nodes at t_sae, which must reach the -split of hydsa size.
+
+source [file join [file dirname [file normalize [info script]]] hand.tcl]
+source [file join [file dirname [file normalize [info script]]] .. lib latch.tcl]
+
+# value of a two-column waveform at time t, by linear interpolation
+proc hand::value_at {path t} {
+    if {![file readable $path]} {
+        error "$path: no such file"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set previous {}
+    foreach line [split $text \n] {
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != 2 || ![string is double -strict [lindex $fields 0]]
+            || ![string is double -strict [lindex $fields 1]]} {
+            error "$path: '$line' is not a time and a value"
+        }
+        lassign $fields time value
+        if {$previous ne "" && $time >= $t} {
+            lassign $previous t0 v0
+            if {$time == $t0} {
+                return $value
+            }
+            return [expr {$v0 + ($value - $v0) * ($t - $t0) / ($time - $t0)}]
+        }
+        set previous [list $time $value]
+    }
+    error "$path ends before [expr {$t * 1e12}] ps"
+}
+
+proc hand::read_core_main {} {
+    variable size_file
+    foreach name {SIGNOFF_DIR SIGNOFF_CORNER} {
+        if {![info exists ::env($name)]} {
+            error "$name is not set"
+        }
+    }
+    set simulated [read_log [file join $::env(SIGNOFF_DIR) run.log]]
+    if {![dict exists $simulated split_ps]} {
+        error "the deck printed no split_ps"
+    }
+    set hands [read_size $size_file $::env(SIGNOFF_CORNER)]
+    if {![dict exists $hands t_split_ps]} {
+        error "$size_file has no t_split_ps at $::env(SIGNOFF_CORNER)"
+    }
+    puts [format "split_error_pct = %.2f" [error_pct [dict get $hands t_split_ps] [dict get $simulated split_ps]]]
+
+    # The wordline crosses 50 % at 1.025 ns in the deck, and t_sae counts from there.
+    set values [hydsa::latch::size_file_values $size_file]
+    if {![dict exists $values figures t_sae_ps]} {
+        error "$size_file has no t_sae_ps"
+    }
+    set t [expr {1.025e-9 + 1e-12 * [dict get $values figures t_sae_ps]}]
+    set split [value_at [file join $::env(SIGNOFF_DIR) latch_split.txt] $t]
+    puts [format "sae_split_mv = %.2f" [expr {1e3 * $split}]]
+}
+
+if {[file normalize [info script]] eq [file normalize $::argv0]} {
+    if {[catch hand::read_core_main message]} {
+        puts stderr "Error: $message"
+        exit 1
+    }
+}

@@ -25,6 +25,12 @@ Every simulated figure below comes from `signoff run signoff/sa_col4_sky130.toml
 | `sae` to the rising output at 90 %, 100 mV split | `latch_delay` | tt | 231.4 ps | 207.0 ps | 11.8 % |
 | | | ss_hot | 254.5 ps | 250.9 ps | 1.4 % |
 | | | ff_cold | 209.2 ps | 174.3 ps | 20.1 % (miss) |
+| wordline to a 100 mV split at the latch nodes, through mux and isolation | `read_core`, transient | tt | 239.2 ps | 229.5 ps | 4.2 % |
+| | | ss_hot | 282.8 ps | 292.0 ps | 3.2 % |
+| | | ff_cold | 206.2 ps | 184.5 ps | 11.7 % |
+| split at the latch nodes at t_sae = 340 ps | `read_core`, transient | tt | 331 mV | 187 mV | 77 % (miss) |
+| | | ss_hot | 195 mV | 127 mV | 53 % (miss) |
+| | | ff_cold | 502 mV | 258 mV | 95 % (miss) |
 | regeneration tau = C_sa / (g_m,n + g_m,p) | `latch_delay`, split from 0.2 to 0.6 V | tt | 15.8 ps | 29.0 ps | 45.7 % (miss) |
 | | | ss_hot | 19.2 ps | 38.6 ps | 50.2 % (miss) |
 | | | ff_cold | 11.8 ps | 22.5 ps | 47.6 % (miss) |
@@ -35,7 +41,7 @@ Every simulated figure below comes from `signoff run signoff/sa_col4_sky130.toml
 | | | ss_hot | 43.8 ns | 55.9 ns | 21.5 % (miss) |
 | | | ff_cold | 25.0 ns | 27.6 ns | 9.6 % |
 
-The tau and split rows are stretch rows, so they are printed and gate nothing. The offset errors are worked out from the mean and 3 sigma that sign-off prints for row 1. The bus errors come from the ratio that `benches/bus5p.tcl` prints. The locked stretch row `hand_error` is the split error of the bare bitline, and it misses its 20 %.
+`read_core` is one column of 16 extracted cells read through its mux onto the data lines and the extracted latch core, with `sae` held low, the three other columns' mux devices and the data-line devices on the lines, and the 4.83 fF of data-line wire that `hydsa size` assumes as a capacitor on each. The split at t_sae is read from its waveform by `benches/read_core.tcl`, and our own row `sae_split` holds it at 100 mV or more at every corner (case C2 of the second review). The hand figure for it comes from the printout only. The tau and bare-split rows are stretch rows, so they are printed and gate nothing. The offset errors are worked out from the mean and 3 sigma that sign-off prints for row 1. The bus errors come from the ratio that `benches/bus5p.tcl` prints. The locked stretch row `hand_error` is the split error of the bare bitline, and it misses its 20 %.
 
 ### Why the misses miss
 
@@ -43,11 +49,12 @@ The tau and split rows are stretch rows, so they are printed and gate nothing. T
 - The hand tau uses g_m at the metastable point, while the bench times the split from 0.2 to 0.6 V, where both pairs are well out of small-signal operation and g_m has dropped. Note also that the kit's g_m is taken at |Vgs| = |Vds| = 0.85 V, which puts the g_m ratio of the latch pair at 0.104 at tt against 0.411 in the `latch_gm` bench at the true operating point.
 - The hand read current has no body effect and no narrow-width term. Against the schematic it is 7 % high at tt and 17 % at ss_hot (`doc/bitcell.md`), and the 185 ohm contacts of the extracted cell add the rest.
 - The hand path runs high at ff_cold. Its stage model counts every gate at a fixed 2/3 of its intrinsic capacitance, which is likely too much where the edges are as short as there.
+- The hand split at t_sae carries the read current on past the split time at full strength, while in the bench the bitline has fallen and the cell draws less. The split time itself, where the ladder model applies, agrees within 12 %.
 - The bus discharge by hand keeps the current of a bitline at VDD. The pass gate leaves saturation as the bus falls, so the real current drops and the hand time is short.
 
 ### Not compared yet
 
-These hand figures have no bench of the same circuit yet, so they are printed and not checked: the split at the latch nodes through the mux and isolation pfets (t_split and t_sae), wordline to data (row 3), kickback (row 4), residual (row 5) and energy per read. Each needs the slice, with its mux, data line and equalisers, which does not exist yet. Note that two of them already disagree with the design review's runs: the residual without the equaliser is 9.2 mV at ss_hot on 14 fF by hand against 2.4 to 2.7 mV on 11 fF, and the kickback overlap term is 2.5 mV against 11 to 15 mV, which the channel-charge term (12 to 14 mV) matches better.
+These hand figures have no bench of the same circuit yet, so they are printed and not checked: wordline to data (row 3), kickback (row 4), residual (row 5) and energy per read. Each needs the whole slice, with its equalisers, write driver and all four columns, which does not exist yet. Note that two of them already disagree with the design review's runs: the residual without the equaliser is 9.2 mV at ss_hot on 14 fF by hand against 2.4 to 2.7 mV on 11 fF, and the kickback overlap term is 2.5 mV against 11 to 15 mV, which the channel-charge term (12 to 14 mV) matches better.
 
 ## Sizes
 
