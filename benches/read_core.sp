@@ -3,8 +3,8 @@ hydsa_bitcell column read through the mux onto the data lines and sa_latch, sae 
 .csparam rail={vdd}
 
 vsupply vdd 0 {vdd}
-vpre pre_n 0 pwl(0 0 0.9n 0 0.95n {vdd})
-vwl wl0 0 pwl(0 0 1n 0 1.05n {vdd})
+vpre pre_n 0 pwl(0 0 0.9n 0 0.95n {vdd} 1.65n {vdd} 1.7n 0)
+vwl wl0 0 pwl(0 0 1n 0 1.05n {vdd} 1.6n {vdd} 1.65n 0)
 vsae sae 0 0
 
 * selected column: cell 0 holds q = 0
@@ -69,13 +69,23 @@ cdoutn dout_n 0 10f
 .nodeset v(xc1.q)={vdd} v(xc2.q)={vdd} v(xc3.q)={vdd} v(xc4.q)={vdd} v(xc5.q)={vdd} v(xc6.q)={vdd} v(xc7.q)={vdd} v(xc8.q)={vdd} v(xc9.q)={vdd} v(xc10.q)={vdd} v(xc11.q)={vdd} v(xc12.q)={vdd} v(xc13.q)={vdd} v(xc14.q)={vdd} v(xc15.q)={vdd}
 
 .control
-tran 2p 2n
+tran 2p 2.8n
 
 * wordline at 50 % to a 100 mV split between the latch nodes
 let latch_split = v(xdut.sab) - v(xdut.sa)
 meas tran t_latch trig v(wl0) val=0.5*rail rise=1 targ latch_split val=0.1 rise=1
 let split_ps = 1e12 * t_latch
-print split_ps
+* Restore: the wordline falls at 1.6 ns and precharge runs from 1.7 ns. The charge
+* drawn from vdd until 2.8 ns refills the column, the data lines and the latch nodes.
+meas tran drawn integ i(vsupply) from=1.6n to=2.8n
+meas tran bl_end find v(bl) at=1.6n
+meas tran dl_end find v(dl) at=1.6n
+meas tran sa_end find v(xdut.sa) at=1.6n
+let restore_fj = -1e15 * rail * drawn
+let bl_drop_v = rail - bl_end
+let dl_drop_v = rail - dl_end
+let sa_drop_v = rail - sa_end
+print split_ps restore_fj bl_drop_v dl_drop_v sa_drop_v
 wrdata latch_split.txt latch_split
 .endc
 

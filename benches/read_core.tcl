@@ -60,6 +60,28 @@ proc hand::read_core_main {} {
     set t [expr {1.025e-9 + 1e-12 * [dict get $values figures t_sae_ps]}]
     set split [value_at [file join $::env(SIGNOFF_DIR) latch_split.txt] $t]
     puts [format "sae_split_mv = %.2f" [expr {1e3 * $split}]]
+
+    # restore energy by hand, VDD sum(C dV), with the drops of the same run on
+    # the bitline, the data line and the latch node
+    foreach name {restore_fj bl_drop_v dl_drop_v sa_drop_v} {
+        if {![dict exists $simulated $name]} {
+            error "the deck printed no $name"
+        }
+    }
+    foreach name {c_read_ff c_bl_ff c_dl_ff} {
+        if {![dict exists $hands $name]} {
+            error "$size_file has no $name at $::env(SIGNOFF_CORNER)"
+        }
+    }
+    if {![info exists ::env(SIGNOFF_VDD)]} {
+        error "SIGNOFF_VDD is not set"
+    }
+    set c_bl [dict get $hands c_bl_ff]
+    set c_dl [dict get $hands c_dl_ff]
+    set c_sa [expr {[dict get $hands c_read_ff] - $c_bl - $c_dl}]
+    set hand_fj [expr {$::env(SIGNOFF_VDD) * ($c_bl * [dict get $simulated bl_drop_v]
+        + $c_dl * [dict get $simulated dl_drop_v] + $c_sa * [dict get $simulated sa_drop_v])}]
+    puts [format "energy_error_pct = %.2f" [error_pct $hand_fj [dict get $simulated restore_fj]]]
 }
 
 if {[file normalize [info script]] eq [file normalize $::argv0]} {

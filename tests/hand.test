@@ -67,6 +67,25 @@ test hand-6.4 {no waveform} -body {
     hand::value_at [file join $hand_cases no_such_split.txt] 1e-9
 } -returnCodes error -match glob -result {*no such file}
 
+test hand-6.5 {the post step of read_core refuses a size file without its figures} -setup {
+    set hand_top [makeDirectory hand_core]
+    file mkdir [file join $hand_top build sa_col4 sky130A] [file join $hand_top run]
+    file copy -force [file join $hand_cases hand_size.tcl] [file join $hand_top build sa_col4 sky130A size.tcl]
+    file copy -force [file join $hand_cases hand_run.log] [file join $hand_top run run.log]
+} -body {
+    set here [pwd]
+    cd $hand_top
+    try {
+        set status [catch {exec env SIGNOFF_DIR=[file join $hand_top run] SIGNOFF_CORNER=tt SIGNOFF_VDD=1.8 \
+            tclsh [file join $hand_cases .. .. benches read_core.tcl] 2>@1} output]
+    } finally {
+        cd $here
+    }
+    list $status $output
+} -cleanup {
+    removeDirectory hand_core
+} -match glob -result {1 {Error: *size.tcl has no t_split_ps at tt*}}
+
 # Full runs of the script, as sign-off's post step makes them: from a folder
 # that holds the size file at its usual place, with the run log in SIGNOFF_DIR.
 proc hand_run {corner args} {

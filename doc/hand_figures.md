@@ -37,6 +37,9 @@ Every simulated figure below comes from `signoff run signoff/sa_col4_sky130.toml
 | offset, 3 sigma | `offset`, 30 samples | tt | 26.8 mV | 24.7 mV | 8.6 % |
 | | | ss_hot | 27.0 mV | 24.5 mV | 10.4 % |
 | | | ff_cold | 26.7 mV | 24.7 mV | 8.2 % |
+| restore after a read, VDD sum(C dV) with the node drops of the run | `read_core`, charge from vdd | tt | 90.8 fJ | 77.0 fJ | 18.0 % |
+| | | ss_hot | 70.9 fJ | 63.6 fJ | 11.5 % |
+| | | ff_cold | 100.0 fJ | 85.5 fJ | 16.9 % |
 | 5 pF bus to VDD/2, t = C dV / I | `bus5p` | tt | 32.2 ns | 37.9 ns | 15.0 % |
 | | | ss_hot | 43.8 ns | 55.9 ns | 21.5 % (miss) |
 | | | ff_cold | 25.0 ns | 27.6 ns | 9.6 % |
@@ -54,7 +57,7 @@ Every simulated figure below comes from `signoff run signoff/sa_col4_sky130.toml
 
 ### Not compared yet
 
-These hand figures have no bench of the same circuit yet, so they are printed and not checked: wordline to data (row 3), kickback (row 4), residual (row 5) and energy per read. Each needs the whole slice, with its equalisers, write driver and all four columns, which does not exist yet. Note that two of them already disagree with the design review's runs: the residual without the equaliser is 9.2 mV at ss_hot on 14 fF by hand against 2.4 to 2.7 mV on 11 fF, and the kickback overlap term is 2.5 mV against 11 to 15 mV, which the channel-charge term (12 to 14 mV) matches better.
+The energy row holds the hand capacitances of `hydsa size` (C_bl, C_dl and the latch node) in E = VDD sum(C dV) against the charge that `read_core` draws from vdd while it restores one read column, with the drops of each node from the same run. The latch node falls only 0.3 to 0.5 V, because the isolation pfet stops following the data line. These hand figures have no bench of the same circuit yet, so they are printed and not checked: wordline to data (row 3), kickback (row 4), residual (row 5) and the energy of a whole read. Each needs the whole slice, with its equalisers, write driver and all four columns, which does not exist yet. Note that two of them already disagree with the design review's runs: the residual without the equaliser is 9.2 mV at ss_hot on 14 fF by hand against 2.4 to 2.7 mV on 11 fF, and the kickback overlap term is 2.5 mV against 11 to 15 mV, which the channel-charge term (12 to 14 mV) matches better.
 
 ## Sizes
 
