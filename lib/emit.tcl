@@ -95,8 +95,8 @@ proc hydsa::emit::xschem {dir kit} {
 
     # sources
     file mkdir $folder
-    write_file [file join $folder $cell.sch] [schematic $fingers $kit]
-    write_file [file join $folder $cell.sym] [symbol]
+    hydsa::write_file [file join $folder $cell.sch] [schematic $fingers $kit]
+    hydsa::write_file [file join $folder $cell.sym] [symbol]
 
     # netlist
     set netlist [file join $folder $cell.spice]
@@ -167,15 +167,6 @@ proc hydsa::emit::check_ports {} {
     variable pins
     if {[lsort [dict keys $pins]] ne [lsort $hydsa::latch::ports]} {
         fail emit "the symbol pins [dict keys $pins] differ from the sa_latch ports $hydsa::latch::ports"
-    }
-}
-
-proc hydsa::emit::write_file {file text} {
-    set channel [open $file w]
-    try {
-        puts -nonewline $channel $text
-    } finally {
-        close $channel
     }
 }
 

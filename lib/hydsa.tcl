@@ -21,6 +21,17 @@ proc hydsa::fail {command text} {
     throw {HYDSA REFUSED} "$prefix: $text"
 }
 
+# Write a whole file or leave the old one: a run that fails part way leaves
+# a .partial file, never a cut-off copy under the real name.
+proc hydsa::write_file {path text} {
+    file mkdir [file dirname $path]
+    set partial $path.partial
+    set channel [open $partial w]
+    puts -nonewline $channel $text
+    close $channel
+    file rename -force $partial $path
+}
+
 proc hydsa::main {words} {
     variable commands
     set words [lassign $words command]

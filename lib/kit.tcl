@@ -78,13 +78,7 @@ proc hydsa::kit {options} {
         }
         set mismatch [kit::mismatch [kit::table mismatch [file join $scratch mismatch.txt]]]
 
-        set text [kit::text $pdk $corners $mismatch]
-        file mkdir [file dirname $target]
-        set partial $target.partial
-        set channel [open $partial w]
-        puts -nonewline $channel $text
-        close $channel
-        file rename -force $partial $target
+        write_file $target [kit::text $pdk $corners $mismatch]
     } trap {HYDSA REFUSED} message {
         throw {HYDSA REFUSED} $message
     } on error {message} {

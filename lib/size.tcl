@@ -899,12 +899,7 @@ proc hydsa::size::file_text {options source sizes result} {
 
 proc hydsa::size::write {path text} {
     try {
-        file mkdir [file dirname $path]
-        set partial $path.partial
-        set channel [open $partial w]
-        puts -nonewline $channel $text
-        close $channel
-        file rename -force $partial $path
+        hydsa::write_file $path $text
     } on error message {
         fail size "cannot write $path: $message"
     }
