@@ -107,6 +107,13 @@ proc hydsa::layout::contacts {y0 w} {
 #            finger, contacted over the column between them), or dummy
 #   returns a dict: columns (x of each column), gates (x of each gate),
 #   contacts {column {y1 y2}}, pcs (list of {x net y1 y2 kind})
+# width of the diffusion of an island of count fingers
+proc hydsa::layout::island_width {count} {
+    variable end_region
+    variable pitch
+    expr {2 * $end_region + 0.15 + $pitch * ($count - 1)}
+}
+
 # pc_floor keeps the gate contacts of an n island at or above it, and those
 # of a p island at or below it.
 proc hydsa::layout::island {side x0 base nets fingers gate_nets {pc_floor ""} {type ""}} {
@@ -121,7 +128,7 @@ proc hydsa::layout::island {side x0 base nets fingers gate_nets {pc_floor ""} {t
         error "island at $x0 mixes finger widths $widths"
     }
     set w [lindex $widths 0]
-    set x1 [expr {$x0 + 2 * $end_region + 0.15 + $pitch * ($count - 1)}]
+    set x1 [expr {$x0 + [island_width $count]}]
     # side sets the geometry, type the device; by default n rows are nmos
     if {$type eq ""} {
         set type [expr {$side eq "n" ? "nmos" : "pmos"}]
@@ -393,7 +400,6 @@ proc hydsa::layout::sa_latch {sizes} {
     variable shapes {}
     variable labels {}
     variable segments {}
-    variable pitch
 
     foreach name [dict keys $hydsa::latch::devices] {
         if {![dict exists $sizes $name]} {
@@ -464,7 +470,7 @@ proc hydsa::layout::sa_latch {sizes} {
 
     # A row of unequal widths splits into islands and grows to the right, so
     # everything right of the latch moves by the same amount.
-    set n_latch_width [expr {0.53 + 0.15 * 20 + 0.28 * 19}]
+    set n_latch_width [island_width 20]
     set islands_n {}
     # gate contacts of a narrowed island stay level with the rest of the row
     set row [split_island n [expr {$centre - $n_latch_width / 2.0}] $n_base $nets $fingers $gates [expr {$n_top + 0.19}]]
@@ -491,7 +497,7 @@ proc hydsa::layout::sa_latch {sizes} {
     foreach unit $units {
         lassign $unit nets fingers gates
         lappend islands_p [list [island p $x $p_top $nets $fingers $gates $p_ceiling]]
-        set x [expr {$x + 0.53 + 0.15 * [llength $fingers] + 0.28 * ([llength $fingers] - 1) + 0.27}]
+        set x [expr {$x + [island_width [llength $fingers]] + 0.27}]
     }
 
     # pmos side devices
@@ -641,7 +647,7 @@ proc hydsa::layout::sa_latch {sizes} {
         strap $x $vss_y $ptop_y [list $vss_y $g2 $p2 $ptop_y]
     }
 
-    set drawn [draw_segments]
+    draw_segments
 
     # taps and rails
     set right [expr {$centre + 6.405 + $shift}]
@@ -690,7 +696,6 @@ proc hydsa::layout::sa_latch {sizes} {
 # A row of fingers becomes one island while the width stays the same, and a
 # new island starts 0.27 um on where it changes (a narrowed device).
 proc hydsa::layout::split_island {side x0 base nets fingers gates {pc_floor ""}} {
-    variable pitch
     set result {}
     set start 0
     set count [llength $fingers]
@@ -706,7 +711,7 @@ proc hydsa::layout::split_island {side x0 base nets fingers gates {pc_floor ""}}
         }
         set part [lrange $fingers $start $stop]
         lappend result [island $side $x0 $base [lrange $nets $start $stop+1] $part [lrange $gates $start $stop] $pc_floor]
-        set x0 [expr {$x0 + 0.53 + 0.15 * [llength $part] + 0.28 * ([llength $part] - 1) + 0.27}]
+        set x0 [expr {$x0 + [island_width [llength $part]] + 0.27}]
         set start [expr {$stop + 1}]
     }
     return $result
