@@ -13,20 +13,11 @@ proc hand::bus_ratio {i_read_ua vdd t_sim_ns} {
 }
 
 proc hand::bus_main {} {
-    foreach name {SIGNOFF_DIR SIGNOFF_CORNER SIGNOFF_VDD} {
-        if {![info exists ::env($name)]} {
-            error "$name is not set"
-        }
-    }
+    hand::require_env {SIGNOFF_DIR SIGNOFF_CORNER SIGNOFF_VDD}
     set simulated [hand::read_log [file join $::env(SIGNOFF_DIR) run.log]]
-    if {![dict exists $simulated t_half_ns]} {
-        error "the deck printed no t_half_ns"
-    }
     set hands [hand::read_size $hand::size_file $::env(SIGNOFF_CORNER)]
-    if {![dict exists $hands i_read_ua]} {
-        error "$hand::size_file has no i_read_ua at $::env(SIGNOFF_CORNER)"
-    }
-    puts [format "hand_ratio = %.3f" [hand::bus_ratio [dict get $hands i_read_ua] $::env(SIGNOFF_VDD) [dict get $simulated t_half_ns]]]
+    puts [format "hand_ratio = %.3f" [hand::bus_ratio [hand::hand $hands i_read_ua] $::env(SIGNOFF_VDD) \
+        [hand::simulated $simulated t_half_ns]]]
 }
 
 if {[file normalize [info script]] eq [file normalize $::argv0]} {

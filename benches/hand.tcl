@@ -41,6 +41,31 @@ proc hand::read_size {path corner} {
     return $result
 }
 
+# sign-off's variables a post step needs
+proc hand::require_env {names} {
+    foreach name $names {
+        if {![info exists ::env($name)]} {
+            error "$name is not set"
+        }
+    }
+}
+
+# a figure the deck printed, and one of the size file at this corner
+proc hand::simulated {figures name} {
+    if {![dict exists $figures $name]} {
+        error "the deck printed no $name"
+    }
+    dict get $figures $name
+}
+
+proc hand::hand {figures name} {
+    variable size_file
+    if {![dict exists $figures $name]} {
+        error "$size_file has no $name at $::env(SIGNOFF_CORNER)"
+    }
+    dict get $figures $name
+}
+
 proc hand::error_pct {hand sim} {
     if {![string is double -strict $hand] || ![string is double -strict $sim] || !($sim > 0)} {
         error "no error of hand $hand against simulated $sim"
@@ -50,11 +75,7 @@ proc hand::error_pct {hand sim} {
 
 proc hand::main {words} {
     variable size_file
-    foreach name {SIGNOFF_DIR SIGNOFF_CORNER} {
-        if {![info exists ::env($name)]} {
-            error "$name is not set"
-        }
-    }
+    require_env {SIGNOFF_DIR SIGNOFF_CORNER}
     if {[llength $words] == 0} {
         error "no comparison given"
     }
@@ -64,13 +85,7 @@ proc hand::main {words} {
         if {![regexp {^(\w+)=(\w+):(\w+)$} $word -> name sim hand]} {
             error "$word is not NAME=SIM:HAND"
         }
-        if {![dict exists $simulated $sim]} {
-            error "the deck printed no $sim"
-        }
-        if {![dict exists $hands $hand]} {
-            error "$size_file has no $hand at $::env(SIGNOFF_CORNER)"
-        }
-        puts [format "%s = %.2f" $name [error_pct [dict get $hands $hand] [dict get $simulated $sim]]]
+        puts [format "%s = %.2f" $name [error_pct [hand $hands $hand] [simulated $simulated $sim]]]
     }
 }
 

@@ -37,20 +37,10 @@ proc hand::value_at {path t} {
 
 proc hand::read_core_main {} {
     variable size_file
-    foreach name {SIGNOFF_DIR SIGNOFF_CORNER} {
-        if {![info exists ::env($name)]} {
-            error "$name is not set"
-        }
-    }
+    require_env {SIGNOFF_DIR SIGNOFF_CORNER}
     set simulated [read_log [file join $::env(SIGNOFF_DIR) run.log]]
-    if {![dict exists $simulated split_ps]} {
-        error "the deck printed no split_ps"
-    }
     set hands [read_size $size_file $::env(SIGNOFF_CORNER)]
-    if {![dict exists $hands t_split_ps]} {
-        error "$size_file has no t_split_ps at $::env(SIGNOFF_CORNER)"
-    }
-    puts [format "split_error_pct = %.2f" [error_pct [dict get $hands t_split_ps] [dict get $simulated split_ps]]]
+    puts [format "split_error_pct = %.2f" [error_pct [hand $hands t_split_ps] [simulated $simulated split_ps]]]
 
     # The wordline crosses 50 % at 1.025 ns in the deck, and t_sae counts from there.
     set values [hydsa::latch::size_file_values $size_file]
@@ -63,25 +53,13 @@ proc hand::read_core_main {} {
 
     # restore energy by hand, VDD sum(C dV), with the drops of the same run on
     # the bitline, the data line and the latch node
-    foreach name {restore_fj bl_drop_v dl_drop_v sa_drop_v} {
-        if {![dict exists $simulated $name]} {
-            error "the deck printed no $name"
-        }
-    }
-    foreach name {c_read_ff c_bl_ff c_dl_ff} {
-        if {![dict exists $hands $name]} {
-            error "$size_file has no $name at $::env(SIGNOFF_CORNER)"
-        }
-    }
-    if {![info exists ::env(SIGNOFF_VDD)]} {
-        error "SIGNOFF_VDD is not set"
-    }
-    set c_bl [dict get $hands c_bl_ff]
-    set c_dl [dict get $hands c_dl_ff]
-    set c_sa [expr {[dict get $hands c_read_ff] - $c_bl - $c_dl}]
-    set hand_fj [expr {$::env(SIGNOFF_VDD) * ($c_bl * [dict get $simulated bl_drop_v]
-        + $c_dl * [dict get $simulated dl_drop_v] + $c_sa * [dict get $simulated sa_drop_v])}]
-    puts [format "energy_error_pct = %.2f" [error_pct $hand_fj [dict get $simulated restore_fj]]]
+    require_env SIGNOFF_VDD
+    set c_bl [hand $hands c_bl_ff]
+    set c_dl [hand $hands c_dl_ff]
+    set c_sa [expr {[hand $hands c_read_ff] - $c_bl - $c_dl}]
+    set hand_fj [expr {$::env(SIGNOFF_VDD) * ($c_bl * [simulated $simulated bl_drop_v]
+        + $c_dl * [simulated $simulated dl_drop_v] + $c_sa * [simulated $simulated sa_drop_v])}]
+    puts [format "energy_error_pct = %.2f" [error_pct $hand_fj [simulated $simulated restore_fj]]]
 }
 
 if {[file normalize [info script]] eq [file normalize $::argv0]} {
