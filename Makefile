@@ -49,7 +49,7 @@ $(BUILD)/magic/%.mag: $(CELLS)/%.tcl
 	@grep -q '^drc: 0 kinds' $(BUILD)/magic/$*.magic.log || { cat $(BUILD)/magic/$*.magic.log; exit 1; }
 
 # abutment fixture: four cells, upper row mirrored, flattened
-$(BUILD)/magic/hydsa_bitcell_tile.mag: tests/cases/hydsa_bitcell_tile.tcl $(BUILD)/magic/hydsa_bitcell.mag
+$(BUILD)/magic/hydsa_bitcell_tile.mag: $(CELLS)/hydsa_bitcell_tile.tcl $(BUILD)/magic/hydsa_bitcell.mag
 	cd $(dir $@) && magic -dnull -noconsole -rcfile $(MAGICRC) \
 	  $(abspath $<) < /dev/null > hydsa_bitcell_tile.magic.log 2>&1 \
 	  || { cat hydsa_bitcell_tile.magic.log; exit 1; }

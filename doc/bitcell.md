@@ -53,7 +53,7 @@ Wells and substrate are tied inside the cell, because sign-off judges it on its 
 | drawn area | 7.29 um2 |
 | kit SRAM cell, for comparison | 1.31 x 1.58 um (2.07 um2) |
 
-The cell tiles at its bounding box: the next column abuts it unchanged, and the next row is mirrored about the horizontal edge. The nmos strips run into the top and bottom edges, so the diffusion, the p-taps and the metal1 `vss` lines continue into the mirrored row. `tests/cases/hydsa_bitcell_tile.tcl` builds a flat 2x2 tile in that arrangement, and sign-off checks it as its own cell (`hydsa_bitcell_tile`).
+The cell tiles at its bounding box: the next column abuts it unchanged, and the next row is mirrored about the horizontal edge. The nmos strips run into the top and bottom edges, so the diffusion, the p-taps and the metal1 `vss` lines continue into the mirrored row. `cells/sky130A/hydsa_bitcell_tile.tcl` builds a flat 2x2 tile in that arrangement, and sign-off checks it as its own cell (`hydsa_bitcell_tile`).
 
 ![2x2 tile, upper row mirrored](bitcell_tile.png)
 
@@ -72,7 +72,7 @@ All figures come from benches of ours, run by sign-off. `signoff run signoff/sa_
 
 ### Read current and read disturb
 
-`tests/cases/bitcell_read.sp` holds the cell at `q = 0` with the wordline at VDD and both bitlines held at VDD. It prints the current that the cell sinks from `bl` and the bump on `q`.
+`benches/bitcell_read.sp` holds the cell at `q = 0` with the wordline at VDD and both bitlines held at VDD. It prints the current that the cell sinks from `bl` and the bump on `q`.
 
 | corner | hand figure (uA) | schematic (uA) | layout (uA) | bump, schematic (mV) | bump, layout (mV) |
 |---|---|---|---|---|---|
