@@ -3,21 +3,31 @@
 namespace eval hydsa::cli {
     namespace path ::hydsa
 
+    # command, form and state
     variable forms {
-        kit    {-pdk P}
-        size   {-pdk P -rows N -mux 4 -split V [-cbl auto|C]}
-        emit   {-xschem DIR | -cace DIR}
-        layout {-magic DIR}
-        check  {DIR}
+        kit    {-pdk P}                                                  {sky130A only}
+        size   {-pdk P -rows 16|32|64 -mux 4 -split V [-cbl auto|C]}     {sky130A only}
+        emit   {-xschem DIR}                                             {sky130A only}
+        emit   {-cace DIR}                                               {not written yet}
+        layout {-magic DIR}                                              {sky130A only}
+        check  {DIR}                                                     {not written yet}
     }
+
+    # -split in volts, from the offset limit of row 1 up to VDD/4
+    variable split_least 0.060
+    variable split_share 0.25
+
+    # -cbl in fF
+    variable cbl_least 1.0
+    variable cbl_most 10000.0
 }
 
 proc hydsa::cli::usage {{command ""}} {
     variable forms
     set lines {}
-    dict for {name form} $forms {
+    foreach {name form state} $forms {
         if {$command in [list "" $name]} {
-            lappend lines "hydsa $name $form"
+            lappend lines [format "%-62s (%s)" "hydsa $name $form" $state]
         }
     }
     set text "usage: [join $lines "\n       "]"
@@ -35,29 +45,18 @@ proc hydsa::cli::check {command words} {
             dict with options {}
             kit_name size ${-pdk}
 
-            if {![regexp {^[1-9][0-9]*$} ${-rows}]} {
-                fail size "-rows ${-rows} must be a whole number of rows above 0"
-            }
+            rows size ${-rows}
 
             if {${-mux} ne "4"} {
                 fail size "-mux ${-mux} is not supported, the slice has a 4:1 mux"
             }
 
-            set vdd [dict get $::hydsa::kits ${-pdk}]
-            set split [number ${-split} v]
-            if {$split eq "" || $split <= 0 || $split >= $vdd} {
-                fail size "-split ${-split} must be a voltage above 0 and below $vdd V on ${-pdk}"
-            }
-            dict set options -split $split
+            dict set options -split [split_volts ${-pdk} ${-split}]
 
-            if {![info exists -cbl] || ${-cbl} eq "auto"} {
+            if {![info exists -cbl]} {
                 dict set options -cbl auto
-            } else {
-                set cbl [number ${-cbl} f]
-                if {$cbl eq "" || $cbl <= 0} {
-                    fail size "-cbl ${-cbl} must be auto or a capacitance above 0 (for example 5p)"
-                }
-                dict set options -cbl $cbl
+            } elseif {${-cbl} ne "auto"} {
+                dict set options -cbl [cbl_femtofarads ${-cbl}]
             }
         }
         emit {
@@ -135,17 +134,43 @@ proc hydsa::cli::folder {command path} {
     }
 }
 
-# SPICE scale letters, so 5p and 5pF both read as 5e-12 and 1m is milli.
-# The unit letter after the scale is optional.
-proc hydsa::cli::number {text unit} {
-    set scales {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
-    set pattern {^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)(meg|[tgkmunpf])?}
-    append pattern "($unit)?\$"
-    if {![regexp -nocase $pattern $text -> mantissa scale]} {
-        return ""
+proc hydsa::cli::rows {command text} {
+    set accepted [list $::hydsa::rows {*}$::hydsa::study_rows]
+    if {$text ni $accepted} {
+        fail $command "-rows $text is not served, the accepted row counts are [join [lrange $accepted 0 end-1] {, }] and [lindex $accepted end]"
     }
-    if {$scale eq ""} {
-        return [expr {double($mantissa)}]
+}
+
+# A plain number is in volts, and V and mV are the only units taken.
+proc hydsa::cli::split_volts {pdk text} {
+    variable split_least
+    variable split_share
+    set most [expr {[dict get $::hydsa::kits $pdk] * $split_share}]
+    set range [format "from %g mV to %g V (VDD/4 of %s), in volts as 0.1, 0.1V or 100mV" \
+        [expr {1000 * $split_least}] $most $pdk]
+    set value ""
+    if {[regexp {^((?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?)(V|mV)?$} $text -> mantissa unit]} {
+        catch {set value [expr {$unit eq "mV" ? $mantissa / 1000.0 : double($mantissa)}]}
     }
-    expr {$mantissa * [dict get $scales [string tolower $scale]]}
+    if {$value eq "" || $value < $split_least - 1e-12 || $value > $most + 1e-12} {
+        fail size "-split $text must be $range"
+    }
+    return $value
+}
+
+# The scale letter is required, so a bare 5 is never read as 5 F. It is
+# lower case only, because a capital F stands for farad.
+proc hydsa::cli::cbl_femtofarads {text} {
+    variable cbl_least
+    variable cbl_most
+    set range [format "auto or a capacitance from %gf to %gp with its scale letter, as 13.5f, 5p or 5pF" \
+        $cbl_least [expr {$cbl_most / 1000}]]
+    set value ""
+    if {[regexp {^((?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?)([fp])F?$} $text -> mantissa scale]} {
+        catch {set value [expr {$scale eq "p" ? $mantissa * 1000.0 : double($mantissa)}]}
+    }
+    if {$value eq "" || $value < $cbl_least - 1e-9 || $value > $cbl_most + 1e-9} {
+        fail size "-cbl $text must be $range"
+    }
+    return $value
 }

@@ -56,6 +56,8 @@ proc hydsa::emit {options} {
     emit::xschem [dict get $options -xschem] sky130A
 }
 
+# A refusal removes the schematic, symbol and netlist of an earlier run too,
+# so no later step takes them for fresh.
 proc hydsa::emit::xschem {dir kit} {
     variable kits
     variable cell
@@ -66,45 +68,61 @@ proc hydsa::emit::xschem {dir kit} {
     }
     set folder [file join $dir $kit]
     set size_file [file join $folder size.tcl]
+    if {[file exists $folder] && ![file isdirectory $folder]} {
+        fail emit "$folder is not a folder"
+    }
 
-    # sizes
-    if {[file exists $size_file]} {
+    try {
+        # sizes
+        if {![file isfile $size_file]} {
+            fail emit "no $size_file, size the latch with hydsa size -pdk $kit -rows 16 -mux 4 -split 0.1,\
+                which writes build/sa_col4/$kit/size.tcl"
+        }
         set sizes [read_sizes $size_file]
-        set origin "sizes from $size_file"
-    } else {
-        set sizes [hydsa::latch::sizes]
-        set origin "starting sizes, $size_file does not exist"
-    }
-    set fingers [expand $sizes $size_file]
-    check_ports
+        set fingers [expand $sizes $size_file]
+        check_ports
 
-    # tools
-    if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq ""} {
-        fail emit "PDK_ROOT is not set"
-    }
-    set rcfile [file join $env(PDK_ROOT) $kit libs.tech xschem xschemrc]
-    if {![file isfile $rcfile]} {
-        fail emit "no xschemrc for $kit at $rcfile"
-    }
-    if {[auto_execok xschem] eq ""} {
-        fail emit "xschem is not on PATH"
-    }
-    if {![info exists env(HOME)] || $env(HOME) eq ""} {
-        fail emit "HOME is not set, xschem needs it"
+        # tools
+        if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq ""} {
+            fail emit "PDK_ROOT is not set"
+        }
+        set rcfile [file join $env(PDK_ROOT) $kit libs.tech xschem xschemrc]
+        if {![file isfile $rcfile]} {
+            fail emit "no xschemrc for $kit at $rcfile"
+        }
+        if {[auto_execok xschem] eq ""} {
+            fail emit "xschem is not on PATH"
+        }
+        if {![info exists env(HOME)] || $env(HOME) eq ""} {
+            fail emit "HOME is not set, xschem needs it"
+        }
+
+        # sources
+        set schematic_text [schematic $fingers $kit]
+        set symbol_text [symbol]
+        guard emit {
+            hydsa::write_file [file join $folder $cell.sch] $schematic_text
+            hydsa::write_file [file join $folder $cell.sym] $symbol_text
+        }
+
+        # netlist
+        set netlist [file join $folder $cell.spice]
+        netlist $folder $rcfile
+        check_netlist $netlist $fingers $kit
+    } on error {message options} {
+        clear $folder
+        return -options $options $message
     }
 
-    # sources
-    file mkdir $folder
-    hydsa::write_file [file join $folder $cell.sch] [schematic $fingers $kit]
-    hydsa::write_file [file join $folder $cell.sym] [symbol]
-
-    # netlist
-    set netlist [file join $folder $cell.spice]
-    netlist $folder $rcfile
-    check_netlist $netlist $fingers $kit
-
-    puts "$cell: $origin"
+    puts "$cell: sizes from $size_file"
     puts "$cell: [llength $fingers] devices in $netlist"
+}
+
+proc hydsa::emit::clear {folder} {
+    variable cell
+    foreach suffix {sch sym spice} {
+        catch {file delete [file join $folder $cell.$suffix]}
+    }
 }
 
 proc hydsa::emit::read_sizes {file} {
@@ -118,8 +136,7 @@ proc hydsa::emit::read_sizes {file} {
 # Every table device needs a size, and a name the table does not know is
 # refused too, because it is most likely a misspelt device that was meant
 # to be resized.
-proc hydsa::emit::expand {sizes file} {
-    set where [expr {[file exists $file] ? $file : "starting sizes"}]
+proc hydsa::emit::expand {sizes where} {
     if {[catch {dict size $sizes}]} {
         fail emit "$where: sizes is not a dict of devices"
     }
@@ -298,10 +315,12 @@ proc hydsa::emit::netlist {folder rcfile} {
     global env
     set netlist [file join $folder $cell.spice]
     set log [file join $folder $cell.xschem.log]
-    file delete $netlist
+    guard emit {
+        file delete $netlist
 
-    # xschem exits 1 without a netlist when HOME has no .xschem
-    file mkdir [file join $env(HOME) .xschem]
+        # xschem exits 1 without a netlist when HOME has no .xschem
+        file mkdir [file join $env(HOME) .xschem]
+    }
 
     set command [list xschem -n -s -q -x --rcfile $rcfile \
         --tcl {set undo_type memory; set lvs_netlist 1} \

@@ -9,8 +9,10 @@ namespace eval hydsa {
     # supply in volts for every accepted kit
     variable kits {sky130A 1.8 ihp-sg13g2 1.2}
 
-    # t_sae is a fixed delay in this release, set for 16 rows only
-    variable rows {16}
+    # The slice is signed off at 16 rows, so only that count writes size.tcl.
+    # The next release's row counts are sized as a study.
+    variable rows 16
+    variable study_rows {32 64}
 }
 
 proc hydsa::fail {command text} {
@@ -21,15 +23,43 @@ proc hydsa::fail {command text} {
     throw {HYDSA REFUSED} "$prefix: $text"
 }
 
-# Write a whole file or leave the old one: a run that fails part way leaves
-# a .partial file, never a cut-off copy under the real name.
+# Write a whole file or leave the old one. The text goes to a .partial file
+# first, so a cut-off copy never stands under the real name, and the .partial
+# file is removed when any step fails. A folder at the real name is refused,
+# because file rename would move the new file into it.
 proc hydsa::write_file {path text} {
+    if {[file exists $path] && ![file isfile $path]} {
+        error "$path is a [file type $path], not a file"
+    }
     file mkdir [file dirname $path]
     set partial $path.partial
-    set channel [open $partial w]
-    puts -nonewline $channel $text
-    close $channel
-    file rename -force $partial $path
+    if {[file exists $partial] && ![file isfile $partial]} {
+        error "$partial is a [file type $partial], not a file"
+    }
+    try {
+        set channel [open $partial w]
+        puts -nonewline $channel $text
+        close $channel
+        unset channel
+        file rename -force $partial $path
+    } on error {message options} {
+        if {[info exists channel]} {
+            catch {close $channel}
+        }
+        catch {file delete $partial}
+        return -options $options $message
+    }
+}
+
+# Run a step that touches files, and refuse with the first line of its error
+proc hydsa::guard {command script} {
+    try {
+        uplevel 1 $script
+    } trap {HYDSA REFUSED} {message options} {
+        return -options $options $message
+    } on error message {
+        fail $command [lindex [split $message \n] 0]
+    }
 }
 
 proc hydsa::main {words} {
@@ -58,6 +88,11 @@ proc hydsa::main {words} {
     } trap {HYDSA REFUSED} message {
         puts stderr $message
         return 2
+    } on error message {
+        # a fault of hydsa itself, not of its input
+        set prefix [expr {$command in $commands ? "hydsa $command" : "hydsa"}]
+        puts stderr "$prefix: internal error: [lindex [split $message \n] 0]"
+        return 1
     }
     return 0
 }

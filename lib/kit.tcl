@@ -45,6 +45,23 @@ namespace eval hydsa::kit {
         cj_ff_um2 cjsw_ff_um cjgate_ff_um
         cj_vdd_ff_um2 cjsw_vdd_ff_um cjgate_vdd_ff_um
     }
+
+    # SKY130 1.8 V ranges: kits/sky130A.tcl at every corner with 1.3x room, each bound within 10x of every value
+    variable ranges {
+        nfet {
+            vt_v {0.3 1.2} k_ua {20 200} alpha {0.75 2.0} fit_pct {0.5 15} klin_ua {40 500}
+            gm_us {60 600} id_ua {8 60} cg_ff_um2 {4 12} cov_ff_um {0.1 0.6}
+            cj_ff_um2 {0.3 3} cjsw_ff_um {0.012 0.2} cjgate_ff_um {0.06 0.6}
+            cj_vdd_ff_um2 {0.25 2} cjsw_vdd_ff_um {0.012 0.12} cjgate_vdd_ff_um {0.02 0.2}
+        }
+        pfet {
+            vt_v {0.3 1.2} k_ua {7 70} alpha {0.75 2.0} fit_pct {2 15} klin_ua {10 100}
+            gm_us {20 200} id_ua {2 40} cg_ff_um2 {4 12} cov_ff_um {0.03 0.3}
+            cj_ff_um2 {0.15 2} cjsw_ff_um {0.03 0.4} cjgate_ff_um {0.05 0.5}
+            cj_vdd_ff_um2 {0.15 1.5} cjsw_vdd_ff_um {0.025 0.25} cjgate_vdd_ff_um {0.015 0.15}
+        }
+        mismatch {nfet_mv_um {3 40} pfet_mv_um {3 40}}
+    }
 }
 
 proc hydsa::kit {options} {
@@ -688,5 +705,51 @@ proc hydsa::kit::load {pdk {folder ""}} {
     if {[dict get $kit pdk] ne $pdk} {
         fail "" "$name: the kit is [dict get $kit pdk], not $pdk"
     }
+    set problem [out_of_range $kit]
+    if {$problem ne ""} {
+        fail "" "$name: $problem"
+    }
     return $kit
+}
+
+# The first constant outside its range, or "". Only the keys present are held,
+# so a kit with fewer keys (tests/cases/kit_provisional.tcl) passes the same
+# check. The samples and seed of the mismatch run are settings, not constants
+# of the devices, so they are held to whole numbers only.
+proc hydsa::kit::out_of_range {kit} {
+    variable ranges
+    set places {}
+    if {[dict exists $kit corners] && ![catch {dict keys [dict get $kit corners]} corners]} {
+        foreach corner $corners {
+            foreach type {nfet pfet} {
+                lappend places [list corners $corner $type] [dict get $ranges $type]
+            }
+        }
+    }
+    lappend places mismatch [dict get $ranges mismatch]
+    foreach {place table} $places {
+        if {![dict exists $kit {*}$place] || [catch {dict size [dict get $kit {*}$place]}]} {
+            continue
+        }
+        set part [dict get $kit {*}$place]
+        dict for {key range} $table {
+            if {![dict exists $part $key]} {
+                continue
+            }
+            lassign $range least most
+            set value [dict get $part $key]
+            if {![string is double -strict $value] || $value < $least || $value > $most} {
+                return "[join $place] $key is $value, outside its range of $least to $most"
+            }
+        }
+    }
+    foreach {key least} {samples 30 seed 0} {
+        if {[dict exists $kit mismatch $key]} {
+            set value [dict get $kit mismatch $key]
+            if {![string is entier -strict $value] || $value < $least} {
+                return "mismatch $key is $value, not a whole number of $least or more"
+            }
+        }
+    }
+    return ""
 }

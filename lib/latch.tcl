@@ -65,7 +65,7 @@ proc hydsa::latch::sizes {{file ""}} {
 proc hydsa::latch::size_file_values {file} {
     # A size file is read, not run: it may hold comments and commands of the
     # form set NAME {...}, and nothing else, so a broken file cannot hang us.
-    if {![file readable $file]} {
+    if {![file isfile $file] || ![file readable $file]} {
         error "no size file $file"
     }
     set channel [open $file]

@@ -16,56 +16,114 @@ namespace eval hydsa::layout {
 
 proc hydsa::layout {options} {
     set dir [dict get $options -magic]
-    set kit_dir [file join $dir sky130A]
-    set size_file [file join $kit_dir size.tcl]
-    if {[file exists $size_file]} {
-        set sizes [latch::sizes $size_file]
-        puts "hydsa layout: sizes from $size_file"
-    } else {
-        set sizes [latch::sizes]
-        puts "hydsa layout: starting sizes"
+    set folder [file join $dir sky130A]
+    set size_file [file join $folder size.tcl]
+    if {[file exists $folder] && ![file isdirectory $folder]} {
+        fail layout "$folder is not a folder"
     }
+
+    # A refusal removes the cell of an earlier run too, so no later step takes it for fresh.
     try {
-        set script [layout::sa_latch $sizes]
-    } on error message {
-        fail layout $message
+        if {![file isfile $size_file]} {
+            fail layout "no $size_file, size the latch with hydsa size -pdk sky130A -rows 16 -mux 4 -split 0.1,\
+                which writes build/sa_col4/sky130A/size.tcl"
+        }
+        try {
+            set sizes [latch::sizes $size_file]
+            set script [layout::sa_latch $sizes]
+        } on error message {
+            fail layout "$size_file: [lindex [split $message \n] 0]"
+        }
+        puts "hydsa layout: sizes from $size_file"
+        layout::run_magic $folder $script sa_latch
+    } on error {message options} {
+        layout::clear $folder sa_latch
+        return -options $options $message
     }
-    file mkdir $kit_dir
-    set path [file join $kit_dir sa_latch_layout.tcl]
-    set channel [open $path w]
-    puts $channel $script
-    close $channel
-    layout::run_magic $kit_dir sa_latch_layout.tcl sa_latch
 }
 
+proc hydsa::layout::clear {folder cell} {
+    foreach suffix {mag gds lef} {
+        catch {file delete [file join $folder $cell.$suffix]}
+    }
+}
+
+# Magic runs the script in a scratch folder of its own, so it draws the cell
+# from nothing and never loads a .mag of an earlier run. The .mag, GDS and LEF
+# move into the folder only when Magic loaded sky130A, DRC is clean and all
+# three are there. The script and Magic's log move there in any case.
 proc hydsa::layout::run_magic {folder script cell} {
-    if {![info exists ::env(PDK_ROOT)]} {
+    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
         hydsa::fail layout "PDK_ROOT is not set"
     }
     set rc [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
-    set here [pwd]
-    cd $folder
-    try {
-        set status [catch {
-            exec magic -dnull -noconsole -rcfile $rc $script < /dev/null > $cell.magic.log 2>@1
-        } message]
-    } finally {
-        cd $here
+    if {![file isfile $rc]} {
+        hydsa::fail layout "no Magic setup for sky130A at $rc"
     }
+    if {[auto_execok magic] eq ""} {
+        hydsa::fail layout "magic is not on PATH"
+    }
+
+    set scratch [file join $folder $cell.scratch]
     set log [file join $folder $cell.magic.log]
-    set text ""
-    if {[file exists $log]} {
-        set channel [open $log]
-        set text [read $channel]
-        close $channel
-    }
-    foreach suffix {mag gds lef} {
-        if {![file exists [file join $folder $cell.$suffix]]} {
-            hydsa::fail layout "Magic wrote no $cell.$suffix, see $log"
+    try {
+        hydsa::guard layout {
+            file delete -force $scratch $log
+            file mkdir $scratch
+            set channel [open [file join $scratch ${cell}_layout.tcl] w]
+            puts $channel $script
+            close $channel
         }
-    }
-    if {![regexp -line {^drc: 0 kinds$} $text]} {
-        hydsa::fail layout "Magic's DRC of $cell is not clean, see $log"
+
+        set here [pwd]
+        cd $scratch
+        try {
+            catch {exec magic -dnull -noconsole -rcfile $rc ${cell}_layout.tcl < /dev/null > $cell.magic.log 2>@1}
+        } finally {
+            cd $here
+        }
+
+        set text ""
+        hydsa::guard layout {
+            foreach name [list ${cell}_layout.tcl $cell.magic.log] {
+                if {[file isfile [file join $scratch $name]]} {
+                    file rename -force [file join $scratch $name] [file join $folder $name]
+                }
+            }
+            if {[file isfile $log]} {
+                set channel [open $log]
+                set text [read $channel]
+                close $channel
+            }
+        }
+
+        if {![regexp -line {^tech: (.*)$} $text -> tech]} {
+            hydsa::fail layout "Magic did not say which technology it loaded, see $log"
+        }
+        if {$tech ne "sky130A"} {
+            hydsa::fail layout "Magic loaded the technology $tech, not sky130A, see $log"
+        }
+        foreach suffix {mag gds lef} {
+            set path [file join $scratch $cell.$suffix]
+            if {![file isfile $path] || [file size $path] == 0} {
+                hydsa::fail layout "Magic left $cell.$suffix missing or empty, see $log"
+            }
+        }
+        if {![regexp -line {^drc: 0 kinds$} $text]} {
+            hydsa::fail layout "Magic's DRC of $cell is not clean, see $log"
+        }
+
+        # the .mag last, as make takes it for the whole cell
+        hydsa::guard layout {
+            foreach suffix {gds lef mag} {
+                file rename -force [file join $scratch $cell.$suffix] [file join $folder $cell.$suffix]
+            }
+        }
+    } on error {message options} {
+        clear $folder $cell
+        return -options $options $message
+    } finally {
+        catch {file delete -force $scratch}
     }
     puts "hydsa layout: $cell.mag, $cell.gds and $cell.lef in $folder"
 }
@@ -723,6 +781,7 @@ proc hydsa::layout::script {cell} {
     variable labels
     set lines [list \
         "# $cell, generated by hydsa layout -magic; edit lib/layout.tcl instead" \
+        {puts "tech: [tech name]"} \
         "drc off" "snap internal" "load $cell -silent" "select top cell" "erase *"]
     foreach layer {nwell ndiff pdiff psd nsd poly ndc pdc psc nsc pc li mcon m1 via1 m2 via2 m3} {
         foreach s $shapes {
@@ -740,8 +799,10 @@ proc hydsa::layout::script {cell} {
             lappend lines "select clear" "findlabel $name" "port make [incr index]"
         }
     }
+    # DRC lists only the errors under the box, and an error region of an edge
+    # shape can lie outside the cell, so the box is grown past it.
     lappend lines \
-        "drc style drc(full)" "drc on" "select top cell" "drc check" "drc catchup" \
+        "drc style drc(full)" "drc on" "select top cell" "box grow c 1um" "drc check" "drc catchup" \
         {set errors [drc listall why]} \
         {puts "drc: [expr {[llength $errors] / 2}] kinds"} \
         {foreach {why boxes} $errors { puts "drc error: $why"; foreach b [lrange $boxes 0 5] { puts "    at $b" } }} \

@@ -83,44 +83,63 @@ namespace eval hydsa::size {
 
 proc hydsa::size {options} {
     dict with options {}
-    set cells [size::cells ${-pdk}]
-    lassign [size::kit ${-pdk}] kit source
-    set vdd [dict get $kit vdd]
-
-    if {${-cbl} eq "auto"} {
-        set cbl auto
-    } else {
-        set cbl [expr {${-cbl} * 1e15}]
-    }
-    set setup [dict create rows ${-rows} split ${-split} cbl $cbl vdd $vdd]
-
-    set served [expr {${-rows} in $::hydsa::rows}]
     set path [file join build sa_col4 ${-pdk} size.tcl]
-    set start [latch::sizes]
-    dict for {name count} $size::drawn {
-        if {[dict get $start $name fingers] != $count || [dict get $start $name l] != 0.15} {
-            fail size "the starting size of $name is [dict get $start $name], the layout draws $count fingers of L = 0.15"
-        }
+
+    # Only 16 rows with the bitcell's own C_bl write size.tcl, every other run is a study
+    set notes {}
+    set study {}
+    if {${-rows} != $::hydsa::rows} {
+        lappend study "at ${-rows} rows"
+        lappend notes "The slice is signed off at $::hydsa::rows rows only, so $path is not written."
     }
+    if {${-cbl} ne "auto"} {
+        lappend study "with C_bl given as [format %g ${-cbl}] fF"
+        lappend notes "The sizes are signed off with C_bl from the bitcell only, so $path is not written."
+    }
+    set served [expr {[llength $study] == 0}]
+
+    # A refused run leaves no size.tcl of an earlier run, which make would take for fresh
     try {
-        lassign [size::choose $kit $cells $setup $start] sizes steps
-        set result [size::evaluate $kit $cells $setup $sizes]
-        set before [size::evaluate $kit $cells $setup $start]
-        set text [size::report $kit $source $cells $setup $start $sizes $steps $result $before]
-        if {$served} {
-            set file [size::file_text $options $source $sizes $result]
+        set cells [size::cells ${-pdk}]
+        lassign [size::kit ${-pdk}] kit source
+        set problem [kit::out_of_range $kit]
+        if {$problem ne ""} {
+            fail size "$source: $problem"
+        }
+        set setup [dict create rows ${-rows} split ${-split} cbl ${-cbl} vdd [dict get $kit vdd]]
+
+        set start [latch::sizes]
+        dict for {name count} $size::drawn {
+            if {[dict get $start $name fingers] != $count || [dict get $start $name l] != 0.15} {
+                fail size "the starting size of $name is [dict get $start $name], the layout draws $count fingers of L = 0.15"
+            }
+        }
+        try {
+            lassign [size::choose $kit $cells $setup $start] sizes steps
+            set result [size::evaluate $kit $cells $setup $sizes]
+            set before [size::evaluate $kit $cells $setup $start]
+            set text [size::report $kit $source $cells $setup $start $sizes $steps $result $before]
+            if {$served} {
+                set file [size::file_text $options $source $sizes $result]
+            }
+        } trap {HYDSA REFUSED} {message options} {
+            return -options $options $message
+        } on error message {
+            fail size "hand equations with $source: [lindex [split $message \n] 0]"
+        }
+
+        if {!$served} {
+            set text [list "Study [join $study { }], nothing is written." {*}[linsert $text 2 {*}$notes]]
+        } elseif {[size::write $path $file]} {
+            lappend text "" "sizes and figures written to $path"
+        } else {
+            lappend text "" "sizes and figures in $path are unchanged"
         }
     } trap {HYDSA REFUSED} {message options} {
+        if {$served && [file isfile $path]} {
+            catch {file delete $path}
+        }
         return -options $options $message
-    } on error message {
-        fail size "hand equations with $source: [lindex [split $message \n] 0]"
-    }
-
-    if {$served} {
-        size::write $path $file
-        lappend text "" "sizes and figures written to $path"
-    } else {
-        set text [linsert $text 2 "The slice is signed off at 16 rows only, so $path is not written."]
     }
     puts [join $text \n]
 }
@@ -897,10 +916,21 @@ proc hydsa::size::file_text {options source sizes result} {
     return [join $lines \n]\n
 }
 
+# The file is left as it is when its text stays the same, so its time does not
+# move and make rebuilds the latch core only on a real change. Gives 1 when written.
 proc hydsa::size::write {path text} {
     try {
+        if {[file isfile $path]} {
+            set channel [open $path r]
+            set old [read $channel]
+            close $channel
+            if {$old eq $text} {
+                return 0
+            }
+        }
         hydsa::write_file $path $text
     } on error message {
-        fail size "cannot write $path: $message"
+        fail size "cannot write [file tail $path]: [lindex [split $message \n] 0]"
     }
+    return 1
 }

@@ -37,12 +37,22 @@ proc emit_clear {} {
     file delete -force {*}[lmap name [emit_contents $::emit_work] {file join $::emit_work $name}]
 }
 
+# Root writes into read-only folders, so the tests of those run hydsa as nobody.
+set emit_prefix {}
+proc emit_unprivileged {} {
+    if {[exec id -u] == 0} {
+        return {setpriv --reuid=65534 --regid=65534 --clear-groups}
+    }
+}
+
 # Run hydsa in the work folder and give back its status, stdout lines and stderr lines.
 proc emit_run {args} {
     lassign [chan pipe] errors_in errors_out
     set here [pwd]
     cd $::emit_work
-    set status [catch {exec [info nameofexecutable] [file join $::emit_repo hydsa] {*}$args 2>@ $errors_out} output options]
+    set status [catch {
+        exec {*}$::emit_prefix [info nameofexecutable] [file join $::emit_repo hydsa] {*}$args 2>@ $errors_out
+    } output options]
     cd $here
     close $errors_out
     set errors [read $errors_in]
@@ -132,15 +142,15 @@ proc emit_fake_xschem {body} {
 
 set emit_netlist [file join $emit_work out sky130A sa_latch.spice]
 
-# emit with the starting sizes
+# emit with a size file of the starting sizes
 emit_clear
-file mkdir [file join $emit_work out]
+emit_sizes_file $emit_start
 set emit_first [emit_run emit -xschem out]
 
 test emit-1.1 {starting sizes: status, output and files} -body {
     list [lindex $emit_first 0] [lindex $emit_first 1] [lindex $emit_first 2] \
         [emit_contents [file join $emit_work out sky130A]] [file isdirectory [file join $emit_home .xschem]]
-} -match glob -result [list 0 [list {sa_latch: starting sizes*} "sa_latch: $emit_count devices in *sa_latch.spice"] {} {sa_latch.sch sa_latch.spice sa_latch.sym sa_latch.xschem.log} 1]
+} -match glob -result [list 0 [list {sa_latch: sizes from out/sky130A/size.tcl} "sa_latch: $emit_count devices in *sa_latch.spice"] {} {sa_latch.sch sa_latch.spice sa_latch.sym sa_latch.xschem.log size.tcl} 1]
 
 # Checks on the netlist, each giving back what is wrong
 proc emit_port_lines {file} {
@@ -323,7 +333,7 @@ set emit_faults {
 foreach {emit_name emit_title emit_message emit_body} $emit_faults {
     test $emit_name $emit_title -setup {
         emit_clear
-        file mkdir [file join $emit_work out]
+        emit_sizes_file $emit_start
         emit_fake_xschem $emit_body
         set env(PATH) $emit_bin:[dict get $emit_saved_env PATH]
     } -body {
@@ -332,6 +342,75 @@ foreach {emit_name emit_title emit_message emit_body} $emit_faults {
         set env(PATH) [dict get $emit_saved_env PATH]
     } -match glob -result [list 2 {} [list "hydsa emit: $emit_message"] 0]
 }
+
+# refusals remove the outputs of an earlier run
+proc emit_earlier {} {
+    file mkdir [file join $::emit_work out sky130A]
+    foreach suffix {sch sym spice} {
+        emit_write [file join $::emit_work out sky130A sa_latch.$suffix] "earlier run\n"
+    }
+}
+
+test emit-5.1 {no size.tcl: refused, naming hydsa size, earlier outputs removed} -setup {
+    emit_clear
+    emit_earlier
+} -body {
+    list {*}[emit_run emit -xschem out] [emit_contents [file join $emit_work out sky130A]]
+} -match glob -result {2 {} {{hydsa emit: no out/sky130A/size.tcl, size the latch with hydsa size -pdk sky130A -rows 16 -mux 4 -split 0.1*}} {}}
+
+test emit-5.2 {a size.tcl cut off halfway: refused, earlier outputs removed} -setup {
+    emit_clear
+    emit_earlier
+    set emit_text [list set sizes $emit_start]
+    emit_write [file join $emit_work out sky130A size.tcl] [string range $emit_text 0 [expr {[string length $emit_text] / 2}]]
+} -body {
+    list {*}[emit_run emit -xschem out] [emit_contents [file join $emit_work out sky130A]]
+} -match glob -result {2 {} {{hydsa emit: out/sky130A/size.tcl: *}} size.tcl}
+
+test emit-5.3 {xschem fails: earlier schematic, symbol and netlist removed} -setup {
+    emit_clear
+    emit_earlier
+    emit_sizes_file $emit_start
+    emit_fake_xschem {exit 1}
+    set env(PATH) $emit_bin:[dict get $emit_saved_env PATH]
+} -body {
+    list {*}[emit_run emit -xschem out] [emit_contents [file join $emit_work out sky130A]]
+} -cleanup {
+    set env(PATH) [dict get $emit_saved_env PATH]
+} -match glob -result {2 {} {{hydsa emit: xschem failed*}} {sa_latch.xschem.log size.tcl}}
+
+test emit-5.4 {DIR/sky130A is a file} -setup {
+    emit_clear
+    file mkdir [file join $emit_work out]
+    emit_write [file join $emit_work out sky130A] "a file\n"
+} -body {
+    list {*}[emit_run emit -xschem out] [emit_read [file join $emit_work out sky130A]] [emit_contents [file join $emit_work out]]
+} -result {2 {} {{hydsa emit: out/sky130A is not a folder}} {a file
+} sky130A}
+
+test emit-5.5 {read-only DIR/sky130A: one line, no .partial file} -setup {
+    emit_clear
+    emit_sizes_file $emit_start
+    file attributes [file join $emit_work out sky130A] -permissions 0555
+    set emit_prefix [emit_unprivileged]
+} -body {
+    list {*}[emit_run emit -xschem out] [emit_contents [file join $emit_work out sky130A]]
+} -cleanup {
+    set emit_prefix {}
+    file attributes [file join $emit_work out sky130A] -permissions 0755
+} -match glob -result {2 {} {{hydsa emit: *sa_latch.sch.partial*permission denied}} size.tcl}
+
+test emit-5.6 {read-only DIR without sky130A: refused for the missing size.tcl} -setup {
+    emit_clear
+    file mkdir [file join $emit_work out]
+    file attributes [file join $emit_work out] -permissions 0555
+    set emit_prefix [emit_unprivileged]
+} -body {
+    list {*}[emit_run emit -xschem out] [emit_contents [file join $emit_work out]]
+} -cleanup {
+    set emit_prefix {}
+    file attributes [file join $emit_work out] -permissions 0755
+} -match glob -result {2 {} {{hydsa emit: no out/sky130A/size.tcl*}} {}}
 
 # Restore the variables one by one, because unsetting the whole env array
 # would cut it loose from the real environment for every later test file.

@@ -132,4 +132,204 @@ foreach {layout_case layout_scale} {3.2 0.6 3.3 1.6} {
     } -result {{drc: 0 kinds}}
 }
 
+# Refusals and stale outputs of hydsa layout
+
+set layout_hydsa [file join [file dirname [file normalize [info script]]] .. hydsa]
+set layout_cases [file join [file dirname [file normalize [info script]]] cases]
+
+proc layout_contents {folder} {
+    lsort [lmap name [glob -nocomplain -tails -directory $folder * .*] {
+        if {$name in {. ..}} continue
+        set name
+    }]
+}
+
+proc layout_write {path text} {
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+proc layout_read {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# Root writes into read-only folders, so the tests of those run hydsa as nobody.
+proc layout_unprivileged {} {
+    if {[exec id -u] == 0} {
+        return {setpriv --reuid=65534 --regid=65534 --clear-groups}
+    }
+}
+
+# Run hydsa layout -magic on a folder, with env arguments and a command prefix,
+# and give back the status and what it printed, less the line naming the size file.
+proc layout_run {dir {environment {}} {prefix {}}} {
+    lassign [chan pipe] errors_in errors_out
+    set status [catch {
+        exec {*}$prefix env {*}$environment [info nameofexecutable] $::layout_hydsa layout -magic $dir \
+            >@ $errors_out 2>@ $errors_out
+    } message options]
+    close $errors_out
+    set lines [lsearch -all -inline -not [split [string trimright [read $errors_in] \n] \n] {hydsa layout: sizes from *}]
+    close $errors_in
+    if {$status} {
+        set code [dict get $options -errorcode]
+        set status [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : "error $message"}]
+    }
+    list $status $lines
+}
+
+# a folder with a size file of the starting sizes and an earlier cell in DIR/sky130A
+proc layout_folder {name {sizes ""}} {
+    set dir [makeDirectory $name]
+    if {$sizes eq ""} {
+        set sizes [list set sizes $::hydsa::latch::start_sizes]\n
+    }
+    layout_write [file join $dir sky130A size.tcl] $sizes
+    foreach suffix {mag gds lef} {
+        layout_write [file join $dir sky130A sa_latch.$suffix] "earlier run\n"
+    }
+    return $dir
+}
+
+test layout-4.1 {no size.tcl: refused, naming hydsa size, earlier cell removed} -setup {
+    set layout_dir [layout_folder layout_unsized]
+    file delete [file join $layout_dir sky130A size.tcl]
+} -body {
+    list {*}[layout_run $layout_dir] [layout_contents [file join $layout_dir sky130A]]
+} -cleanup {
+    removeDirectory layout_unsized
+} -match glob -result {2 {{hydsa layout: no */sky130A/size.tcl, size the latch with hydsa size -pdk sky130A -rows 16 -mux 4 -split 0.1*}} {}}
+
+test layout-4.2 {a size.tcl cut off halfway: one line, earlier cell removed} -setup {
+    set layout_text [list set sizes $::hydsa::latch::start_sizes]
+    set layout_dir [layout_folder layout_cut [string range $layout_text 0 [expr {[string length $layout_text] / 2}]]]
+} -body {
+    list {*}[layout_run $layout_dir] [layout_contents [file join $layout_dir sky130A]]
+} -cleanup {
+    removeDirectory layout_cut
+} -match glob -result {2 {{hydsa layout: */size.tcl: *not complete}} size.tcl}
+
+test layout-4.3 {DIR/sky130A is a file} -setup {
+    set layout_dir [makeDirectory layout_file]
+    layout_write [file join $layout_dir sky130A] "a file\n"
+} -body {
+    list {*}[layout_run $layout_dir] [layout_read [file join $layout_dir sky130A]]
+} -cleanup {
+    removeDirectory layout_file
+} -match glob -result {2 {{hydsa layout: */sky130A is not a folder}} {a file
+}}
+
+test layout-4.4 {read-only DIR/sky130A: one line, no scratch folder left} -setup {
+    set layout_dir [layout_folder layout_locked]
+    foreach layout_suffix {mag gds lef} {
+        file delete [file join $layout_dir sky130A sa_latch.$layout_suffix]
+    }
+    file attributes [file join $layout_dir sky130A] -permissions 0555
+} -body {
+    list {*}[layout_run $layout_dir {} [layout_unprivileged]] [layout_contents [file join $layout_dir sky130A]]
+} -cleanup {
+    file attributes [file join $layout_dir sky130A] -permissions 0755
+    removeDirectory layout_locked
+} -match glob -result {2 {{hydsa layout: *sa_latch.scratch*permission denied}} size.tcl}
+
+test layout-4.5 {read-only DIR without sky130A: refused for the missing size.tcl} -setup {
+    set layout_dir [makeDirectory layout_bare]
+    file attributes $layout_dir -permissions 0555
+} -body {
+    list {*}[layout_run $layout_dir {} [layout_unprivileged]] [layout_contents $layout_dir]
+} -cleanup {
+    file attributes $layout_dir -permissions 0755
+    removeDirectory layout_bare
+} -match glob -result {2 {{hydsa layout: no */sky130A/size.tcl*}} {}}
+
+test layout-5.1 {PDK_ROOT without sky130A: refused before Magic runs} -setup {
+    set layout_dir [layout_folder layout_nopdk]
+    set layout_pdk [makeDirectory layout_pdk_empty]
+} -body {
+    list {*}[layout_run $layout_dir [list PDK_ROOT=$layout_pdk]] [layout_contents [file join $layout_dir sky130A]]
+} -cleanup {
+    removeDirectory layout_nopdk
+    removeDirectory layout_pdk_empty
+} -match glob -result {2 {{hydsa layout: no Magic setup for sky130A at */sky130A/libs.tech/magic/sky130A.magicrc}} size.tcl}
+
+test layout-5.2 {a magicrc that loads no sky130A: refused on the technology} -setup {
+    set layout_dir [layout_folder layout_minimum]
+    set layout_pdk [makeDirectory layout_pdk_minimum]
+    layout_write [file join $layout_pdk sky130A libs.tech magic sky130A.magicrc] ""
+} -body {
+    list {*}[layout_run $layout_dir [list PDK_ROOT=$layout_pdk]] [layout_contents [file join $layout_dir sky130A]]
+} -cleanup {
+    removeDirectory layout_minimum
+    removeDirectory layout_pdk_minimum
+} -match glob -result {2 {{hydsa layout: Magic loaded the technology minimum, not sky130A, see *sa_latch.magic.log}} {sa_latch.magic.log sa_latch_layout.tcl size.tcl}}
+
+# An earlier .mag with a label of its own must not reach the new cell.
+set layout_dir [layout_folder layout_fresh]
+layout_write [file join $layout_dir sky130A sa_latch.mag] \
+    "magic\ntech sky130A\nmagscale 1 2\ntimestamp 0\n<< metal1 >>\nrect 0 0 100 100\n<< labels >>\nrlabel metal1 0 0 100 100 0 stale_label\n<< end >>\n"
+set layout_fresh [layout_run $layout_dir]
+
+test layout-5.3 {a run over an earlier cell: status, files and Magic's technology} -body {
+    set layout_log [layout_read [file join $layout_dir sky130A sa_latch.magic.log]]
+    list {*}$layout_fresh [layout_contents [file join $layout_dir sky130A]] \
+        [regexp -all -inline -line {^(?:tech|drc): .*$} $layout_log]
+} -match glob -result {0 {{hydsa layout: sa_latch.mag, sa_latch.gds and sa_latch.lef in *}} {sa_latch.gds sa_latch.lef sa_latch.mag sa_latch.magic.log sa_latch_layout.tcl size.tcl} {{tech: sky130A} {drc: 0 kinds}}}
+
+test layout-5.4 {the cell is drawn from nothing, not from the earlier .mag} -body {
+    set layout_mag [layout_read [file join $layout_dir sky130A sa_latch.mag]]
+    list [regexp {stale_label} $layout_mag] [regexp -line {^rlabel metal1 .* sae$} $layout_mag] \
+        [lmap layout_suffix {mag gds lef} {expr {[file size [file join $layout_dir sky130A sa_latch.$layout_suffix]] > 1000}}]
+} -result {0 1 {1 1 1}}
+removeDirectory layout_fresh
+
+# run_magic on small scripts of our own, cell layout_case
+proc layout_magic {script} {
+    set folder [file join [temporaryDirectory] layout_magic]
+    file delete -force $folder
+    file mkdir $folder
+    foreach suffix {mag gds lef} {
+        layout_write [file join $folder layout_case.$suffix] "earlier run\n"
+    }
+    set status [catch {hydsa::layout::run_magic $folder $script layout_case} message]
+    set result [list $status $message [layout_contents $folder]]
+    file delete -force $folder
+    return $result
+}
+
+set layout_clean [layout_read [file join $layout_cases layout_clean.tcl]]
+
+test layout-6.1 {a DRC-clean cell moves into the folder} -body {
+    layout_magic $layout_clean
+} -match glob -output {hydsa layout: layout_case.mag, layout_case.gds and layout_case.lef in *} \
+    -result {0 {} {layout_case.gds layout_case.lef layout_case.mag layout_case.magic.log layout_case_layout.tcl}}
+
+test layout-6.2 {a DRC error: refused, the earlier cell removed} -body {
+    layout_magic [layout_read [file join $layout_cases layout_drc_error.tcl]]
+} -match glob -result {1 {hydsa layout: Magic's DRC of layout_case is not clean, see *layout_case.magic.log} {layout_case.magic.log layout_case_layout.tcl}}
+
+test layout-6.3 {no GDS: refused} -body {
+    layout_magic [string map {"gds write layout_case.gds" ""} $layout_clean]
+} -match glob -result {1 {hydsa layout: Magic left layout_case.gds missing or empty, see *} {layout_case.magic.log layout_case_layout.tcl}}
+
+test layout-6.4 {an empty LEF: refused} -body {
+    layout_magic [string map {"lef write layout_case.lef" "close \[open layout_case.lef w\]"} $layout_clean]
+} -match glob -result {1 {hydsa layout: Magic left layout_case.lef missing or empty, see *} {layout_case.magic.log layout_case_layout.tcl}}
+
+test layout-6.5 {no technology line: refused} -body {
+    layout_magic [string map {{puts "tech: [tech name]"} ""} $layout_clean]
+} -match glob -result {1 {hydsa layout: Magic did not say which technology it loaded, see *} {layout_case.magic.log layout_case_layout.tcl}}
+
+test layout-6.6 {a script that stops on its first line: refused} -body {
+    layout_magic "no_such_command\n$layout_clean"
+} -match glob -result {1 {hydsa layout: Magic did not say which technology it loaded, see *} {layout_case.magic.log layout_case_layout.tcl}}
+
+test layout-6.7 {the generated script prints the technology before it draws} -body {
+    lrange [split [hydsa::layout::sa_latch [hydsa::latch::sizes]] \n] 1 2
+} -result {{puts "tech: [tech name]"} {drc off}}
+
 cleanupTests

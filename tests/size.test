@@ -457,18 +457,123 @@ test size-rows-16-no-note {no note at 16 rows} -body {
 
 # The given bus replaces C_bl, and the bare discharge time scales with it
 
-test size-cbl-5p {C_bl and the discharge to VDD/2 by the ratio 5 pF / C_bl} -body {
+test size-cbl-5p {C_bl and the discharge to VDD/2 by the ratio 5 pF / C_bl, as a study} -body {
     lassign [size_run $size_kit -pdk sky130A -rows 16 -mux 4 -split 0.1 -cbl 5p] size_status size_errors size_output size_made size_same
-    set size_given [size_figures [size_file]]
     set size_result [list $size_status]
     foreach size_corner {tt ss_hot ff_cold} {
         set size_auto_c [dict get $size_auto_figures c_bl_ff $size_corner]
-        set size_ratio [expr {[dict get $size_given t_bl_half_ps $size_corner] / [dict get $size_auto_figures t_bl_half_ps $size_corner]}]
-        lappend size_result [format %.2f [dict get $size_given c_bl_ff $size_corner]] \
-            [expr {abs($size_ratio / (5000.0 / $size_auto_c) - 1) < 1e-3}]
+        regexp -line "^  C_bl $size_corner += +(\[0-9.\]+) fF, given by -cbl" $size_output -> size_given_c
+        regexp -line "^  t_bl $size_corner += .* = (\[0-9.\]+) ps to VDD/2, with" $size_output -> size_given_half
+        set size_ratio [expr {$size_given_half / [dict get $size_auto_figures t_bl_half_ps $size_corner]}]
+        lappend size_result $size_given_c [expr {abs($size_ratio / (5000.0 / $size_auto_c) - 1) < 1e-3}]
     }
-    lappend size_result [regexp -line {^  C_bl tt += 5000.00 fF, given by -cbl} $size_output]
-} -result {0 5000.00 1 5000.00 1 5000.00 1 1}
+    lappend size_result [regexp -line {^  C_bl tt += 5000.00 fF, given by -cbl} $size_output] \
+        $size_made [lindex [split $size_output \n] 0]
+} -result {0 5000.00 1 5000.00 1 5000.00 1 1 {} {Study with C_bl given as 5000 fF, nothing is written.}}
+
+# Studies, and a size.tcl that only changes with its text
+
+# Run hydsa size in the scratch folder as it is: status, stderr lines and stdout
+proc size_again {kit args} {
+    lassign [chan pipe] errors_in errors_out
+    lassign [chan pipe] output_in output_out
+    set here [pwd]
+    cd $::size_scratch
+    try {
+        set status [catch {
+            exec env HYDSA_KIT_FILE=$kit [info nameofexecutable] [file join $::size_repo hydsa] size {*}$args \
+                >@ $output_out 2>@ $errors_out
+        } message options]
+    } finally {
+        cd $here
+    }
+    close $errors_out
+    close $output_out
+    set errors [string trimright [read $errors_in] \n]
+    set output [read $output_in]
+    close $errors_in
+    close $output_in
+    if {$status} {
+        set code [dict get $options -errorcode]
+        set status [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : "error $message"}]
+    }
+    list $status [expr {$errors eq "" ? {} : [split $errors \n]}] $output
+}
+
+proc size_text {} {
+    set channel [open [size_file]]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+test size-study-first-line {every run but 16 rows with -cbl auto is a study, and says so first} -body {
+    lmap size_words {{-rows 32} {-rows 64} {-rows 64 -cbl 5p} {-rows 16 -cbl 13.5f}} {
+        lassign [size_run $size_kit -pdk sky130A -mux 4 -split 0.1 {*}$size_words] size_status size_errors size_output size_made
+        list $size_status $size_errors [lindex [split $size_output \n] 0] $size_made
+    }
+} -result {{0 {} {Study at 32 rows, nothing is written.} {}} {0 {} {Study at 64 rows, nothing is written.} {}} {0 {} {Study at 64 rows with C_bl given as 5000 fF, nothing is written.} {}} {0 {} {Study with C_bl given as 13.5 fF, nothing is written.} {}}}
+
+test size-study-keeps-file {a study leaves an earlier size.tcl as it was} -setup {
+    size_run $size_kit -pdk sky130A -rows 16 -mux 4 -split 0.1
+    file mtime [size_file] 1000000000
+    set size_before [size_text]
+} -body {
+    set size_runs [list [lindex [size_again $size_kit -pdk sky130A -rows 32 -mux 4 -split 0.1] 0] \
+        [lindex [size_again $size_kit -pdk sky130A -rows 16 -mux 4 -split 0.1 -cbl 5p] 0]]
+    list {*}$size_runs [file mtime [size_file]] [expr {[size_text] eq $size_before}]
+} -result {0 0 1000000000 1}
+
+test size-file-unchanged {the same text leaves size.tcl and its time alone, another split rewrites it} -setup {
+    size_run $size_kit -pdk sky130A -rows 16 -mux 4 -split 0.1
+    file mtime [size_file] 1000000000
+    set size_before [size_text]
+} -body {
+    set size_same [size_again $size_kit -pdk sky130A -rows 16 -mux 4 -split 100mV]
+    set size_result [list [lindex $size_same 0] [file mtime [size_file]] \
+        [regexp -line {^sizes and figures in build/sa_col4/sky130A/size.tcl are unchanged$} [lindex $size_same 2]]]
+    set size_other [size_again $size_kit -pdk sky130A -rows 16 -mux 4 -split 0.12]
+    lappend size_result [lindex $size_other 0] [expr {[file mtime [size_file]] != 1000000000}] \
+        [lindex [split [size_text] \n] 0] \
+        [regexp -line {^sizes and figures written to build/sa_col4/sky130A/size.tcl$} [lindex $size_other 2]]
+    size_again $size_kit -pdk sky130A -rows 16 -mux 4 -split 0.1
+    lappend size_result [expr {[size_text] eq $size_before}]
+} -result {0 1000000000 1 0 1 {# generated by hydsa size -pdk sky130A -rows 16 -mux 4 -split 0.12 -cbl auto} 1 1}
+
+test size-refuse-folder {size.tcl is a folder: one line, nothing said written, no .partial file} -setup {
+    file delete -force [file join $size_scratch build]
+    file mkdir [size_file]
+} -body {
+    lassign [size_again $size_kit -pdk sky130A -rows 16 -mux 4 -split 0.1] size_status size_errors size_output
+    list $size_status $size_errors $size_output [size_contents [file dirname [size_file]]] [file isdirectory [size_file]]
+} -result {2 {{hydsa size: cannot write size.tcl: build/sa_col4/sky130A/size.tcl is a directory, not a file}} {} size.tcl 1}
+
+test size-refuse-kit-range {a test kit with a constant times 10 or over 10} -body {
+    lmap size_factor {10 0.1} {
+        set size_kit_data [size_kit_dict]
+        dict set size_kit_data corners ss_hot pfet klin_ua [expr {29.3 * $size_factor}]
+        set size_path [size_kit_file [list set kit $size_kit_data]]
+        lassign [size_run $size_path -pdk sky130A -rows 16 -mux 4 -split 0.1] size_status size_errors size_output size_made size_same
+        file delete $size_path
+        list $size_status [llength $size_errors] \
+            [string match "hydsa size: $size_path (from HYDSA_KIT_FILE): corners ss_hot pfet klin_ua is [expr {29.3 * $size_factor}], outside its range of 10 to 100" \
+                [lindex $size_errors 0]] $size_output $size_made $size_same
+    }
+} -result {{2 1 1 {} {} 1} {2 1 1 {} {} 1}}
+
+test size-refuse-removes-file {a refused run at 16 rows removes an earlier size.tcl, a refused study does not} -setup {
+    set size_broken [size_kit_file "set kit \{pdk sky130A"]
+} -body {
+    set size_result {}
+    foreach size_words {{-rows 32} {-rows 16 -cbl 5p} {-rows 16}} {
+        size_run $size_kit -pdk sky130A -rows 16 -mux 4 -split 0.1
+        lassign [size_again $size_broken -pdk sky130A -mux 4 -split 0.1 {*}$size_words] size_status size_errors
+        lappend size_result $size_status [llength $size_errors] [file exists [size_file]]
+    }
+    set size_result
+} -cleanup {
+    file delete $size_broken
+} -result {2 1 1 2 1 1 2 1 0}
 
 file delete -force $size_scratch
 set size_failed $::tcltest::numTests(Failed)
