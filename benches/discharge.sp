@@ -1,6 +1,7 @@
 hydsa_bitcell column of 16 rows: bitline capacitance by charge, and the bare discharge
 
 .param rows=16
+.include column.inc
 .csparam rail={vdd}
 
 vsupply vdd 0 {vdd}
@@ -22,14 +23,11 @@ xc12 blc blbc 0 vdd 0 hydsa_bitcell
 xc13 blc blbc 0 vdd 0 hydsa_bitcell
 xc14 blc blbc 0 vdd 0 hydsa_bitcell
 xc15 blc blbc 0 vdd 0 hydsa_bitcell
-xprec0 blc vdd vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1
-xprec1 blbc vdd vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1
-xeqc blc vdd blbc vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1
-xmuxnc blc 0 dlc 0 sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1
-xmuxpc blc vdd dlc vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1
+xcolc blc blbc dlc dlbc vdd 0 vdd vdd 0 bench_column
 vblc blc 0 pwl(0 {vdd} 1n {vdd} 11n {vdd - 0.2})
 vblbc blbc 0 {vdd}
 vdlc dlc 0 {vdd}
+vdlbc dlbc 0 {vdd}
 .nodeset v(xc0.q)={vdd} v(xc1.q)={vdd} v(xc2.q)={vdd} v(xc3.q)={vdd}
 .nodeset v(xc4.q)={vdd} v(xc5.q)={vdd} v(xc6.q)={vdd} v(xc7.q)={vdd}
 .nodeset v(xc8.q)={vdd} v(xc9.q)={vdd} v(xc10.q)={vdd} v(xc11.q)={vdd}
@@ -52,12 +50,9 @@ xd12 bld blbd 0 vdd 0 hydsa_bitcell
 xd13 bld blbd 0 vdd 0 hydsa_bitcell
 xd14 bld blbd 0 vdd 0 hydsa_bitcell
 xd15 bld blbd 0 vdd 0 hydsa_bitcell
-xpred0 bld pre_n vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1
-xpred1 blbd pre_n vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1
-xeqd bld pre_n blbd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1
-xmuxnd bld 0 dld 0 sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1
-xmuxpd bld vdd dld vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1
+xcold bld blbd dld dlbd pre_n 0 vdd vdd 0 bench_column
 vdld dld 0 {vdd}
+vdlbd dlbd 0 {vdd}
 vpre pre_n 0 pwl(0 0 0.9n 0 0.95n {vdd})
 vwl wl0 0 pwl(0 0 1n 0 1.05n {vdd})
 .nodeset v(xd0.q)=0 v(xd0.qb)={vdd}

@@ -31,6 +31,17 @@ cdlb_low dlb_low 0 17f
 cdout_low dout_low 0 10f
 cdout_n_low dout_n_low 0 10f
 
+* dl high by 2 mV, for the small-signal growth of the split
+xsmall dl_small dlb_small sae dout_small dout_n_small vdd 0 sa_latch
+vset_dl_small set_dl_small 0 {vdd}
+vset_dlb_small set_dlb_small 0 {vdd - 0.002}
+sdl_small dl_small set_dl_small pre 0 bench_switch
+sdlb_small dlb_small set_dlb_small pre 0 bench_switch
+cdl_small dl_small 0 17f
+cdlb_small dlb_small 0 17f
+cdout_small dout_small 0 10f
+cdout_n_small dout_n_small 0 10f
+
 .control
 tran 2p 3n
 
@@ -61,12 +72,22 @@ let sae_to_out_ps = dl_high_ps
 if dlb_high_ps gt dl_high_ps
   let sae_to_out_ps = dlb_high_ps
 end
-* regeneration time constant: the latch split grows from 0.2 V to 0.6 V in tau ln 3
+* Regeneration time constant. With a 100 mV start the split grows from 0.2 V to
+* 0.6 V in tau ln 3, where both nodes have fallen far and g_m has dropped. From a
+* 2 mV start the same ratio is timed from 10 to 30 mV, close to the metastable point.
 let latch_split = v(xhigh.sa) - v(xhigh.sab)
-meas tran t_small when latch_split=0.2 rise=1
-meas tran t_large when latch_split=0.6 rise=1
-let tau_ps = 1e12 * (t_large - t_small) / ln(3)
-print dl_high_ps dlb_high_ps sae_to_out_ps tau_ps
+meas tran t_low when latch_split=0.2 rise=1
+meas tran t_high when latch_split=0.6 rise=1
+let tau_ps = 1e12 * (t_high - t_low) / ln(3)
+let small_split = v(xsmall.sa) - v(xsmall.sab)
+meas tran t_small_low when small_split=0.01 rise=1
+meas tran t_small_high when small_split=0.03 rise=1
+let tau_small_ps = 1e12 * (t_small_high - t_small_low) / ln(3)
+let small_out = v(dout_small)[length(time) - 1]
+if small_out lt 0.8 * rail
+  echo "Error: with dl high by 2 mV, dout ends at $&small_out V"
+end
+print dl_high_ps dlb_high_ps sae_to_out_ps tau_ps tau_small_ps
 .endc
 
 .end

@@ -18,10 +18,12 @@ op
 let gm_n_us = 1e6 * @m.xdut.xmnl_1.msky130_fd_pr__nfet_01v8[gm]
 let gm_p_us = 1e6 * @m.xdut.xmpl_1.msky130_fd_pr__pfet_01v8[gm]
 let finger_gm_ratio = gm_p_us / gm_n_us
+* the layout draws each latch pfet as 4 fingers and each latch nfet as 8
+let latch_gm_ratio = 4 * gm_p_us / (8 * gm_n_us)
 let latch_v = v(xdut.sa)
 let tail_v = v(xdut.tail)
 let meta_ua = 1e6 * i(vmeta)
-print gm_n_us gm_p_us finger_gm_ratio latch_v tail_v meta_ua
+print gm_n_us gm_p_us finger_gm_ratio latch_gm_ratio latch_v tail_v meta_ua
 .endc
 
 .end

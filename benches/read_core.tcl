@@ -35,31 +35,58 @@ proc hand::value_at {path t} {
     error "$path ends before [expr {$t * 1e12}] ps"
 }
 
+# the smaller of two figures, with the name of the one it took
+proc hand::smaller {name_a a name_b b} {
+    if {![string is double -strict $a] || ![string is double -strict $b]} {
+        error "cannot compare $name_a $a with $name_b $b"
+    }
+    expr {$b < $a ? [list $name_b $b] : [list $name_a $a]}
+}
+
+proc hand::larger {name_a a name_b b} {
+    if {![string is double -strict $a] || ![string is double -strict $b]} {
+        error "cannot compare $name_a $a with $name_b $b"
+    }
+    expr {$b > $a ? [list $name_b $b] : [list $name_a $a]}
+}
+
 proc hand::read_core_main {} {
     variable size_file
-    require_env {SIGNOFF_DIR SIGNOFF_CORNER}
+    require_env {SIGNOFF_DIR SIGNOFF_CORNER SIGNOFF_VDD}
     set simulated [read_log [file join $::env(SIGNOFF_DIR) run.log]]
     set hands [read_size $size_file $::env(SIGNOFF_CORNER)]
     puts [format "split_error_pct = %.2f" [error_pct [hand $hands t_split_ps] [simulated $simulated split_ps]]]
 
-    # The wordline crosses 50 % at 1.025 ns in the deck, and t_sae counts from there.
+    # t_sae counts from the wordline's 50 % crossing, which the deck measures
     set values [hydsa::latch::size_file_values $size_file]
     if {![dict exists $values figures t_sae_ps]} {
         error "$size_file has no t_sae_ps"
     }
-    set t [expr {1.025e-9 + 1e-12 * [dict get $values figures t_sae_ps]}]
-    set split [value_at [file join $::env(SIGNOFF_DIR) latch_split.txt] $t]
-    puts [format "sae_split_mv = %.2f" [expr {1e3 * $split}]]
+    set t_sae_ps [dict get $values figures t_sae_ps]
+    set t [expr {1e-12 * ([simulated $simulated wl_ps] + $t_sae_ps)}]
+    set splits {}
+    foreach value {0 1} {
+        set split [value_at [file join $::env(SIGNOFF_DIR) latch_split$value.txt] $t]
+        lappend splits "stored $value" [expr {1e3 * $split}]
+        puts [format "sae_split%d_mv = %.2f" $value [expr {1e3 * $split}]]
+    }
+    puts [format "sae_split_mv = %.2f" [lindex [smaller {*}$splits] 1]]
+
+    # Time margin of t_sae over the slower read's split time
+    puts [format "sae_margin_pct = %.2f" [expr {100.0 * ($t_sae_ps / [simulated $simulated split_ps] - 1.0)}]]
 
     # restore energy by hand, VDD sum(C dV), with the drops of the same run on
-    # the bitline, the data line and the latch node
-    require_env SIGNOFF_VDD
+    # the falling bitline, data line and latch node of each read
     set c_bl [hand $hands c_bl_ff]
     set c_dl [hand $hands c_dl_ff]
     set c_sa [expr {[hand $hands c_read_ff] - $c_bl - $c_dl}]
-    set hand_fj [expr {$::env(SIGNOFF_VDD) * ($c_bl * [simulated $simulated bl_drop_v]
-        + $c_dl * [simulated $simulated dl_drop_v] + $c_sa * [simulated $simulated sa_drop_v])}]
-    puts [format "energy_error_pct = %.2f" [error_pct $hand_fj [simulated $simulated restore_fj]]]
+    set errors {}
+    foreach value {0 1} {
+        set hand_fj [expr {$::env(SIGNOFF_VDD) * ($c_bl * [simulated $simulated bl_drop${value}_v]
+            + $c_dl * [simulated $simulated dl_drop${value}_v] + $c_sa * [simulated $simulated sa_drop${value}_v])}]
+        lappend errors "stored $value" [error_pct $hand_fj [simulated $simulated restore${value}_fj]]
+    }
+    puts [format "energy_error_pct = %.2f" [lindex [larger {*}$errors] 1]]
 }
 
 if {[file normalize [info script]] eq [file normalize $::argv0]} {

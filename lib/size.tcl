@@ -50,11 +50,15 @@ namespace eval hydsa::size {
     # Row 1 is sized to 0.7 of its limit, because the schematic Monte Carlo came out
     # 21 % above the Pelgrom figure and a 30-sample 3 sigma scatters by 13 %. Row 2
     # is sized to 0.85 of its limit, to cover the hand path's error against the
-    # latch_delay runs. t_sae gets 20 % on the slowest split, the allowance of the
-    # discharge check.
+    # latch_delay runs.
     variable offset_target 42.0
     variable path_target 255.0
+
+    # t_sae must come 20 % after the split that the bench measures at the slowest
+    # corner. A hand figure counts as held within 20 % of its bench, so the hand
+    # split is divided by 0.8 as well: t_sae = 1.2 t_split / 0.8.
     variable sae_margin 0.2
+    variable hand_allowance 0.2
 
     # Widths that move together while sizing, as multiples of the group's own width.
     # The footer shares the latch pair's diffusion, so it keeps the pair's finger
@@ -502,6 +506,14 @@ proc hydsa::size::choose {kit cells setup start} {
     list $sizes $count
 }
 
+# t_sae over the slowest hand split: the margin over the bench, and the hand
+# model's allowance below it
+proc hydsa::size::sae_factor {} {
+    variable sae_margin
+    variable hand_allowance
+    expr {(1.0 + $sae_margin) / (1.0 - $hand_allowance)}
+}
+
 # Every figure at every corner for one set of sizes
 proc hydsa::size::evaluate {kit cells setup sizes} {
     variable corners
@@ -589,7 +601,7 @@ proc hydsa::size::evaluate {kit cells setup sizes} {
         dict set splits $corner [lindex [dict get $result $corner split] 0]
     }
     set slowest [worst $splits]
-    set t_sae [expr {5.0 * ceil((1.0 + $sae_margin) * [dict get $splits $slowest] / 5.0)}]
+    set t_sae [expr {5.0 * ceil([sae_factor] * [dict get $splits $slowest] / 5.0)}]
     dict set result t_sae [list $t_sae $slowest [dict get $splits $slowest]]
 
     # access and energy with the wordline held until the output is valid
@@ -685,8 +697,8 @@ proc hydsa::size::report {kit source cells setup start sizes steps result before
             $r_mux $r_iso]
     }
     lassign [dict get $result t_sae] t_sae slowest t_slowest
-    lappend lines [format "  t_sae = %.1f ps at %s (slowest) x %.2f, rounded up to 5 ps = %.0f ps after the wordline" \
-        $t_slowest $slowest [expr {1 + $sae_margin}] $t_sae]
+    lappend lines [format "  t_sae = %.1f ps at %s (slowest) x %.2f / %.2f, rounded up to 5 ps = %.0f ps after the wordline" \
+        $t_slowest $slowest [expr {1 + $sae_margin}] [expr {1 - $::hydsa::size::hand_allowance}] $t_sae]
     foreach corner $corners {
         lassign [dict get $result $corner access] access at_sae sense
         lappend lines [format "  split at t_sae %-7s = %.0f mV, access = t_sae + sae to output = %.0f + %.1f = %.1f ps, row 3 %s" \

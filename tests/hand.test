@@ -127,4 +127,81 @@ test hand-4.5 {no comparison at all} -body {
     hand_run tt
 } -match glob -result {1 {Error: no comparison given*}}
 
+
+# read_core post step on a run of known figures. By hand: the wordline crosses
+# 50 % at 1.0 ns and t_sae is 400 ps, so the splits are read at 1.4 ns, 160 mV
+# on one ramp and 150 mV on the other. The margin is 400 / 320 - 1 = 25 %. The
+# restore by hand is 1.8 V x (10 x 1.0 + 5 x 0.5 + 10 x 0.2) fC = 26.1 fJ,
+# which is 73.9 % from 100 fJ and 47.8 % from 50 fJ.
+proc hand_read_core {log split0 split1} {
+    set cases [file join [file dirname [file normalize [info script]]] cases read_core]
+    set work [makeDirectory hand_read_core]
+    set run [file join $work run]
+    file mkdir $run [file join $work build sa_col4 sky130A]
+    file copy [file join $cases size.tcl] [file join $work build sa_col4 sky130A size.tcl]
+    file copy [file join $cases $log] [file join $run run.log]
+    foreach name [list $split0 $split1] value {0 1} {
+        if {$name ne ""} {
+            file copy [file join $cases $name] [file join $run latch_split$value.txt]
+        }
+    }
+    set here [pwd]
+    cd $work
+    try {
+        set status [catch {exec env SIGNOFF_DIR=$run SIGNOFF_CORNER=tt SIGNOFF_VDD=1.8 \
+            [info nameofexecutable] [file join $cases .. .. .. benches read_core.tcl] 2>@1} output]
+    } finally {
+        cd $here
+        removeDirectory hand_read_core
+    }
+    list $status [split $output \n]
+}
+
+test hand-7.1 {read_core: smaller split, margin and worse energy error} -body {
+    hand_read_core run.log split_160mv.txt split_150mv.txt
+} -result {0 {{split_error_pct = 0.00} {sae_split0_mv = 160.00} {sae_split1_mv = 150.00} {sae_split_mv = 150.00} {sae_margin_pct = 25.00} {energy_error_pct = 73.90}}}
+
+test hand-7.2 {read_core: the same with both reads swapped} -body {
+    hand_read_core run_swapped.log split_150mv.txt split_160mv.txt
+} -result {0 {{split_error_pct = 0.00} {sae_split0_mv = 150.00} {sae_split1_mv = 160.00} {sae_split_mv = 150.00} {sae_margin_pct = 25.00} {energy_error_pct = 73.90}}}
+
+test hand-7.3 {read_core: a missing waveform fails} -body {
+    lindex [hand_read_core run.log split_160mv.txt ""] 0
+} -result 1
+
+test hand-7.4 {read_core: a run without the wordline crossing fails} -body {
+    hand_read_core run_no_wl.log split_160mv.txt split_150mv.txt
+} -match glob -result {1 {{split_error_pct = 0.00} {Error: the deck printed no wl_ps} *}}
+
+test hand-7.5 {the smaller and larger of two, in both orders} -body {
+    list [hand::smaller a 2.0 b 1.0] [hand::smaller a 1.0 b 2.0] \
+        [hand::larger a 2.0 b 1.0] [hand::larger a 1.0 b 2.0]
+} -result {{b 1.0} {a 1.0} {a 2.0} {b 2.0}}
+
+test hand-7.6 {no comparison with a value that is not a number} -body {
+    hand::smaller a 1.0 b x
+} -returnCodes error -result {cannot compare a 1.0 with b x}
+
+# the column devices of the benches as their generator writes them
+test hand-8.1 {benches/column.inc is the output of benches/column.tcl} -body {
+    set bench_dir [file join [file dirname [file normalize [info script]]] .. benches]
+    set channel [open [file join $bench_dir column.inc]]
+    set committed [read $channel]
+    close $channel
+    expr {[exec [info nameofexecutable] [file join $bench_dir column.tcl]] eq [string trimright $committed \n]}
+} -result 1
+
+test hand-8.2 {every kit device of the column include carries its junctions} -body {
+    set channel [open [file join [file dirname [file normalize [info script]]] .. benches column.inc]]
+    set lines [split [read $channel] \n]
+    close $channel
+    set bare {}
+    foreach line $lines {
+        if {[string match X* $line] && ![regexp {ad=\S+ as=\S+ pd=\S+ ps=\S+} $line]} {
+            lappend bare $line
+        }
+    }
+    list [llength [lsearch -all $lines X*]] $bare
+} -result {14 {}}
+
 cleanupTests

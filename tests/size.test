@@ -103,6 +103,18 @@ test size-best-1 {the largest gain wins} -body {
     list [hydsa::size::best {buffer1 4.0 output 9.0}] [hydsa::size::best {buffer1 9.0 output 4.0}]
 } -result {output buffer1}
 
+# t_sae = 1.2 t_split / 0.8 of the slowest corner, rounded up to 5 ps: with
+# the test kit's split at ss_hot the hand figure is 1.5 times it
+test size-sae-1 {t_sae is 1.5 times the slowest split, rounded up to 5 ps} -body {
+    set size_kit_data [size_kit_dict]
+    set size_cells [hydsa::size::cells sky130A]
+    set size_setup {rows 16 split 0.1 cbl auto vdd 1.8}
+    set size_result [hydsa::size::evaluate $size_kit_data $size_cells $size_setup [hydsa::latch::sizes]]
+    lassign [dict get $size_result t_sae] size_t_sae size_corner size_split
+    list [format %.2f [hydsa::size::sae_factor]] [expr {$size_t_sae >= 1.5 * $size_split}] \
+        [expr {$size_t_sae < 1.5 * $size_split + 5.0}] [expr {fmod($size_t_sae, 5.0) == 0.0}]
+} -result {1.50 1 1 1}
+
 # t_sae comes from the slowest split, whichever corner that is
 test size-slowest-1 {ss_hot is slowest with the kit as it is} -body {
     set size_kit_data [size_kit_dict]
@@ -389,7 +401,7 @@ test size-print-figures {every figure at every corner} -body {
         {droop = * ps footer turn-on + C_sa |vt,p| / (I / 2) = * + * fF x * V / * uA = * ps, tail at * V} {regeneration = tau ln(0.9 VDD / dV) = *}
         {output = C_out 0.9 VDD / I_eff = *} {mean = |vt,p| (C_sa - C_sab) / C = *}
         {lag = R_mux (C_dl + C_sa) C_bl / C_read + R_iso *} {* mV without it *}
-        {t_sae = * ps at * (slowest) x 1.20, rounded up to 5 ps = * ps after the wordline}
+        {t_sae = * ps at * (slowest) x 1.20 / 0.80, rounded up to 5 ps = * ps after the wordline}
         {worst * mV at *. A latch nfet needs W L = * um2 for the 60 mV limit *}
         {row 2 * ps at * (worst)*} {*the extracted wiring of the latch core adds * ps*}
     } {
