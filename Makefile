@@ -46,8 +46,9 @@ $(BUILD)/xschem/%.spice: $(CELLS)/%.sch
 	  -o $(abspath $(dir $@)) -N $(notdir $@) $<
 	@grep -q '^\.subckt $*' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
 
-# Magic draws each cell afresh. A failed run, a missing GDS or a DRC error
-# deletes the .mag and GDS, so the next make runs Magic again.
+# Magic draws each cell afresh. A failed run, a missing GDS, another technology
+# than sky130A or a DRC error deletes the .mag and GDS, so the next make runs
+# Magic again.
 $(BUILD)/magic/%.mag: $(CELLS)/%.tcl
 	@mkdir -p $(dir $@)
 	@rm -f $@ $(BUILD)/magic/$*.gds
@@ -55,6 +56,7 @@ $(BUILD)/magic/%.mag: $(CELLS)/%.tcl
 	  $(abspath $<) < /dev/null > $*.magic.log 2>&1 \
 	  || { cat $*.magic.log; rm -f $*.mag $*.gds; exit 1; }
 	@test -s $@ && test -s $(BUILD)/magic/$*.gds \
+	  && grep -q '^tech: sky130A$$' $(BUILD)/magic/$*.magic.log \
 	  && grep -q '^drc: 0 kinds' $(BUILD)/magic/$*.magic.log \
 	  || { cat $(BUILD)/magic/$*.magic.log; rm -f $@ $(BUILD)/magic/$*.gds; exit 1; }
 
@@ -66,6 +68,7 @@ $(TILE).mag: $(CELLS)/hydsa_bitcell_tile.tcl $(BUILD)/magic/hydsa_bitcell.mag
 	  $(abspath $<) < /dev/null > hydsa_bitcell_tile.magic.log 2>&1 \
 	  || { cat hydsa_bitcell_tile.magic.log; rm -f hydsa_bitcell_tile.mag hydsa_bitcell_tile.gds; exit 1; }
 	@test -s $@ && test -s $(TILE).gds \
+	  && grep -q '^tech: sky130A$$' $(TILE).magic.log \
 	  && grep -q '^drc: 0 kinds' $(TILE).magic.log \
 	  || { cat $(TILE).magic.log; rm -f $@ $(TILE).gds; exit 1; }
 

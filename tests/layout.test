@@ -332,4 +332,24 @@ test layout-6.7 {the generated script prints the technology before it draws} -bo
     lrange [split [hydsa::layout::sa_latch [hydsa::latch::sizes]] \n] 1 2
 } -result {{puts "tech: [tech name]"} {drc off}}
 
+# The bitcell rule of the Makefile, run in a copy with PDK_ROOT on a folder
+# without sky130A: Magic comes up in its minimum technology, so make must fail
+# and leave neither .mag nor GDS.
+test layout-7.1 {the bitcell rule refuses another technology and leaves no cell} -setup {
+    set layout_copy [makeDirectory layout_make]
+    set layout_repo [file dirname [file dirname [file normalize [info script]]]]
+    file mkdir [file join $layout_copy cells] [file join $layout_copy nokit_root]
+    file copy [file join $layout_repo Makefile] $layout_copy
+    file copy [file join $layout_repo cells sky130A] [file join $layout_copy cells sky130A]
+} -body {
+    set layout_status [catch {exec env PDK_ROOT=[file join $layout_copy nokit_root] \
+        make -C $layout_copy build/magic/hydsa_bitcell.mag} layout_output]
+    set layout_log [open [file join $layout_copy build magic hydsa_bitcell.magic.log]]
+    set layout_tech [regexp -inline -line {^tech: .*$} [read $layout_log]]
+    close $layout_log
+    list $layout_status $layout_tech [lsort [glob -tails -directory [file join $layout_copy build magic] *]]
+} -cleanup {
+    removeDirectory layout_make
+} -result {1 {{tech: minimum}} hydsa_bitcell.magic.log}
+
 cleanupTests

@@ -4,6 +4,7 @@
 set width 4.24
 set height 1.72
 
+puts "tech: [tech name]"
 drc off
 snap internal
 load hydsa_bitcell -silent
@@ -121,6 +122,8 @@ foreach port {bl blb wl vdd vss} index {1 2 3 4 5} {
 drc style drc(full)
 drc on
 select top cell
+# errors of edge shapes can lie outside the cell, and DRC lists only those under the box
+box grow c 1um
 drc check
 drc catchup
 set errors [drc listall why]

@@ -4,6 +4,7 @@
 set width 4.24
 set height 1.72
 
+puts "tech: [tech name]"
 drc off
 snap internal
 load tile_hier -silent
@@ -38,6 +39,8 @@ tag wl1 metal3 2.0 [expr {2 * $height - 0.9}] 2.3 [expr {2 * $height - 0.8}]
 drc style drc(full)
 drc on
 select top cell
+# errors of edge shapes can lie outside the cell, and DRC lists only those under the box
+box grow c 1um
 drc check
 drc catchup
 set errors [drc listall why]
