@@ -36,8 +36,9 @@ Findings
        ``dout_n``, and row 2 times the output that rises.
      - The own row ``offset_nominal`` of ``signoff run``: the ``offset``
        bench with mismatch off on the extracted ``sa_latch`` must stay within
-       one 0.2 mV step of 0 at the three corners. It measured -0.0017,
-       +0.1448 and -0.0017 mV, and the schematic -0.0017 mV at each corner
+       one 0.2 mV step of 0 at the three corners. It measured +0.1448,
+       +0.1448 and -0.0017 mV at tt, ss_hot and ff_cold in the sign-off run
+       of commit a425e65, and the schematic -0.0017 mV at each corner
        (``doc/latch.md``).
    * - R2
      - The comparison run of the kickback bench held ``sae`` low, so the
@@ -87,9 +88,11 @@ Findings
        latch spends its area on width at the shortest length, the output
        inverters are larger, and row 2 is closed on the schematic before any
        layout.
-     - Not built yet. The ``sense`` bench at ss 125 C on the schematic, one
-       ``read`` run with t_sae from ``hydsa size``, and the comparison of
-       every hand figure with one ngspice run of the same circuit.
+     - Partly built. Every hand figure of ``hydsa size`` that has a bench of
+       the same circuit is held against it (``doc/hand_figures.md``), and
+       ``read_core`` checks the split at t_sae on the latch core. The
+       ``sense`` bench at ss 125 C and the ``read`` run of the slice are not
+       built yet.
    * - R5
      - A pfet isolation switch held closed turns itself off once the latch
        node falls below its threshold, and the cell keeps pulling the losing
@@ -113,8 +116,9 @@ Findings
        its four 16-row columns, and ``hydsa check`` runs its short form
        without Monte Carlo. The full 16x16 pattern runs at review and for the
        release. The estimate is now about 47 CPU minutes.
-     - Not measured yet. The first complete ``make test``, timed under
-       ``taskset -c 0,1``, with its figure in the README.
+     - Measured. A complete ``bash .ci/run`` on a fresh clone, timed under
+       ``taskset -c 0,1``, with its figure in the README. The bitcell and the
+       latch core are built so far, so the figure grows with every block.
    * - R7
      - The SG13G2 layout belongs to a later step, so every SG13G2 row stays
        open in ``signoff/pending``, and no release can be cut while the list
@@ -131,9 +135,10 @@ Findings
      - medium
      - Every width in the device table is written as fingers x W per finger
        (8 x 1.0/0.15 for each latch nfet on SKY130).
-     - Partly built. The sizes of ``sa_latch`` are fingers x W per finger,
-       one instance per finger, and LVS with sizes holds the layout to the
-       netlist. ``hydsa size``, which is to print them, is not written yet.
+     - Built for the latch core. The sizes of ``sa_latch`` are fingers x W
+       per finger, one instance per finger, ``hydsa size`` prints fingers and
+       W for every device, and LVS with sizes holds the layout to the
+       netlist.
    * - R9
      - A write through the mux and the write driver needs about 450 ps of
        wordline at ss 125 C, and a 470 ps pulse lets the cell fall back at
@@ -180,8 +185,14 @@ are not built yet, and no simulation stands behind either of them.
        least the ``-split`` value.
      - Built for the latch core. The own row ``sae_split`` of
        ``signoff run`` reads one column through the mux onto the data lines
-       and the extracted latch core, and needs 100 mV between the latch nodes
-       at the t_sae of ``hydsa size``. It measured 187, 127 and 258 mV at
-       tt, ss_hot and ff_cold.
+       and the extracted latch core, for a stored 0 and a stored 1, and needs
+       100 mV between the latch nodes at the t_sae of ``hydsa size`` for the
+       smaller of the two. The own row ``sae_margin`` needs t_sae to come at
+       least 20 % after the time at which the slower read reaches 100 mV.
+       With t_sae at 425 ps the sign-off run of commit a425e65 measured 239.9,
+       163.7 and 316.9 mV and 75.1, 36.8 and 117.2 % at tt, ss_hot and
+       ff_cold. At the earlier t_sae of 340 ps, with the column devices given
+       the junctions that the layout draws, the split at ss_hot was only
+       116 mV and the margin 9.4 %.
        The ``read`` bench of the slice, which is to print ``wl_to_data_ps``
        only with a correct output and that split, is not built yet.

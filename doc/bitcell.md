@@ -68,19 +68,19 @@ A p-tap butted along the side of a strip does not work, because the ndiff must e
 
 ## Figures
 
-All figures come from benches of ours, run by sign-off. `signoff run signoff/sa_col4_sky130.toml` runs them on the netlist that Magic extracts from the layout, with wire and contact resistance (`parasitics = "rc"`). The schematic figures come from `signoff sim signoff/sa_col4_sky130.toml BENCH --corner C --schematic`. The corners are the locked ones: tt at 27 C, ss at 125 C and ff at -40 C, all at 1.8 V.
+All figures come from benches of ours, run by sign-off at commit a425e65. The layout figures are those of `signoff run signoff/sa_col4_sky130.toml` (run A of `doc/hand_figures.md`), on the netlist that Magic extracts from the layout, with wire and contact resistance (`parasitics = "rc"`). The schematic figures come from `signoff sim signoff/sa_col4_sky130.toml BENCH --corner C --schematic`. The corners are the locked ones: tt at 27 C, ss at 125 C and ff at -40 C, all at 1.8 V.
 
 ### Read current and read disturb
 
 `benches/bitcell_read.sp` holds the cell at `q = 0` with the wordline at VDD and both bitlines held at VDD. It prints the current that the cell sinks from `bl` and the bump on `q`.
 
-| corner | hand figure (uA) | schematic (uA) | layout (uA) | bump, schematic (mV) | bump, layout (mV) |
-|---|---|---|---|---|---|
-| tt | 131 | 130.7 | 124.8 | 221.2 | 233.0 |
-| ss_hot | 88 | 87.5 | 84.7 | 224.1 | 231.8 |
-| ff_cold | 184 | 184.5 | 173.3 | 218.6 | 235.4 |
+| corner | architecture's estimate (uA) | `hydsa size` (uA) | schematic (uA) | layout (uA) | bump, schematic (mV) | bump, layout (mV) |
+|---|---|---|---|---|---|---|
+| tt | 131 | 139.7 | 130.7 | 124.8 | 221.2 | 233.0 |
+| ss_hot | 88 | 102.6 | 87.5 | 84.7 | 224.1 | 231.8 |
+| ff_cold | 184 | 180.2 | 184.5 | 173.3 | 218.6 | 235.4 |
 
-The schematic agrees with the hand figures within 0.5 %. The extracted cell draws about 5 % less. Each diffusion contact is 185 ohm in the kit's extraction, and the bitline side has a single contact, so 239 ohm lie between `bl` and the pass gate. The pull-down source has two contacts in parallel (135 ohm to the `vss` label). That resistance also raises the bump by about 12 mV. The read noise margin below is measured with that bump in place.
+The architecture's estimate was read from short ngspice runs of single devices, so the schematic agrees with it within 0.5 %. The hand figure of `hydsa size` solves the pass gate in saturation over the pull-down in triode with the kit's alpha-power constants, and has no body effect or narrow-width term. It is 7 % high at tt, 17 % high at ss_hot and 2 % low at ff_cold against the schematic, and `doc/hand_figures.md` holds it against the layout. The extracted cell draws about 5 % less than the schematic. Each diffusion contact is 185 ohm in the kit's extraction, and the bitline side has a single contact, so 239 ohm lie between `bl` and the pass gate. The pull-down source has two contacts in parallel (135 ohm to the `vss` label). That resistance also raises the bump by about 12 mV. The read noise margin below is measured with that bump in place.
 
 ### Noise margins and write trip
 
@@ -96,4 +96,4 @@ All values are in mV. The cell is read-stable and writable at every locked corne
 
 ### Layout checks
 
-`signoff run signoff/sa_col4_sky130.toml` passes drc (the kit's KLayout deck and Magic's full rules), lvs and pex for `hydsa_bitcell` and for the 2x2 tile, and prints the stretch row `bitcell_width` as 4.24 um. The extracted cell carries 3.9 fF of wiring capacitance.
+In run A, `signoff run signoff/sa_col4_sky130.toml` passes drc (the kit's KLayout deck and Magic's full rules), lvs and pex for `hydsa_bitcell` and for the 2x2 tile, and prints the stretch row `bitcell_width` as 4.24 um. The extracted cell carries 3.9 fF of wiring capacitance.

@@ -2,66 +2,77 @@
 
 `hydsa size` computes every figure of the read path from the device constants in `kits/sky130A.tcl` and the drawn geometry of the bitcell and latch core. It then picks t_sae and the latch-core sizes, and writes both to `build/sa_col4/sky130A/size.tcl`, from which `make` rebuilds the latch core. This page holds each kind of hand figure against one simulation of the same circuit, and names every figure that misses by more than 20 %.
 
-The device constants come from `hydsa kit -pdk sky130A`, which runs four short ngspice decks on the kit's models (one per locked corner and a 400-pair Monte Carlo at tt). It is not rerun by `make`. `tests/kit.test` reruns it and holds every constant to the committed file within 1 %.
+The device constants come from `hydsa kit -pdk sky130A`, which runs four short ngspice decks on the kit's models (one per locked corner and a 400-pair Monte Carlo at tt). It is not rerun by `make`. `tests/kit.test` reruns it and holds every constant to the committed file within 1 %, and `hydsa::kit::load` refuses a kit file with any constant outside the ranges of SKY130 1.8 V devices in `lib/kit.tcl`.
 
 ## Comparison
 
-Every simulated figure below comes from `signoff run signoff/sa_col4_sky130.toml`, on the netlists that Magic extracts from the layout, with the latch core built at the sizes of `size.tcl`. The post script `benches/hand.tcl` prints the error of the hand figure, 100 abs(hand - sim) / sim, and our own rows hold it under 40 %. A factor of 2 either way is at least 50 %, so those rows catch it.
+Every simulated figure below comes from one run, `signoff run signoff/sa_col4_sky130.toml` at commit a425e65, on the netlists that Magic extracts from the layout, with the latch core built at the sizes of `size.tcl`. We call it run A. The hand figures are those of the printout below, which is the same at that commit. The post script `benches/hand.tcl` prints the error of the hand figure, 100 abs(hand - sim) / sim, and our own rows hold it under 40 %. A factor of 2 either way is at least 50 %, so those rows catch it.
+
+The column benches place the precharge pair, the equaliser, the mux, the data-line devices and the write stacks from `benches/column.inc`. `benches/column.tcl` generates that file from the column devices of `lib/size.tcl`, and every device carries the drain and source junctions that the layout generator draws for a single finger (ad = as = W x 0.265 um, pd = ps = 2 (W + 0.265 um)), which `hydsa size` counts too. Before, those devices had no junction at all, and C_bl at tt read 13.21 fF in the sign-off run of commit 4137245.
 
 | figure | bench | corner | hand | simulated | error |
 |---|---|---|---|---|---|
-| C_bl, 16 rows with precharge, equaliser and mux | `discharge`, charge on a 200 mV ramp | tt | 13.52 fF | 13.21 fF | 2.4 % |
-| | | ss_hot | 14.01 fF | 13.71 fF | 2.2 % |
-| | | ff_cold | 12.99 fF | 12.71 fF | 2.2 % |
+| C_bl, 16 rows with precharge, equaliser and mux | `discharge`, charge on a 200 mV ramp | tt | 13.52 fF | 13.95 fF | 3.1 % |
+| | | ss_hot | 14.01 fF | 14.56 fF | 3.8 % |
+| | | ff_cold | 12.99 fF | 13.36 fF | 2.8 % |
 | I_read into a bitline at VDD | `bitcell_read`, DC | tt | 139.7 uA | 124.8 uA | 11.9 % |
 | | | ss_hot | 102.6 uA | 84.7 uA | 21.2 % (miss) |
 | | | ff_cold | 180.2 uA | 173.3 uA | 4.0 % |
-| bare bitline to the 100 mV split | `discharge`, transient | tt | 9.7 ps | 30.7 ps | 68.5 % (miss) |
-| | | ss_hot | 13.6 ps | 40.8 ps | 66.6 % (miss) |
-| | | ff_cold | 7.2 ps | 24.5 ps | 70.6 % (miss) |
-| bare bitline to VDD/2 | `discharge`, transient | tt | 87.1 ps | 120.7 ps | 27.8 % (miss) |
-| | | ss_hot | 122.8 ps | 178.9 ps | 31.4 % (miss) |
-| | | ff_cold | 64.9 ps | 87.4 ps | 25.8 % (miss) |
+| bare bitline to the 100 mV split | `discharge`, transient | tt | 9.7 ps | 31.3 ps | 69.1 % (miss) |
+| | | ss_hot | 13.6 ps | 41.9 ps | 67.4 % (miss) |
+| | | ff_cold | 7.2 ps | 24.9 ps | 71.1 % (miss) |
+| bare bitline to VDD/2 | `discharge`, transient | tt | 87.1 ps | 126.0 ps | 30.9 % (miss) |
+| | | ss_hot | 122.8 ps | 187.6 ps | 34.6 % (miss) |
+| | | ff_cold | 64.9 ps | 90.8 ps | 28.5 % (miss) |
 | `sae` to the rising output at 90 %, 100 mV split | `latch_delay` | tt | 231.4 ps | 207.0 ps | 11.8 % |
 | | | ss_hot | 254.5 ps | 250.9 ps | 1.4 % |
 | | | ff_cold | 209.2 ps | 174.3 ps | 20.1 % (miss) |
-| wordline to a 100 mV split at the latch nodes, through mux and isolation | `read_core`, transient | tt | 239.2 ps | 229.5 ps | 4.2 % |
-| | | ss_hot | 282.8 ps | 292.0 ps | 3.2 % |
-| | | ff_cold | 206.2 ps | 184.5 ps | 11.7 % |
-| split at the latch nodes at t_sae = 340 ps | `read_core`, transient | tt | 331 mV | 187 mV | 77 % (miss) |
-| | | ss_hot | 195 mV | 127 mV | 53 % (miss) |
-| | | ff_cold | 502 mV | 258 mV | 95 % (miss) |
-| regeneration tau = C_sa / (g_m,n + g_m,p) | `latch_delay`, split from 0.2 to 0.6 V | tt | 15.8 ps | 29.0 ps | 45.7 % (miss) |
+| wordline to a 100 mV split at the latch nodes, through mux and isolation, slower data value | `read_core`, transient | tt | 239.2 ps | 242.7 ps | 1.5 % |
+| | | ss_hot | 282.8 ps | 310.7 ps | 9.0 % |
+| | | ff_cold | 206.2 ps | 195.7 ps | 5.4 % |
+| split at the latch nodes at t_sae = 425 ps, smaller data value | `read_core`, transient | tt | 526 mV | 240 mV | 119 % (miss) |
+| | | ss_hot | 337 mV | 164 mV | 106 % (miss) |
+| | | ff_cold | 758 mV | 317 mV | 139 % (miss) |
+| regeneration tau = C_sa / (g_m,n + g_m,p), large signal | `latch_delay`, split from 0.2 to 0.6 V | tt | 15.8 ps | 29.0 ps | 45.7 % (miss) |
 | | | ss_hot | 19.2 ps | 38.6 ps | 50.2 % (miss) |
 | | | ff_cold | 11.8 ps | 22.5 ps | 47.6 % (miss) |
+| regeneration tau, small signal | `latch_delay`, split from 10 to 30 mV after a 2 mV start | tt | 15.8 ps | 24.5 ps | 35.6 % (miss) |
+| | | ss_hot | 19.2 ps | 33.1 ps | 41.9 % (miss) |
+| | | ff_cold | 11.8 ps | 17.7 ps | 33.3 % (miss) |
 | offset, 3 sigma | `offset`, 30 samples | tt | 26.8 mV | 24.7 mV | 8.6 % |
 | | | ss_hot | 27.0 mV | 24.5 mV | 10.4 % |
 | | | ff_cold | 26.7 mV | 24.7 mV | 8.2 % |
-| restore after a read, VDD sum(C dV) with the node drops of the run | `read_core`, charge from vdd | tt | 90.8 fJ | 77.0 fJ | 18.0 % |
-| | | ss_hot | 70.9 fJ | 63.6 fJ | 11.5 % |
-| | | ff_cold | 100.0 fJ | 85.5 fJ | 16.9 % |
+| restore after a read, VDD sum(C dV) with the node drops of the run, worse data value | `read_core`, charge from each read's supply | tt | 87.3 fJ | 90.7 fJ | 3.8 % |
+| | | ss_hot | 66.9 fJ | 76.3 fJ | 12.3 % |
+| | | ff_cold | 98.5 fJ | 98.6 fJ | 0.1 % |
 | 5 pF bus to VDD/2, t = C dV / I | `bus5p` | tt | 32.2 ns | 37.9 ns | 15.0 % |
 | | | ss_hot | 43.8 ns | 55.9 ns | 21.5 % (miss) |
 | | | ff_cold | 25.0 ns | 27.6 ns | 9.6 % |
 
-`read_core` is one column of 16 extracted cells read through its mux onto the data lines and the extracted latch core, with `sae` held low, the three other columns' mux devices and the data-line devices on the lines, and the 4.83 fF of data-line wire that `hydsa size` assumes as a capacitor on each. The split at t_sae is read from its waveform by `benches/read_core.tcl`, and our own row `sae_split` holds it at 100 mV or more at every corner (case C2 of the second review). The hand figure for it comes from the printout only. The tau and bare-split rows are stretch rows, so they are printed and gate nothing. The offset errors are worked out from the mean and 3 sigma that sign-off prints for row 1. The bus errors come from the ratio that `benches/bus5p.tcl` prints. The locked stretch row `hand_error` is the split error of the bare bitline, and it misses its 20 %.
+`read_core` reads one column of 16 extracted cells through its mux onto the data lines and the extracted latch core, with `sae` held low, once for a stored 0 (`bl` falls) and once for a stored 1 (`blb` falls). The three other columns' devices and the data-line devices load the lines, and the 4.83 fF of data-line wire that `hydsa size` assumes stands as a capacitor on each. The deck measures the wordline's 50 % crossing itself, and `benches/read_core.tcl` reads the split of each data value at that crossing plus t_sae and prints the smaller. The two data values differ by less than 0.1 ps and 0.1 mV, as they should in a symmetric column. The tau and bare-split rows are stretch rows, so they are printed and gate nothing. The offset errors are worked out from the mean and 3 sigma that sign-off prints for row 1. The bus errors come from the ratio that `benches/bus5p.tcl` prints. The locked stretch row `hand_error` is the split error of the bare bitline, and it misses its 20 %.
+
+### t_sae and its margin
+
+t_sae must come 20 % after the time at which the slower data value reaches the 100 mV split at the slowest corner in the bench. A hand figure counts as held while it lies within 20 % of its bench, so `hydsa size` divides the hand split by 0.8 as well, and t_sae = 1.2 x 282.8 ps / 0.8, rounded up to 425 ps. Our own row `sae_margin` holds t_sae / t_split - 1 at 20 % or more at every corner, on the split time that `read_core` measures. Run A gives 75.1, 36.8 and 117.2 % at tt, ss_hot and ff_cold, and the row `sae_split` gives 239.9, 163.7 and 316.9 mV at t_sae against the 100 mV it needs.
+
+With the junctions left out, the split at ss_hot took 292.0 ps in the sign-off run of commit 4137245, and the earlier rule of 1.2 times the hand split (340 ps) looked like 16 % of margin. With the junctions it takes 310.7 ps (run A), so 340 ps kept only 9.4 % and a split of 116 mV (`signoff sim signoff/sa_col4_sky130.toml read_core --corner ss_hot` on the corrected bench, with t_sae still at 340 ps). The hand split had been 3 % short of the bench, and became 9 % short. A rule that leaned on the hand figure alone could not keep its margin, which is why the margin is now checked on the bench.
 
 ### Why the misses miss
 
-- The bare discharge by hand starts at full read current the moment the wordline crosses 50 %. In the bench the wordline takes 25 ps more to reach VDD, and the storage node has to settle at its read bump. At tt the bench is 21 ps later to the split and 34 ps later to VDD/2, and for the split that is twice the whole hand figure.
-- The hand tau uses g_m at the metastable point, while the bench times the split from 0.2 to 0.6 V, where both pairs are well out of small-signal operation and g_m has dropped. Note also that the kit's g_m is taken at |Vgs| = |Vds| = 0.85 V, which puts the g_m ratio of the latch pair at 0.104 at tt against 0.411 in the `latch_gm` bench at the true operating point.
+- The bare discharge by hand starts at full read current the moment the wordline crosses 50 %. In the bench the wordline takes 25 ps more to reach VDD, and the storage node has to settle at its read bump. At tt the bench is 22 ps later to the split and 39 ps later to VDD/2, and for the split that is twice the whole hand figure.
+- The hand tau uses the kit's g_m at |Vgs| = |Vds| = 0.85 V, close to the metastable point of the latch. Timed from 0.2 to 0.6 V, both pairs are well out of small-signal operation and g_m has dropped. Timed from 10 to 30 mV after a 2 mV start, the bench is still 34 to 42 % slower than the hand figure. At the metastable point the `latch_gm` bench finds the nodes at 0.81 V and the tail at 0.05 V at tt, so the nfets sit barely above threshold, where one 1.4 um finger has 147.6 uS, about half of what the kit's constant gives for its width. The g_m ratio of the whole pairs (4 pfet fingers of 1.0 um against 8 nfet fingers of 1.4 um) is 0.351, 0.348 and 0.324 at tt, ss_hot and ff_cold, against 0.104, 0.157 and 0.065 from the kit's constants. These come from `signoff sim signoff/sa_col4_sky130.toml latch_gm --corner C --schematic` at commit a425e65, which prints `latch_gm_ratio`.
 - The hand read current has no body effect and no narrow-width term. Against the schematic it is 7 % high at tt and 17 % at ss_hot (`doc/bitcell.md`), and the 185 ohm contacts of the extracted cell add the rest.
 - The hand path runs high at ff_cold. Its stage model counts every gate at a fixed 2/3 of its intrinsic capacitance, which is likely too much where the edges are as short as there.
-- The hand split at t_sae carries the read current on past the split time at full strength, while in the bench the bitline has fallen and the cell draws less. The split time itself, where the ladder model applies, agrees within 12 %.
+- The hand split at t_sae carries the read current on past the split time at full strength, while in the bench the bitline has fallen and the cell draws less. The split time itself, where the ladder model applies, agrees within 9 %.
 - The bus discharge by hand keeps the current of a bitline at VDD. The pass gate leaves saturation as the bus falls, so the real current drops and the hand time is short.
 
 ### Not compared yet
 
-The energy row holds the hand capacitances of `hydsa size` (C_bl, C_dl and the latch node) in E = VDD sum(C dV) against the charge that `read_core` draws from vdd while it restores one read column, with the drops of each node from the same run. The latch node falls only 0.3 to 0.5 V, because the isolation pfet stops following the data line. These hand figures have no bench of the same circuit yet, so they are printed and not checked: wordline to data (row 3), kickback (row 4), residual (row 5) and the energy of a whole read. Each needs the whole slice, with its equalisers, write driver and all four columns, which does not exist yet. Note that two of them already disagree with the design review's runs: the residual without the equaliser is 9.2 mV at ss_hot on 14 fF by hand against 2.4 to 2.7 mV on 11 fF, and the kickback overlap term is 2.5 mV against 11 to 15 mV, which the channel-charge term (12 to 14 mV) matches better.
+The energy row holds the hand capacitances of `hydsa size` (C_bl, C_dl and the latch node) in E = VDD sum(C dV) against the charge that `read_core` draws from each read's supply while it restores the read column, with the drops of each node from the same run. The latch node falls only 0.3 to 0.5 V, because the isolation pfet stops following the data line. These hand figures have no bench of the same circuit yet, so they are printed and not checked: wordline to data (row 3), kickback (row 4), residual (row 5) and the energy of a whole read. Each needs the whole slice, with its equalisers, write driver and all four columns, which does not exist yet. Note that two of them already disagree with the design review's runs: the residual without the equaliser is 9.2 mV at ss_hot on 14 fF by hand against 2.4 to 2.7 mV on 11 fF, and the kickback overlap term is 2.5 mV against 11 to 15 mV, which the channel-charge term (12 to 14 mV) matches better.
 
 ## Sizes
 
-`hydsa size` widens one group of devices at a time by 0.05 um until row 1 holds at 0.7 of its limit (42 mV) and row 2 at 0.85 of its limit (255 ps) at every corner by hand. Finger counts stay as the layout generator draws them, so the latch core stays 13.17 um wide. The first buffer stage may load the `sae` pin with at most 5 fF. t_sae is the slowest corner's split time at the latch nodes plus 20 %.
+`hydsa size` widens one group of devices at a time by 0.05 um until row 1 holds at 0.7 of its limit (42 mV) and row 2 at 0.85 of its limit (255 ps) at every corner by hand. Finger counts stay as the layout generator draws them, so the latch core stays 13.17 um wide. The first buffer stage may load the `sae` pin with at most 5 fF.
 
 | device | starting size | size from `hydsa size` |
 |---|---|---|
@@ -73,11 +84,11 @@ The energy row holds the hand capacitances of `hydsa size` (C_bl, C_dl and the l
 | MBUF2N, MBUF2P | 2 x 0.5, 2 x 1.0 | 2 x 1.05, 2 x 2.1 |
 | MOUTLN/RN, MOUTLP/RP | 1 x 1.0, 2 x 1.0 | 1 x 2.45, 2 x 2.45 |
 
-At the starting sizes the extracted latch core took 309, 381 and 265 ps from `sae` to the output at tt, ss_hot and ff_cold. At these sizes it takes 207, 251 and 174 ps (`latch_delay` in the same run as above), so its share of row 2 now fits under 300 ps at every corner.
+At the starting sizes the extracted latch core took 309, 381 and 265 ps from `sae` to the output at tt, ss_hot and ff_cold, as `doc/latch.md` recorded them at commit ac93785. At these sizes it takes 207, 251 and 174 ps in run A, so its share of row 2 now fits under 300 ps at every corner.
 
 ## Printout for 16 rows
 
-`./hydsa size -pdk sky130A -rows 16 -mux 4 -split 0.10 -cbl auto`, as `make` runs it:
+`./hydsa size -pdk sky130A -rows 16 -mux 4 -split 0.10 -cbl auto`, as `make` runs it, at commit a425e65 on a fresh tree:
 
 ```
 hydsa size: sky130A at 1.8 V, 16 rows, 4:1 mux, split 100 mV at the latch, C_bl from the bitcell
@@ -109,10 +120,10 @@ Split at the latch nodes, through the mux pfet and the isolation pfet (the mux n
       lag = R_mux (C_dl + C_sa) C_bl / C_read + R_iso C_sa (C_bl + C_dl) / C_read, R_mux 5.63 kOhm, R_iso 11.26 kOhm
   t_split ff_cold = C_read dV / I + lag = 59.95 fF x 100 mV / 180.2 uA + 172.9 ps = 206.2 ps
       lag = R_mux (C_dl + C_sa) C_bl / C_read + R_iso C_sa (C_bl + C_dl) / C_read, R_mux 4.60 kOhm, R_iso 9.20 kOhm
-  t_sae = 282.8 ps at ss_hot (slowest) x 1.20, rounded up to 5 ps = 340 ps after the wordline
-  split at t_sae tt      = 331 mV, access = t_sae + sae to output = 340 + 212.5 = 552.5 ps, row 3 holds
-  split at t_sae ss_hot  = 195 mV, access = t_sae + sae to output = 340 + 241.6 = 581.6 ps, row 3 holds
-  split at t_sae ff_cold = 502 mV, access = t_sae + sae to output = 340 + 190.2 = 530.2 ps, row 3 holds
+  t_sae = 282.8 ps at ss_hot (slowest) x 1.20 / 0.80, rounded up to 5 ps = 425 ps after the wordline
+  split at t_sae tt      = 526 mV, access = t_sae + sae to output = 425 + 205.3 = 630.3 ps, row 3 holds
+  split at t_sae ss_hot  = 337 mV, access = t_sae + sae to output = 425 + 231.1 = 656.1 ps, row 3 holds
+  split at t_sae ff_cold = 758 mV, access = t_sae + sae to output = 425 + 185.3 = 610.3 ps, row 3 holds
 
 sae to output at 90 %, with a 100 mV split = t_buffer + t_droop + tau ln(0.9 VDD / dV) + t_out
   each stage = slope share of its input edge + C (VDD/2) / I_eff, I_eff = (I_sat at VDD + I at 0.85 V) / 2
@@ -185,21 +196,23 @@ Sizes after 71 steps of 0.05 um (fingers x W / L in um; the layout draws these f
 Rows by hand, worst corner
   row 1 offset, |mean| + 3 sigma          27 mV at ss_hot  limit 60 mV, holds
   row 2 sae to output                    254 ps at ss_hot  limit 300 ps, holds
-  row 3 wordline to output               582 ps at ss_hot  limit 1500 ps, holds
+  row 3 wordline to output               656 ps at ss_hot  limit 1500 ps, holds
   row 4 kickback, overlap term          2.71 mV at ff_cold limit 30 mV, holds
   row 5 residual after 1 ns         2.88e-05 mV at ss_hot  limit 5 mV, holds
-  split at t_sae less the offset        168 mV at ss_hot  the read decides on the signal
+  split at t_sae less the offset        310 mV at ss_hot  the read decides on the signal
 
 sizes and figures written to build/sa_col4/sky130A/size.tcl
 ```
 
 ## Printout for the 5 pF bus
 
-`./hydsa size -pdk sky130A -rows 16 -mux 4 -split 0.10 -cbl 5p`, run from a scratch folder so that it does not replace the build's `size.tcl`. The 5 pF bus exists only for the reference's bare discharge, so rows 3 and 5 are expected to miss.
+`./hydsa size -pdk sky130A -rows 16 -mux 4 -split 0.10 -cbl 5p` at commit a425e65. A given C_bl makes the run a study, which writes nothing. The 5 pF bus exists only for the reference's bare discharge, so rows 3 and 5 are expected to miss.
 
 ```
+Study with C_bl given as 5000 fF, nothing is written.
 hydsa size: sky130A at 1.8 V, 16 rows, 4:1 mux, split 100 mV at the latch, C_bl given as 5000 fF
 kit: kits/sky130A.tcl
+The sizes are signed off with C_bl from the bitcell only, so build/sa_col4/sky130A/size.tcl is not written.
 
 Bitline and read current
   C_bl tt      = 5000.00 fF, given by -cbl (from the bitcell it would be 13.52 fF = 16 rows x (0.189 junction + 0.103 pass-gate overlap + 0.489 wire) + 1.02 precharge, equaliser and mux)
@@ -227,10 +240,10 @@ Split at the latch nodes, through the mux pfet and the isolation pfet (the mux n
       lag = R_mux (C_dl + C_sa) C_bl / C_read + R_iso C_sa (C_bl + C_dl) / C_read, R_mux 5.63 kOhm, R_iso 11.26 kOhm
   t_split ff_cold = C_read dV / I + lag = 5046.96 fF x 100 mV / 180.2 uA + 567.5 ps = 3368.4 ps
       lag = R_mux (C_dl + C_sa) C_bl / C_read + R_iso C_sa (C_bl + C_dl) / C_read, R_mux 4.60 kOhm, R_iso 9.20 kOhm
-  t_sae = 5618.1 ps at ss_hot (slowest) x 1.20, rounded up to 5 ps = 6745 ps after the wordline
-  split at t_sae tt      = 169 mV, access = t_sae + sae to output = 6745 + 223.1 = 6968.1 ps, row 3 misses by 5.47e+03
-  split at t_sae ss_hot  = 123 mV, access = t_sae + sae to output = 6745 + 250.5 = 6995.5 ps, row 3 misses by 5.5e+03
-  split at t_sae ff_cold = 221 mV, access = t_sae + sae to output = 6745 + 199.9 = 6944.9 ps, row 3 misses by 5.44e+03
+  t_sae = 5618.1 ps at ss_hot (slowest) x 1.20 / 0.80, rounded up to 5 ps = 8430 ps after the wordline
+  split at t_sae tt      = 216 mV, access = t_sae + sae to output = 8430 + 219.3 = 8649.3 ps, row 3 misses by 7.15e+03
+  split at t_sae ss_hot  = 157 mV, access = t_sae + sae to output = 8430 + 245.8 = 8675.8 ps, row 3 misses by 7.18e+03
+  split at t_sae ff_cold = 281 mV, access = t_sae + sae to output = 8430 + 197.1 = 8627.1 ps, row 3 misses by 7.13e+03
 
 sae to output at 90 %, with a 100 mV split = t_buffer + t_droop + tau ln(0.9 VDD / dV) + t_out
   each stage = slope share of its input edge + C (VDD/2) / I_eff, I_eff = (I_sat at VDD + I at 0.85 V) / 2
@@ -277,9 +290,9 @@ Residual after 1 ns of precharge: saturated to |Vds| = Vov, then v = 2 Vov / (1 
       1.79e+03 mV without it (I 68.6 uA, g 108.7 uS, tau 45994.0 ps), Vov 0.968 V
 
 Energy per read = VDD sum(C dV), wordline held until the output is valid
-  E tt      = 1.8 V x (5008.5 fF x 0.194 V selected line + 15000.0 fF x 0.195 V three half-selected bitlines + 38.8 fF x (1.8 + 0.724) V latch nodes + 13.8 fF x 1.8 V output + 10.0 + 12.2 fF x 1.8 V sae buffer) = 7.301 pJ
-  E ss_hot  = 1.8 V x (5008.8 fF x 0.143 V selected line + 15000.0 fF x 0.144 V three half-selected bitlines + 38.9 fF x (1.8 + 0.563) V latch nodes + 14.1 fF x 1.8 V output + 10.2 + 12.3 fF x 1.8 V sae buffer) = 5.454 pJ
-  E ff_cold = 1.8 V x (5008.2 fF x 0.250 V selected line + 15000.0 fF x 0.250 V three half-selected bitlines + 38.7 fF x (1.8 + 0.832) V latch nodes + 13.4 fF x 1.8 V output + 9.9 + 12.0 fF x 1.8 V sae buffer) = 9.308 pJ
+  E tt      = 1.8 V x (5008.5 fF x 0.241 V selected line + 15000.0 fF x 0.242 V three half-selected bitlines + 38.8 fF x (1.8 + 0.724) V latch nodes + 13.8 fF x 1.8 V output + 10.0 + 12.2 fF x 1.8 V sae buffer) = 8.991 pJ
+  E ss_hot  = 1.8 V x (5008.8 fF x 0.178 V selected line + 15000.0 fF x 0.178 V three half-selected bitlines + 38.9 fF x (1.8 + 0.563) V latch nodes + 14.1 fF x 1.8 V output + 10.2 + 12.3 fF x 1.8 V sae buffer) = 6.696 pJ
+  E ff_cold = 1.8 V x (5008.2 fF x 0.310 V selected line + 15000.0 fF x 0.311 V three half-selected bitlines + 38.7 fF x (1.8 + 0.832) V latch nodes + 13.4 fF x 1.8 V output + 9.9 + 12.0 fF x 1.8 V sae buffer) = 11.490 pJ
 
 Sizes after 71 steps of 0.05 um (fingers x W / L in um; the layout draws these finger counts and L = 0.15 only)
   MISOL   0.42/0.15
@@ -303,10 +316,8 @@ Sizes after 71 steps of 0.05 um (fingers x W / L in um; the layout draws these f
 Rows by hand, worst corner
   row 1 offset, |mean| + 3 sigma          27 mV at ss_hot  limit 60 mV, holds
   row 2 sae to output                    254 ps at ss_hot  limit 300 ps, holds
-  row 3 wordline to output             7e+03 ps at ss_hot  limit 1500 ps, misses by 5.5e+03
+  row 3 wordline to output          8.68e+03 ps at ss_hot  limit 1500 ps, misses by 7.18e+03
   row 4 kickback, overlap term        0.0115 mV at ff_cold limit 30 mV, holds
   row 5 residual after 1 ns         1.76e+03 mV at ss_hot  limit 5 mV, misses by 1.76e+03
-  split at t_sae less the offset       95.9 mV at ss_hot  the read decides on the signal
-
-sizes and figures written to build/sa_col4/sky130A/size.tcl
+  split at t_sae less the offset        130 mV at ss_hot  the read decides on the signal
 ```

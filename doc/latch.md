@@ -13,7 +13,7 @@ Before `sae` rises, both latch nodes (`sa`, `sab`) follow the data lines through
 
 ## Devices
 
-Every size is fingers x W per finger at L = 0.15 um, and every finger is its own instance. `make` runs `hydsa size`, which writes `build/sa_col4/sky130A/size.tcl`, and both generators take the sizes from there. Without that file they fall back on the starting sizes in `lib/latch.tcl`. How `hydsa size` picks its sizes is in `doc/hand_figures.md`.
+Every size is fingers x W per finger at L = 0.15 um, and every finger is its own instance. `make` runs `hydsa size`, which writes `build/sa_col4/sky130A/size.tcl`, and both generators take the sizes from there. Without that file both refuse to run. The starting sizes in `lib/latch.tcl` are where `hydsa size` begins. How `hydsa size` picks its sizes is in `doc/hand_figures.md`.
 
 | device | role | type | starting, fingers x W (um) | from `hydsa size` |
 |---|---|---|---|---|
@@ -44,7 +44,7 @@ Because reflection swaps A and B, the `sa` and `sab` tracks swap sides at the ce
 
 ### Systematic offset after extraction
 
-A latch that is symmetric on paper can still have an offset after extraction, because every net that switches during the sense can kick the two latch nodes by different amounts. We measured the `offset` bench with mismatch off on the extracted cell after each change of the floorplan, at tt and at the starting sizes (`signoff sim signoff/sa_col4_sky130.toml offset --corner tt --samples 0`).
+A latch that is symmetric on paper can still have an offset after extraction, because every net that switches during the sense can kick the two latch nodes by different amounts. We measured the `offset` bench with mismatch off on the extracted cell after each change of the floorplan, at tt and at the starting sizes (`signoff sim signoff/sa_col4_sky130.toml offset --corner tt --samples 0`). The floorplans before the last line were not kept in the history, so only the last one can be run again. It is the floorplan of commit 15118c6, which the generator still draws.
 
 | layout | offset at tt (mV) | what was unequal |
 |---|---|---|
@@ -71,13 +71,13 @@ The `offset` bench sets `dl` to VDD and `dlb` to VDD - dV through bench switches
 | ss_hot | -0.0017 | +0.1448 | -25.0, +24.1 |
 | ff_cold | -0.0017 | -0.0017 | -25.1, +24.3 |
 
-These are the figures of `signoff run signoff/sa_col4_sky130.toml` at the sizes of `hydsa size` (the schematic column from `signoff sim ... offset --corner C --schematic --samples 0` at the starting sizes). Row 1 holds at every corner with about 35 mV to spare. Our own row `offset_nominal` holds the extracted latch with mismatch off to within one 0.2 mV step of 0, so a one-sided load like the one in finding R1 of the design review fails the run. At the starting sizes the same run gave -32.3 to +26.3 mV.
+The layout columns are the figures of run A of `doc/hand_figures.md` (`signoff run signoff/sa_col4_sky130.toml` at commit a425e65) at the sizes of `hydsa size`. The schematic column comes from `signoff sim signoff/sa_col4_sky130.toml offset --corner C --schematic --samples 0` at the same commit and sizes. Row 1 holds at every corner with about 35 mV to spare. Our own row `offset_nominal` holds the extracted latch with mismatch off to within one 0.2 mV step of 0, so a one-sided load like the one in finding R1 of the design review fails the run. At the starting sizes the sign-off run of commit ac93785 gave -32.3 to +26.3 mV.
 
 ### Pelgrom check
 
-The hand figure is 3 sqrt(sigma_n^2 + (g_m,p / g_m,n)^2 sigma_p^2) with sigma = A / sqrt(W L) for one device of the pair (`hydsa::eq::latch_offset_3sigma_mv` in `lib/equations.tcl`). At the starting sizes, with the architecture's A_n = 9.9 mV um and A_p = 8.8 mV um, sigma_n = 9.04 mV and sigma_p = 11.36 mV. The g_m ratio came from `benches/latch_gm.sp` at the metastable point on the schematic (`signoff sim signoff/sa_col4_sky130.toml latch_gm --corner tt --schematic --samples 0`). One nfet finger has 114.3 uS and one pfet finger 94.0 uS, so the ratio of whole devices (4 pfet fingers against 8 nfet fingers) is 0.411.
+The hand figure is 3 sqrt(sigma_n^2 + (g_m,p / g_m,n)^2 sigma_p^2) with sigma = A / sqrt(W L) for one device of the pair (`hydsa::eq::latch_offset_3sigma_mv` in `lib/equations.tcl`). At the starting sizes, with the architecture's A_n = 9.9 mV um and A_p = 8.8 mV um, sigma_n = 9.04 mV and sigma_p = 11.36 mV. The g_m ratio came from `benches/latch_gm.sp` at the metastable point on the schematic (`signoff sim signoff/sa_col4_sky130.toml latch_gm --corner tt --schematic --samples 0` at commit ac93785). One nfet finger had 114.3 uS and one pfet finger 94.0 uS, so the ratio of whole devices (4 pfet fingers against 8 nfet fingers) was 0.411. At the sizes of `hydsa size` the same bench gives 147.6 uS for one 1.4 um nfet finger and 103.7 uS for one pfet finger at tt, and the deck now prints the ratio of the whole pairs, 0.351 (at commit a425e65).
 
-| figure at tt, starting sizes | 3 sigma (mV) |
+| figure at tt, starting sizes, commit ac93785 | 3 sigma (mV) |
 |---|---|
 | hand, Pelgrom | 30.5 |
 | Monte Carlo, layout, 30 samples (mean -3.0 mV) | 29.2 |
@@ -87,13 +87,13 @@ The hand figure leaves out the isolation switches, the loads and any current-fac
 
 ### sae to output
 
-`benches/latch_delay.sp` holds the data lines on 17 fF with a 100 mV split, loads each output with 10 fF and times `sae` at 50 % to the rising output at 90 %, for both data values. It prints the worse one as `latch_sae_to_out`, and the time constant of the regeneration, from the split growing from 0.2 to 0.6 V.
+`benches/latch_delay.sp` holds the data lines on 17 fF with a 100 mV split, loads each output with 10 fF and times `sae` at 50 % to the rising output at 90 %, for both data values. It prints the worse one as `latch_sae_to_out`, and the time constant of the regeneration twice: from the split growing from 0.2 to 0.6 V, and from 10 to 30 mV on a third latch that starts from 2 mV. The starting-size columns were recorded at commit ac93785, and the other columns come from run A at commit a425e65.
 
-| corner | starting sizes, schematic (ps) | starting sizes, layout (ps) | sizes of `hydsa size`, layout (ps) | tau, layout (ps) |
-|---|---|---|---|---|
-| tt | 207.7 | 309.2 | 207.0 | 29.0 |
-| ss_hot | 252.7 | 381.0 | 250.9 | 38.6 |
-| ff_cold | 179.5 | 264.6 | 174.3 | 22.5 |
+| corner | starting sizes, schematic (ps) | starting sizes, layout (ps) | sizes of `hydsa size`, layout (ps) | tau from 0.2 to 0.6 V, layout (ps) | tau from 10 to 30 mV, layout (ps) |
+|---|---|---|---|---|---|
+| tt | 207.7 | 309.2 | 207.0 | 29.0 | 24.5 |
+| ss_hot | 252.7 | 381.0 | 250.9 | 38.6 | 33.1 |
+| ff_cold | 179.5 | 264.6 | 174.3 | 22.5 | 17.7 |
 
 This is the latch's share of row 2. At the starting sizes it missed the whole row's 300 ps at ss_hot after extraction, because the wiring added half again to the schematic delay, mostly on the buffer nodes. With the larger buffer and output inverters that `hydsa size` chose, it fits at every corner. Row 2 itself stays open until the `sense` bench reads a real cell through the mux.
 
