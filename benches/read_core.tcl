@@ -35,21 +35,6 @@ proc hand::value_at {path t} {
     error "$path ends before [expr {$t * 1e12}] ps"
 }
 
-# the smaller of two figures, with the name of the one it took
-proc hand::smaller {name_a a name_b b} {
-    if {![string is double -strict $a] || ![string is double -strict $b]} {
-        error "cannot compare $name_a $a with $name_b $b"
-    }
-    expr {$b < $a ? [list $name_b $b] : [list $name_a $a]}
-}
-
-proc hand::larger {name_a a name_b b} {
-    if {![string is double -strict $a] || ![string is double -strict $b]} {
-        error "cannot compare $name_a $a with $name_b $b"
-    }
-    expr {$b > $a ? [list $name_b $b] : [list $name_a $a]}
-}
-
 proc hand::read_core_main {} {
     variable size_file
     require_env {SIGNOFF_DIR SIGNOFF_CORNER SIGNOFF_VDD}
@@ -67,10 +52,10 @@ proc hand::read_core_main {} {
     set splits {}
     foreach value {0 1} {
         set split [value_at [file join $::env(SIGNOFF_DIR) latch_split$value.txt] $t]
-        lappend splits "stored $value" [expr {1e3 * $split}]
+        lappend splits [expr {1e3 * $split}]
         puts [format "sae_split%d_mv = %.2f" $value [expr {1e3 * $split}]]
     }
-    puts [format "sae_split_mv = %.2f" [lindex [smaller {*}$splits] 1]]
+    puts [format "sae_split_mv = %.2f" [tcl::mathfunc::min {*}$splits]]
 
     # Time margin of t_sae over the slower read's split time
     puts [format "sae_margin_pct = %.2f" [expr {100.0 * ($t_sae_ps / [simulated $simulated split_ps] - 1.0)}]]
@@ -84,9 +69,9 @@ proc hand::read_core_main {} {
     foreach value {0 1} {
         set hand_fj [expr {$::env(SIGNOFF_VDD) * ($c_bl * [simulated $simulated bl_drop${value}_v]
             + $c_dl * [simulated $simulated dl_drop${value}_v] + $c_sa * [simulated $simulated sa_drop${value}_v])}]
-        lappend errors "stored $value" [error_pct $hand_fj [simulated $simulated restore${value}_fj]]
+        lappend errors [error_pct $hand_fj [simulated $simulated restore${value}_fj]]
     }
-    puts [format "energy_error_pct = %.2f" [lindex [larger {*}$errors] 1]]
+    puts [format "energy_error_pct = %.2f" [tcl::mathfunc::max {*}$errors]]
 }
 
 if {[file normalize [info script]] eq [file normalize $::argv0]} {

@@ -173,15 +173,6 @@ test hand-7.4 {read_core: a run without the wordline crossing fails} -body {
     hand_read_core run_no_wl.log split_160mv.txt split_150mv.txt
 } -match glob -result {1 {{split_error_pct = 0.00} {Error: the deck printed no wl_ps} *}}
 
-test hand-7.5 {the smaller and larger of two, in both orders} -body {
-    list [hand::smaller a 2.0 b 1.0] [hand::smaller a 1.0 b 2.0] \
-        [hand::larger a 2.0 b 1.0] [hand::larger a 1.0 b 2.0]
-} -result {{b 1.0} {a 1.0} {a 2.0} {b 2.0}}
-
-test hand-7.6 {no comparison with a value that is not a number} -body {
-    hand::smaller a 1.0 b x
-} -returnCodes error -result {cannot compare a 1.0 with b x}
-
 # the column devices of the benches as their generator writes them
 test hand-8.1 {benches/column.inc is the output of benches/column.tcl} -body {
     set bench_dir [file join [file dirname [file normalize [info script]]] .. benches]
