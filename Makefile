@@ -49,7 +49,7 @@ $(BUILD)/xschem/%.spice: $(CELLS)/%.sch
 # Magic draws each cell afresh. A failed run, a missing GDS, another technology
 # than sky130A or a DRC error deletes the .mag and GDS, so the next make runs
 # Magic again.
-$(BUILD)/magic/%.mag: $(CELLS)/%.tcl
+$(BUILD)/magic/%.mag: $(CELLS)/%.tcl $(CELLS)/drc_full.tcl
 	@mkdir -p $(dir $@)
 	@rm -f $@ $(BUILD)/magic/$*.gds
 	cd $(dir $@) && magic -dnull -noconsole -rcfile $(MAGICRC) \
@@ -62,7 +62,7 @@ $(BUILD)/magic/%.mag: $(CELLS)/%.tcl
 
 # abutment fixture: four cells, upper row mirrored, flattened
 TILE := $(BUILD)/magic/hydsa_bitcell_tile
-$(TILE).mag: $(CELLS)/hydsa_bitcell_tile.tcl $(BUILD)/magic/hydsa_bitcell.mag
+$(TILE).mag: $(CELLS)/hydsa_bitcell_tile.tcl $(CELLS)/drc_full.tcl $(BUILD)/magic/hydsa_bitcell.mag
 	@rm -f $@ $(TILE).gds
 	cd $(dir $@) && magic -dnull -noconsole -rcfile $(MAGICRC) \
 	  $(abspath $<) < /dev/null > hydsa_bitcell_tile.magic.log 2>&1 \

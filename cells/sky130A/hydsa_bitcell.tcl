@@ -119,19 +119,7 @@ foreach port {bl blb wl vdd vss} index {1 2 3 4 5} {
 }
 
 # full rule deck
-drc style drc(full)
-drc on
-select top cell
-# errors of edge shapes can lie outside the cell, and DRC lists only those under the box
-box grow c 1um
-drc check
-drc catchup
-set errors [drc listall why]
-puts "drc: [expr {[llength $errors] / 2}] kinds"
-foreach {why boxes} $errors {
-    puts "drc error: $why"
-    foreach b $boxes { puts "    at $b" }
-}
+source [file join [file dirname [info script]] drc_full.tcl]
 
 save hydsa_bitcell
 gds write hydsa_bitcell.gds

@@ -36,16 +36,8 @@ foreach column {0 1} {
 tag wl0 metal3 2.0 0.8 2.3 0.9
 tag wl1 metal3 2.0 [expr {2 * $height - 0.9}] 2.3 [expr {2 * $height - 0.8}]
 
-drc style drc(full)
-drc on
-select top cell
-# errors of edge shapes can lie outside the cell, and DRC lists only those under the box
-box grow c 1um
-drc check
-drc catchup
-set errors [drc listall why]
-puts "drc: [expr {[llength $errors] / 2}] kinds"
-foreach {why boxes} $errors { puts "drc error: $why" }
+# full rule deck
+source [file join [file dirname [info script]] drc_full.tcl]
 
 save hydsa_bitcell_tile
 gds write hydsa_bitcell_tile.gds
