@@ -1,7 +1,8 @@
 # Error of a hand figure of hydsa size against the simulated one, for a post script:
-#   tclsh benches/hand.tcl NAME=SIM:HAND ...
+#   tclsh benches/hand.tcl NAME=SIM:HAND ... NAME=SIM/REFERENCE ...
 # prints NAME = 100 abs(hand - sim) / sim, with SIM printed by the deck into run.log
 # and HAND taken from the figures of build/sa_col4/sky130A/size.tcl at this corner.
+# SIM/REFERENCE holds one printed figure against another of the same run.
 
 namespace eval hand {
     variable size_file build/sa_col4/sky130A/size.tcl
@@ -82,10 +83,13 @@ proc hand::main {words} {
     set simulated [read_log [file join $::env(SIGNOFF_DIR) run.log]]
     set hands [read_size $size_file $::env(SIGNOFF_CORNER)]
     foreach word $words {
-        if {![regexp {^(\w+)=(\w+):(\w+)$} $word -> name sim hand]} {
-            error "$word is not NAME=SIM:HAND"
+        if {[regexp {^(\w+)=(\w+):(\w+)$} $word -> name sim hand]} {
+            puts [format "%s = %.2f" $name [error_pct [hand $hands $hand] [simulated $simulated $sim]]]
+        } elseif {[regexp {^(\w+)=(\w+)/(\w+)$} $word -> name sim reference]} {
+            puts [format "%s = %.2f" $name [error_pct [simulated $simulated $sim] [simulated $simulated $reference]]]
+        } else {
+            error "$word is not NAME=SIM:HAND or NAME=SIM/REFERENCE"
         }
-        puts [format "%s = %.2f" $name [error_pct [hand $hands $hand] [simulated $simulated $sim]]]
     }
 }
 

@@ -141,6 +141,29 @@ proc hydsa::eq::ladder_lag_ps {r1_kohm r2_kohm c0_ff c1_ff c2_ff} {
     expr {$r1_kohm * ($c1_ff + $c2_ff) * $c0_ff / $total + $r2_kohm * $c2_ff * ($c0_ff + $c1_ff) / $total}
 }
 
+# Time from the 50 % point of a gate edge (0 to 100 % in edge_ps) until a
+# device has moved charge_fc, its current growing with the edge by the
+# alpha-power law from vt_v up to i_ua at full gate drive. Past the edge this is
+# q / I plus the slope term of Sakurai and Newton.
+proc hydsa::eq::edge_discharge_ps {charge_fc i_ua edge_ps vt_v vdd alpha} {
+    if {!($i_ua > 0) || !($edge_ps > 0) || !($vt_v < $vdd) || !($charge_fc > 0)} {
+        error "no discharge of $charge_fc fC by $i_ua uA on a $edge_ps ps edge from $vt_v V"
+    }
+    set rising [expr {$edge_ps * (1.0 - double($vt_v) / $vdd)}]
+    set on_edge [expr {$i_ua * $rising / (1.0 + $alpha) / 1000.0}]
+    if {$charge_fc >= $on_edge} {
+        return [expr {1000.0 * $charge_fc / $i_ua + $edge_ps / 2.0 - $rising / (1.0 + $alpha)}]
+    }
+    set share [expr {($charge_fc / $on_edge) ** (1.0 / (1.0 + $alpha))}]
+    expr {$edge_ps * double($vt_v) / $vdd + $share * $rising - $edge_ps / 2.0}
+}
+
+# Charge a switch leaves on one side as its gate swings it off: half of its
+# channel charge and its overlap over the whole swing, in fC
+proc hydsa::eq::release_fc {cg_ff_um2 cov_ff_um w l overdrive_v vdd} {
+    expr {0.5 * $w * $l * $cg_ff_um2 * $overdrive_v + $cov_ff_um * $w * $vdd}
+}
+
 # effective switching current of an inverter, the mean of the saturated current at
 # full gate drive and the current at half gate drive
 proc hydsa::eq::effective_ua {full_ua half_ua} {

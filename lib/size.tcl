@@ -40,9 +40,11 @@ namespace eval hydsa::size {
     dict set cells sky130A wire {sa 10.9 sab 10.9 saebuf 6.23 saeb 1.89 dout 1.21}
     dict set cells sky130A latch_width 13.17
 
-    # each output drives 10 fF, and the sae pin sees the 50 ps edge of the benches
+    # each output drives 10 fF, and the sae pin and the wordline see the 50 ps
+    # edges of the benches
     dict set cells sky130A load 10.0
     dict set cells sky130A sae_edge 50.0
+    dict set cells sky130A wordline_edge 50.0
 
     # limits of rows 1 to 5
     variable limits {offset 60.0 path 300.0 access 1500.0 kickback 30.0 residual 5.0}
@@ -283,6 +285,11 @@ proc hydsa::size::gate {constants size} {
 
 proc hydsa::size::overlap {constants size} {
     expr {[dict get $constants cov_ff_um] * [width $size]}
+}
+
+proc hydsa::size::release {constants size vdd} {
+    hydsa::eq::release_fc [dict get $constants cg_ff_um2] [dict get $constants cov_ff_um] \
+        [width $size] [dict get $size l] [expr {$vdd - [dict get $constants vt_v]}] $vdd
 }
 
 # Drain area and perimeter as lib/layout.tcl draws them: a single finger has end
@@ -559,11 +566,23 @@ proc hydsa::size::evaluate {kit cells setup sizes} {
         set i_read [hydsa::eq::stack_upper_ua [device $n [width $pass]] $vdd $q]
         dict set figures read [list $i_read $q]
 
-        # discharge and split
-        set t_bl_split [hydsa::eq::ramp_ps $c_bl $split $i_read]
-        set t_bl_half [hydsa::eq::ramp_ps $c_bl [expr {$vdd / 2.0}] $i_read]
-        set t_line_half [hydsa::eq::ramp_ps [expr {$c_bl + $c_dl}] [expr {$vdd / 2.0}] $i_read]
-        dict set figures discharge [list $t_bl_split $t_bl_half $t_line_half]
+        # Discharge from the wordline at 50 %. The line starts above VDD by the
+        # charge that its precharge and equaliser release as pre_n rises, and the
+        # selected pass gate's overlap lifts it further. The cell's current grows
+        # with the wordline from vt + V(q).
+        set released [expr {[release $p [dict get $cells precharge] $vdd] + [release $p [dict get $cells equaliser] $vdd]}]
+        set lifted [expr {[overlap $n $pass] * $vdd}]
+        set kick [expr {($released + $lifted) / $c_bl}]
+        set line [expr {$c_bl + $c_dl}]
+        set line_kick [expr {(2 * $released + $lifted) / $line}]
+        set edge [dict get $cells wordline_edge]
+        set vt_edge [expr {[dict get $n vt_v] + $q}]
+        set alpha [dict get $n alpha]
+        set t_bl_split [hydsa::eq::edge_discharge_ps [expr {$c_bl * ($split + $kick)}] $i_read $edge $vt_edge $vdd $alpha]
+        set t_bl_half [hydsa::eq::edge_discharge_ps [expr {$c_bl * ($vdd / 2.0 + $kick)}] $i_read $edge $vt_edge $vdd $alpha]
+        set t_line_half [hydsa::eq::edge_discharge_ps [expr {$line * ($vdd / 2.0 + $line_kick)}] $i_read $edge $vt_edge $vdd $alpha]
+        set slope [expr {$edge * (0.5 - (1.0 - $vt_edge / $vdd) / (1.0 + $alpha))}]
+        dict set figures discharge [list $t_bl_split $t_bl_half $t_line_half $kick $released $lifted $line_kick $vt_edge $slope]
         set r_mux [hydsa::eq::on_kohm [dict get $p klin_ua] [dict get $p vt_v] [width [dict get $cells mux_p]] 0.15 $vdd]
         set r_iso [hydsa::eq::on_kohm [dict get $p klin_ua] [dict get $p vt_v] [width [dict get $sizes MISOL]] 0.15 $vdd]
         set lag [hydsa::eq::ladder_lag_ps $r_mux $r_iso $c_bl $c_dl $c_sa]
@@ -626,9 +645,55 @@ proc hydsa::size::evaluate {kit cells setup sizes} {
             [list [dict get $c sa] $vdd] [list [dict get $c sa] [dict get $p vt_v]] \
             [list [dict get $c dout] $vdd] [list [dict get $c saeb] $vdd] [list [dict get $c saebuf] $vdd]]
         dict set figures energy [list [hydsa::eq::energy_pj $vdd $swings] $swings $access]
+        dict set figures steps [steps $n $p $cells $sizes $vdd $figures $t_sae]
         dict set result $corner $figures
     }
     return $result
+}
+
+# The reference exercise's steps on one column, with the simplified latch of
+# benches/steps.inc: the latch core's pair, footer and switches, without the
+# sae buffer, the output inverters and the wire. Its footer sees the sae edge.
+proc hydsa::size::steps {n p cells sizes vdd figures t_sae} {
+    lassign [dict get $figures discharge] t_split t_bare t_line kick released lifted line_kick vt_edge slope
+    lassign [dict get $figures read_load] c_read c_bl c_dl
+    set i_read [lindex [dict get $figures read] 0]
+    set i_stack [lindex [dict get $figures path droop_parts] 3]
+    set c_line [expr {$c_bl + $c_dl}]
+
+    set node 0.0
+    foreach name {MNL MPL MISOL} {
+        set constants [expr {[type $name] eq "nfet" ? $n : $p}]
+        set node [expr {$node + [junction $constants [dict get $sizes $name] high]}]
+    }
+    foreach name {MNR MPR} {
+        set constants [expr {[type $name] eq "nfet" ? $n : $p}]
+        set node [expr {$node + [gate $constants [dict get $sizes $name]]}]
+    }
+    set turn_on [hydsa::eq::slope_ps [dict get $cells sae_edge] [dict get $n vt_v] $vdd [dict get $n alpha]]
+    set i_switch [full_ua $p [dict get $sizes MISOL] $vdd]
+
+    # what the cell alone leaves of the line above VDD/2 at t_sae
+    set drop [expr {$i_read * max(0.0, $t_sae - $slope) / (1000.0 * $c_line)}]
+    set left [expr {max(0.0, $vdd / 2.0 + $line_kick - $drop)}]
+    set before [expr {$t_line <= $t_sae}]
+
+    # The latch node falls from VDD with the whole stack current, and a closed
+    # pfet switch feeds it at most its saturated current from a line still high.
+    set t_iso [expr {$t_sae + $turn_on + [hydsa::eq::ramp_ps $node [expr {$vdd / 2.0}] $i_stack]}]
+    if {$before} {
+        set t_latch $t_line
+        set t_noiso $t_iso
+    } else {
+        set t_latch [expr {$t_sae + $turn_on + [hydsa::eq::ramp_ps $c_line $left [expr {$i_read + $i_switch}]]}]
+        if {$i_stack <= $i_switch} {
+            error "the switch's $i_switch uA outweighs the latch's $i_stack uA"
+        }
+        set t_noiso [expr {$t_sae + $turn_on + [hydsa::eq::ramp_ps $node [expr {$vdd / 2.0}] [expr {$i_stack - $i_switch}]]}]
+    }
+    dict create bare $t_bare latch $t_latch iso $t_iso noiso $t_noiso before $before \
+        line $t_line left $left node $node turn_on $turn_on i_stack $i_stack i_switch $i_switch \
+        c_line $c_line i_read $i_read
 }
 
 # Printout
@@ -675,14 +740,30 @@ proc hydsa::size::report {kit source cells setup start sizes steps result before
             $corner $i_read [size_text [dict get $cells pass]] [size_text [dict get $cells pulldown]] $q]
     }
 
-    lappend lines "" "Discharge, t = C dV / I"
+    lappend lines "" "Discharge from the wordline at 50 %, t = C (dV + kick) / I + edge"
+    set edge [dict get $cells wordline_edge]
     foreach corner $corners {
         set figures [dict get $result $corner]
-        lassign [dict get $figures discharge] t_split t_half t_line
+        lassign [dict get $figures discharge] t_split t_half t_line kick released lifted line_kick vt_edge slope
         lassign [dict get $figures read_load] c_read c_bl c_dl
         set i_read [lindex [dict get $figures read] 0]
-        lappend lines [format "  t_bl %-7s = %.2f fF x %s mV / %.1f uA = %.1f ps to the split, x %.2f V = %.1f ps to VDD/2, with C_dl %.1f ps to VDD/2" \
-            $corner $c_bl $mv $i_read $t_split [expr {$vdd / 2}] $t_half $t_line]
+        set alpha [dict get $kit corners $corner nfet alpha]
+        lappend lines [format "  kick %-7s = (released + lifted) / C_bl = (%.3f + %.3f) fC / %.2f fF = %.1f mV above VDD" \
+            $corner $released $lifted $c_bl [expr {1000 * $kick}]]
+        lappend lines [format "      released = (W L C_g (VDD - |vt,p|) / 2 + C_ov W VDD) of precharge and equaliser as pre_n rises, lifted = C_ov,pass VDD"]
+        lappend lines [format "  edge %-7s = (1/2 - (1 - (vt + V(q)) / VDD) / (1 + alpha)) x %.0f ps = (1/2 - (1 - %.3f / %.1f) / %.3f) x %.0f = %.1f ps" \
+            $corner $edge $vt_edge $vdd [expr {1 + $alpha}] $edge $slope]
+        foreach {what dv t} [list "the split" $split $t_split VDD/2 [expr {$vdd / 2}] $t_half] {
+            set charge [expr {$c_bl * ($dv + $kick)}]
+            if {abs(1000.0 * $charge / $i_read + $slope - $t) > 1e-6} {
+                set equation "reached on the wordline edge"
+            } else {
+                set equation [format "%.2f fF x (%.0f + %.1f) mV / %.1f uA + %.1f" $c_bl [expr {1000 * $dv}] [expr {1000 * $kick}] $i_read $slope]
+            }
+            lappend lines [format "  t_bl %-7s = %s = %.1f ps to %s" $corner $equation $t $what]
+        }
+        lappend lines [format "      with C_dl, and both lines' precharge and equaliser released: %.2f fF, kick %.1f mV, %.1f ps to VDD/2" \
+            [expr {$c_bl + $c_dl}] [expr {1000 * $line_kick}] $t_line]
     }
 
     lappend lines "" "Split at the latch nodes, through the mux pfet and the isolation pfet (the mux nfet has no gate drive near VDD)"
@@ -788,6 +869,30 @@ proc hydsa::size::report {kit source cells setup start sizes steps result before
             $corner $vdd {*}$line {*}$half [lindex $loser 0] [lindex $loser 1] [lindex $winner 1] {*}$out \
             [lindex $saeb 0] [lindex $saebuf 0] $vdd $energy]
     }
+
+    lappend lines "" "Reference steps from the wordline at 50 %, with the latch pair, footer and switches alone on the data lines (benches/steps.sp)"
+    foreach corner $corners {
+        set step [dict get $result $corner steps]
+        dict with step {}
+        lappend lines [format "  t_bare  %-7s = t_bl to VDD/2 = %.1f ps" $corner $bare]
+        if {$before} {
+            lappend lines [format "  t_latch %-7s = the line to VDD/2 by the cell = %.1f ps, before t_sae = %.0f ps, so the latch takes no part" \
+                $corner $latch $t_sae]
+        } else {
+            lappend lines [format "  t_latch %-7s = t_sae + turn-on + C_line (V_line - VDD/2) / (I_read + I_switch) = %.0f + %.1f + %.2f fF x %.3f V / (%.1f + %.1f) uA = %.1f ps" \
+                $corner $t_sae $turn_on $c_line $left $i_read $i_switch $latch]
+        }
+        lappend lines [format "  t_iso   %-7s = t_sae + turn-on + C_node (VDD/2) / I_stack = %.0f + %.1f + %.2f fF x %.2f V / %.1f uA = %.1f ps" \
+            $corner $t_sae $turn_on $node [expr {$vdd / 2}] $i_stack $iso]
+        if {$before} {
+            lappend lines [format "  t_noiso %-7s = t_iso = %.1f ps, as the line is below VDD/2 at t_sae and a closed switch feeds the node nothing" \
+                $corner $noiso]
+        } else {
+            lappend lines [format "  t_noiso %-7s = t_sae + turn-on + C_node (VDD/2) / (I_stack - I_switch) = %.0f + %.1f + %.2f fF x %.2f V / (%.1f - %.1f) uA = %.1f ps" \
+                $corner $t_sae $turn_on $node [expr {$vdd / 2}] $i_stack $i_switch $noiso]
+        }
+    }
+    lappend lines "      turn-on is the footer's share of the 50 ps sae edge, I_switch the saturated current of a closed isolation pfet"
 
     lappend lines "" "Sizes after $steps steps of [format %.2f $::hydsa::size::step] um (fingers x W / L in um; the layout draws these finger counts and L = 0.15 only)"
     dict for {name size} $sizes {
@@ -910,7 +1015,10 @@ proc hydsa::size::file_text {options source sizes result} {
         }]
         lappend lines "    $key {[join [concat {*}$values]]}"
     }
-    foreach {key part field} {sae_to_out_ps path total offset_mv offset total} {
+    foreach {key part field} {
+        sae_to_out_ps path total offset_mv offset total t_bare_ps steps bare t_latch_ps steps latch
+        t_iso_ps steps iso t_noiso_ps steps noiso
+    } {
         set values [lmap corner $corners {
             list $corner [format %.2f [dict get $result $corner $part $field]]
         }]

@@ -30,6 +30,37 @@ test equations-unknown-type {a device type without a coefficient} -body {
     hydsa::eq::pair_sigma_mv pfet_g5v0 {fingers 1 w 1.0 l 0.5}
 } -returnCodes error -match glob -result {no Pelgrom coefficient*}
 
+# 100 uA from a 50 ps edge with vt at VDD/2 and alpha = 1: the current ramps
+# over the upper 25 ps and moves 1.25 fC on the edge. 2.25 fC is 10 ps past
+# the edge's end, so 35 ps after its 50 % point.
+test equations-edge-past {charge reached after the edge} -body {
+    format %.4f [hydsa::eq::edge_discharge_ps 2.25 100.0 50.0 0.9 1.8 1.0]
+} -result 35.0000
+
+# 0.3125 fC is a quarter of the edge's charge, reached at half the ramp
+# (x^2 = 1/4), 12.5 ps after the 50 % point
+test equations-edge-within {charge reached on the edge} -body {
+    format %.4f [hydsa::eq::edge_discharge_ps 0.3125 100.0 50.0 0.9 1.8 1.0]
+} -result 12.5000
+
+test equations-edge-joins {both branches meet at the edge's end} -body {
+    format %.4f [hydsa::eq::edge_discharge_ps 1.25 100.0 50.0 0.9 1.8 1.0]
+} -result 25.0000
+
+test equations-edge-no-current {no current refused} -body {
+    hydsa::eq::edge_discharge_ps 1.0 0.0 50.0 0.9 1.8 1.0
+} -returnCodes error -match glob -result {no discharge*}
+
+test equations-edge-vt-above {a threshold at VDD refused} -body {
+    hydsa::eq::edge_discharge_ps 1.0 100.0 50.0 1.8 1.8 1.0
+} -returnCodes error -match glob -result {no discharge*}
+
+# W L = 0.063 um2 at 8 fF/um2 and 1 V of overdrive holds 0.504 fC, half of it
+# 0.252 fC, and 0.1 fF/um x 0.42 um x 1.8 V of overlap adds 0.0756 fC
+test equations-release {half the channel and the overlap} -body {
+    format %.4f [hydsa::eq::release_fc 8.0 0.1 0.42 0.15 1.0 1.8]
+} -result 0.3276
+
 set equations_failed $::tcltest::numTests(Failed)
 cleanupTests
 if {$equations_failed && [file normalize [info script]] eq [file normalize $::argv0]} {

@@ -123,6 +123,19 @@ test hand-4.4 {a garbled comparison} -body {
     hand_run tt cbl_ff
 } -match glob -result {1 {Error: cbl_ff is not NAME=SIM:HAND*}}
 
+# 100 abs(13.21 - 30.70) / 30.70 = 56.97 % and 100 abs(30.70 - 13.21) / 13.21 = 132.42 %
+test hand-4.6 {two figures of one run, in both orders} -body {
+    hand_run tt low=cbl_ff/split_ps high=split_ps/cbl_ff
+} -result [list 0 "low = 56.97\nhigh = 132.42"]
+
+test hand-4.7 {a reference the deck did not print} -body {
+    hand_run tt core=split_ps/t_core_ps
+} -match glob -result {1 {Error: the deck printed no t_core_ps*}}
+
+test hand-4.8 {a comparison with both separators} -body {
+    hand_run tt mixed=split_ps/cbl_ff:c_bl_ff
+} -match glob -result {1 {Error: mixed=split_ps/cbl_ff:c_bl_ff is not NAME=SIM:HAND*}}
+
 test hand-4.5 {no comparison at all} -body {
     hand_run tt
 } -match glob -result {1 {Error: no comparison given*}}
@@ -194,5 +207,60 @@ test hand-8.2 {every kit device of the column include carries its junctions} -bo
     }
     list [llength [lsearch -all $lines X*]] $bare
 } -result {14 {}}
+
+# the simplified latch of the steps bench, generated from a size file
+proc hand_steps {size_file} {
+    set script [file join [file dirname [file normalize [info script]]] .. benches steps.tcl]
+    set status [catch {exec [info nameofexecutable] $script $size_file 2>@1} output]
+    list $status $output
+}
+
+test hand-9.1 {benches/steps.inc is the output of benches/steps.tcl for the size file of make} -body {
+    set bench_dir [file join [file dirname [file normalize [info script]]] .. benches]
+    set channel [open [file join $bench_dir steps.inc]]
+    set committed [read $channel]
+    close $channel
+    lassign [hand_steps [file join $bench_dir .. build sa_col4 sky130A size.tcl]] status text
+    list $status [expr {$text eq [string trimright $committed \n]}]
+} -result {0 1}
+
+# A single finger has end regions, 0.265 um x 0.5 = 0.1325 um2 and 2 (0.5 + 0.265)
+# = 1.53 um. Two shared 1.0 um fingers carry 0.14 um each side, 0.14 um2 and
+# 1.0 + 0.28 = 1.28 um apiece.
+test hand-9.2 {junctions of single and shared fingers, and t_sae} -body {
+    lassign [hand_steps [file join $hand_cases steps two_fingers.tcl]] status text
+    set lines [split $text \n]
+    list $status [lsearch -inline $lines .param*] [llength [lsearch -all $lines X*]] \
+        [lsearch -inline $lines {XMISOL *}] [lsearch -inline $lines {XMNL_2 *}]
+} -result {0 {.param t_sae=300p} 10 {XMISOL sa switch dl vdd sky130_fd_pr__pfet_01v8 W=0.5 L=0.15 nf=1 ad=0.1325 as=0.1325 pd=1.53 ps=1.53} {XMNL_2 sa sab tail vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.14 as=0.14 pd=1.28 ps=1.28}}
+
+test hand-9.3 {a size file without t_sae} -body {
+    hand_steps [file join $hand_cases steps no_t_sae.tcl]
+} -match glob -result {1 {Error: *no_t_sae.tcl has no t_sae_ps*}}
+
+test hand-9.4 {a size file without the footer} -body {
+    hand_steps [file join $hand_cases steps no_footer.tcl]
+} -match glob -result {1 {Error: *no_footer.tcl: no size for MFOOT*}}
+
+test hand-9.5 {a width that is not a number} -body {
+    hand_steps [file join $hand_cases steps garbled_width.tcl]
+} -match glob -result {1 {Error: *garbled_width.tcl: MFOOT is not a size of fingers and width*}}
+
+test hand-9.6 {no size file} -body {
+    hand_steps [file join $hand_cases steps no_such_size.tcl]
+} -match glob -result {1 {Error: no size file *no_such_size.tcl*}}
+
+test hand-9.7 {every kit device of the steps include carries its junctions} -body {
+    set channel [open [file join [file dirname [file normalize [info script]]] .. benches steps.inc]]
+    set lines [split [read $channel] \n]
+    close $channel
+    set bare {}
+    foreach line $lines {
+        if {[string match X* $line] && ![regexp {ad=\S+ as=\S+ pd=\S+ ps=\S+} $line]} {
+            lappend bare $line
+        }
+    }
+    list [llength [lsearch -all $lines X*]] $bare
+} -result {28 {}}
 
 cleanupTests

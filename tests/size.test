@@ -383,7 +383,14 @@ test size-print-figures {every figure at every corner} -body {
             "C_dl $size_corner *= * fF = *" \
             "C_read $size_corner *= C_bl + C_dl + C_sa = * fF*" \
             "I_read $size_corner *= * uA: pass gate * sat, pull-down * triode, solved at V(q) = * V" \
-            "t_bl $size_corner *= * ps to the split, x * V = * ps to VDD/2*" \
+            "kick $size_corner *= (released + lifted) / C_bl = (* + *) fC / * fF = * mV above VDD" \
+            "edge $size_corner *= (1/2 - (1 - (vt + V(q)) / VDD) / (1 + alpha)) x 50 ps = * ps" \
+            "t_bl $size_corner *= * = * ps to the split" \
+            "t_bl $size_corner *= * fF x (900 + *) mV / * uA + * = * ps to VDD/2" \
+            "t_bare *$size_corner *= t_bl to VDD/2 = * ps" \
+            "t_latch $size_corner *= the line to VDD/2 by the cell = * ps, before t_sae = * ps, so the latch takes no part" \
+            "t_iso *$size_corner *= t_sae + turn-on + C_node (VDD/2) / I_stack = * + * + * fF x * V / * uA = * ps" \
+            "t_noiso $size_corner *= t_iso = * ps, as the line is below VDD/2 at t_sae *" \
             "t_split $size_corner *= C_read dV / I + lag = * ps" \
             "split at t_sae $size_corner *= * mV, access = *" \
             "sae to output $size_corner *= * + * + * + * = * ps" \
@@ -467,21 +474,27 @@ test size-rows-16-no-note {no note at 16 rows} -body {
     regexp {signed off at 16 rows only} [lindex $size_auto 2]
 } -result 0
 
-# The given bus replaces C_bl, and the bare discharge time scales with it
+# The given bus replaces C_bl. Its discharge to VDD/2 is C (dV + kick) / I plus
+# the edge term, worked again here from the printed terms, and with a line that
+# is still above VDD/2 at t_sae the latch steps take their second form.
 
-test size-cbl-5p {C_bl and the discharge to VDD/2 by the ratio 5 pF / C_bl, as a study} -body {
+test size-cbl-5p {C_bl, the discharge to VDD/2 and the latch steps on a 5 pF bus, as a study} -body {
     lassign [size_run $size_kit -pdk sky130A -rows 16 -mux 4 -split 0.1 -cbl 5p] size_status size_errors size_output size_made size_same
     set size_result [list $size_status]
+    set size_number {([0-9.]+)}
     foreach size_corner {tt ss_hot ff_cold} {
-        set size_auto_c [dict get $size_auto_figures c_bl_ff $size_corner]
-        regexp -line "^  C_bl $size_corner += +(\[0-9.\]+) fF, given by -cbl" $size_output -> size_given_c
-        regexp -line "^  t_bl $size_corner += .* = (\[0-9.\]+) ps to VDD/2, with" $size_output -> size_given_half
-        set size_ratio [expr {$size_given_half / [dict get $size_auto_figures t_bl_half_ps $size_corner]}]
-        lappend size_result $size_given_c [expr {abs($size_ratio / (5000.0 / $size_auto_c) - 1) < 1e-3}]
+        regexp -line "^  C_bl $size_corner += +$size_number fF, given by -cbl" $size_output -> size_given_c
+        regexp -line "^  t_bl $size_corner += $size_number fF x \\(900 \\+ $size_number\\) mV / $size_number uA \\+ $size_number = $size_number ps to VDD/2" \
+            $size_output -> size_c size_kick size_i size_edge size_half
+        set size_by_hand [expr {$size_c * (900 + $size_kick) / $size_i + $size_edge}]
+        regexp -line "^  t_iso +$size_corner += .* = $size_number ps\$" $size_output -> size_iso
+        regexp -line "^  t_noiso $size_corner += .* = $size_number ps\$" $size_output -> size_noiso
+        lappend size_result $size_given_c [expr {abs($size_by_hand / $size_half - 1) < 1e-3}] \
+            [regexp -line "^  t_latch $size_corner += t_sae \\+ turn-on \\+ C_line" $size_output] [expr {$size_noiso > $size_iso}]
     }
     lappend size_result [regexp -line {^  C_bl tt += 5000.00 fF, given by -cbl} $size_output] \
         $size_made [lindex [split $size_output \n] 0]
-} -result {0 5000.00 1 5000.00 1 5000.00 1 1 {} {Study with C_bl given as 5000 fF, nothing is written.}}
+} -result {0 5000.00 1 1 1 5000.00 1 1 1 5000.00 1 1 1 1 {} {Study with C_bl given as 5000 fF, nothing is written.}}
 
 # Studies, and a size.tcl that only changes with its text
 
