@@ -750,7 +750,6 @@ proc hydsa::size::report {kit source cells setup start sizes steps result before
         set alpha [dict get $kit corners $corner nfet alpha]
         lappend lines [format "  kick %-7s = (released + lifted) / C_bl = (%.3f + %.3f) fC / %.2f fF = %.1f mV above VDD" \
             $corner $released $lifted $c_bl [expr {1000 * $kick}]]
-        lappend lines [format "      released = (W L C_g (VDD - |vt,p|) / 2 + C_ov W VDD) of precharge and equaliser as pre_n rises, lifted = C_ov,pass VDD"]
         lappend lines [format "  edge %-7s = (1/2 - (1 - (vt + V(q)) / VDD) / (1 + alpha)) x %.0f ps = (1/2 - (1 - %.3f / %.1f) / %.3f) x %.0f = %.1f ps" \
             $corner $edge $vt_edge $vdd [expr {1 + $alpha}] $edge $slope]
         foreach {what dv t} [list "the split" $split $t_split VDD/2 [expr {$vdd / 2}] $t_half] {
@@ -765,6 +764,7 @@ proc hydsa::size::report {kit source cells setup start sizes steps result before
         lappend lines [format "      with C_dl, and both lines' precharge and equaliser released: %.2f fF, kick %.1f mV, %.1f ps to VDD/2" \
             [expr {$c_bl + $c_dl}] [expr {1000 * $line_kick}] $t_line]
     }
+    lappend lines "      released = (W L C_g (VDD - |vt,p|) / 2 + C_ov W VDD) of precharge and equaliser as pre_n rises, lifted = C_ov,pass VDD"
 
     lappend lines "" "Split at the latch nodes, through the mux pfet and the isolation pfet (the mux nfet has no gate drive near VDD)"
     foreach corner $corners {
