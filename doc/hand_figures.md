@@ -6,7 +6,7 @@ The device constants come from `hydsa kit -pdk sky130A`, which runs four short n
 
 ## Comparison
 
-Every simulated figure below comes from one run, `signoff run signoff/sa_col4_sky130.toml` at commit a425e65, on the netlists that Magic extracts from the layout, with the latch core built at the sizes of `size.tcl`. We call it run A. The hand figures are those of the printout below, which is the same at that commit. The post script `benches/hand.tcl` prints the error of the hand figure, 100 abs(hand - sim) / sim, and our own rows hold it under 40 %. A factor of 2 either way is at least 50 %, so those rows catch it.
+Every simulated figure below comes from one run, `signoff run signoff/sa_col4_sky130.toml` at commit a425e65, on the netlists that Magic extracts from the layout, with the latch core built at the sizes of `size.tcl`. We call it run A. The rows of the bare discharge come from run B, `signoff run signoff/sa_col4_sky130.toml` at commit 768c10b, where the hand model of that discharge changed. Run B reproduced every other figure of run A exactly. The hand figures are those of the printout below, taken at commit 1a1cf03. Only its discharge lines and the reference steps differ from the printout at a425e65. The post script `benches/hand.tcl` prints the error of the hand figure, 100 abs(hand - sim) / sim, and our own rows hold it under 40 %. A factor of 2 either way is at least 50 %, so those rows catch it.
 
 The column benches place the precharge pair, the equaliser, the mux, the data-line devices and the write stacks from `benches/column.inc`. `benches/column.tcl` generates that file from the column devices of `lib/size.tcl`, and every device carries the drain and source junctions that the layout generator draws for a single finger (ad = as = W x 0.265 um, pd = ps = 2 (W + 0.265 um)), which `hydsa size` counts too. Before, those devices had no junction at all, and C_bl at tt read 13.21 fF in the sign-off run of commit 4137245.
 
@@ -18,12 +18,12 @@ The column benches place the precharge pair, the equaliser, the mux, the data-li
 | I_read into a bitline at VDD | `bitcell_read`, DC | tt | 139.7 uA | 124.8 uA | 11.9 % |
 | | | ss_hot | 102.6 uA | 84.7 uA | 21.2 % (miss) |
 | | | ff_cold | 180.2 uA | 173.3 uA | 4.0 % |
-| bare bitline to the 100 mV split | `discharge`, transient | tt | 9.7 ps | 31.3 ps | 69.1 % (miss) |
-| | | ss_hot | 13.6 ps | 41.9 ps | 67.4 % (miss) |
-| | | ff_cold | 7.2 ps | 24.9 ps | 71.1 % (miss) |
-| bare bitline to VDD/2 | `discharge`, transient | tt | 87.1 ps | 126.0 ps | 30.9 % (miss) |
-| | | ss_hot | 122.8 ps | 187.6 ps | 34.6 % (miss) |
-| | | ff_cold | 64.9 ps | 90.8 ps | 28.5 % (miss) |
+| bare bitline to the 100 mV split (run B) | `discharge`, transient | tt | 30.6 ps | 31.3 ps | 2.4 % |
+| | | ss_hot | 37.5 ps | 41.9 ps | 10.4 % |
+| | | ff_cold | 26.0 ps | 24.9 ps | 4.4 % |
+| bare bitline to VDD/2 (run B) | `discharge`, transient | tt | 108.0 ps | 126.0 ps | 14.3 % |
+| | | ss_hot | 146.7 ps | 187.6 ps | 21.8 % (miss) |
+| | | ff_cold | 83.7 ps | 90.8 ps | 7.8 % |
 | `sae` to the rising output at 90 %, 100 mV split | `latch_delay` | tt | 231.4 ps | 207.0 ps | 11.8 % |
 | | | ss_hot | 254.5 ps | 250.9 ps | 1.4 % |
 | | | ff_cold | 209.2 ps | 174.3 ps | 20.1 % (miss) |
@@ -49,7 +49,7 @@ The column benches place the precharge pair, the equaliser, the mux, the data-li
 | | | ss_hot | 43.8 ns | 55.9 ns | 21.5 % (miss) |
 | | | ff_cold | 25.0 ns | 27.6 ns | 9.6 % |
 
-`read_core` reads one column of 16 extracted cells through its mux onto the data lines and the extracted latch core, with `sae` held low, once for a stored 0 (`bl` falls) and once for a stored 1 (`blb` falls). The three other columns' devices and the data-line devices load the lines, and the 4.83 fF of data-line wire that `hydsa size` assumes stands as a capacitor on each. The deck measures the wordline's 50 % crossing itself, and `benches/read_core.tcl` reads the split of each data value at that crossing plus t_sae and prints the smaller. The two data values differ by less than 0.1 ps and 0.1 mV, as they should in a symmetric column. The tau and bare-split rows are stretch rows, so they are printed and gate nothing. The offset errors are worked out from the mean and 3 sigma that sign-off prints for row 1. The bus errors come from the ratio that `benches/bus5p.tcl` prints. The locked stretch row `hand_error` is the split error of the bare bitline, and it misses its 20 %.
+`read_core` reads one column of 16 extracted cells through its mux onto the data lines and the extracted latch core, with `sae` held low, once for a stored 0 (`bl` falls) and once for a stored 1 (`blb` falls). The three other columns' devices and the data-line devices load the lines, and the 4.83 fF of data-line wire that `hydsa size` assumes stands as a capacitor on each. The deck measures the wordline's 50 % crossing itself, and `benches/read_core.tcl` reads the split of each data value at that crossing plus t_sae and prints the smaller. The two data values differ by less than 0.1 ps and 0.1 mV, as they should in a symmetric column. The tau and bare-split rows are stretch rows, so they are printed and gate nothing. The offset errors are worked out from the mean and 3 sigma that sign-off prints for row 1. The bus errors come from the ratio that `benches/bus5p.tcl` prints. The locked stretch row `hand_error` is the split error of the bare bitline, and it now holds its 20 % at every corner. The four reference steps, with their hand figures and the bench that measures them, are in `doc/reference_steps.md`.
 
 ### t_sae and its margin
 
@@ -59,12 +59,28 @@ With the junctions left out, the split at ss_hot took 292.0 ps in the sign-off r
 
 ### Why the misses miss
 
-- The bare discharge by hand starts at full read current the moment the wordline crosses 50 %. In the bench the wordline takes 25 ps more to reach VDD, and the storage node has to settle at its read bump. At tt the bench is 22 ps later to the split and 39 ps later to VDD/2, and for the split that is twice the whole hand figure.
 - The hand tau uses the kit's g_m at |Vgs| = |Vds| = 0.85 V, close to the metastable point of the latch. Timed from 0.2 to 0.6 V, both pairs are well out of small-signal operation and g_m has dropped. Timed from 10 to 30 mV after a 2 mV start, the bench is still 34 to 42 % slower than the hand figure. At the metastable point the `latch_gm` bench finds the nodes at 0.81 V and the tail at 0.05 V at tt, so the nfets sit barely above threshold, where one 1.4 um finger has 147.6 uS, about half of what the kit's constant gives for its width. The g_m ratio of the whole pairs (4 pfet fingers of 1.0 um against 8 nfet fingers of 1.4 um) is 0.351, 0.348 and 0.324 at tt, ss_hot and ff_cold, against 0.104, 0.157 and 0.065 from the kit's constants. These come from `signoff sim signoff/sa_col4_sky130.toml latch_gm --corner C --schematic` at commit a425e65, which prints `latch_gm_ratio`.
 - The hand read current has no body effect and no narrow-width term. Against the schematic it is 7 % high at tt and 17 % at ss_hot (`doc/bitcell.md`), and the 185 ohm contacts of the extracted cell add the rest.
 - The hand path runs high at ff_cold. Its stage model counts every gate at a fixed 2/3 of its intrinsic capacitance, which is likely too much where the edges are as short as there.
 - The hand split at t_sae carries the read current on past the split time at full strength, while in the bench the bitline has fallen and the cell draws less. The split time itself, where the ladder model applies, agrees within 9 %.
 - The bus discharge by hand keeps the current of a bitline at VDD. The pass gate leaves saturation as the bus falls, so the real current drops and the hand time is short.
+
+### The bare discharge
+
+Up to commit a425e65 the hand figure of the bare discharge was C_bl dV / I_read, with the full read current from the moment the wordline crosses 50 %. It came out 67 to 71 % short of the bench to the 100 mV split and 29 to 35 % short to VDD/2 in run A. Three things in the bench were missing from it, and all three are in the printout now:
+
+- The bitline does not start at VDD. As `pre_n` rises, the precharge pfet and the equaliser on each bitline turn off, and each leaves about half its channel charge and its overlap charge on the floating line. By hand that is 0.66 fC at tt, which lifts the line 49 mV above VDD. A probe of the bench at tt read 1.848 V on the bitline just before the wordline rose, 48 mV above VDD.
+- The rising wordline lifts the line further through the pass gate's overlap, C_ov VDD / C_bl, 14 mV at tt. The same probe read 1.865 V at the wordline's 50 % point.
+- The cell's current starts only when the wordline passes vt + V(q) and then grows with it. With the alpha-power law of the kit's fit, the charge that a linear edge of 50 ps delivers past that point leaves a delay of (1/2 - (1 - (vt + V(q)) / VDD) / (1 + alpha)) times the edge, the slope term of Sakurai and Newton, which is 14.3 to 15.0 ps here.
+
+So t = C_bl (dV + kick) / I_read + edge, and the measurement of the bench did not change. These are the attempts on the locked row `hand_error`, whose limit is 20 %:
+
+| attempt | commit | hand model | tt | ss_hot | ff_cold |
+|---|---|---|---|---|---|
+| 0 | a425e65 | C_bl dV / I_read | 69.1 % | 67.4 % | 71.1 % |
+| 1 | 768c10b | C_bl (dV + kick) / I_read + edge | 2.4 % | 10.4 % | 4.4 % |
+
+The first attempt brought the row home at every corner (run B), so no further attempt was made. The discharge to VDD/2 improved from 29 to 35 % to 8 to 22 %. At ss_hot it still misses 20 %, because the hand read current is already 21 % above the DC run of the extracted cell there, and the current also falls as the bitline does.
 
 ### Not compared yet
 
@@ -88,7 +104,7 @@ At the starting sizes the extracted latch core took 309, 381 and 265 ps from `sa
 
 ## Printout for 16 rows
 
-`./hydsa size -pdk sky130A -rows 16 -mux 4 -split 0.10 -cbl auto`, as `make` runs it, at commit a425e65 on a fresh tree:
+`./hydsa size -pdk sky130A -rows 16 -mux 4 -split 0.10 -cbl auto`, as `make` runs it, at commit 1a1cf03 on a fresh tree:
 
 ```
 hydsa size: sky130A at 1.8 V, 16 rows, 4:1 mux, split 100 mV at the latch, C_bl from the bitcell
@@ -108,10 +124,23 @@ Bitline and read current
   I_read ss_hot  =  102.6 uA: pass gate 0.42/0.15 sat, pull-down 0.64/0.15 triode, solved at V(q) = 0.261 V
   I_read ff_cold =  180.2 uA: pass gate 0.42/0.15 sat, pull-down 0.64/0.15 triode, solved at V(q) = 0.240 V
 
-Discharge, t = C dV / I
-  t_bl tt      = 13.52 fF x 100 mV / 139.7 uA = 9.7 ps to the split, x 0.90 V = 87.1 ps to VDD/2, with C_dl 142.0 ps to VDD/2
-  t_bl ss_hot  = 14.01 fF x 100 mV / 102.6 uA = 13.6 ps to the split, x 0.90 V = 122.8 ps to VDD/2, with C_dl 199.7 ps to VDD/2
-  t_bl ff_cold = 12.99 fF x 100 mV / 180.2 uA = 7.2 ps to the split, x 0.90 V = 64.9 ps to VDD/2, with C_dl 106.0 ps to VDD/2
+Discharge from the wordline at 50 %, t = C (dV + kick) / I + edge
+  kick tt      = (released + lifted) / C_bl = (0.660 + 0.186) fC / 13.52 fF = 62.6 mV above VDD
+  edge tt      = (1/2 - (1 - (vt + V(q)) / VDD) / (1 + alpha)) x 50 ps = (1/2 - (1 - 0.984 / 1.8) / 2.230) x 50 = 14.8 ps
+  t_bl tt      = 13.52 fF x (100 + 62.6) mV / 139.7 uA + 14.8 = 30.6 ps to the split
+  t_bl tt      = 13.52 fF x (900 + 62.6) mV / 139.7 uA + 14.8 = 108.0 ps to VDD/2
+      with C_dl, and both lines' precharge and equaliser released: 22.04 fF, kick 68.3 mV, 167.6 ps to VDD/2
+  kick ss_hot  = (released + lifted) / C_bl = (0.736 + 0.180) fC / 14.01 fF = 65.3 mV above VDD
+  edge ss_hot  = (1/2 - (1 - (vt + V(q)) / VDD) / (1 + alpha)) x 50 ps = (1/2 - (1 - 0.955 / 1.8) / 2.340) x 50 = 15.0 ps
+  t_bl ss_hot  = 14.01 fF x (100 + 65.3) mV / 102.6 uA + 15.0 = 37.5 ps to the split
+  t_bl ss_hot  = 14.01 fF x (900 + 65.3) mV / 102.6 uA + 15.0 = 146.7 ps to VDD/2
+      with C_dl, and both lines' precharge and equaliser released: 22.77 fF, kick 72.5 mV, 230.7 ps to VDD/2
+  kick ff_cold = (released + lifted) / C_bl = (0.611 + 0.193) fC / 12.99 fF = 61.9 mV above VDD
+  edge ff_cold = (1/2 - (1 - (vt + V(q)) / VDD) / (1 + alpha)) x 50 ps = (1/2 - (1 - 0.995 / 1.8) / 2.099) x 50 = 14.3 ps
+  t_bl ff_cold = 12.99 fF x (100 + 61.9) mV / 180.2 uA + 14.3 = 26.0 ps to the split
+  t_bl ff_cold = 12.99 fF x (900 + 61.9) mV / 180.2 uA + 14.3 = 83.7 ps to VDD/2
+      with C_dl, and both lines' precharge and equaliser released: 21.22 fF, kick 66.7 mV, 128.2 ps to VDD/2
+      released = (W L C_g (VDD - |vt,p|) / 2 + C_ov W VDD) of precharge and equaliser as pre_n rises, lifted = C_ov,pass VDD
 
 Split at the latch nodes, through the mux pfet and the isolation pfet (the mux nfet has no gate drive near VDD)
   t_split tt      = C_read dV / I + lag = 60.89 fF x 100 mV / 139.7 uA + 195.6 ps = 239.2 ps
@@ -174,6 +203,21 @@ Energy per read = VDD sum(C dV), wordline held until the output is valid
   E ss_hot  = 1.8 V x (22.8 fF x 1.800 V selected line + 42.0 fF x 1.800 V three half-selected bitlines + 38.9 fF x (1.8 + 0.563) V latch nodes + 14.1 fF x 1.8 V output + 10.2 + 12.3 fF x 1.8 V sae buffer) = 0.494 pJ
   E ff_cold = 1.8 V x (21.2 fF x 1.800 V selected line + 39.0 fF x 1.800 V three half-selected bitlines + 38.7 fF x (1.8 + 0.832) V latch nodes + 13.4 fF x 1.8 V output + 9.9 + 12.0 fF x 1.8 V sae buffer) = 0.493 pJ
 
+Reference steps from the wordline at 50 %, with the latch pair, footer and switches alone on the data lines (benches/steps.sp)
+  t_bare  tt      = t_bl to VDD/2 = 108.0 ps
+  t_latch tt      = the line to VDD/2 by the cell = 167.6 ps, before t_sae = 425 ps, so the latch takes no part
+  t_iso   tt      = t_sae + turn-on + C_node (VDD/2) / I_stack = 425 + 11.7 + 20.38 fF x 0.90 V / 1289.7 uA = 451.0 ps
+  t_noiso tt      = t_iso = 451.0 ps, as the line is below VDD/2 at t_sae and a closed switch feeds the node nothing
+  t_bare  ss_hot  = t_bl to VDD/2 = 146.7 ps
+  t_latch ss_hot  = the line to VDD/2 by the cell = 230.7 ps, before t_sae = 425 ps, so the latch takes no part
+  t_iso   ss_hot  = t_sae + turn-on + C_node (VDD/2) / I_stack = 425 + 11.9 + 20.55 fF x 0.90 V / 981.8 uA = 455.7 ps
+  t_noiso ss_hot  = t_iso = 455.7 ps, as the line is below VDD/2 at t_sae and a closed switch feeds the node nothing
+  t_bare  ff_cold = t_bl to VDD/2 = 83.7 ps
+  t_latch ff_cold = the line to VDD/2 by the cell = 128.2 ps, before t_sae = 425 ps, so the latch takes no part
+  t_iso   ff_cold = t_sae + turn-on + C_node (VDD/2) / I_stack = 425 + 11.2 + 20.16 fF x 0.90 V / 1599.9 uA = 447.5 ps
+  t_noiso ff_cold = t_iso = 447.5 ps, as the line is below VDD/2 at t_sae and a closed switch feeds the node nothing
+      turn-on is the footer's share of the 50 ps sae edge, I_switch the saturated current of a closed isolation pfet
+
 Sizes after 71 steps of 0.05 um (fingers x W / L in um; the layout draws these finger counts and L = 0.15 only)
   MISOL   0.42/0.15
   MISOR   0.42/0.15
@@ -206,7 +250,7 @@ sizes and figures written to build/sa_col4/sky130A/size.tcl
 
 ## Printout for the 5 pF bus
 
-`./hydsa size -pdk sky130A -rows 16 -mux 4 -split 0.10 -cbl 5p` at commit a425e65. A given C_bl makes the run a study, which writes nothing. The 5 pF bus exists only for the reference's bare discharge, so rows 3 and 5 are expected to miss.
+`./hydsa size -pdk sky130A -rows 16 -mux 4 -split 0.10 -cbl 5p` at commit 1a1cf03. A given C_bl makes the run a study, which writes nothing. The 5 pF bus exists only for the reference's bare discharge, so rows 3 and 5 are expected to miss.
 
 ```
 Study with C_bl given as 5000 fF, nothing is written.
@@ -228,10 +272,23 @@ Bitline and read current
   I_read ss_hot  =  102.6 uA: pass gate 0.42/0.15 sat, pull-down 0.64/0.15 triode, solved at V(q) = 0.261 V
   I_read ff_cold =  180.2 uA: pass gate 0.42/0.15 sat, pull-down 0.64/0.15 triode, solved at V(q) = 0.240 V
 
-Discharge, t = C dV / I
-  t_bl tt      = 5000.00 fF x 100 mV / 139.7 uA = 3579.6 ps to the split, x 0.90 V = 32216.7 ps to VDD/2, with C_dl 32271.6 ps to VDD/2
-  t_bl ss_hot  = 5000.00 fF x 100 mV / 102.6 uA = 4871.0 ps to the split, x 0.90 V = 43838.9 ps to VDD/2, with C_dl 43915.8 ps to VDD/2
-  t_bl ff_cold = 5000.00 fF x 100 mV / 180.2 uA = 2774.8 ps to the split, x 0.90 V = 24973.5 ps to VDD/2, with C_dl 25014.6 ps to VDD/2
+Discharge from the wordline at 50 %, t = C (dV + kick) / I + edge
+  kick tt      = (released + lifted) / C_bl = (0.660 + 0.186) fC / 5000.00 fF = 0.2 mV above VDD
+  edge tt      = (1/2 - (1 - (vt + V(q)) / VDD) / (1 + alpha)) x 50 ps = (1/2 - (1 - 0.984 / 1.8) / 2.230) x 50 = 14.8 ps
+  t_bl tt      = 5000.00 fF x (100 + 0.2) mV / 139.7 uA + 14.8 = 3600.5 ps to the split
+  t_bl tt      = 5000.00 fF x (900 + 0.2) mV / 139.7 uA + 14.8 = 32237.5 ps to VDD/2
+      with C_dl, and both lines' precharge and equaliser released: 5008.52 fF, kick 0.3 mV, 32297.2 ps to VDD/2
+  kick ss_hot  = (released + lifted) / C_bl = (0.736 + 0.180) fC / 5000.00 fF = 0.2 mV above VDD
+  edge ss_hot  = (1/2 - (1 - (vt + V(q)) / VDD) / (1 + alpha)) x 50 ps = (1/2 - (1 - 0.955 / 1.8) / 2.340) x 50 = 15.0 ps
+  t_bl ss_hot  = 5000.00 fF x (100 + 0.2) mV / 102.6 uA + 15.0 = 4894.9 ps to the split
+  t_bl ss_hot  = 5000.00 fF x (900 + 0.2) mV / 102.6 uA + 15.0 = 43862.8 ps to VDD/2
+      with C_dl, and both lines' precharge and equaliser released: 5008.77 fF, kick 0.3 mV, 43946.8 ps to VDD/2
+  kick ff_cold = (released + lifted) / C_bl = (0.611 + 0.193) fC / 5000.00 fF = 0.2 mV above VDD
+  edge ff_cold = (1/2 - (1 - (vt + V(q)) / VDD) / (1 + alpha)) x 50 ps = (1/2 - (1 - 0.995 / 1.8) / 2.099) x 50 = 14.3 ps
+  t_bl ff_cold = 5000.00 fF x (100 + 0.2) mV / 180.2 uA + 14.3 = 2793.6 ps to the split
+  t_bl ff_cold = 5000.00 fF x (900 + 0.2) mV / 180.2 uA + 14.3 = 24992.3 ps to VDD/2
+      with C_dl, and both lines' precharge and equaliser released: 5008.24 fF, kick 0.3 mV, 25036.8 ps to VDD/2
+      released = (W L C_g (VDD - |vt,p|) / 2 + C_ov W VDD) of precharge and equaliser as pre_n rises, lifted = C_ov,pass VDD
 
 Split at the latch nodes, through the mux pfet and the isolation pfet (the mux nfet has no gate drive near VDD)
   t_split tt      = C_read dV / I + lag = 5047.37 fF x 100 mV / 139.7 uA + 627.6 ps = 4241.2 ps
@@ -293,6 +350,21 @@ Energy per read = VDD sum(C dV), wordline held until the output is valid
   E tt      = 1.8 V x (5008.5 fF x 0.241 V selected line + 15000.0 fF x 0.242 V three half-selected bitlines + 38.8 fF x (1.8 + 0.724) V latch nodes + 13.8 fF x 1.8 V output + 10.0 + 12.2 fF x 1.8 V sae buffer) = 8.991 pJ
   E ss_hot  = 1.8 V x (5008.8 fF x 0.178 V selected line + 15000.0 fF x 0.178 V three half-selected bitlines + 38.9 fF x (1.8 + 0.563) V latch nodes + 14.1 fF x 1.8 V output + 10.2 + 12.3 fF x 1.8 V sae buffer) = 6.696 pJ
   E ff_cold = 1.8 V x (5008.2 fF x 0.310 V selected line + 15000.0 fF x 0.311 V three half-selected bitlines + 38.7 fF x (1.8 + 0.832) V latch nodes + 13.4 fF x 1.8 V output + 9.9 + 12.0 fF x 1.8 V sae buffer) = 11.490 pJ
+
+Reference steps from the wordline at 50 %, with the latch pair, footer and switches alone on the data lines (benches/steps.sp)
+  t_bare  tt      = t_bl to VDD/2 = 32237.5 ps
+  t_latch tt      = t_sae + turn-on + C_line (V_line - VDD/2) / (I_read + I_switch) = 8430 + 11.7 + 5008.52 fF x 0.666 V / (139.7 + 69.3) uA = 24394.7 ps
+  t_iso   tt      = t_sae + turn-on + C_node (VDD/2) / I_stack = 8430 + 11.7 + 20.38 fF x 0.90 V / 1289.7 uA = 8456.0 ps
+  t_noiso tt      = t_sae + turn-on + C_node (VDD/2) / (I_stack - I_switch) = 8430 + 11.7 + 20.38 fF x 0.90 V / (1289.7 - 69.3) uA = 8456.8 ps
+  t_bare  ss_hot  = t_bl to VDD/2 = 43862.8 ps
+  t_latch ss_hot  = t_sae + turn-on + C_line (V_line - VDD/2) / (I_read + I_switch) = 8430 + 11.9 + 5008.77 fF x 0.728 V / (102.6 + 66.4) uA = 30003.4 ps
+  t_iso   ss_hot  = t_sae + turn-on + C_node (VDD/2) / I_stack = 8430 + 11.9 + 20.55 fF x 0.90 V / 981.8 uA = 8460.7 ps
+  t_noiso ss_hot  = t_sae + turn-on + C_node (VDD/2) / (I_stack - I_switch) = 8430 + 11.9 + 20.55 fF x 0.90 V / (981.8 - 66.4) uA = 8462.1 ps
+  t_bare  ff_cold = t_bl to VDD/2 = 24992.3 ps
+  t_latch ff_cold = t_sae + turn-on + C_line (V_line - VDD/2) / (I_read + I_switch) = 8430 + 11.2 + 5008.24 fF x 0.597 V / (180.2 + 68.6) uA = 20470.0 ps
+  t_iso   ff_cold = t_sae + turn-on + C_node (VDD/2) / I_stack = 8430 + 11.2 + 20.16 fF x 0.90 V / 1599.9 uA = 8452.5 ps
+  t_noiso ff_cold = t_sae + turn-on + C_node (VDD/2) / (I_stack - I_switch) = 8430 + 11.2 + 20.16 fF x 0.90 V / (1599.9 - 68.6) uA = 8453.0 ps
+      turn-on is the footer's share of the 50 ps sae edge, I_switch the saturated current of a closed isolation pfet
 
 Sizes after 71 steps of 0.05 um (fingers x W / L in um; the layout draws these finger counts and L = 0.15 only)
   MISOL   0.42/0.15
