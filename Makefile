@@ -75,6 +75,7 @@ $(TILE).mag: $(CELLS)/hydsa_bitcell_tile.tcl $(CELLS)/drc_full.tcl $(BUILD)/magi
 test: all
 	@status=0; \
 	tclsh tests/all.tcl || status=1; \
+	{ ./hydsa emit -cace $(BUILD)/sa_col4 && ./hydsa check -short $(BUILD)/sa_col4; } || status=1; \
 	signoff run signoff/sa_col4_sky130.toml || status=1; \
 	echo "== signoff/pending"; cat signoff/pending; \
 	echo "== tests/misses"; cat tests/misses; \

@@ -8,9 +8,9 @@ namespace eval hydsa::cli {
         kit    {-pdk P}                                                  {sky130A only}
         size   {-pdk P -rows 16|32|64 -mux 4 -split V [-cbl auto|C]}     {sky130A only}
         emit   {-xschem DIR}                                             {sky130A only}
-        emit   {-cace DIR}                                               {not written yet}
+        emit   {-cace DIR}                                               {sky130A only, latch core only}
         layout {-magic DIR}                                              {sky130A only}
-        check  {DIR}                                                     {not written yet}
+        check  {[-short] DIR}                                            {sky130A only, latch core only}
     }
 
     # -split in volts, from the offset limit of row 1 up to VDD/4
@@ -71,7 +71,19 @@ proc hydsa::cli::check {command words} {
             folder layout [dict get $options -magic]
         }
         check {
+            # -short is a flag, so it is taken out before the usual parse
+            set flags [lsearch -all -exact $words -short]
+            if {[llength $flags] > 1} {
+                fail check "-short is given twice"
+            }
+            set words [lsearch -all -inline -not -exact $words -short]
+            foreach word $words {
+                if {[string match -?* $word]} {
+                    fail check "unknown option $word, the only option is -short"
+                }
+            }
             set options [parse check $words {} {} DIR]
+            dict set options -short [llength $flags]
             folder check [dict get $options DIR]
         }
     }

@@ -51,7 +51,7 @@ sa=0 sb=0 sd=0}
 
 proc hydsa::emit {options} {
     if {[dict exists $options -cace]} {
-        fail emit "not written yet"
+        return [cace::emit [dict get $options -cace]]
     }
     emit::xschem [dict get $options -xschem] sky130A
 }

@@ -106,11 +106,11 @@ test cli-4.4 {size on ihp-sg13g2} -body {
     hydsa size -pdk ihp-sg13g2 -rows 16 -mux 4 -split 100mV
 } -match glob -result {2 1 {hydsa size: *ihp-sg13g2*} {} 1}
 
-test cli-4.5 {emit -cace and check} -body {
-    lmap words {{emit -cace .} {check .}} {
-        lindex [hydsa {*}$words] 2
+test cli-4.5 {emit -cace and check without their inputs} -body {
+    lmap words {{emit -cace .} {check .} {check -short .}} {
+        hydsa {*}$words
     }
-} -result {{hydsa emit: not written yet} {hydsa check: not written yet}}
+} -match glob -result {{2 1 {hydsa emit: no ./sky130A/size.tcl*} {} 1} {2 1 {hydsa check: no ./sky130A/cace/sa_latch.yaml*} {} 1} {2 1 {hydsa check: no ./sky130A/cace/sa_latch_short.yaml*} {} 1}}
 
 # Values of -split, -cbl and -rows, checked in a child interpreter
 
@@ -198,7 +198,7 @@ test cli-8.1 {help gives the state of every command} -body {
     lmap cli_line [lrange [split [$cli_lib eval {hydsa::cli::usage}] \n] 0 end-1] {
         list [lindex [regexp -inline {hydsa \S+ \S+} $cli_line] 0] [lindex [regexp -inline {\(([^)]*)\)$} $cli_line] 1]
     }
-} -result {{{hydsa kit -pdk} {sky130A only}} {{hydsa size -pdk} {sky130A only}} {{hydsa emit -xschem} {sky130A only}} {{hydsa emit -cace} {not written yet}} {{hydsa layout -magic} {sky130A only}} {{hydsa check DIR} {not written yet}}}
+} -result {{{hydsa kit -pdk} {sky130A only}} {{hydsa size -pdk} {sky130A only}} {{hydsa emit -xschem} {sky130A only}} {{hydsa emit -cace} {sky130A only, latch core only}} {{hydsa layout -magic} {sky130A only}} {{hydsa check [-short]} {sky130A only, latch core only}}}
 
 test cli-8.2 {help of one command gives its forms only} -body {
     llength [split [$cli_lib eval {hydsa::cli::usage emit}] \n]

@@ -1,0 +1,10 @@
+
+# CACE Summary for sa_latch
+
+**netlist source**: schematic
+
+|      Parameter       |         Tool         |     Result      | Min Limit  |  Min Value   | Typ Target |  Typ Value   | Max Limit  |  Max Value   |  Status  |
+| :------------------- | :------------------- | :-------------- | ---------: | -----------: | ---------: | -----------: | ---------: | -----------: | :------: |
+| inside_max           | ngspice              | inside_max           |               ​ |          ​ |            ​ |          ​ |           40 |     40.001 |   Fail ❌    |
+| inside_min           | ngspice              | inside_min           |              40 |     40.001 |            ​ |          ​ |            ​ |          ​ |   Pass ✅    |
+
