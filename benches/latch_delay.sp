@@ -10,7 +10,7 @@ vpre pre 0 pwl(0 {vdd} {tpre} {vdd} {tpre + 10p} 0)
 .model bench_switch sw vt={vdd / 2} vh=0 ron=10 roff=1e15
 
 * dl high, dout rises
-xhigh dl_high dlb_high sae dout_high dout_n_high vdd 0 sa_latch
+xhigh dl_high dlb_high sae vdd dout_high dout_n_high vdd 0 sa_latch
 vset_dl_high set_dl_high 0 {vdd}
 vset_dlb_high set_dlb_high 0 {vdd - split}
 sdl_high dl_high set_dl_high pre 0 bench_switch
@@ -21,7 +21,7 @@ cdout_high dout_high 0 10f
 cdout_n_high dout_n_high 0 10f
 
 * dlb high, dout_n rises
-xlow dl_low dlb_low sae dout_low dout_n_low vdd 0 sa_latch
+xlow dl_low dlb_low sae vdd dout_low dout_n_low vdd 0 sa_latch
 vset_dl_low set_dl_low 0 {vdd - split}
 vset_dlb_low set_dlb_low 0 {vdd}
 sdl_low dl_low set_dl_low pre 0 bench_switch
@@ -32,7 +32,7 @@ cdout_low dout_low 0 10f
 cdout_n_low dout_n_low 0 10f
 
 * dl high by 2 mV, for the small-signal growth of the split
-xsmall dl_small dlb_small sae dout_small dout_n_small vdd 0 sa_latch
+xsmall dl_small dlb_small sae vdd dout_small dout_n_small vdd 0 sa_latch
 vset_dl_small set_dl_small 0 {vdd}
 vset_dlb_small set_dlb_small 0 {vdd - 0.002}
 sdl_small dl_small set_dl_small pre 0 bench_switch

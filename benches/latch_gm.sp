@@ -4,7 +4,7 @@ vsupply vdd 0 {vdd}
 vsae sae 0 {vdd}
 vdl dl 0 {vdd}
 vdlb dlb 0 {vdd}
-xdut dl dlb sae dout dout_n vdd 0 sa_latch
+xdut dl dlb sae vdd dout dout_n vdd 0 sa_latch
 
 * A 0 V source from sa to sab holds the latch at its metastable point, which Newton would
 * otherwise leave for either stable state. It carries no current while the halves match.

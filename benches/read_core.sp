@@ -38,7 +38,7 @@ xoff3_0 vdd0 vdd0 dl0 dlb0 pre_n 0 vdd0 vdd0 0 bench_column
 xdl0 dl0 dlb0 pre_n 0 0 0 vdd0 0 bench_dataline
 cwire0 dl0 0 4.83f
 cwireb0 dlb0 0 4.83f
-xdut0 dl0 dlb0 sae dout0 dout_n0 vdd0 0 sa_latch
+xdut0 dl0 dlb0 sae pre_n dout0 dout_n0 vdd0 0 sa_latch
 cdout0 dout0 0 10f
 cdoutn0 dout_n0 0 10f
 .ic v(xc0_0.q)=0 v(xc0_0.qb)={vdd}
@@ -73,7 +73,7 @@ xoff3_1 vdd1 vdd1 dl1 dlb1 pre_n 0 vdd1 vdd1 0 bench_column
 xdl1 dl1 dlb1 pre_n 0 0 0 vdd1 0 bench_dataline
 cwire1 dl1 0 4.83f
 cwireb1 dlb1 0 4.83f
-xdut1 dl1 dlb1 sae dout1 dout_n1 vdd1 0 sa_latch
+xdut1 dl1 dlb1 sae pre_n dout1 dout_n1 vdd1 0 sa_latch
 cdout1 dout1 0 10f
 cdoutn1 dout_n1 0 10f
 .ic v(xc0_1.q)={vdd} v(xc0_1.qb)=0

@@ -120,7 +120,7 @@ xoff3_core vdd vdd dl_core dlb_core pre_n 0 vdd vdd 0 bench_column
 xdl_core dl_core dlb_core pre_n 0 0 0 vdd 0 bench_dataline
 cwire_core dl_core 0 4.83f
 cwireb_core dlb_core 0 4.83f
-xdut dl_core dlb_core sae dout dout_n vdd 0 sa_latch
+xdut dl_core dlb_core sae pre_n dout dout_n vdd 0 sa_latch
 cdout dout 0 10f
 cdoutn dout_n 0 10f
 .ic v(xc0_core.q)=0 v(xc0_core.qb)={vdd}

@@ -15,7 +15,7 @@ namespace eval hydsa::cace {
     variable word {^[A-Za-z_][A-Za-z0-9_]*$}
 
     # the latch core's pins for the datasheet
-    variable directions {dl input dlb input sae input dout output dout_n output vdd inout vss inout}
+    variable directions {dl input dlb input sae input pre_n input dout output dout_n output vdd inout vss inout}
 }
 
 proc hydsa::cace::root {} {

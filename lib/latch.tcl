@@ -1,7 +1,7 @@
 # sa_latch: isolation, cross-coupled latch with footer, sae buffer, output inverters
 
 namespace eval hydsa::latch {
-    variable ports {dl dlb sae dout dout_n vdd vss}
+    variable ports {dl dlb sae pre_n dout dout_n vdd vss}
 
     # Starting sizes for 16 rows and a 100 mV split, used until hydsa size
     # writes its own. Every width is per finger, and every finger is its own
@@ -22,6 +22,9 @@ namespace eval hydsa::latch {
         MOUTLP {fingers 2 w 1.0 l 0.15}
         MOUTRN {fingers 1 w 1.0 l 0.15}
         MOUTRP {fingers 2 w 1.0 l 0.15}
+        MRSTL  {fingers 1 w 0.42 l 0.15}
+        MRSTR  {fingers 1 w 0.42 l 0.15}
+        MRSTEQ {fingers 1 w 0.42 l 0.15}
     }
 
     # device: type, drain, gate, source, bulk
@@ -41,6 +44,9 @@ namespace eval hydsa::latch {
         MOUTLP {pfet dout_n sa     vdd  vdd}
         MOUTRN {nfet dout   sab    vss  vss}
         MOUTRP {pfet dout   sab    vdd  vdd}
+        MRSTL  {pfet sa     pre_n  vdd  vdd}
+        MRSTR  {pfet sab    pre_n  vdd  vdd}
+        MRSTEQ {pfet sa     pre_n  sab  vdd}
     }
 }
 

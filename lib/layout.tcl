@@ -3,11 +3,13 @@
 # facing into the band between them, and metal1 tracks over the rows. The
 # latch pairs run A B B A B A A B, a common centroid that reflection about the
 # centre turns into its own mirror with A and B swapped, and the sa and sab
-# wiring is drawn to match. The sae buffer sits on the mirror axis above.
+# wiring is drawn to match. The restore pfets and the sae buffer sit on the
+# mirror axis above.
 
 namespace eval hydsa::layout {
     variable shapes {}
     variable labels {}
+    variable drawn {}
 
     # finger geometry on the SKY130 logic rules, in um
     variable end_region 0.265
@@ -247,6 +249,8 @@ proc hydsa::layout::island {side x0 base nets fingers gate_nets {pc_floor ""} {t
         lappend gates $g
         set kind [lindex $fingers $k 1]
         set net [lindex $gate_nets $k]
+        record $type $g $net [lindex $nets $k] [lindex $nets $k+1] $w \
+            [expr {$k == 0 ? "end" : "shared"}] [expr {$k == $count - 1 ? "end" : "shared"}]
         switch -- $kind {
             single {
                 rect poly [expr {$g - 0.075}] $endcap [expr {$g + 0.075}] [expr {$side eq "n" ? $pad_high : $pad_low}]
@@ -270,6 +274,10 @@ proc hydsa::layout::island {side x0 base nets fingers gate_nets {pc_floor ""} {t
                 lappend pcs [list $c $net $cut_low $cut_high pair]
             }
             pair_end {}
+            joined {
+                # gate contacts drawn by the caller, on a bar across the fingers
+                rect poly [expr {$g - 0.075}] $endcap [expr {$g + 0.075}] [expr {$side eq "n" ? $pad_high : $pad_low}]
+            }
             dummy {
                 # contact outside the island end, on the side away from the row
                 if {$k == 0} {
@@ -295,7 +303,74 @@ proc hydsa::layout::island {side x0 base nets fingers gate_nets {pc_floor ""} {t
         }
     }
     return [dict create columns $columns nets $nets gates $gates pcs $pcs \
-        li [list $li_low $li_high] box [list $x0 $y0 $x1 $y1] side $side]
+        li [list $li_low $li_high] box [list $x0 $y0 $x1 $y1] side $side \
+        cut [list $cut_low $cut_high] pad [list $pad_low $pad_high]]
+}
+
+# one drawn finger: type, gate x, gate net, left and right nets, width, and
+# whether each side is an island end or a column shared with the next finger
+proc hydsa::layout::record {type x gate left right w left_side right_side} {
+    variable drawn
+    lappend drawn [list $type $x $gate $left $right $w $left_side $right_side]
+}
+
+# Drain and source area and perimeter of every finger of sizes, as drawn: an
+# island end is end_region wide, a shared column gives half of its width to
+# each side, and the perimeter counts the gate edge as Magic's extraction does.
+# Fingers of a device are numbered from the left. Dummies are left out.
+proc hydsa::layout::junctions {sizes} {
+    variable drawn
+    variable end_region
+    variable pitch
+    sa_latch $sizes
+    set half [expr {($pitch - 0.15) / 2.0}]
+    set found {}
+    foreach finger [lsort -real -index 1 $drawn] {
+        lassign $finger type x gate left right w left_side right_side
+        if {$left eq $gate && $right eq $gate} {
+            continue
+        }
+        set kind [dict get {nmos nfet pmos pfet} $type]
+        set name ""
+        dict for {device pins} $hydsa::latch::devices {
+            lassign $pins other drain on source
+            if {$other eq $kind && $on eq $gate
+                    && [lsort [list $drain $source]] eq [lsort [list $left $right]]} {
+                set name $device
+                break
+            }
+        }
+        if {$name eq ""} {
+            error "no device of sa_latch has gate $gate between $left and $right"
+        }
+        set sides {}
+        foreach net [list $left $right] side [list $left_side $right_side] {
+            if {$side eq "end"} {
+                lappend sides $net [list [expr {$w * $end_region}] [expr {2.0 * ($w + $end_region)}]]
+            } else {
+                lappend sides $net [list [expr {$w * $half}] [expr {$w + 2.0 * $half}]]
+            }
+        }
+        set drain [lindex [dict get $hydsa::latch::devices $name] 1]
+        set source [lindex [dict get $hydsa::latch::devices $name] 3]
+        lassign [dict get $sides $drain] ad pd
+        lassign [dict get $sides $source] as ps
+        dict lappend found $name [dict create ad $ad as $as pd $pd ps $ps]
+    }
+
+    set result {}
+    dict for {name list} $found {
+        set count [llength $list]
+        if {$count != [dict get $sizes $name fingers]} {
+            error "$name: the layout draws $count fingers, the sizes give [dict get $sizes $name fingers]"
+        }
+        set index 0
+        foreach geometry $list {
+            incr index
+            dict set result [expr {$count == 1 ? $name : "${name}_$index"}] $geometry
+        }
+    }
+    return $result
 }
 
 # metal1 level: segment of a net between x1 and x2 at centre y
@@ -458,6 +533,7 @@ proc hydsa::layout::sa_latch {sizes} {
     variable shapes {}
     variable labels {}
     variable segments {}
+    variable drawn {}
 
     foreach name [dict keys $hydsa::latch::devices] {
         if {![dict exists $sizes $name]} {
@@ -475,10 +551,13 @@ proc hydsa::layout::sa_latch {sizes} {
             error "$name: the layout draws $count fingers, not [set n_$name]"
         }
     }
-    foreach name {MISOL MISOR MBUF1N MOUTLN MOUTRN} {
+    foreach name {MISOL MISOR MBUF1N MOUTLN MOUTRN MRSTL MRSTR MRSTEQ} {
         if {[set n_$name] != 1} {
             error "$name: the layout draws one finger, not [set n_$name]"
         }
+    }
+    if {$w_MRSTR != $w_MRSTL || $w_MRSTEQ != $w_MRSTL} {
+        error "MRSTL, MRSTR and MRSTEQ share one diffusion, so they need one width, not $w_MRSTL, $w_MRSTR and $w_MRSTEQ"
     }
 
     set centre 6.505
@@ -506,7 +585,14 @@ proc hydsa::layout::sa_latch {sizes} {
     set pl1 [expr {$p_top - 0.10}]
     set pl2 [expr {$p_top - 0.50}]
     set pl3 [expr {$p_top - 0.90}]
-    set ntap_low [expr {$p_top + 0.27}]
+    # Restore band: MRSTL, MRSTEQ and MRSTR in one diffusion on the axis, gates
+    # joined by a poly bar below them. The bar keeps 0.21 um from the gate ends
+    # of the pmos row.
+    set rst_pc [expr {$p_top + 0.5}]
+    set rst_base [expr {$rst_pc + 0.085 + 0.235}]
+    set rst_top [expr {$rst_base + $w_MRSTL}]
+    set rst_level [expr {$rst_base + $w_MRSTL / 2.0}]
+    set ntap_low [expr {$rst_top + 0.27}]
     set ntap_high [expr {$ntap_low + 0.35}]
     set vdd_y [expr {($ntap_low + $ntap_high) / 2.0}]
 
@@ -649,6 +735,19 @@ proc hydsa::layout::sa_latch {sizes} {
         route_gates $island $b_gate_levels $rails
     }
 
+    # restore band: vdd columns up to the rail, pre_n contacted once on the axis
+    set band [island p [expr {$centre - [island_width 3] / 2.0}] $rst_top {vdd sa sab vdd} \
+        [lrepeat 3 [list $w_MRSTL joined]] {pre_n pre_n pre_n}]
+    route_columns $band [list [list sa $rst_level -$far $centre] [list sab $rst_level $centre $far]] $rails_p
+    lassign [dict get $band pad] pad_low pad_high
+    lassign [dict get $band cut] cut_low cut_high
+    set band_gates [dict get $band gates]
+    rect poly [expr {[lindex $band_gates 0] - 0.075}] $pad_low [expr {[lindex $band_gates end] + 0.075}] $pad_high
+    rect pc [expr {$centre - 0.085}] $cut_low [expr {$centre + 0.085}] $cut_high
+    rect li [expr {$centre - 0.165}] $cut_low [expr {$centre + 0.165}] $cut_high
+    tap_column $centre $cut_low $cut_high $rst_pc
+    segment pre_n $rst_pc $centre $centre 0.145
+
     # straps: latch nodes, then the side devices
     set sa_left [expr {$centre - 0.9}]
     set sab_left [expr {$centre - 1.68}]
@@ -663,6 +762,11 @@ proc hydsa::layout::sa_latch {sizes} {
             segment $net $y $x $x
         }
         strap $x $n_level $p_level [list $n_level $g_level $p_gate $p_level]
+    }
+    # the two straps nearest the axis go on up to the restore band
+    foreach x [list $sa_left $sab_right] net {sa sab} {
+        segment $net $rst_level $x $x
+        strap $x $pl2 $rst_level [list $rst_level]
     }
     # The gate band carries the same nets at heights mirrored about its middle,
     # between the two saebuf tracks, so the bridges sit either side of it. The
@@ -740,6 +844,7 @@ proc hydsa::layout::sa_latch {sizes} {
         tag $name metal1 [expr {$x - 0.085}] [expr {$pl1 - 0.085}] [expr {$x + 0.085}] [expr {$pl1 + 0.085}]
     }
     tag sae metal1 [expr {$centre - 0.085}] [expr {$bg1 - 0.085}] [expr {$centre + 0.085}] [expr {$bg1 + 0.085}]
+    tag pre_n metal1 [expr {$centre - 0.085}] [expr {$rst_pc - 0.085}] [expr {$centre + 0.085}] [expr {$rst_pc + 0.085}]
     foreach {name x y} [list \
         dout_n [expr {$centre - 5.35}] [expr {($nl1 + $pl1) / 2.0}] \
         dout [expr {$centre + 5.35 + $shift}] [expr {($nl1 + $pl1) / 2.0}]] {

@@ -34,6 +34,12 @@ namespace eval hydsa::size {
     dict set cells sky130A mux_p {fingers 1 w 0.84 l 0.15}
     dict set cells sky130A write {fingers 1 w 1.0 l 0.15}
 
+    # inverters of the slice that make sel0..sel3 and din complemented
+    dict set cells sky130A select_n {fingers 1 w 0.42 l 0.15}
+    dict set cells sky130A select_p {fingers 1 w 0.84 l 0.15}
+    dict set cells sky130A data_n {fingers 1 w 0.42 l 0.15}
+    dict set cells sky130A data_p {fingers 1 w 0.84 l 0.15}
+
     # Wiring of the latch core, summed per net from the extracted sa_latch at the
     # starting sizes. It is held when the widths change, although taller rows make
     # the straps longer.
@@ -84,7 +90,19 @@ namespace eval hydsa::size {
     variable drawn {
         MISOL 1 MISOR 1 MNL 8 MNR 8 MPL 4 MPR 4 MFOOT 2 MBUF1N 1 MBUF1P 2
         MBUF2N 2 MBUF2P 2 MOUTLN 1 MOUTLP 2 MOUTRN 1 MOUTRP 2
+        MRSTL 1 MRSTR 1 MRSTEQ 1
     }
+
+    # After a full read the latch nodes must come back within the 5 mV of our
+    # own recovery row in the 1 ns restore, on their own precharge and
+    # equaliser. The hand residual is held to a fiftieth of that, because a
+    # probe of the extracted latch core at 0.52 um left 24.4 mV at ss_hot where
+    # this equation gives 4.9 mV, and the residual halves with every 0.05 um.
+    # The three share one width, and the search stops at 2 um.
+    variable restore_devices {MRSTL MRSTR MRSTEQ}
+    variable restore_target 0.1
+    variable restore_time 1000.0
+    variable restore_widest 2.0
 }
 
 proc hydsa::size {options} {
@@ -121,7 +139,7 @@ proc hydsa::size {options} {
             }
         }
         try {
-            lassign [size::choose $kit $cells $setup $start] sizes steps
+            lassign [size::settle $kit $cells $setup $start] sizes steps
             set result [size::evaluate $kit $cells $setup $sizes]
             set before [size::evaluate $kit $cells $setup $start]
             set text [size::report $kit $source $cells $setup $start $sizes $steps $result $before]
@@ -357,6 +375,13 @@ proc hydsa::size::nodes {n p cells sizes} {
         dict set result $node $total
     }
     dict set result dout [expr {[dict get $result dout] + [dict get $cells load]}]
+
+    # The restore pfets share one diffusion, so each latch node has one column
+    # between its precharge finger and the equaliser.
+    foreach node {sa sab} name {MRSTL MRSTR} {
+        set column [dict create fingers 2 w [dict get $sizes $name w] l [dict get $sizes $name l]]
+        dict set result $node [expr {[dict get $result $node] + [junction $p $column high]}]
+    }
     return $result
 }
 
@@ -513,6 +538,82 @@ proc hydsa::size::choose {kit cells setup start} {
     list $sizes $count
 }
 
+# Latch node after a full read and restore_time of pre_n: the low node charges
+# through its precharge pfet and the equaliser, which counts twice because it
+# also pulls the high node down. The low node's latch nfet stays on, so the
+# node must first lift the tail with it, from 0 V to about VDD - vt,n, before
+# the difference starts to close.
+proc hydsa::size::latch_restore {n p cells sizes vdd} {
+    variable restore_time
+    set c_sa [dict get [nodes $n $p $cells $sizes] sa]
+    set overdrive [expr {$vdd - [dict get $p vt_v]}]
+    set parts {}
+    foreach name {MRSTL MRSTEQ} {
+        set size [dict get $sizes $name]
+        lappend parts [full_ua $p $size $vdd] \
+            [expr {1000.0 / [hydsa::eq::on_kohm [dict get $p klin_ua] [dict get $p vt_v] [width $size] [dict get $size l] $vdd]}]
+    }
+    lassign $parts i_pre g_pre i_eq g_eq
+
+    # tail: both pair sources and the footer drain, the conducting nfet's
+    # gate-source capacitance and the other's overlap
+    set c_tail [expr {[junction $n [dict get $sizes MNL] swing] + [junction $n [dict get $sizes MNR] swing]
+        + [junction $n [dict get $sizes MFOOT] swing] + [gate $n [dict get $sizes MNL]]
+        + [overlap $n [dict get $sizes MNR]]}]
+    set lift [hydsa::eq::ramp_ps $c_tail [expr {$vdd - [dict get $n vt_v]}] [expr {$i_pre + $i_eq}]]
+    set left [expr {max(0.0, $restore_time - $lift)}]
+    set residual [hydsa::eq::restore_mv $vdd $overdrive $left $c_sa \
+        [expr {$i_pre + 2 * $i_eq}] [expr {$g_pre + 2 * $g_eq}]]
+    list $residual $c_sa $i_pre $g_pre $i_eq $g_eq $overdrive $c_tail $lift
+}
+
+# the least common width of the restore pfets, in steps from the kit's least,
+# that holds the target at every corner
+proc hydsa::size::restore_width {kit cells sizes vdd} {
+    variable corners
+    variable step
+    variable restore_devices
+    variable restore_target
+    variable restore_widest
+    for {set w 0.42} {$w <= $restore_widest + 1e-9} {set w [expr {$w + $step}]} {
+        set trial $sizes
+        foreach name $restore_devices {
+            dict set trial $name w [format %.3f $w]
+        }
+        set worst 0.0
+        foreach corner $corners {
+            set residual [lindex [latch_restore [dict get $kit corners $corner nfet] \
+                [dict get $kit corners $corner pfet] $cells $trial $vdd] 0]
+            set worst [expr {max($worst, $residual)}]
+        }
+        if {$worst <= $restore_target} {
+            return $trial
+        }
+    }
+    error "the latch nodes keep more than $restore_target mV after the restore with restore pfets of $restore_widest um"
+}
+
+# The restore pfets load the nodes that the latch is sized for, so the latch
+# is sized again whenever their width moves.
+proc hydsa::size::settle {kit cells setup start} {
+    set base $start
+    for {set round 0} {$round < 5} {incr round} {
+        lassign [choose $kit $cells $setup $base] sizes steps
+        set restored [restore_width $kit $cells $sizes [dict get $setup vdd]]
+        set moved 0
+        foreach name $::hydsa::size::restore_devices {
+            if {abs([dict get $restored $name w] - [dict get $sizes $name w]) > 1e-9} {
+                set moved 1
+            }
+            dict set base $name w [format %g [dict get $restored $name w]]
+        }
+        if {!$moved} {
+            return [list $sizes $steps]
+        }
+    }
+    error "the latch and restore widths do not settle"
+}
+
 # t_sae over the slowest hand split: the margin over the bench, and the hand
 # model's allowance below it
 proc hydsa::size::sae_factor {} {
@@ -610,6 +711,7 @@ proc hydsa::size::evaluate {kit cells setup sizes} {
         set alone [hydsa::eq::restore_mv $vdd $overdrive 1000.0 $c_bl $i_pre $g_pre]
         set both [hydsa::eq::restore_mv $vdd $overdrive 1000.0 $c_bl [expr {$i_pre + 2 * $i_eq}] [expr {$g_pre + 2 * $g_eq}]]
         dict set figures residual [list $both $alone $i_pre $g_pre $i_eq $g_eq $overdrive]
+        dict set figures latch_restore [latch_restore $n $p $cells $sizes $vdd]
 
         dict set result $corner $figures
     }
@@ -646,7 +748,29 @@ proc hydsa::size::evaluate {kit cells setup sizes} {
             [list [dict get $c dout] $vdd] [list [dict get $c saeb] $vdd] [list [dict get $c saebuf] $vdd]]
         dict set figures energy [list [hydsa::eq::energy_pj $vdd $swings] $swings $access]
         dict set figures steps [steps $n $p $cells $sizes $vdd $figures $t_sae]
+        dict set figures inverters [inverters $n $p $cells $vdd]
         dict set result $corner $figures
+    }
+    return $result
+}
+
+# The slice's own inverters: each select inverter drives the two mux pfets of
+# its column, and the din inverter the write stack's lower nfet on dl. Both
+# fall through their nfet when the input rises on the benches' 50 ps edge.
+proc hydsa::size::inverters {n p cells vdd} {
+    set result {}
+    foreach {name input_n input_p load_type load count} {
+        select select_n select_p pfet mux_p 2
+        data   data_n   data_p   nfet write 1
+    } {
+        set size_n [dict get $cells $input_n]
+        set size_p [dict get $cells $input_p]
+        set constants [expr {$load_type eq "nfet" ? $n : $p}]
+        set c [expr {$count * [gate $constants [dict get $cells $load]]
+            + [junction $n $size_n swing] + [junction $p $size_p swing]}]
+        set current [effective_ua $n $size_n $vdd]
+        set delay [hydsa::eq::stage_ps $c $vdd $current [dict get $cells sae_edge] [dict get $n vt_v] [dict get $n alpha]]
+        dict set result $name [list $delay $c $current]
     }
     return $result
 }
@@ -861,6 +985,31 @@ proc hydsa::size::report {kit source cells setup start sizes steps result before
             $alone $i_pre $g_pre [expr {1000 * $c_bl / $g_pre}] $overdrive]
     }
 
+    set restore_target $::hydsa::size::restore_target
+    lappend lines "" "Latch nodes after 1 ns of pre_n from a full read, by the same equation on C_sa with MRSTL (MRSTR) and MRSTEQ"
+    foreach corner $corners {
+        lassign [dict get $result $corner latch_restore] residual c_sa i_pre g_pre i_eq g_eq overdrive c_tail lift
+        lappend lines [format "  restore %-7s = %.3g mV (I %.1f + 2 x %.1f uA, g %.1f + 2 x %.1f uS, C_sa %.2f fF, tau %.1f ps, after %.1f ps lifting %.2f fF of tail), target %g mV %s" \
+            $corner $residual $i_pre $i_eq $g_pre $g_eq $c_sa [expr {1000 * $c_sa / ($g_pre + 2 * $g_eq)}] \
+            $lift $c_tail $restore_target [verdict $residual $restore_target]]
+    }
+    lappend lines [format "      MRSTL, MRSTR and MRSTEQ at %s, the least width in %.2f um steps from 0.42 um that holds %g mV (a fiftieth of the 5 mV row) at every corner" \
+        [size_text [dict get $sizes MRSTL]] $::hydsa::size::step $restore_target]
+    set narrower [expr {[dict get $sizes MRSTL w] - $::hydsa::size::step}]
+    if {$narrower > 0.42 - 1e-9} {
+        set trial $sizes
+        foreach name $::hydsa::size::restore_devices {
+            dict set trial $name w $narrower
+        }
+        set residuals {}
+        foreach corner $corners {
+            dict set residuals $corner [lindex [latch_restore [dict get $kit corners $corner nfet] \
+                [dict get $kit corners $corner pfet] $cells $trial $vdd] 0]
+        }
+        set corner [worst $residuals]
+        lappend lines [format "      at %g um the worst is %.3g mV at %s" $narrower [dict get $residuals $corner] $corner]
+    }
+
     lappend lines "" "Energy per read = VDD sum(C dV), wordline held until the output is valid"
     foreach corner $corners {
         lassign [dict get $result $corner energy] energy swings access
@@ -869,6 +1018,18 @@ proc hydsa::size::report {kit source cells setup start sizes steps result before
             $corner $vdd {*}$line {*}$half [lindex $loser 0] [lindex $loser 1] [lindex $winner 1] {*}$out \
             [lindex $saeb 0] [lindex $saebuf 0] $vdd $energy]
     }
+
+    lappend lines "" "Inverters of the slice, input at 50 % to output at 50 % after a 50 ps edge"
+    foreach corner $corners {
+        set parts [dict get $result $corner inverters]
+        lassign [dict get $parts select] delay c current
+        lassign [dict get $parts data] data_delay data_c data_current
+        lappend lines [format "  select %-7s = %.1f ps into %.2f fF (two mux pfets) at %.1f uA, din %.1f ps into %.2f fF (write nfet) at %.1f uA" \
+            $corner $delay $c $current $data_delay $data_c $data_current]
+    }
+    lappend lines [format "      select inverters n %s, p %s, din inverter n %s, p %s, the least that the layout draws" \
+        [size_text [dict get $cells select_n]] [size_text [dict get $cells select_p]] \
+        [size_text [dict get $cells data_n]] [size_text [dict get $cells data_p]]]
 
     lappend lines "" "Reference steps from the wordline at 50 %, with the latch pair, footer and switches alone on the data lines (benches/steps.sp)"
     foreach corner $corners {
@@ -996,6 +1157,7 @@ proc hydsa::size::file_text {options source sizes result} {
     lappend lines "\}" "" "set figures \{"
     lappend lines "    kit {$source}"
     lappend lines "    t_sae_ps [format %g [lindex [dict get $result t_sae] 0]]"
+    lappend lines "    split_mv [format %g [expr {1000.0 * ${-split}}]]"
     foreach {key part index format} {
         c_bl_ff bitline 0 %.3f
         c_dl_ff dataline 0 %.3f
@@ -1008,6 +1170,7 @@ proc hydsa::size::file_text {options source sizes result} {
         kickback_mv kickback 0 %.3f
         residual_mv residual 0 %.4g
         residual_no_equaliser_mv residual 1 %.4g
+        latch_restore_mv latch_restore 0 %.4g
         energy_pj energy 0 %.4f
     } {
         set values [lmap corner $corners {

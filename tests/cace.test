@@ -203,7 +203,7 @@ test cace-2.5 {the short form runs the typical corner without Monte Carlo} -body
     set cace_short [cace_read [file join [cace_folder] sa_latch_short.yaml]]
     list [regexp -all -inline -line {^    enumerate: .*$} $cace_short] [string first mismatch $cace_short] \
         [regexp -all -inline -line {^  [a-z_]+:$} $cace_short]
-} -result {{{    enumerate: [tt]}} -1 {{  dl:} {  dlb:} {  sae:} {  dout:} {  dout_n:} {  vdd:} {  vss:} {  corner:} {  offset:} {  latch_delay:} {  read_core:}}}
+} -result {{{    enumerate: [tt]}} -1 {{  dl:} {  dlb:} {  sae:} {  pre_n:} {  dout:} {  dout_n:} {  vdd:} {  vss:} {  corner:} {  offset:} {  latch_delay:} {  read_core:}}}
 
 test cace-2.6 {a changed limit reaches the datasheet, in both files} -setup {
     cace_tree

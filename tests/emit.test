@@ -150,7 +150,9 @@ set emit_first [emit_run emit -xschem out]
 test emit-1.1 {starting sizes: status, output and files} -body {
     list [lindex $emit_first 0] [lindex $emit_first 1] [lindex $emit_first 2] \
         [emit_contents [file join $emit_work out sky130A]] [file isdirectory [file join $emit_home .xschem]]
-} -match glob -result [list 0 [list {sa_latch: sizes from out/sky130A/size.tcl} "sa_latch: $emit_count devices in *sa_latch.spice"] {} {sa_latch.sch sa_latch.spice sa_latch.sym sa_latch.xschem.log size.tcl} 1]
+} -match glob -result [list 0 [list {sa_latch: sizes from out/sky130A/size.tcl} "sa_latch: $emit_count devices in *sa_latch.spice" \
+    {sa_col4: column sizes from hydsa::size::cells sky130A} {sa_col4: 45 devices and the latch core in *sa_col4.spice}] {} \
+    {sa_col4.sch sa_col4.spice sa_col4.sym sa_col4.xschem.log sa_latch.sch sa_latch.spice sa_latch.sym sa_latch.xschem.log size.tcl} 1]
 
 # Checks on the netlist, each giving back what is wrong
 proc emit_port_lines {file} {
@@ -210,7 +212,7 @@ proc emit_parent_call {folder} {
     set lines {{v {xschem version=3.4.5 file_version=1.2}} {C {sa_latch.sym} 0 0 0 0 {name=x1}}}
     set index 0
     foreach {- x1 y1 x2 y2 direction} [regexp -all -inline -line {^B 5 (\S+) (\S+) (\S+) (\S+) \{name=\S+ dir=(\S+)\}$} $symbol] \
-            net {a b c d e f g} {
+            net {a b c d e f g h} {
         set kind [dict get {in ipin out opin inout iopin} $direction]
         lappend lines "C {$kind.sym} [expr {($x1 + $x2) / 2}] [expr {($y1 + $y2) / 2}] 0 0 {name=p[incr index] lab=$net}"
     }
@@ -263,6 +265,26 @@ test emit-1.5 {W, L and nf follow the sizes, no multiplier but the kit's own} -b
     list [emit_wrong_sizes $emit_netlist $emit_start] [emit_multipliers $emit_netlist]
 } -result [list {} [list 1 $emit_count]]
 
+# ad, as, pd and ps of every finger, against the layout's own figures
+test emit-1.9 {every finger carries the junctions that the layout draws} -body {
+    set emit_lib [interp create]
+    $emit_lib eval [list source [file join $emit_repo lib hydsa.tcl]]
+    set emit_junctions [$emit_lib eval [list hydsa::layout::junctions $emit_start]]
+    interp delete $emit_lib
+    set emit_wrong {}
+    dict for {emit_name emit_words} [emit_devices $emit_netlist] {
+        set emit_found [emit_parameters $emit_words]
+        foreach emit_key {ad as pd ps} {
+            if {![dict exists $emit_found $emit_key]
+                    || abs([dict get $emit_found $emit_key] - [dict get $emit_junctions [string range $emit_name 1 end] $emit_key]) > 1e-6} {
+                lappend emit_wrong $emit_name $emit_key
+            }
+        }
+    }
+    list $emit_wrong [lrange [dict get [emit_devices $emit_netlist] XMRSTEQ] 0 4] \
+        [lmap emit_key {ad as pd ps} {dict get [emit_parameters [dict get [emit_devices $emit_netlist] XMRSTEQ]] $emit_key}]
+} -result {{} {sa pre_n sab vdd sky130_fd_pr__pfet_01v8} {0.0588 0.0588 0.7 0.7}}
+
 test emit-1.6 {generated files begin with a stamp} -body {
     lmap emit_name {sa_latch.sch sa_latch.sym} {
         lindex [split [emit_read [file join $emit_work out sky130A $emit_name]] \n] 0
@@ -271,11 +293,11 @@ test emit-1.6 {generated files begin with a stamp} -body {
 
 test emit-1.7 {symbol pins in port order} -body {
     emit_symbol_pins [file join $emit_work out sky130A sa_latch.sym]
-} -result {{{dl in} {dlb in} {sae in} {dout out} {dout_n out} {vdd inout} {vss inout}} 1 1}
+} -result {{{dl in} {dlb in} {sae in} {pre_n in} {dout out} {dout_n out} {vdd inout} {vss inout}} 1 1}
 
 test emit-1.8 {an instance of the symbol netlists as a subckt call} -body {
     emit_parent_call [file join $emit_work out sky130A]
-} -result {{x1 a b c d e f g sa_latch}}
+} -result {{x1 a b c d e f g h sa_latch}}
 
 # emit with a size.tcl
 test emit-2.1 {size.tcl with MNL at w 0.55} -setup {
@@ -283,7 +305,7 @@ test emit-2.1 {size.tcl with MNL at w 0.55} -setup {
     emit_sizes_file [emit_resized MNL w 0.55]
 } -body {
     list {*}[emit_run emit -xschem out] {*}[emit_resized_devices $emit_netlist]
-} -match glob -result {0 {{sa_latch: sizes from out/sky130A/size.tcl} *} {} {XMNL_1 XMNL_2 XMNL_3 XMNL_4 XMNL_5 XMNL_6 XMNL_7 XMNL_8} 33}
+} -match glob -result {0 {{sa_latch: sizes from out/sky130A/size.tcl} *} {} {XMNL_1 XMNL_2 XMNL_3 XMNL_4 XMNL_5 XMNL_6 XMNL_7 XMNL_8} 36}
 
 # refusals
 test emit-3.1 {missing nested folder} -setup {
@@ -314,6 +336,20 @@ test emit-3.4 {size.tcl with a width that is not a number} -setup {
     list {*}[emit_run emit -xschem out] [emit_contents [file join $emit_work out sky130A]]
 } -match glob -result {2 {} {{hydsa emit: *MPL*1u*}} size.tcl}
 
+test emit-3.5 {size.tcl without the restore pfets} -setup {
+    emit_clear
+    emit_sizes_file [dict remove $emit_start MRSTL MRSTR MRSTEQ]
+} -body {
+    list {*}[emit_run emit -xschem out] [emit_contents [file join $emit_work out sky130A]]
+} -match glob -result {2 {} {{hydsa emit: *size.tcl*MRSTL*}} size.tcl}
+
+test emit-3.6 {size.tcl with two fingers of MRSTEQ, which the layout does not draw} -setup {
+    emit_clear
+    emit_sizes_file [emit_resized MRSTEQ fingers 2]
+} -body {
+    list {*}[emit_run emit -xschem out] [emit_contents [file join $emit_work out sky130A]]
+} -match glob -result {2 {} {{hydsa emit: *size.tcl*MRSTEQ: the layout draws one finger, not 2}} size.tcl}
+
 # xschem faults, with a stand-in xschem first on PATH
 set emit_faults {
     emit-4.1 {xschem writes no netlist} {*no netlist*} {exit 0}
@@ -325,8 +361,25 @@ set emit_faults {
     }
     emit-4.4 {netlist with a finger missing} {*sa_latch.spice*XMISOR*} {
         set channel [open [file join $folder $name] w]
-        puts $channel ".subckt sa_latch dl dlb sae dout dout_n vdd vss"
-        puts $channel "XMISOL sa saebuf dl vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1\n.ends"
+        puts $channel ".subckt sa_latch dl dlb sae pre_n dout dout_n vdd vss"
+        puts $channel "XMISOL sa saebuf dl vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1113 as=0.1113 pd=1.37 ps=1.37\n.ends"
+        close $channel
+    }
+    emit-4.5 {netlist with a finger that lacks its junctions} {*sa_latch.spice: XMRSTEQ has no ad=0.0588 of the layout} {
+        set self [file dirname [file normalize [info script]]]
+        foreach dir [split $env(PATH) :] {
+            if {$dir ne "" && [file normalize $dir] ne $self && [file executable [file join $dir xschem]]} {
+                exec [file join $dir xschem] {*}$argv >@ stdout 2>@ stderr
+                break
+            }
+        }
+        set path [file join $folder $name]
+        set channel [open $path]
+        set text [read $channel]
+        close $channel
+        regsub -line {^(XMRSTEQ .*) ad=\S+ as=\S+ pd=\S+ ps=\S+} $text {\1} text
+        set channel [open $path w]
+        puts -nonewline $channel $text
         close $channel
     }
 }

@@ -10,9 +10,10 @@ proc layout_shapes {sizes} {
 
 # Shapes inside the window whose mirror about x = centre is missing. The
 # metal3 bridges of sa and sab cross at two heights, so they are left out,
-# and so is the sae buffer above the well taps (top above 6.2 um), which has
-# one stage on each side of the centre line.
+# and so is the sae buffer above the well-tap strip, which has one stage on
+# each side of the centre line.
 proc layout_unmirrored {shapes centre half} {
+    set ceiling [expr {[lindex [lsearch -inline -index 0 $shapes nsd] 4] + 0.075}]
     set present [dict create]
     foreach s $shapes {
         dict set present $s 1
@@ -23,7 +24,7 @@ proc layout_unmirrored {shapes centre half} {
         if {$layer in {m3 via2}} {
             continue
         }
-        if {$x1 < $centre - $half || $x2 > $centre + $half || $y2 > 6.2} {
+        if {$x1 < $centre - $half || $x2 > $centre + $half || $y2 > $ceiling} {
             continue
         }
         set mirror [list $layer [hydsa::layout::round [expr {2 * $centre - $x2}]] $y1 \
@@ -39,6 +40,17 @@ test layout-1.1 {latch and output inverters mirror about the centre} -body {
     set shapes [layout_shapes [hydsa::latch::sizes]]
     llength [layout_unmirrored $shapes 6.505 6.5]
 } -result 0
+
+test layout-1.4 {the restore pfets and their straps lie under the well-tap strip, inside the mirror check} -body {
+    set shapes [layout_shapes [hydsa::latch::sizes]]
+    set ceiling [lindex [lsearch -inline -index 0 $shapes nsd] 4]
+    set pdiff [lsearch -all -inline -index 0 $shapes pdiff]
+    set top [tcl::mathfunc::max {*}[lmap shape $pdiff {
+        expr {[lindex $shape 4] < $ceiling ? [lindex $shape 4] : 0}
+    }]]
+    set band [lsearch -all -inline -real -index 4 $pdiff $top]
+    list [llength $band] [lmap shape $band {format %.3f [expr {([lindex $shape 1] + [lindex $shape 3]) / 2.0}]}]
+} -result {1 6.505}
 
 test layout-1.2 {the mirror check sees a shape moved on one side} -body {
     set shapes [layout_shapes [hydsa::latch::sizes]]
@@ -81,6 +93,55 @@ test layout-2.4 {a missing device is refused} -body {
     hydsa::layout::sa_latch $sizes
 } -returnCodes error -result {no size for MFOOT}
 
+test layout-2.5 {sizes without a restore pfet are refused} -body {
+    lmap name {MRSTL MRSTR MRSTEQ} {
+        catch {hydsa::layout::sa_latch [dict remove [hydsa::latch::sizes] $name]} message
+        set message
+    }
+} -result {{no size for MRSTL} {no size for MRSTR} {no size for MRSTEQ}}
+
+test layout-2.6 {restore pfets of unequal widths are refused, as they share one diffusion} -body {
+    set sizes [hydsa::latch::sizes]
+    dict set sizes MRSTEQ w 0.6
+    hydsa::layout::sa_latch $sizes
+} -returnCodes error -result {MRSTL, MRSTR and MRSTEQ share one diffusion, so they need one width, not 0.42, 0.42 and 0.6}
+
+test layout-2.7 {two fingers of a restore pfet are refused} -body {
+    set sizes [hydsa::latch::sizes]
+    dict set sizes MRSTR fingers 2
+    hydsa::layout::sa_latch $sizes
+} -returnCodes error -result {MRSTR: the layout draws one finger, not 2}
+
+# Junctions of the restore band at 0.42 um by hand: the sa and sab columns are
+# shared, 0.14 x 0.42 = 0.0588 um2 and 0.42 + 0.28 = 0.70 um a side, and the vdd
+# ends are 0.265 x 0.42 = 0.1113 um2 and 2 (0.42 + 0.265) = 1.37 um.
+test layout-2.8 {junctions of the restore pfets as drawn} -body {
+    set junctions [hydsa::layout::junctions [hydsa::latch::sizes]]
+    lmap name {MRSTL MRSTR MRSTEQ} {
+        lmap key {ad as pd ps} {format %.4f [dict get $junctions $name $key]}
+    }
+} -result {{0.0588 0.1113 0.7000 1.3700} {0.0588 0.1113 0.7000 1.3700} {0.0588 0.0588 0.7000 0.7000}}
+
+test layout-2.9 {every finger has junctions, and end fingers differ from inner ones} -body {
+    set junctions [hydsa::layout::junctions [hydsa::latch::sizes]]
+    list [dict size $junctions] [lsort [dict keys $junctions]] \
+        [format %.4f [dict get $junctions MPL_2 ad]] [format %.4f [dict get $junctions MPL_1 as]] \
+        [format %.4f [dict get $junctions MNL_1 ad]]
+} -result [list 44 [lsort [lmap finger [hydsa::latch::fingers [hydsa::latch::sizes]] {lindex $finger 0}]] 0.2650 0.1400 0.1400]
+
+test layout-3.6 {a size file without MRSTEQ: status 2, nothing written} -setup {
+    set layout_dir [makeDirectory layout_no_restore]
+    file mkdir [file join $layout_dir sky130A]
+    makeFile [list set sizes [dict remove [hydsa::latch::sizes] MRSTEQ]] [file join $layout_dir sky130A size.tcl]
+} -body {
+    set status [catch {exec tclsh [file join [file dirname [file normalize [info script]]] .. hydsa] \
+        layout -magic $layout_dir} message options]
+    list [lindex [dict get $options -errorcode] 2] [string match {*no size for MRSTEQ*} $message] \
+        [lsort [glob -tails -directory [file join $layout_dir sky130A] *]]
+} -cleanup {
+    removeDirectory layout_no_restore
+} -result {2 1 size.tcl}
+
 test layout-3.1 {refused sizes stop the command with status 2 and write nothing} -setup {
     set layout_dir [makeDirectory layout_refused]
     file mkdir [file join $layout_dir sky130A]
@@ -117,7 +178,7 @@ foreach {layout_case layout_scale} {3.2 0.6 3.3 1.6} {
         set layout_dir [makeDirectory layout_scaled]
         file mkdir [file join $layout_dir sky130A]
         set sizes [hydsa::latch::sizes]
-        foreach name {MNL MNR MPL MPR MFOOT MOUTLN MOUTLP MOUTRN MOUTRP MBUF2N MBUF2P} {
+        foreach name {MNL MNR MPL MPR MFOOT MOUTLN MOUTLP MOUTRN MOUTRP MBUF2N MBUF2P MRSTL MRSTR MRSTEQ} {
             dict set sizes $name w [expr {max(0.42, [dict get $sizes $name w] * $layout_scale)}]
         }
         makeFile [list set sizes $sizes] [file join $layout_dir sky130A size.tcl]

@@ -259,6 +259,51 @@ test size-eq-energy {1.8 V x (10 x 1.8 + 20 x 0.5) fC} -body {
 } -result 0.0504
 
 # drains as the layout draws them, against the extracted sa_latch
+# A restore at C 120 fF, 200 uA and 400 uS a device, with vt 0.5 V, k 50 uA,
+# alpha 2, klin 100 uA, W/L 4 and VDD 1.5 V: I = 200 + 2 x 200 = 600 uA and
+# g = 400 + 2 x 400 = 1200 uS. The node is saturated for 120 x 0.5 / 600 =
+# 100 ps, then tau = 120 / 1200 = 100 ps leaves 2 V / (1 + e^9) = 0.2468 mV.
+test size-latch-restore {the latch node residual worked by hand} -body {
+    set size_device {vt_v 0.5 k_ua 50 alpha 2 klin_ua 100 cg_ff_um2 0 cov_ff_um 0 cj_ff_um2 0 cjsw_ff_um 0}
+    set size_cells {wire {sa 120 sab 120 saebuf 0 saeb 0 dout 0} load 0}
+    set size_sizes [hydsa::latch::sizes]
+    foreach size_name {MRSTL MRSTR MRSTEQ} {
+        dict set size_sizes $size_name w 0.6
+    }
+    lmap size_value [hydsa::size::latch_restore $size_device $size_device $size_cells $size_sizes 1.5] {
+        format %.4f $size_value
+    }
+} -result {0.2468 120.0000 200.0000 400.0000 200.0000 400.0000 1.0000 0.0000 0.0000}
+
+# The same with 1 fF/um2 of junction area and nothing else. The node gains the
+# drains of MNL (1.12 um2), MPL (0.56), MISOL (0.1113) and the restore column
+# (0.168), 121.959 fF. The tail has the sources of MNL and MNR and the footer's
+# drain, 2.52 fF, lifted by 1.0 V at 400 uA in 6.3 ps. Then 101.63 ps saturated
+# and tau = 101.63 ps leave 2 V / (1 + e^((993.7 - 101.63) / 101.63)) = 0.3083 mV.
+test size-latch-restore-tail {the tail lifted before the difference closes} -body {
+    set size_device {vt_v 0.5 k_ua 50 alpha 2 klin_ua 100 cg_ff_um2 0 cov_ff_um 0 cj_ff_um2 1 cjsw_ff_um 0}
+    set size_cells {wire {sa 120 sab 120 saebuf 0 saeb 0 dout 0} load 0}
+    set size_sizes [hydsa::latch::sizes]
+    foreach size_name {MRSTL MRSTR MRSTEQ} {
+        dict set size_sizes $size_name w 0.6
+    }
+    lmap size_value [hydsa::size::latch_restore $size_device $size_device $size_cells $size_sizes 1.5] {
+        format %.4f $size_value
+    }
+} -result {0.3083 121.9593 200.0000 400.0000 200.0000 400.0000 1.0000 2.5200 6.3000}
+
+# Select inverter by hand: two 0.84/0.15 pfet gates at 2/3 of 10 fF/um2 load it
+# with 1.68 fF. Its nfet gives (50 x 2.8 x 1.3^2 + 20 x 0.42) / 2 = 122.5 uA, so
+# the ramp is 1.68 fF x 0.9 V / 122.5 uA = 12.343 ps, and the 50 ps edge adds
+# (0.5 - (1 - 0.5 / 1.8) / 3) x 50 = 12.963 ps.
+test size-inverters {select and din inverter delays worked by hand} -body {
+    set size_device {vt_v 0.5 k_ua 50 alpha 2 klin_ua 100 cg_ff_um2 10 cov_ff_um 0 cj_ff_um2 0 cjsw_ff_um 0 id_ua 20}
+    set size_cells [hydsa::size::cells sky130A]
+    set size_figures [hydsa::size::inverters $size_device $size_device $size_cells 1.8]
+    list [lmap size_value [dict get $size_figures select] {format %.3f $size_value}] \
+        [format %.3f [lindex [dict get $size_figures data] 1]]
+} -result {{25.306 1.680 122.500} 1.000}
+
 test size-drain {a single 0.42 finger and eight shared 1.0 fingers} -body {
     lmap size_size {{fingers 1 w 0.42 l 0.15} {fingers 8 w 1.0 l 0.15}} {
         lmap size_value [hydsa::size::drain $size_size] {format %.4f $size_value}
@@ -391,12 +436,14 @@ test size-print-figures {every figure at every corner} -body {
             "t_latch $size_corner *= the line to VDD/2 by the cell = * ps, before t_sae = * ps, so the latch takes no part" \
             "t_iso *$size_corner *= t_sae + turn-on + C_node (VDD/2) / I_stack = * + * + * fF x * V / * uA = * ps" \
             "t_noiso $size_corner *= t_iso = * ps, as the line is below VDD/2 at t_sae *" \
+            "select $size_corner *= * ps into * fF (two mux pfets) at * uA, din * ps into * fF (write nfet) at * uA" \
             "t_split $size_corner *= C_read dV / I + lag = * ps" \
             "split at t_sae $size_corner *= * mV, access = *" \
             "sae to output $size_corner *= * + * + * + * = * ps" \
             "offset $size_corner *= |*| + 3 sqrt(*) = * mV" \
             "kick $size_corner *= * fF x * V / * fF = * mV, row 4 *" \
             "residual $size_corner *= * mV with the equaliser *" \
+            "restore $size_corner *= * mV (I * + 2 x * uA, g * + 2 x * uS, C_sa * fF, tau * ps, after * ps lifting * fF of tail), target $hydsa::size::restore_target mV holds" \
             "E $size_corner *= * pJ"] {
             if {![regexp -line -- "^ *[string map {* .* ( \\( ) \\) + \\+ | \\| / /} $size_pattern]\$" $size_output]} {
                 lappend size_missing $size_pattern
@@ -424,13 +471,13 @@ test size-print-every-device {one size line per latch device} -body {
     lmap size_name [dict keys $hydsa::latch::devices] {
         regexp -line -- "^  $size_name +(\[0-9\]+ x )?\[0-9.\]+/0.15" $size_output
     }
-} -result {1 1 1 1 1 1 1 1 1 1 1 1 1 1 1}
+} -result {1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1}
 
 test size-file-sizes {the file holds every latch device, and the generators take it} -body {
     set size_fingers [hydsa::latch::fingers $size_auto_sizes]
     hydsa::layout::sa_latch $size_auto_sizes
     list [lsort [dict keys $size_auto_sizes]] [llength $size_fingers]
-} -result [list [lsort [dict keys $hydsa::latch::devices]] 41]
+} -result [list [lsort [dict keys $hydsa::latch::devices]] 44]
 
 test size-file-header {the first line names the command} -body {
     set size_channel [open [size_file]]
@@ -449,6 +496,26 @@ test size-file-targets {the chosen sizes meet the row 1 and row 2 targets by han
     list [expr {[tcl::mathfunc::max {*}[dict values [dict get $size_auto_figures offset_mv]]] <= $hydsa::size::offset_target}] \
         [expr {[tcl::mathfunc::max {*}[dict values [dict get $size_auto_figures sae_to_out_ps]]] <= $hydsa::size::path_target}]
 } -result {1 1}
+
+test size-file-restore {the restore pfets have the least width that holds the target at every corner} -body {
+    set size_kit_data [size_kit_dict]
+    set size_cells [hydsa::size::cells sky130A]
+    set size_w [dict get $size_auto_sizes MRSTL w]
+    set size_narrower $size_auto_sizes
+    foreach size_name {MRSTL MRSTR MRSTEQ} {
+        dict set size_narrower $size_name w [expr {$size_w - 0.05}]
+    }
+    set size_worst 0.0
+    foreach size_corner {tt ss_hot ff_cold} {
+        set size_residual [lindex [hydsa::size::latch_restore [dict get $size_kit_data corners $size_corner nfet] \
+            [dict get $size_kit_data corners $size_corner pfet] $size_cells $size_narrower 1.8] 0]
+        set size_worst [expr {max($size_worst, $size_residual)}]
+    }
+    list [llength [lsort -unique [lmap size_name {MRSTL MRSTR MRSTEQ} {dict get $size_auto_sizes $size_name w}]]] \
+        [lsort [dict keys [dict get $size_auto_figures latch_restore_mv]]] \
+        [expr {[tcl::mathfunc::max {*}[dict values [dict get $size_auto_figures latch_restore_mv]]] <= $hydsa::size::restore_target}] \
+        [expr {$size_w < 0.42 + 1e-9 || $size_worst > $hydsa::size::restore_target}]
+} -result {1 {ff_cold ss_hot tt} 1 1}
 
 test size-file-drawn {finger counts and length are those the layout draws} -body {
     set size_wrong {}

@@ -4,7 +4,7 @@ vsupply vdd 0 {vdd}
 vsae sae 0 0
 vdl dl 0 {vdd}
 vdlb dlb 0 {vdd}
-xdut dl dlb sae dout dout_n vdd 0 sa_latch
+xdut dl dlb sae vdd dout dout_n vdd 0 sa_latch
 
 .control
 op

@@ -5,7 +5,7 @@ include = "signoff/sa_col4_sky130.limits.toml"
 [[cell]]
 name = "sa_latch"
 schematic = "build/sa_col4/sky130A/sa_latch.spice"
-ports = "dl dlb sae dout dout_n vdd vss"
+ports = "dl dlb sae pre_n dout dout_n vdd vss"
 
 [[spec]]
 name = "inside_max"
