@@ -8,8 +8,9 @@ failed. Each one is listed below with its severity, the change to the design
 (or the reason there is none) and the test or run that will cover it. Row
 numbers are the specification rows in ``signoff/sa_col4_sky130.limits.toml``.
 
-The bitcell and the latch core are drawn so far, so most of the covering
-tests do not exist yet. The figures in the failing cases come from the short ngspice decks of
+The bitcell and the latch core are drawn, and the whole slice exists as a
+schematic, so the covering tests that need the slice's layout do not exist
+yet. The figures in the failing cases come from the short ngspice decks of
 the design review and not from the project's benches.
 
 Findings
@@ -54,9 +55,14 @@ Findings
        isolation switches open at the same time but the footer stays off, so
        both runs carry the same load. The hand figure keeps the overlap term
        only.
-     - Not built yet. A capacitive divider with a kick known by hand in
-       ``tests/cases/``, and the ``kickback`` bench at tt printing both
-       figures.
+     - Built on the schematic. The ``kickback`` bench of the slice runs each
+       data value twice, firing and with the latch's ``tail`` held at VDD, and
+       prints both figures. Row 4 measured 7.18, 13.04 and 7.07 mV at tt,
+       ss_hot and ff_cold on the schematic of ``sa_col4`` (run C of
+       ``doc/slice.md``, commit 04a88fe). The post step's arithmetic is held
+       to two capacitive dividers that ngspice simulates, with kicks known by
+       hand (``tests/slice_bench.test``). The hand overlap term is 62 to 82 %
+       short, so its row is a stretch row, and the layout is not drawn yet.
    * - R3
      - One 0.42/0.15 precharge pfet restores an 11 fF bitline from 0 V to
        within 0.04 mV at tt, 2.4 to 2.7 mV at ss 125 C and about 0 mV at
@@ -88,11 +94,13 @@ Findings
        latch spends its area on width at the shortest length, the output
        inverters are larger, and row 2 is closed on the schematic before any
        layout.
-     - Partly built. Every hand figure of ``hydsa size`` that has a bench of
-       the same circuit is held against it (``doc/hand_figures.md``), and
-       ``read_core`` checks the split at t_sae on the latch core. The
-       ``sense`` bench at ss 125 C and the ``read`` run of the slice are not
-       built yet.
+     - Built on the schematic. Every hand figure of ``hydsa size`` that has
+       a bench of the same circuit is held against it (``doc/hand_figures.md``
+       and ``doc/slice.md``). The ``sense`` bench gave 152.2, 186.0 and
+       126.8 ps for row 2 at tt, ss_hot and ff_cold, and the ``read`` bench
+       with t_sae from ``hydsa size`` gave 570.5, 604.8 and 546.4 ps for row
+       3, both on the schematic of ``sa_col4`` in run C. The layout is not
+       drawn yet.
    * - R5
      - A pfet isolation switch held closed turns itself off once the latch
        node falls below its threshold, and the cell keeps pulling the losing
@@ -103,8 +111,9 @@ Findings
        ``iso_closed_kickback``, applies the same patch against row 4, where a
        closed switch lets the latch pull the bitline down. The row 2 entry
        stays and is listed as a miss if it does not show.
-     - Not built yet. The ``sense`` and ``kickback`` benches at the three
-       corners, nominal and patched, printed side by side.
+     - Partly built. The ``sense`` and ``kickback`` benches run at the three
+       corners on the schematic (run C). The ``iso_closed`` patches need the
+       slice's layout generator, so the patched runs are not built yet.
    * - R6
      - The CI estimate of 41 minutes held on 8 cores only. Row 1 at 90
        samples, its rerun under ``latch_half_width``, the full 16x16 pattern
@@ -117,8 +126,8 @@ Findings
        without Monte Carlo. The full 16x16 pattern runs at review and for the
        release. The estimate is now about 47 CPU minutes.
      - Measured. A complete ``bash .ci/run`` on a fresh clone, timed under
-       ``taskset -c 0,1``, with its figure in the README. The bitcell and the
-       latch core are built so far, so the figure grows with every block.
+       ``taskset -c 0,1``, with its figure in the README. The slice's layout
+       and the pattern are not built yet, so the figure grows with them.
    * - R7
      - The SG13G2 layout belongs to a later step, so every SG13G2 row stays
        open in ``signoff/pending``, and no release can be cut while the list
@@ -145,14 +154,18 @@ Findings
        ss 125 C and fs 125 C. No pulse width had been given.
      - medium
      - The write wordline is 1 ns wide, and the write time is printed.
-     - Not built yet. The ``pattern`` bench at ss 125 C and the fs corner of
-       the crossing study.
+     - Built on the schematic. The ``write`` bench writes both data values
+       through the mux within a 1 ns wordline and requires the cell to hold
+       after it. It gave 241.8, 490.3 and 133.5 ps at tt, ss_hot and ff_cold
+       (run C), the written 1 being the slower. Its own row holds at most
+       1000 ps and is a stretch row until the layout exists. The ``pattern``
+       bench and the fs corner of the crossing study are not built yet.
 
 Second review
 -------------
 
-A second review of the architecture raised two more cases. Both concern parts that
-are not built yet, and no simulation stands behind either of them.
+A second review of the architecture raised two more cases. Both are now covered
+by benches of the slice on its schematic.
 
 .. list-table::
    :header-rows: 1
@@ -172,7 +185,16 @@ are not built yet, and no simulation stands behind either of them.
      - Precharge and equaliser pfets on ``sa`` and ``sab``, driven by
        ``pre_n``. The ``equalise`` bench also measures abs(``sa`` - ``sab``)
        1 ns after a full read and reports the worst case.
-     - Not built yet. Neither the latch nor the ``equalise`` bench exists.
+     - Built. A probe of the extracted latch core without a restore of its
+       own left 1.34 V between the nodes after 1 ns at tt. ``sa_latch`` now
+       has two precharge pfets and an equaliser on ``pre_n``, at 0.77 um,
+       drawn on the mirror axis, and ``offset_nominal`` stays within one
+       0.2 mV step (``doc/latch.md``). The ``latch_recovery`` bench reads a
+       value, restores for 1 ns, reads the opposite value from the next
+       cell, and prints abs(``sa`` - ``sab``) at the end of the restore:
+       0.0007, 0.010 and 0.00002 mV at tt, ss_hot and ff_cold on the
+       schematic (run C), against the 5 mV of its own row. That row is a
+       stretch row until the slice's layout exists.
    * - C2
      - No row checks that the t_sae given by ``hydsa size`` leaves the latch
        its split. Hand sizing can place ``sae`` early (for example at 145 ps
@@ -194,5 +216,7 @@ are not built yet, and no simulation stands behind either of them.
        ff_cold. At the earlier t_sae of 340 ps, with the column devices given
        the junctions that the layout draws, the split at ss_hot was only
        116 mV and the margin 9.4 %.
-       The ``read`` bench of the slice, which is to print ``wl_to_data_ps``
-       only with a correct output and that split, is not built yet.
+       The ``read`` bench of the slice prints ``wl_to_data_ps`` only when the
+       other output stays under 10 % and the split at the ``sae`` edge is at
+       least the 100 mV of ``-split``. On the schematic of ``sa_col4`` it
+       found 371.5, 261.7 and 457.1 mV at t_sae = 430 ps (run C).

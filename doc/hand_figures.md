@@ -6,7 +6,7 @@ The device constants come from `hydsa kit -pdk sky130A`, which runs four short n
 
 ## Comparison
 
-Every simulated figure below comes from one run, `signoff run signoff/sa_col4_sky130.toml` at commit a425e65, on the netlists that Magic extracts from the layout, with the latch core built at the sizes of `size.tcl`. We call it run A. The rows of the bare discharge come from run B, `signoff run signoff/sa_col4_sky130.toml` at commit 768c10b, where the hand model of that discharge changed. Run B reproduced every other figure of run A exactly. The hand figures are those of the printout below, taken at commit 1a1cf03. Only its discharge lines and the reference steps differ from the printout at a425e65. The post script `benches/hand.tcl` prints the error of the hand figure, 100 abs(hand - sim) / sim, and our own rows hold it under 40 %. A factor of 2 either way is at least 50 %, so those rows catch it.
+Every simulated figure below comes from one run, `signoff run signoff/sa_col4_sky130.toml` at commit a425e65, on the netlists that Magic extracts from the layout, with the latch core built at the sizes of `size.tcl`. We call it run A. The rows of the bare discharge come from run B, `signoff run signoff/sa_col4_sky130.toml` at commit 768c10b, where the hand model of that discharge changed. Run B reproduced every other figure of run A exactly. The hand figures of the table are those of `hydsa size` at commit 1a1cf03, where only the discharge lines and the reference steps differed from a425e65. The printout below is taken at commit 04a88fe, where the latch-node restore moved the output inverters to 2.5 um and t_sae to 430 ps. The post script `benches/hand.tcl` prints the error of the hand figure, 100 abs(hand - sim) / sim, and our own rows hold it under 40 %. A factor of 2 either way is at least 50 %, so those rows catch it.
 
 The column benches place the precharge pair, the equaliser, the mux, the data-line devices and the write stacks from `benches/column.inc`. `benches/column.tcl` generates that file from the column devices of `lib/size.tcl`, and every device carries the drain and source junctions that the layout generator draws for a single finger (ad = as = W x 0.265 um, pd = ps = 2 (W + 0.265 um)), which `hydsa size` counts too. Before, those devices had no junction at all, and C_bl at tt read 13.21 fF in the sign-off run of commit 4137245.
 
@@ -53,7 +53,7 @@ The column benches place the precharge pair, the equaliser, the mux, the data-li
 
 ### t_sae and its margin
 
-t_sae must come 20 % after the time at which the slower data value reaches the 100 mV split at the slowest corner in the bench. A hand figure counts as held while it lies within 20 % of its bench, so `hydsa size` divides the hand split by 0.8 as well, and t_sae = 1.2 x 282.8 ps / 0.8, rounded up to 425 ps. Our own row `sae_margin` holds t_sae / t_split - 1 at 20 % or more at every corner, on the split time that `read_core` measures. Run A gives 75.1, 36.8 and 117.2 % at tt, ss_hot and ff_cold, and the row `sae_split` gives 239.9, 163.7 and 316.9 mV at t_sae against the 100 mV it needs.
+t_sae must come 20 % after the time at which the slower data value reaches the 100 mV split at the slowest corner in the bench. A hand figure counts as held while it lies within 20 % of its bench, so `hydsa size` divides the hand split by 0.8 as well, and t_sae = 1.2 x 282.8 ps / 0.8, rounded up to 425 ps (since commit 04a88fe the junctions of the latch-node restore lengthen the hand split to 284.2 ps, and t_sae is 430 ps). Our own row `sae_margin` holds t_sae / t_split - 1 at 20 % or more at every corner, on the split time that `read_core` measures. Run A gives 75.1, 36.8 and 117.2 % at tt, ss_hot and ff_cold, and the row `sae_split` gives 239.9, 163.7 and 316.9 mV at t_sae against the 100 mV it needs.
 
 With the junctions left out, the split at ss_hot took 292.0 ps in the sign-off run of commit 4137245, and the earlier rule of 1.2 times the hand split (340 ps) looked like 16 % of margin. With the junctions it takes 310.7 ps (run A), so 340 ps kept only 9.4 % and a split of 116 mV (`signoff sim signoff/sa_col4_sky130.toml read_core --corner ss_hot` on the corrected bench, with t_sae still at 340 ps). The hand split had been 3 % short of the bench, and became 9 % short. A rule that leaned on the hand figure alone could not keep its margin, which is why the margin is now checked on the bench.
 
@@ -82,9 +82,20 @@ So t = C_bl (dV + kick) / I_read + edge, and the measurement of the bench did no
 
 The first attempt brought the row home at every corner (run B), so no further attempt was made. The discharge to VDD/2 improved from 29 to 35 % to 8 to 22 %. At ss_hot it still misses 20 %, because the hand read current is already 21 % above the DC run of the extracted cell there, and the current also falls as the bitline does.
 
-### Not compared yet
+### The slice on its schematic
 
-The energy row holds the hand capacitances of `hydsa size` (C_bl, C_dl and the latch node) in E = VDD sum(C dV) against the charge that `read_core` draws from each read's supply while it restores the read column, with the drops of each node from the same run. The latch node falls only 0.3 to 0.5 V, because the isolation pfet stops following the data line. These hand figures have no bench of the same circuit yet, so they are printed and not checked: wordline to data (row 3), kickback (row 4), residual (row 5) and the energy of a whole read. Each needs the whole slice, with its equalisers, write driver and all four columns, which does not exist yet. Note that two of them already disagree with the design review's runs: the residual without the equaliser is 9.2 mV at ss_hot on 14 fF by hand against 2.4 to 2.7 mV on 11 fF, and the kickback overlap term is 2.5 mV against 11 to 15 mV, which the channel-charge term (12 to 14 mV) matches better.
+Commit 04a88fe added the latch-node restore to `sa_latch` and the whole slice `sa_col4` as a schematic, with six benches of its own (`doc/slice.md`). Run C is the sign-off run inside the `.ci/run` of that commit. The hand figures of rows 3 to 5 and of the read energy, which had no bench of the same circuit before, are now held against the slice's benches on the schematic:
+
+| figure | bench | tt | ss_hot | ff_cold |
+|---|---|---|---|---|
+| row 3, wordline to output: hand against bench | `read` | 635.0 / 570.5 ps, 11.3 % | 661.0 / 604.8 ps, 9.3 % | 614.9 / 546.4 ps, 12.5 % |
+| energy of a read: hand against bench | `read` | 498.1 / 488.5 fJ, 2.0 % | 496.2 / 513.4 fJ, 3.4 % | 495.1 / 467.9 fJ, 5.8 % |
+| row 4, overlap term: hand against bench | `kickback` | 2.54 / 7.18 mV, 64.7 % (miss) | 2.38 / 13.04 mV, 81.7 % (miss) | 2.72 / 7.07 mV, 61.6 % (miss) |
+| row 5 with the equaliser: hand against bench | `equalise` | 1.8e-6 / 8.0e-5 mV (miss) | 2.9e-5 / 1.2e-3 mV (miss) | 9.0e-8 / 1.3e-5 mV (miss) |
+
+`doc/slice.md` explains the two misses. The kickback bench mixes the settling of the bitline with the kick, and three hand models were worked against it without reaching 40 %. The residuals are under the simulator's tolerance on both sides. Both rows are stretch rows. The review's suspicion that the residual's g_pre + 2 g_eq counts one equaliser twice does not hold: for the difference of the two lines the equaliser's current leaves one line and enters the other, so it counts twice.
+
+The new sizes also moved the figures of the table above a little. In run C the rows of our own gave `sae_to_out_hand` 11.2, 0.9 and 19.3 %, `split_hand` 1.3, 9.0 and 5.8 %, `sae_split` 243.8, 165.5 and 323.9 mV and `sae_margin` 76.8, 37.8 and 119.8 % at tt, ss_hot and ff_cold. `energy_hand` of `read_core` went from 3.8, 12.3 and 0.1 % to 15.6, 25.5 and 9.5 %, because the gates of the restore pfets draw charge from the supply when `pre_n` falls, which the hand sum leaves out. It misses 20 % at ss_hot and is listed. The latch-node restore itself is sized by hand and measured by `latch_recovery` (`doc/latch.md`).
 
 ## Sizes
 
@@ -104,7 +115,7 @@ At the starting sizes the extracted latch core took 309, 381 and 265 ps from `sa
 
 ## Printout for 16 rows
 
-`./hydsa size -pdk sky130A -rows 16 -mux 4 -split 0.10 -cbl auto`, as `make` runs it, at commit 1a1cf03 on a fresh tree:
+`./hydsa size -pdk sky130A -rows 16 -mux 4 -split 0.10 -cbl auto`, as `make` runs it, at commit 04a88fe on a fresh tree:
 
 ```
 hydsa size: sky130A at 1.8 V, 16 rows, 4:1 mux, split 100 mV at the latch, C_bl from the bitcell
@@ -117,9 +128,9 @@ Bitline and read current
   C_dl tt      =    8.52 fF = 3.69 fF of mux, precharge, equaliser, write and isolation terminals + 0.285 fF/um x 16.96 um of wire
   C_dl ss_hot  =    8.77 fF = 3.94 fF of mux, precharge, equaliser, write and isolation terminals + 0.285 fF/um x 16.96 um of wire
   C_dl ff_cold =    8.24 fF = 3.41 fF of mux, precharge, equaliser, write and isolation terminals + 0.285 fF/um x 16.96 um of wire
-  C_read tt      = C_bl + C_dl + C_sa = 13.52 + 8.52 + 38.85 = 60.89 fF (C_sa is the latch node with its output inverter)
-  C_read ss_hot  = C_bl + C_dl + C_sa = 14.01 + 8.77 + 38.91 = 61.68 fF (C_sa is the latch node with its output inverter)
-  C_read ff_cold = C_bl + C_dl + C_sa = 12.99 + 8.24 + 38.72 = 59.95 fF (C_sa is the latch node with its output inverter)
+  C_read tt      = C_bl + C_dl + C_sa = 13.52 + 8.52 + 39.31 = 61.36 fF (C_sa is the latch node with its output inverter)
+  C_read ss_hot  = C_bl + C_dl + C_sa = 14.01 + 8.77 + 39.40 = 62.17 fF (C_sa is the latch node with its output inverter)
+  C_read ff_cold = C_bl + C_dl + C_sa = 12.99 + 8.24 + 39.17 = 60.39 fF (C_sa is the latch node with its output inverter)
   I_read tt      =  139.7 uA: pass gate 0.42/0.15 sat, pull-down 0.64/0.15 triode, solved at V(q) = 0.248 V
   I_read ss_hot  =  102.6 uA: pass gate 0.42/0.15 sat, pull-down 0.64/0.15 triode, solved at V(q) = 0.261 V
   I_read ff_cold =  180.2 uA: pass gate 0.42/0.15 sat, pull-down 0.64/0.15 triode, solved at V(q) = 0.240 V
@@ -143,45 +154,45 @@ Discharge from the wordline at 50 %, t = C (dV + kick) / I + edge
       released = (W L C_g (VDD - |vt,p|) / 2 + C_ov W VDD) of precharge and equaliser as pre_n rises, lifted = C_ov,pass VDD
 
 Split at the latch nodes, through the mux pfet and the isolation pfet (the mux nfet has no gate drive near VDD)
-  t_split tt      = C_read dV / I + lag = 60.89 fF x 100 mV / 139.7 uA + 195.6 ps = 239.2 ps
+  t_split tt      = C_read dV / I + lag = 61.36 fF x 100 mV / 139.7 uA + 196.3 ps = 240.2 ps
       lag = R_mux (C_dl + C_sa) C_bl / C_read + R_iso C_sa (C_bl + C_dl) / C_read, R_mux 5.06 kOhm, R_iso 10.12 kOhm
-  t_split ss_hot  = C_read dV / I + lag = 61.68 fF x 100 mV / 102.6 uA + 222.7 ps = 282.8 ps
+  t_split ss_hot  = C_read dV / I + lag = 62.17 fF x 100 mV / 102.6 uA + 223.6 ps = 284.2 ps
       lag = R_mux (C_dl + C_sa) C_bl / C_read + R_iso C_sa (C_bl + C_dl) / C_read, R_mux 5.63 kOhm, R_iso 11.26 kOhm
-  t_split ff_cold = C_read dV / I + lag = 59.95 fF x 100 mV / 180.2 uA + 172.9 ps = 206.2 ps
+  t_split ff_cold = C_read dV / I + lag = 60.39 fF x 100 mV / 180.2 uA + 173.5 ps = 207.0 ps
       lag = R_mux (C_dl + C_sa) C_bl / C_read + R_iso C_sa (C_bl + C_dl) / C_read, R_mux 4.60 kOhm, R_iso 9.20 kOhm
-  t_sae = 282.8 ps at ss_hot (slowest) x 1.20 / 0.80, rounded up to 5 ps = 425 ps after the wordline
-  split at t_sae tt      = 526 mV, access = t_sae + sae to output = 425 + 205.3 = 630.3 ps, row 3 holds
-  split at t_sae ss_hot  = 337 mV, access = t_sae + sae to output = 425 + 231.1 = 656.1 ps, row 3 holds
-  split at t_sae ff_cold = 758 mV, access = t_sae + sae to output = 425 + 185.3 = 610.3 ps, row 3 holds
+  t_sae = 284.2 ps at ss_hot (slowest) x 1.20 / 0.80, rounded up to 5 ps = 430 ps after the wordline
+  split at t_sae tt      = 532 mV, access = t_sae + sae to output = 430 + 205.0 = 635.0 ps, row 3 holds
+  split at t_sae ss_hot  = 341 mV, access = t_sae + sae to output = 430 + 231.0 = 661.0 ps, row 3 holds
+  split at t_sae ff_cold = 765 mV, access = t_sae + sae to output = 430 + 184.9 = 614.9 ps, row 3 holds
 
 sae to output at 90 %, with a 100 mV split = t_buffer + t_droop + tau ln(0.9 VDD / dV) + t_out
   each stage = slope share of its input edge + C (VDD/2) / I_eff, I_eff = (I_sat at VDD + I at 0.85 V) / 2
-  sae to output tt      = 77.0 + 57.8 + 43.9 + 52.7 = 231.4 ps
+  sae to output tt      = 77.0 + 58.3 + 44.4 + 51.8 = 231.6 ps
       buffer = saeb 11.7 + 10.03 fF x 0.90 V / 377.2 uA = 35.7 ps after a 50 ps edge, saebuf 11.2 + 12.15 fF x 0.90 V / 362.5 uA = 41.3 ps after a 48 ps edge
-      droop = 14.2 ps footer turn-on + C_sa |vt,p| / (I / 2) = 14.2 + 38.85 fF x 0.724 V / 644.9 uA = 57.8 ps, tail at 0.868 V
-      regeneration = tau ln(0.9 VDD / dV) = 38.85 fF / (2231 + 232 uS) x ln(1.62 / 0.100) = 15.77 ps x 2.785
-      output = C_out 0.9 VDD / I_eff = 13.75 fF x 1.62 V / 422.9 uA = 52.7 ps
-  sae to output ss_hot  = 87.6 + 59.2 + 53.6 + 54.1 = 254.5 ps
+      droop = 14.2 ps footer turn-on + C_sa |vt,p| / (I / 2) = 14.2 + 39.31 fF x 0.724 V / 644.9 uA = 58.3 ps, tail at 0.868 V
+      regeneration = tau ln(0.9 VDD / dV) = 39.31 fF / (2231 + 232 uS) x ln(1.62 / 0.100) = 15.96 ps x 2.785
+      output = C_out 0.9 VDD / I_eff = 13.80 fF x 1.62 V / 431.5 uA = 51.8 ps
+  sae to output ss_hot  = 87.6 + 59.7 + 54.2 + 53.3 = 254.8 ps
       buffer = saeb 11.9 + 10.17 fF x 0.90 V / 289.6 uA = 43.5 ps after a 50 ps edge, saebuf 13.5 + 12.31 fF x 0.90 V / 361.6 uA = 44.1 ps after a 63 ps edge
-      droop = 14.5 ps footer turn-on + C_sa |vt,p| / (I / 2) = 14.5 + 38.91 fF x 0.563 V / 490.9 uA = 59.2 ps, tail at 0.871 V
-      regeneration = tau ln(0.9 VDD / dV) = 38.91 fF / (1748 + 275 uS) x ln(1.62 / 0.100) = 19.24 ps x 2.785
-      output = C_out 0.9 VDD / I_eff = 14.10 fF x 1.62 V / 421.9 uA = 54.1 ps
-  sae to output ff_cold = 69.7 + 53.9 + 32.8 + 52.8 = 209.2 ps
+      droop = 14.5 ps footer turn-on + C_sa |vt,p| / (I / 2) = 14.5 + 39.40 fF x 0.563 V / 490.9 uA = 59.7 ps, tail at 0.871 V
+      regeneration = tau ln(0.9 VDD / dV) = 39.40 fF / (1748 + 275 uS) x ln(1.62 / 0.100) = 19.48 ps x 2.785
+      output = C_out 0.9 VDD / I_eff = 14.15 fF x 1.62 V / 430.5 uA = 53.3 ps
+  sae to output ff_cold = 69.7 + 54.4 + 33.2 + 51.9 = 209.2 ps
       buffer = saeb 11.2 + 9.89 fF x 0.90 V / 468.6 uA = 30.2 ps after a 50 ps edge, saebuf 8.9 + 12.00 fF x 0.90 V / 352.9 uA = 39.5 ps after a 38 ps edge
-      droop = 13.7 ps footer turn-on + C_sa |vt,p| / (I / 2) = 13.7 + 38.72 fF x 0.832 V / 800.0 uA = 53.9 ps, tail at 0.887 V
-      regeneration = tau ln(0.9 VDD / dV) = 38.72 fF / (3083 + 201 uS) x ln(1.62 / 0.100) = 11.79 ps x 2.785
-      output = C_out 0.9 VDD / I_eff = 13.41 fF x 1.62 V / 411.8 uA = 52.8 ps
-  row 2 holds by hand: 254.5 ps at ss_hot (worst), target 255 ps, limit 300 ps
-  at the starting sizes: tt 370.2, ss_hot 402.8, ff_cold 342.9, worst 402.8 ps at ss_hot, of which the buffer is 157.0 ps
+      droop = 13.7 ps footer turn-on + C_sa |vt,p| / (I / 2) = 13.7 + 39.17 fF x 0.832 V / 800.0 uA = 54.4 ps, tail at 0.887 V
+      regeneration = tau ln(0.9 VDD / dV) = 39.17 fF / (3083 + 201 uS) x ln(1.62 / 0.100) = 11.93 ps x 2.785
+      output = C_out 0.9 VDD / I_eff = 13.45 fF x 1.62 V / 420.2 uA = 51.9 ps
+  row 2 holds by hand: 254.8 ps at ss_hot (worst), target 255 ps, limit 300 ps
+  at the starting sizes: tt 370.8, ss_hot 403.4, ff_cold 343.3, worst 403.4 ps at ss_hot, of which the buffer is 157.0 ps
   the extracted wiring of the latch core adds 128.2 ps of it at ss_hot (buffer 63.9, droop 33.0, regeneration 19.9, output 11.4)
 
 Offset = |mean| + 3 sqrt(sigma_n^2 + (g_m,p / g_m,n)^2 sigma_p^2), sigma = A / sqrt(W L)
   offset tt      = |0.00| + 3 sqrt((11.52 / sqrt(1.680))^2 + (0.104 x 7.41 / sqrt(0.600))^2) = 0.00 + 26.83 = 26.83 mV
-      mean = |vt,p| (C_sa - C_sab) / C = 0.724 V x (38.847 - 38.847) fF / 38.847 fF
+      mean = |vt,p| (C_sa - C_sab) / C = 0.724 V x (39.315 - 39.315) fF / 39.315 fF
   offset ss_hot  = |0.00| + 3 sqrt((11.52 / sqrt(1.680))^2 + (0.157 x 7.41 / sqrt(0.600))^2) = 0.00 + 27.04 = 27.04 mV
-      mean = |vt,p| (C_sa - C_sab) / C = 0.563 V x (38.912 - 38.912) fF / 38.912 fF
+      mean = |vt,p| (C_sa - C_sab) / C = 0.563 V x (39.400 - 39.400) fF / 39.400 fF
   offset ff_cold = |0.00| + 3 sqrt((11.52 / sqrt(1.680))^2 + (0.065 x 7.41 / sqrt(0.600))^2) = 0.00 + 26.73 = 26.73 mV
-      mean = |vt,p| (C_sa - C_sab) / C = 0.832 V x (38.725 - 38.725) fF / 38.725 fF
+      mean = |vt,p| (C_sa - C_sab) / C = 0.832 V x (39.169 - 39.169) fF / 39.169 fF
   worst 27.04 mV at ss_hot. A latch nfet needs W L = 0.341 um2 for the 60 mV limit and 0.696 um2 for the 42 mV target, and has 1.680 um2
       (the pfet pair scaled with it, g_m ratio held)
 
@@ -198,27 +209,40 @@ Residual after 1 ns of precharge: saturated to |Vds| = Vov, then v = 2 Vov / (1 
   residual ff_cold = 8.97e-08 mV with the equaliser (I 68.6 + 2 x 68.6 uA, g 108.7 + 2 x 108.7 uS), row 5 holds
       1.67 mV without it (I 68.6 uA, g 108.7 uS, tau 119.5 ps), Vov 0.968 V
 
+Latch nodes after 1 ns of pre_n from a full read, by the same equation on C_sa with MRSTL (MRSTR) and MRSTEQ
+  restore tt      = 0.0243 mV (I 127.0 + 2 x 127.0 uA, g 181.1 + 2 x 181.1 uS, C_sa 39.31 fF, tau 72.3 ps, after 101.1 ps lifting 24.13 fF of tail), target 0.1 mV holds
+  restore ss_hot  = 0.0897 mV (I 121.8 + 2 x 121.8 uA, g 162.8 + 2 x 162.8 uS, C_sa 39.40 fF, tau 80.7 ps, after 114.6 ps lifting 25.24 fF of tail), target 0.1 mV holds
+  restore ff_cold = 0.00732 mV (I 125.7 + 2 x 125.7 uA, g 199.3 + 2 x 199.3 uS, C_sa 39.17 fF, tau 65.5 ps, after 95.6 ps lifting 23.01 fF of tail), target 0.1 mV holds
+      MRSTL, MRSTR and MRSTEQ at 0.77/0.15, the least width in 0.05 um steps from 0.42 um that holds 0.1 mV (a fiftieth of the 5 mV row) at every corner
+      at 0.72 um the worst is 0.2 mV at ss_hot
+
 Energy per read = VDD sum(C dV), wordline held until the output is valid
-  E tt      = 1.8 V x (22.0 fF x 1.800 V selected line + 40.6 fF x 1.800 V three half-selected bitlines + 38.8 fF x (1.8 + 0.724) V latch nodes + 13.8 fF x 1.8 V output + 10.0 + 12.2 fF x 1.8 V sae buffer) = 0.496 pJ
-  E ss_hot  = 1.8 V x (22.8 fF x 1.800 V selected line + 42.0 fF x 1.800 V three half-selected bitlines + 38.9 fF x (1.8 + 0.563) V latch nodes + 14.1 fF x 1.8 V output + 10.2 + 12.3 fF x 1.8 V sae buffer) = 0.494 pJ
-  E ff_cold = 1.8 V x (21.2 fF x 1.800 V selected line + 39.0 fF x 1.800 V three half-selected bitlines + 38.7 fF x (1.8 + 0.832) V latch nodes + 13.4 fF x 1.8 V output + 9.9 + 12.0 fF x 1.8 V sae buffer) = 0.493 pJ
+  E tt      = 1.8 V x (22.0 fF x 1.800 V selected line + 40.6 fF x 1.800 V three half-selected bitlines + 39.3 fF x (1.8 + 0.724) V latch nodes + 13.8 fF x 1.8 V output + 10.0 + 12.2 fF x 1.8 V sae buffer) = 0.498 pJ
+  E ss_hot  = 1.8 V x (22.8 fF x 1.800 V selected line + 42.0 fF x 1.800 V three half-selected bitlines + 39.4 fF x (1.8 + 0.563) V latch nodes + 14.2 fF x 1.8 V output + 10.2 + 12.3 fF x 1.8 V sae buffer) = 0.496 pJ
+  E ff_cold = 1.8 V x (21.2 fF x 1.800 V selected line + 39.0 fF x 1.800 V three half-selected bitlines + 39.2 fF x (1.8 + 0.832) V latch nodes + 13.5 fF x 1.8 V output + 9.9 + 12.0 fF x 1.8 V sae buffer) = 0.495 pJ
+
+Inverters of the slice, input at 50 % to output at 50 % after a 50 ps edge
+  select tt      = 31.6 ps into 2.23 fF (two mux pfets) at 100.9 uA, din 27.8 ps into 1.80 fF (write nfet) at 100.9 uA
+  select ss_hot  = 38.5 ps into 2.30 fF (two mux pfets) at 77.5 uA, din 33.4 ps into 1.85 fF (write nfet) at 77.5 uA
+  select ff_cold = 26.7 ps into 2.17 fF (two mux pfets) at 125.4 uA, din 23.7 ps into 1.74 fF (write nfet) at 125.4 uA
+      select inverters n 0.42/0.15, p 0.84/0.15, din inverter n 0.42/0.15, p 0.84/0.15, the least that the layout draws
 
 Reference steps from the wordline at 50 %, with the latch pair, footer and switches alone on the data lines (benches/steps.sp)
   t_bare  tt      = t_bl to VDD/2 = 108.0 ps
-  t_latch tt      = the line to VDD/2 by the cell = 167.6 ps, before t_sae = 425 ps, so the latch takes no part
-  t_iso   tt      = t_sae + turn-on + C_node (VDD/2) / I_stack = 425 + 11.7 + 20.38 fF x 0.90 V / 1289.7 uA = 451.0 ps
-  t_noiso tt      = t_iso = 451.0 ps, as the line is below VDD/2 at t_sae and a closed switch feeds the node nothing
+  t_latch tt      = the line to VDD/2 by the cell = 167.6 ps, before t_sae = 430 ps, so the latch takes no part
+  t_iso   tt      = t_sae + turn-on + C_node (VDD/2) / I_stack = 430 + 11.7 + 20.38 fF x 0.90 V / 1289.7 uA = 456.0 ps
+  t_noiso tt      = t_iso = 456.0 ps, as the line is below VDD/2 at t_sae and a closed switch feeds the node nothing
   t_bare  ss_hot  = t_bl to VDD/2 = 146.7 ps
-  t_latch ss_hot  = the line to VDD/2 by the cell = 230.7 ps, before t_sae = 425 ps, so the latch takes no part
-  t_iso   ss_hot  = t_sae + turn-on + C_node (VDD/2) / I_stack = 425 + 11.9 + 20.55 fF x 0.90 V / 981.8 uA = 455.7 ps
-  t_noiso ss_hot  = t_iso = 455.7 ps, as the line is below VDD/2 at t_sae and a closed switch feeds the node nothing
+  t_latch ss_hot  = the line to VDD/2 by the cell = 230.7 ps, before t_sae = 430 ps, so the latch takes no part
+  t_iso   ss_hot  = t_sae + turn-on + C_node (VDD/2) / I_stack = 430 + 11.9 + 20.55 fF x 0.90 V / 981.8 uA = 460.7 ps
+  t_noiso ss_hot  = t_iso = 460.7 ps, as the line is below VDD/2 at t_sae and a closed switch feeds the node nothing
   t_bare  ff_cold = t_bl to VDD/2 = 83.7 ps
-  t_latch ff_cold = the line to VDD/2 by the cell = 128.2 ps, before t_sae = 425 ps, so the latch takes no part
-  t_iso   ff_cold = t_sae + turn-on + C_node (VDD/2) / I_stack = 425 + 11.2 + 20.16 fF x 0.90 V / 1599.9 uA = 447.5 ps
-  t_noiso ff_cold = t_iso = 447.5 ps, as the line is below VDD/2 at t_sae and a closed switch feeds the node nothing
+  t_latch ff_cold = the line to VDD/2 by the cell = 128.2 ps, before t_sae = 430 ps, so the latch takes no part
+  t_iso   ff_cold = t_sae + turn-on + C_node (VDD/2) / I_stack = 430 + 11.2 + 20.16 fF x 0.90 V / 1599.9 uA = 452.5 ps
+  t_noiso ff_cold = t_iso = 452.5 ps, as the line is below VDD/2 at t_sae and a closed switch feeds the node nothing
       turn-on is the footer's share of the 50 ps sae edge, I_switch the saturated current of a closed isolation pfet
 
-Sizes after 71 steps of 0.05 um (fingers x W / L in um; the layout draws these finger counts and L = 0.15 only)
+Sizes after 72 steps of 0.05 um (fingers x W / L in um; the layout draws these finger counts and L = 0.15 only)
   MISOL   0.42/0.15
   MISOR   0.42/0.15
   MNL     8 x 1.4/0.15   (starting 1)
@@ -230,27 +254,30 @@ Sizes after 71 steps of 0.05 um (fingers x W / L in um; the layout draws these f
   MBUF1P  2 x 1.57/0.15   (starting 0.42)
   MBUF2N  2 x 1.05/0.15   (starting 0.5)
   MBUF2P  2 x 2.1/0.15   (starting 1)
-  MOUTLN  2.45/0.15   (starting 1)
-  MOUTLP  2 x 2.45/0.15   (starting 1)
-  MOUTRN  2.45/0.15   (starting 1)
-  MOUTRP  2 x 2.45/0.15   (starting 1)
+  MOUTLN  2.5/0.15   (starting 1)
+  MOUTLP  2 x 2.5/0.15   (starting 1)
+  MOUTRN  2.5/0.15   (starting 1)
+  MOUTRP  2 x 2.5/0.15   (starting 1)
+  MRSTL   0.77/0.15   (starting 0.42)
+  MRSTR   0.77/0.15   (starting 0.42)
+  MRSTEQ  0.77/0.15   (starting 0.42)
   sae pin 4.91 fF at ff_cold, budget 5.0 fF
   latch core width 13.17 um of 16.96 um (4 bitcell pitches), as finger widths set the height only
 
 Rows by hand, worst corner
   row 1 offset, |mean| + 3 sigma          27 mV at ss_hot  limit 60 mV, holds
-  row 2 sae to output                    254 ps at ss_hot  limit 300 ps, holds
-  row 3 wordline to output               656 ps at ss_hot  limit 1500 ps, holds
+  row 2 sae to output                    255 ps at ss_hot  limit 300 ps, holds
+  row 3 wordline to output               661 ps at ss_hot  limit 1500 ps, holds
   row 4 kickback, overlap term          2.71 mV at ff_cold limit 30 mV, holds
   row 5 residual after 1 ns         2.88e-05 mV at ss_hot  limit 5 mV, holds
-  split at t_sae less the offset        310 mV at ss_hot  the read decides on the signal
+  split at t_sae less the offset        314 mV at ss_hot  the read decides on the signal
 
 sizes and figures written to build/sa_col4/sky130A/size.tcl
 ```
 
 ## Printout for the 5 pF bus
 
-`./hydsa size -pdk sky130A -rows 16 -mux 4 -split 0.10 -cbl 5p` at commit 1a1cf03. A given C_bl makes the run a study, which writes nothing. The 5 pF bus exists only for the reference's bare discharge, so rows 3 and 5 are expected to miss.
+`./hydsa size -pdk sky130A -rows 16 -mux 4 -split 0.10 -cbl 5p` at commit 04a88fe. A given C_bl makes the run a study, which writes nothing. The 5 pF bus exists only for the reference's bare discharge, so rows 3 and 5 are expected to miss.
 
 ```
 Study with C_bl given as 5000 fF, nothing is written.
@@ -265,9 +292,9 @@ Bitline and read current
   C_dl tt      =    8.52 fF = 3.69 fF of mux, precharge, equaliser, write and isolation terminals + 0.285 fF/um x 16.96 um of wire
   C_dl ss_hot  =    8.77 fF = 3.94 fF of mux, precharge, equaliser, write and isolation terminals + 0.285 fF/um x 16.96 um of wire
   C_dl ff_cold =    8.24 fF = 3.41 fF of mux, precharge, equaliser, write and isolation terminals + 0.285 fF/um x 16.96 um of wire
-  C_read tt      = C_bl + C_dl + C_sa = 5000.00 + 8.52 + 38.85 = 5047.37 fF (C_sa is the latch node with its output inverter)
-  C_read ss_hot  = C_bl + C_dl + C_sa = 5000.00 + 8.77 + 38.91 = 5047.68 fF (C_sa is the latch node with its output inverter)
-  C_read ff_cold = C_bl + C_dl + C_sa = 5000.00 + 8.24 + 38.72 = 5046.96 fF (C_sa is the latch node with its output inverter)
+  C_read tt      = C_bl + C_dl + C_sa = 5000.00 + 8.52 + 39.31 = 5047.84 fF (C_sa is the latch node with its output inverter)
+  C_read ss_hot  = C_bl + C_dl + C_sa = 5000.00 + 8.77 + 39.40 = 5048.17 fF (C_sa is the latch node with its output inverter)
+  C_read ff_cold = C_bl + C_dl + C_sa = 5000.00 + 8.24 + 39.17 = 5047.41 fF (C_sa is the latch node with its output inverter)
   I_read tt      =  139.7 uA: pass gate 0.42/0.15 sat, pull-down 0.64/0.15 triode, solved at V(q) = 0.248 V
   I_read ss_hot  =  102.6 uA: pass gate 0.42/0.15 sat, pull-down 0.64/0.15 triode, solved at V(q) = 0.261 V
   I_read ff_cold =  180.2 uA: pass gate 0.42/0.15 sat, pull-down 0.64/0.15 triode, solved at V(q) = 0.240 V
@@ -291,45 +318,45 @@ Discharge from the wordline at 50 %, t = C (dV + kick) / I + edge
       released = (W L C_g (VDD - |vt,p|) / 2 + C_ov W VDD) of precharge and equaliser as pre_n rises, lifted = C_ov,pass VDD
 
 Split at the latch nodes, through the mux pfet and the isolation pfet (the mux nfet has no gate drive near VDD)
-  t_split tt      = C_read dV / I + lag = 5047.37 fF x 100 mV / 139.7 uA + 627.6 ps = 4241.2 ps
+  t_split tt      = C_read dV / I + lag = 5047.84 fF x 100 mV / 139.7 uA + 634.6 ps = 4248.5 ps
       lag = R_mux (C_dl + C_sa) C_bl / C_read + R_iso C_sa (C_bl + C_dl) / C_read, R_mux 5.06 kOhm, R_iso 10.12 kOhm
-  t_split ss_hot  = C_read dV / I + lag = 5047.68 fF x 100 mV / 102.6 uA + 700.6 ps = 5618.1 ps
+  t_split ss_hot  = C_read dV / I + lag = 5048.17 fF x 100 mV / 102.6 uA + 708.7 ps = 5626.7 ps
       lag = R_mux (C_dl + C_sa) C_bl / C_read + R_iso C_sa (C_bl + C_dl) / C_read, R_mux 5.63 kOhm, R_iso 11.26 kOhm
-  t_split ff_cold = C_read dV / I + lag = 5046.96 fF x 100 mV / 180.2 uA + 567.5 ps = 3368.4 ps
+  t_split ff_cold = C_read dV / I + lag = 5047.41 fF x 100 mV / 180.2 uA + 573.5 ps = 3374.6 ps
       lag = R_mux (C_dl + C_sa) C_bl / C_read + R_iso C_sa (C_bl + C_dl) / C_read, R_mux 4.60 kOhm, R_iso 9.20 kOhm
-  t_sae = 5618.1 ps at ss_hot (slowest) x 1.20 / 0.80, rounded up to 5 ps = 8430 ps after the wordline
-  split at t_sae tt      = 216 mV, access = t_sae + sae to output = 8430 + 219.3 = 8649.3 ps, row 3 misses by 7.15e+03
-  split at t_sae ss_hot  = 157 mV, access = t_sae + sae to output = 8430 + 245.8 = 8675.8 ps, row 3 misses by 7.18e+03
-  split at t_sae ff_cold = 281 mV, access = t_sae + sae to output = 8430 + 197.1 = 8627.1 ps, row 3 misses by 7.13e+03
+  t_sae = 5626.7 ps at ss_hot (slowest) x 1.20 / 0.80, rounded up to 5 ps = 8440 ps after the wordline
+  split at t_sae tt      = 216 mV, access = t_sae + sae to output = 8440 + 219.3 = 8659.3 ps, row 3 misses by 7.16e+03
+  split at t_sae ss_hot  = 157 mV, access = t_sae + sae to output = 8440 + 246.0 = 8686.0 ps, row 3 misses by 7.19e+03
+  split at t_sae ff_cold = 281 mV, access = t_sae + sae to output = 8440 + 196.9 = 8636.9 ps, row 3 misses by 7.14e+03
 
 sae to output at 90 %, with a 100 mV split = t_buffer + t_droop + tau ln(0.9 VDD / dV) + t_out
   each stage = slope share of its input edge + C (VDD/2) / I_eff, I_eff = (I_sat at VDD + I at 0.85 V) / 2
-  sae to output tt      = 77.0 + 57.8 + 43.9 + 52.7 = 231.4 ps
+  sae to output tt      = 77.0 + 58.3 + 44.4 + 51.8 = 231.6 ps
       buffer = saeb 11.7 + 10.03 fF x 0.90 V / 377.2 uA = 35.7 ps after a 50 ps edge, saebuf 11.2 + 12.15 fF x 0.90 V / 362.5 uA = 41.3 ps after a 48 ps edge
-      droop = 14.2 ps footer turn-on + C_sa |vt,p| / (I / 2) = 14.2 + 38.85 fF x 0.724 V / 644.9 uA = 57.8 ps, tail at 0.868 V
-      regeneration = tau ln(0.9 VDD / dV) = 38.85 fF / (2231 + 232 uS) x ln(1.62 / 0.100) = 15.77 ps x 2.785
-      output = C_out 0.9 VDD / I_eff = 13.75 fF x 1.62 V / 422.9 uA = 52.7 ps
-  sae to output ss_hot  = 87.6 + 59.2 + 53.6 + 54.1 = 254.5 ps
+      droop = 14.2 ps footer turn-on + C_sa |vt,p| / (I / 2) = 14.2 + 39.31 fF x 0.724 V / 644.9 uA = 58.3 ps, tail at 0.868 V
+      regeneration = tau ln(0.9 VDD / dV) = 39.31 fF / (2231 + 232 uS) x ln(1.62 / 0.100) = 15.96 ps x 2.785
+      output = C_out 0.9 VDD / I_eff = 13.80 fF x 1.62 V / 431.5 uA = 51.8 ps
+  sae to output ss_hot  = 87.6 + 59.7 + 54.2 + 53.3 = 254.8 ps
       buffer = saeb 11.9 + 10.17 fF x 0.90 V / 289.6 uA = 43.5 ps after a 50 ps edge, saebuf 13.5 + 12.31 fF x 0.90 V / 361.6 uA = 44.1 ps after a 63 ps edge
-      droop = 14.5 ps footer turn-on + C_sa |vt,p| / (I / 2) = 14.5 + 38.91 fF x 0.563 V / 490.9 uA = 59.2 ps, tail at 0.871 V
-      regeneration = tau ln(0.9 VDD / dV) = 38.91 fF / (1748 + 275 uS) x ln(1.62 / 0.100) = 19.24 ps x 2.785
-      output = C_out 0.9 VDD / I_eff = 14.10 fF x 1.62 V / 421.9 uA = 54.1 ps
-  sae to output ff_cold = 69.7 + 53.9 + 32.8 + 52.8 = 209.2 ps
+      droop = 14.5 ps footer turn-on + C_sa |vt,p| / (I / 2) = 14.5 + 39.40 fF x 0.563 V / 490.9 uA = 59.7 ps, tail at 0.871 V
+      regeneration = tau ln(0.9 VDD / dV) = 39.40 fF / (1748 + 275 uS) x ln(1.62 / 0.100) = 19.48 ps x 2.785
+      output = C_out 0.9 VDD / I_eff = 14.15 fF x 1.62 V / 430.5 uA = 53.3 ps
+  sae to output ff_cold = 69.7 + 54.4 + 33.2 + 51.9 = 209.2 ps
       buffer = saeb 11.2 + 9.89 fF x 0.90 V / 468.6 uA = 30.2 ps after a 50 ps edge, saebuf 8.9 + 12.00 fF x 0.90 V / 352.9 uA = 39.5 ps after a 38 ps edge
-      droop = 13.7 ps footer turn-on + C_sa |vt,p| / (I / 2) = 13.7 + 38.72 fF x 0.832 V / 800.0 uA = 53.9 ps, tail at 0.887 V
-      regeneration = tau ln(0.9 VDD / dV) = 38.72 fF / (3083 + 201 uS) x ln(1.62 / 0.100) = 11.79 ps x 2.785
-      output = C_out 0.9 VDD / I_eff = 13.41 fF x 1.62 V / 411.8 uA = 52.8 ps
-  row 2 holds by hand: 254.5 ps at ss_hot (worst), target 255 ps, limit 300 ps
-  at the starting sizes: tt 370.2, ss_hot 402.8, ff_cold 342.9, worst 402.8 ps at ss_hot, of which the buffer is 157.0 ps
+      droop = 13.7 ps footer turn-on + C_sa |vt,p| / (I / 2) = 13.7 + 39.17 fF x 0.832 V / 800.0 uA = 54.4 ps, tail at 0.887 V
+      regeneration = tau ln(0.9 VDD / dV) = 39.17 fF / (3083 + 201 uS) x ln(1.62 / 0.100) = 11.93 ps x 2.785
+      output = C_out 0.9 VDD / I_eff = 13.45 fF x 1.62 V / 420.2 uA = 51.9 ps
+  row 2 holds by hand: 254.8 ps at ss_hot (worst), target 255 ps, limit 300 ps
+  at the starting sizes: tt 370.8, ss_hot 403.4, ff_cold 343.3, worst 403.4 ps at ss_hot, of which the buffer is 157.0 ps
   the extracted wiring of the latch core adds 128.2 ps of it at ss_hot (buffer 63.9, droop 33.0, regeneration 19.9, output 11.4)
 
 Offset = |mean| + 3 sqrt(sigma_n^2 + (g_m,p / g_m,n)^2 sigma_p^2), sigma = A / sqrt(W L)
   offset tt      = |0.00| + 3 sqrt((11.52 / sqrt(1.680))^2 + (0.104 x 7.41 / sqrt(0.600))^2) = 0.00 + 26.83 = 26.83 mV
-      mean = |vt,p| (C_sa - C_sab) / C = 0.724 V x (38.847 - 38.847) fF / 38.847 fF
+      mean = |vt,p| (C_sa - C_sab) / C = 0.724 V x (39.315 - 39.315) fF / 39.315 fF
   offset ss_hot  = |0.00| + 3 sqrt((11.52 / sqrt(1.680))^2 + (0.157 x 7.41 / sqrt(0.600))^2) = 0.00 + 27.04 = 27.04 mV
-      mean = |vt,p| (C_sa - C_sab) / C = 0.563 V x (38.912 - 38.912) fF / 38.912 fF
+      mean = |vt,p| (C_sa - C_sab) / C = 0.563 V x (39.400 - 39.400) fF / 39.400 fF
   offset ff_cold = |0.00| + 3 sqrt((11.52 / sqrt(1.680))^2 + (0.065 x 7.41 / sqrt(0.600))^2) = 0.00 + 26.73 = 26.73 mV
-      mean = |vt,p| (C_sa - C_sab) / C = 0.832 V x (38.725 - 38.725) fF / 38.725 fF
+      mean = |vt,p| (C_sa - C_sab) / C = 0.832 V x (39.169 - 39.169) fF / 39.169 fF
   worst 27.04 mV at ss_hot. A latch nfet needs W L = 0.341 um2 for the 60 mV limit and 0.696 um2 for the 42 mV target, and has 1.680 um2
       (the pfet pair scaled with it, g_m ratio held)
 
@@ -346,27 +373,40 @@ Residual after 1 ns of precharge: saturated to |Vds| = Vov, then v = 2 Vov / (1 
   residual ff_cold = 1.76e+03 mV with the equaliser (I 68.6 + 2 x 68.6 uA, g 108.7 + 2 x 108.7 uS), row 5 misses by 1.75e+03
       1.79e+03 mV without it (I 68.6 uA, g 108.7 uS, tau 45994.0 ps), Vov 0.968 V
 
+Latch nodes after 1 ns of pre_n from a full read, by the same equation on C_sa with MRSTL (MRSTR) and MRSTEQ
+  restore tt      = 0.0243 mV (I 127.0 + 2 x 127.0 uA, g 181.1 + 2 x 181.1 uS, C_sa 39.31 fF, tau 72.3 ps, after 101.1 ps lifting 24.13 fF of tail), target 0.1 mV holds
+  restore ss_hot  = 0.0897 mV (I 121.8 + 2 x 121.8 uA, g 162.8 + 2 x 162.8 uS, C_sa 39.40 fF, tau 80.7 ps, after 114.6 ps lifting 25.24 fF of tail), target 0.1 mV holds
+  restore ff_cold = 0.00732 mV (I 125.7 + 2 x 125.7 uA, g 199.3 + 2 x 199.3 uS, C_sa 39.17 fF, tau 65.5 ps, after 95.6 ps lifting 23.01 fF of tail), target 0.1 mV holds
+      MRSTL, MRSTR and MRSTEQ at 0.77/0.15, the least width in 0.05 um steps from 0.42 um that holds 0.1 mV (a fiftieth of the 5 mV row) at every corner
+      at 0.72 um the worst is 0.2 mV at ss_hot
+
 Energy per read = VDD sum(C dV), wordline held until the output is valid
-  E tt      = 1.8 V x (5008.5 fF x 0.241 V selected line + 15000.0 fF x 0.242 V three half-selected bitlines + 38.8 fF x (1.8 + 0.724) V latch nodes + 13.8 fF x 1.8 V output + 10.0 + 12.2 fF x 1.8 V sae buffer) = 8.991 pJ
-  E ss_hot  = 1.8 V x (5008.8 fF x 0.178 V selected line + 15000.0 fF x 0.178 V three half-selected bitlines + 38.9 fF x (1.8 + 0.563) V latch nodes + 14.1 fF x 1.8 V output + 10.2 + 12.3 fF x 1.8 V sae buffer) = 6.696 pJ
-  E ff_cold = 1.8 V x (5008.2 fF x 0.310 V selected line + 15000.0 fF x 0.311 V three half-selected bitlines + 38.7 fF x (1.8 + 0.832) V latch nodes + 13.4 fF x 1.8 V output + 9.9 + 12.0 fF x 1.8 V sae buffer) = 11.490 pJ
+  E tt      = 1.8 V x (5008.5 fF x 0.241 V selected line + 15000.0 fF x 0.242 V three half-selected bitlines + 39.3 fF x (1.8 + 0.724) V latch nodes + 13.8 fF x 1.8 V output + 10.0 + 12.2 fF x 1.8 V sae buffer) = 9.004 pJ
+  E ss_hot  = 1.8 V x (5008.8 fF x 0.178 V selected line + 15000.0 fF x 0.178 V three half-selected bitlines + 39.4 fF x (1.8 + 0.563) V latch nodes + 14.2 fF x 1.8 V output + 10.2 + 12.3 fF x 1.8 V sae buffer) = 6.706 pJ
+  E ff_cold = 1.8 V x (5008.2 fF x 0.311 V selected line + 15000.0 fF x 0.311 V three half-selected bitlines + 39.2 fF x (1.8 + 0.832) V latch nodes + 13.5 fF x 1.8 V output + 9.9 + 12.0 fF x 1.8 V sae buffer) = 11.505 pJ
+
+Inverters of the slice, input at 50 % to output at 50 % after a 50 ps edge
+  select tt      = 31.6 ps into 2.23 fF (two mux pfets) at 100.9 uA, din 27.8 ps into 1.80 fF (write nfet) at 100.9 uA
+  select ss_hot  = 38.5 ps into 2.30 fF (two mux pfets) at 77.5 uA, din 33.4 ps into 1.85 fF (write nfet) at 77.5 uA
+  select ff_cold = 26.7 ps into 2.17 fF (two mux pfets) at 125.4 uA, din 23.7 ps into 1.74 fF (write nfet) at 125.4 uA
+      select inverters n 0.42/0.15, p 0.84/0.15, din inverter n 0.42/0.15, p 0.84/0.15, the least that the layout draws
 
 Reference steps from the wordline at 50 %, with the latch pair, footer and switches alone on the data lines (benches/steps.sp)
   t_bare  tt      = t_bl to VDD/2 = 32237.5 ps
-  t_latch tt      = t_sae + turn-on + C_line (V_line - VDD/2) / (I_read + I_switch) = 8430 + 11.7 + 5008.52 fF x 0.666 V / (139.7 + 69.3) uA = 24394.7 ps
-  t_iso   tt      = t_sae + turn-on + C_node (VDD/2) / I_stack = 8430 + 11.7 + 20.38 fF x 0.90 V / 1289.7 uA = 8456.0 ps
-  t_noiso tt      = t_sae + turn-on + C_node (VDD/2) / (I_stack - I_switch) = 8430 + 11.7 + 20.38 fF x 0.90 V / (1289.7 - 69.3) uA = 8456.8 ps
+  t_latch tt      = t_sae + turn-on + C_line (V_line - VDD/2) / (I_read + I_switch) = 8440 + 11.7 + 5008.52 fF x 0.665 V / (139.7 + 69.3) uA = 24398.0 ps
+  t_iso   tt      = t_sae + turn-on + C_node (VDD/2) / I_stack = 8440 + 11.7 + 20.38 fF x 0.90 V / 1289.7 uA = 8466.0 ps
+  t_noiso tt      = t_sae + turn-on + C_node (VDD/2) / (I_stack - I_switch) = 8440 + 11.7 + 20.38 fF x 0.90 V / (1289.7 - 69.3) uA = 8466.8 ps
   t_bare  ss_hot  = t_bl to VDD/2 = 43862.8 ps
-  t_latch ss_hot  = t_sae + turn-on + C_line (V_line - VDD/2) / (I_read + I_switch) = 8430 + 11.9 + 5008.77 fF x 0.728 V / (102.6 + 66.4) uA = 30003.4 ps
-  t_iso   ss_hot  = t_sae + turn-on + C_node (VDD/2) / I_stack = 8430 + 11.9 + 20.55 fF x 0.90 V / 981.8 uA = 8460.7 ps
-  t_noiso ss_hot  = t_sae + turn-on + C_node (VDD/2) / (I_stack - I_switch) = 8430 + 11.9 + 20.55 fF x 0.90 V / (981.8 - 66.4) uA = 8462.1 ps
+  t_latch ss_hot  = t_sae + turn-on + C_line (V_line - VDD/2) / (I_read + I_switch) = 8440 + 11.9 + 5008.77 fF x 0.728 V / (102.6 + 66.4) uA = 30007.4 ps
+  t_iso   ss_hot  = t_sae + turn-on + C_node (VDD/2) / I_stack = 8440 + 11.9 + 20.55 fF x 0.90 V / 981.8 uA = 8470.7 ps
+  t_noiso ss_hot  = t_sae + turn-on + C_node (VDD/2) / (I_stack - I_switch) = 8440 + 11.9 + 20.55 fF x 0.90 V / (981.8 - 66.4) uA = 8472.1 ps
   t_bare  ff_cold = t_bl to VDD/2 = 24992.3 ps
-  t_latch ff_cold = t_sae + turn-on + C_line (V_line - VDD/2) / (I_read + I_switch) = 8430 + 11.2 + 5008.24 fF x 0.597 V / (180.2 + 68.6) uA = 20470.0 ps
-  t_iso   ff_cold = t_sae + turn-on + C_node (VDD/2) / I_stack = 8430 + 11.2 + 20.16 fF x 0.90 V / 1599.9 uA = 8452.5 ps
-  t_noiso ff_cold = t_sae + turn-on + C_node (VDD/2) / (I_stack - I_switch) = 8430 + 11.2 + 20.16 fF x 0.90 V / (1599.9 - 68.6) uA = 8453.0 ps
+  t_latch ff_cold = t_sae + turn-on + C_line (V_line - VDD/2) / (I_read + I_switch) = 8440 + 11.2 + 5008.24 fF x 0.597 V / (180.2 + 68.6) uA = 20472.8 ps
+  t_iso   ff_cold = t_sae + turn-on + C_node (VDD/2) / I_stack = 8440 + 11.2 + 20.16 fF x 0.90 V / 1599.9 uA = 8462.5 ps
+  t_noiso ff_cold = t_sae + turn-on + C_node (VDD/2) / (I_stack - I_switch) = 8440 + 11.2 + 20.16 fF x 0.90 V / (1599.9 - 68.6) uA = 8463.0 ps
       turn-on is the footer's share of the 50 ps sae edge, I_switch the saturated current of a closed isolation pfet
 
-Sizes after 71 steps of 0.05 um (fingers x W / L in um; the layout draws these finger counts and L = 0.15 only)
+Sizes after 72 steps of 0.05 um (fingers x W / L in um; the layout draws these finger counts and L = 0.15 only)
   MISOL   0.42/0.15
   MISOR   0.42/0.15
   MNL     8 x 1.4/0.15   (starting 1)
@@ -378,17 +418,20 @@ Sizes after 71 steps of 0.05 um (fingers x W / L in um; the layout draws these f
   MBUF1P  2 x 1.57/0.15   (starting 0.42)
   MBUF2N  2 x 1.05/0.15   (starting 0.5)
   MBUF2P  2 x 2.1/0.15   (starting 1)
-  MOUTLN  2.45/0.15   (starting 1)
-  MOUTLP  2 x 2.45/0.15   (starting 1)
-  MOUTRN  2.45/0.15   (starting 1)
-  MOUTRP  2 x 2.45/0.15   (starting 1)
+  MOUTLN  2.5/0.15   (starting 1)
+  MOUTLP  2 x 2.5/0.15   (starting 1)
+  MOUTRN  2.5/0.15   (starting 1)
+  MOUTRP  2 x 2.5/0.15   (starting 1)
+  MRSTL   0.77/0.15   (starting 0.42)
+  MRSTR   0.77/0.15   (starting 0.42)
+  MRSTEQ  0.77/0.15   (starting 0.42)
   sae pin 4.91 fF at ff_cold, budget 5.0 fF
   latch core width 13.17 um of 16.96 um (4 bitcell pitches), as finger widths set the height only
 
 Rows by hand, worst corner
   row 1 offset, |mean| + 3 sigma          27 mV at ss_hot  limit 60 mV, holds
-  row 2 sae to output                    254 ps at ss_hot  limit 300 ps, holds
-  row 3 wordline to output          8.68e+03 ps at ss_hot  limit 1500 ps, misses by 7.18e+03
+  row 2 sae to output                    255 ps at ss_hot  limit 300 ps, holds
+  row 3 wordline to output          8.69e+03 ps at ss_hot  limit 1500 ps, misses by 7.19e+03
   row 4 kickback, overlap term        0.0115 mV at ff_cold limit 30 mV, holds
   row 5 residual after 1 ns         1.76e+03 mV at ss_hot  limit 5 mV, misses by 1.76e+03
   split at t_sae less the offset        130 mV at ss_hot  the read decides on the signal

@@ -34,7 +34,7 @@ The simulated figures come from `signoff run signoff/sa_col4_sky130.toml` at com
 | | | ss_hot | 455.7 ps | 465.8 ps | 2.2 % |
 | | | ff_cold | 447.5 ps | 446.1 ps | 0.3 % |
 
-The bare discharge and the bitline with the latch miss 20 % at ss_hot, where the hand read current is already 21 % above the DC run of the extracted cell (`doc/hand_figures.md`). Both are listed in `tests/misses`.
+Since commit 04a88fe t_sae is 430 ps, and in run C of `doc/slice.md` the two latch steps came 5 ps later than in run B (459.7 and 458.7 ps at tt), with errors that moved by under 0.1 percentage points. The bare discharge and the bitline with the latch miss 20 % at ss_hot, where the hand read current is already 21 % above the DC run of the extracted cell (`doc/hand_figures.md`). Both are listed in `tests/misses`.
 
 The simplified latch stands in for the product, so its falling node is held against that of the extracted `sa_latch` in the same run. The row `iso_core` takes 100 abs(t_iso - t_core) / t_core and must stay within 20 %.
 
