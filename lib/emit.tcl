@@ -58,8 +58,8 @@ proc hydsa::emit {options} {
     # netlist holds the latch core and neither may pass for fresh alone.
     set dir [dict get $options -xschem]
     try {
-        set slice [emit::slice_prepare sky130A]
         emit::xschem $dir sky130A
+        set slice [emit::slice_prepare [file join $dir sky130A size.tcl]]
         emit::slice $dir sky130A $slice
     } on error {message details} {
         emit::slice_clear [file join $dir sky130A]
@@ -486,19 +486,20 @@ namespace eval hydsa::emit {
     variable slice_body {-180 -100 180 120}
 }
 
-# Sizes and latch nets of the slice, checked before anything is written
-proc hydsa::emit::slice_prepare {kit} {
-    if {![dict exists $hydsa::size::cells $kit]} {
-        fail emit "no column sizes for $kit in hydsa::size::cells"
-    }
+# Sizes and latch nets of the slice, checked before any of its files is written
+proc hydsa::emit::slice_prepare {size_file} {
     try {
-        set fingers [hydsa::slice::fingers [hydsa::size::cells $kit]]
+        set values [hydsa::latch::size_file_values $size_file]
+        if {![dict exists $values slice]} {
+            error "$size_file sets no slice sizes, run hydsa size again"
+        }
+        set fingers [hydsa::slice::fingers [dict get $values slice]]
         set latch_nets [hydsa::slice::latch_pins]
     } on error message {
         fail emit [lindex [split $message \n] 0]
     }
     check_slice_pins
-    dict create fingers $fingers latch_nets $latch_nets
+    dict create fingers $fingers latch_nets $latch_nets size_file $size_file
 }
 
 proc hydsa::emit::check_slice_pins {} {
@@ -531,7 +532,7 @@ proc hydsa::emit::slice {dir kit prepared} {
     netlist $folder $rcfile $cell
     slice_check $netlist $fingers $kit $latch_nets [file join $folder sa_latch.spice]
 
-    puts "$cell: column sizes from hydsa::size::cells $kit"
+    puts "$cell: sizes from [dict get $prepared size_file]"
     puts "$cell: [llength $fingers] devices and the latch core in $netlist"
 }
 

@@ -33,6 +33,9 @@ namespace eval hydsa::slice {
         MDINP  pfet din_n din   vdd   vdd data_p
     }
 
+    # size keys of the table, in the order that size.tcl lists them
+    variable size_keys {precharge equaliser mux_n mux_p select_n select_p write data_n data_p}
+
     # latch core instance, and the slice net on each port of sa_latch
     variable latch xlatch
     variable latch_nets {

@@ -21,6 +21,10 @@ set env(PATH) "[file join $cace_repo build cace-venv bin]:$env(PATH)"
 set cace_lib [interp create]
 $cace_lib eval [list source [file join $cace_repo lib hydsa.tcl]]
 set cace_start [$cace_lib eval {set hydsa::latch::start_sizes}]
+set cace_slice [$cace_lib eval {
+    set cells [hydsa::size::cells sky130A]
+    dict filter $cells script {key value} {expr {$key in $hydsa::slice::size_keys}}
+}]
 
 proc cace_read {file} {
     set channel [open $file]
@@ -47,7 +51,7 @@ proc cace_tree {} {
         file copy [file join $::cace_repo $name] [file join $::cace_tree $name]
     }
     set sky [file join $::cace_tree build sa_col4 sky130A]
-    cace_write [file join $sky size.tcl] [list set sizes $::cace_start]\n
+    cace_write [file join $sky size.tcl] "[list set sizes $::cace_start]\n[list set slice $::cace_slice]\n"
     foreach suffix {sch sym spice gds} {
         cace_write [file join $sky sa_latch.$suffix] "* stand-in\n"
     }

@@ -24,6 +24,11 @@ set emit_ports [$emit_lib eval {set hydsa::latch::ports}]
 set emit_devices [$emit_lib eval {set hydsa::latch::devices}]
 set emit_start [$emit_lib eval {set hydsa::latch::start_sizes}]
 set emit_count [tcl::mathop::+ {*}[lmap {emit_name emit_size} $emit_start {dict get $emit_size fingers}]]
+set emit_cells [$emit_lib eval {hydsa::size::cells sky130A}]
+set emit_slice [dict create]
+foreach emit_key [$emit_lib eval {set hydsa::slice::size_keys}] {
+    dict set emit_slice $emit_key [dict get $emit_cells $emit_key]
+}
 interp delete $emit_lib
 
 proc emit_contents {folder} {
@@ -129,9 +134,10 @@ proc emit_resized {device key value} {
     return $sizes
 }
 
+# size.tcl of a test: the latch sizes given, and the slice's own from the table
 proc emit_sizes_file {sizes} {
     file mkdir [file join $::emit_work out sky130A]
-    emit_write [file join $::emit_work out sky130A size.tcl] [list set sizes $sizes]\n
+    emit_write [file join $::emit_work out sky130A size.tcl] "[list set sizes $sizes]\n[list set slice $::emit_slice]\n"
 }
 
 proc emit_fake_xschem {body} {
@@ -151,7 +157,7 @@ test emit-1.1 {starting sizes: status, output and files} -body {
     list [lindex $emit_first 0] [lindex $emit_first 1] [lindex $emit_first 2] \
         [emit_contents [file join $emit_work out sky130A]] [file isdirectory [file join $emit_home .xschem]]
 } -match glob -result [list 0 [list {sa_latch: sizes from out/sky130A/size.tcl} "sa_latch: $emit_count devices in *sa_latch.spice" \
-    {sa_col4: column sizes from hydsa::size::cells sky130A} {sa_col4: 45 devices and the latch core in *sa_col4.spice}] {} \
+    {sa_col4: sizes from out/sky130A/size.tcl} {sa_col4: 45 devices and the latch core in *sa_col4.spice}] {} \
     {sa_col4.sch sa_col4.spice sa_col4.sym sa_col4.xschem.log sa_latch.sch sa_latch.spice sa_latch.sym sa_latch.xschem.log size.tcl} 1]
 
 # Checks on the netlist, each giving back what is wrong

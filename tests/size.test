@@ -458,6 +458,7 @@ test size-print-figures {every figure at every corner} -body {
         {t_sae = * ps at * (slowest) x 1.20 / 0.80, rounded up to 5 ps = * ps after the wordline}
         {worst * mV at *. A latch nfet needs W L = * um2 for the 60 mV limit *}
         {row 2 * ps at * (worst)*} {*the extracted wiring of the latch core adds * ps*}
+        {slice devices, as the architecture's table gives them: precharge 0.42/0.15, equaliser 0.42/0.15, mux_n 0.42/0.15, mux_p 0.84/0.15, *, data_p 0.84/0.15}
     } {
         if {![regexp -line -- "^ *[string map {* .* ( \\( ) \\) + \\+ | \\| / / . \\.} $size_pattern]\$" $size_output]} {
             lappend size_missing $size_pattern

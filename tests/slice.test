@@ -297,9 +297,16 @@ test slice-2.9 {a good netlist is kept} -body {
 } -result {0 {} 1}
 
 # emit in the work folder, at the latch's starting sizes
-proc slice_sizes_file {} {
+# size.tcl of the tests, optionally without one of the slice's sizes
+proc slice_sizes_file {{without ""}} {
     file mkdir [file join $::slice_work out sky130A]
-    slice_write [file join $::slice_work out sky130A size.tcl] [list set sizes $::slice_start]\n
+    set slice [dict create]
+    foreach key [$::slice_lib eval {set hydsa::slice::size_keys}] {
+        if {$key ne $without} {
+            dict set slice $key [dict get $::slice_cells $key]
+        }
+    }
+    slice_write [file join $::slice_work out sky130A size.tcl] "[list set sizes $::slice_start]\n[list set slice $slice]\n"
 }
 
 file delete -force {*}[glob -nocomplain -directory $slice_work *]
@@ -417,7 +424,7 @@ proc slice_ngspice {} {
 test slice-3.1 {emit writes the schematic, symbol and netlist of sa_col4} -body {
     list [lindex $slice_emit 0] [lrange [lindex $slice_emit 1] end-1 end] [lindex $slice_emit 2] \
         [lsearch -all -inline [slice_contents $slice_folder] sa_col4*]
-} -result {0 {{sa_col4: column sizes from hydsa::size::cells sky130A} {sa_col4: 45 devices and the latch core in out/sky130A/sa_col4.spice}} {} {sa_col4.sch sa_col4.spice sa_col4.sym sa_col4.xschem.log}}
+} -result {0 {{sa_col4: sizes from out/sky130A/size.tcl} {sa_col4: 45 devices and the latch core in out/sky130A/sa_col4.spice}} {} {sa_col4.sch sa_col4.spice sa_col4.sym sa_col4.xschem.log}}
 
 test slice-3.2 {the emitted netlist passes the check against the whole table} -body {
     slice_emitted_problem
@@ -460,22 +467,12 @@ proc slice_earlier {names} {
     }
 }
 
-# Run emit with a column size taken out, in a child interpreter of its own:
-# status, error code, message and what is left in the folder.
+# Run emit on a size.tcl without one of the slice's sizes: status, the refusal
+# and what is left in the folder
 proc slice_without_size {key} {
-    set child [interp create]
-    set here [pwd]
-    cd $::slice_work
-    try {
-        $child eval [list source [file join $::slice_repo lib hydsa.tcl]]
-        $child eval [list dict unset hydsa::size::cells sky130A $key]
-        set status [catch {$child eval {hydsa::emit {-xschem out}}} message options]
-        set code [lrange [dict get $options -errorcode] 0 1]
-    } finally {
-        cd $here
-        interp delete $child
-    }
-    list $status $code $message [slice_contents $::slice_folder]
+    slice_sizes_file $key
+    lassign [slice_run emit -xschem out] status output errors
+    list $status $errors [slice_contents $::slice_folder]
 }
 
 test slice-4.1 {no size.tcl: earlier outputs of sa_col4 and sa_latch removed} -setup {
@@ -486,13 +483,20 @@ test slice-4.1 {no size.tcl: earlier outputs of sa_col4 and sa_latch removed} -s
         [lsearch -all -inline -regexp [slice_contents $slice_folder] {\.(sch|sym|spice)$}]
 } -result {2 {}}
 
-test slice-4.2 {a missing column size refuses before anything is written} -setup {
+test slice-4.2 {a missing slice size refuses, and the earlier outputs of both cells go} -setup {
     file delete -force {*}[glob -nocomplain -directory $slice_folder *]
-    slice_sizes_file
     slice_earlier {sa_col4.sch sa_col4.sym sa_col4.spice}
 } -body {
     slice_without_size write
-} -result {1 {HYDSA REFUSED} {hydsa emit: sa_col4: no size write for MWE} size.tcl}
+} -result {2 {{hydsa emit: sa_col4: no size write for MWE}} {sa_latch.xschem.log size.tcl}}
+
+test slice-4.3 {a size.tcl without slice sizes} -setup {
+    file delete -force {*}[glob -nocomplain -directory $slice_folder *]
+    slice_write [file join $slice_folder size.tcl] [list set sizes $slice_start]\n
+} -body {
+    lassign [slice_run emit -xschem out] status output errors
+    list $status $errors
+} -match glob -result {2 {{hydsa emit: *size.tcl sets no slice sizes, run hydsa size again}}}
 
 interp delete $slice_lib
 set env(HOME) $slice_saved_home

@@ -54,7 +54,7 @@ hydsa runs from the top of the tree, for example `./hydsa size -pdk sky130A -row
 |---|---|---|
 | `hydsa kit -pdk P` | `kits/P.tcl` with the device constants, from ngspice runs on the kit's models | sky130A only |
 | `hydsa size -pdk P -rows N -mux 4 -split V [-cbl auto\|C]` | `build/sa_col4/P/size.tcl` at 16 rows with `-cbl auto`, and the printed hand figures (`doc/hand_figures.md`) | sky130A only |
-| `hydsa emit -xschem DIR` | schematic, symbol and netlist of the latch core `sa_latch` in `DIR/sky130A/`, at the sizes of `DIR/sky130A/size.tcl`, and then the same three of the slice `sa_col4`, which places `sa_latch` by its symbol and takes the sizes of its column and data-line devices from `lib/size.tcl` | sky130A only |
+| `hydsa emit -xschem DIR` | schematic, symbol and netlist of the latch core `sa_latch` in `DIR/sky130A/`, at the sizes of `DIR/sky130A/size.tcl`, and then the same three of the slice `sa_col4`, which places `sa_latch` by its symbol and takes the sizes of its column and data-line devices from the `slice` sizes of the same `size.tcl` | sky130A only |
 | `hydsa emit -cace DIR` | a CACE datasheet of `sa_latch` in `DIR/sky130A/cace/`, from the sign-off benches and limits, with the extracted netlists of the other cells that the benches place | sky130A only, latch core only |
 | `hydsa layout -magic DIR` | the Magic script of `sa_latch`, and from Magic its `.mag`, GDS and LEF, in `DIR/sky130A/` at the sizes of `DIR/sky130A/size.tcl` | sky130A only, latch core only |
 | `hydsa check [-short] DIR` | the results over corners and Monte Carlo on the extracted layouts, from CACE or from `signoff sim` | sky130A only, latch core only |

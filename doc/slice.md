@@ -34,7 +34,7 @@ Every device is one finger at L = 0.15 um and carries the junctions of a single 
 | MDINN, MDINP | `din` inverter | nfet, pfet | 0.42, 0.84 |
 | `xlatch` | `sa_latch` on `dl`, `dlb`, `sae`, `pre_n`, `dout`, `dout_n` | | |
 
-The column and data-line sizes are the architecture's starting table, held in `hydsa::size::cells`. `hydsa size` prints the delay of the select and `din` inverters with their loads (two mux pfet gates and one write nfet gate): 31.6, 38.5 and 26.7 ps for the select inverter and 27.8, 33.4 and 23.7 ps for the `din` inverter at tt, ss_hot and ff_cold, far inside the 100 ps between the select and the wordline of the benches.
+The column and data-line sizes are the architecture's starting table, held in `hydsa::size::cells`. `hydsa size` writes them into `size.tcl` beside the latch's sizes (`set slice`), and `emit` takes them from there and refuses a `size.tcl` without them. `hydsa size` prints the delay of the select and `din` inverters with their loads (two mux pfet gates and one write nfet gate): 31.6, 38.5 and 26.7 ps for the select inverter and 27.8, 33.4 and 23.7 ps for the `din` inverter at tt, ss_hot and ff_cold, far inside the 100 ps between the select and the wordline of the benches.
 
 ## Operation
 
