@@ -13,7 +13,7 @@ CELLS := cells/sky130A
 all: netlists layout
 
 SLICE := $(BUILD)/sa_col4/sky130A
-LIB := $(wildcard lib/*.tcl) hydsa
+LIB := $(wildcard lib/*.tcl lib/layout/*.tcl) hydsa
 
 netlists: $(BUILD)/xschem/hydsa_bitcell.spice $(SLICE)/sa_latch.spice
 
