@@ -97,7 +97,7 @@ proc hydsa::main {words} {
     return 0
 }
 
-foreach name {cli latch slice kit size emit cace layout layout/sa_latch check} {
+foreach name {cli latch slice kit size emit cace layout layout/sa_latch layout/sa_col4 check} {
     source [file join $hydsa::libdir $name.tcl]
 }
 unset name

@@ -3,6 +3,18 @@ namespace import -force ::tcltest::*
 
 source [file join [file dirname [file normalize [info script]]] .. lib hydsa.tcl]
 
+# slice sizes as hydsa size writes them, and a size file of both
+set layout_slice [dict filter [hydsa::size::cells sky130A] script {layout_key layout_value} {
+    expr {$layout_key in $hydsa::slice::size_keys}
+}]
+
+proc layout_size_text {sizes {slice ""}} {
+    if {$slice eq ""} {
+        set slice $::layout_slice
+    }
+    return "[list set sizes $sizes]\n[list set slice $slice]\n"
+}
+
 proc layout_shapes {sizes} {
     hydsa::layout::sa_latch $sizes
     return $hydsa::layout::shapes
@@ -147,7 +159,7 @@ test layout-3.1 {refused sizes stop the command with status 2 and write nothing}
     file mkdir [file join $layout_dir sky130A]
     set sizes [hydsa::latch::sizes]
     dict set sizes MNR fingers 6
-    makeFile [list set sizes $sizes] [file join $layout_dir sky130A size.tcl]
+    makeFile [layout_size_text $sizes] [file join $layout_dir sky130A size.tcl]
 } -body {
     set status [catch {exec tclsh [file join [file dirname [file normalize [info script]]] .. hydsa] \
         layout -magic $layout_dir} message options]
@@ -181,16 +193,18 @@ foreach {layout_case layout_scale} {3.2 0.6 3.3 1.6} {
         foreach name {MNL MNR MPL MPR MFOOT MOUTLN MOUTLP MOUTRN MOUTRP MBUF2N MBUF2P MRSTL MRSTR MRSTEQ} {
             dict set sizes $name w [expr {max(0.42, [dict get $sizes $name w] * $layout_scale)}]
         }
-        makeFile [list set sizes $sizes] [file join $layout_dir sky130A size.tcl]
+        makeFile [layout_size_text $sizes] [file join $layout_dir sky130A size.tcl]
     } -body {
         exec tclsh [file join [file dirname [file normalize [info script]]] .. hydsa] layout -magic $layout_dir
-        set channel [open [file join $layout_dir sky130A sa_latch.magic.log]]
-        set text [read $channel]
-        close $channel
-        regexp -line -inline {^drc: .*$} $text
+        lmap layout_cell {sa_latch sa_col4} {
+            set channel [open [file join $layout_dir sky130A $layout_cell.magic.log]]
+            set text [read $channel]
+            close $channel
+            regexp -line -inline {^drc: .*$} $text
+        }
     } -cleanup {
         removeDirectory layout_scaled
-    } -result {{drc: 0 kinds}}
+    } -result {{{drc: 0 kinds}} {{drc: 0 kinds}}}
 }
 
 # Refusals and stale outputs of hydsa layout
@@ -248,7 +262,7 @@ proc layout_run {dir {environment {}} {prefix {}}} {
 proc layout_folder {name {sizes ""}} {
     set dir [makeDirectory $name]
     if {$sizes eq ""} {
-        set sizes [list set sizes $::hydsa::latch::start_sizes]\n
+        set sizes [layout_size_text $::hydsa::latch::start_sizes]
     }
     layout_write [file join $dir sky130A size.tcl] $sizes
     foreach suffix {mag gds lef} {
@@ -339,7 +353,7 @@ test layout-5.3 {a run over an earlier cell: status, files and Magic's technolog
     set layout_log [layout_read [file join $layout_dir sky130A sa_latch.magic.log]]
     list {*}$layout_fresh [layout_contents [file join $layout_dir sky130A]] \
         [regexp -all -inline -line {^(?:tech|drc): .*$} $layout_log]
-} -match glob -result {0 {{hydsa layout: sa_latch.mag, sa_latch.gds and sa_latch.lef in *}} {sa_latch.gds sa_latch.lef sa_latch.mag sa_latch.magic.log sa_latch_layout.tcl size.tcl} {{tech: sky130A} {drc: 0 kinds}}}
+} -match glob -result {0 {{hydsa layout: sa_latch.mag, sa_latch.gds and sa_latch.lef in *} {hydsa layout: sa_col4.mag, sa_col4.gds and sa_col4.lef in *}} {sa_col4.gds sa_col4.lef sa_col4.mag sa_col4.magic.log sa_col4_layout.tcl sa_latch.gds sa_latch.lef sa_latch.mag sa_latch.magic.log sa_latch_layout.tcl size.tcl} {{tech: sky130A} {drc: 0 kinds}}}
 
 test layout-5.4 {the cell is drawn from nothing, not from the earlier .mag} -body {
     set layout_mag [layout_read [file join $layout_dir sky130A sa_latch.mag]]
@@ -412,5 +426,48 @@ test layout-7.1 {the bitcell rule refuses another technology and leaves no cell}
 } -cleanup {
     removeDirectory layout_make
 } -result {1 {{tech: minimum}} hydsa_bitcell.magic.log}
+
+# The slice
+
+proc layout_slice_box {} {
+    set low_x 1e9
+    set high_x -1e9
+    foreach shape $hydsa::layout::shapes {
+        lassign $shape layer x1 y1 x2 y2
+        set low_x [expr {min($low_x, $x1)}]
+        set high_x [expr {max($high_x, $x2)}]
+    }
+    list $low_x $high_x
+}
+
+test layout-8.1 {the slice is drawn inside four bitcell pitches} -body {
+    hydsa::layout::sa_col4 [hydsa::latch::sizes] $layout_slice
+    layout_slice_box
+} -result {0.0 16.96}
+
+test layout-8.2 {a slice device of two fingers is refused} -body {
+    set layout_cells $layout_slice
+    dict set layout_cells mux_p fingers 2
+    hydsa::layout::sa_col4 [hydsa::latch::sizes] $layout_cells
+} -returnCodes error -result {mux_p: the layout draws one finger, not 2}
+
+test layout-8.3 {a mux pfet just wider than its row is refused} -body {
+    set layout_cells $layout_slice
+    dict set layout_cells mux_p w 0.845
+    dict set layout_cells select_p w 0.845
+    hydsa::layout::sa_col4 [hydsa::latch::sizes] $layout_cells
+} -returnCodes error -result {mux_p: the slice has room for W = 0.84 um, not 0.845}
+
+test layout-8.4 {a missing slice size is refused} -body {
+    hydsa::layout::sa_col4 [hydsa::latch::sizes] [dict remove $layout_slice write]
+} -returnCodes error -result {no slice size write}
+
+test layout-8.6 {a size file without slice sizes: status 2, nothing written} -setup {
+    set layout_dir [layout_folder layout_no_slice "[list set sizes $::hydsa::latch::start_sizes]\n"]
+} -body {
+    list {*}[layout_run $layout_dir] [layout_contents [file join $layout_dir sky130A]]
+} -cleanup {
+    removeDirectory layout_no_slice
+} -match glob -result {2 {{hydsa layout: */size.tcl: sets no slice sizes, run hydsa size again}} size.tcl}
 
 cleanupTests

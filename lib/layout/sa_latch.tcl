@@ -390,5 +390,11 @@ proc hydsa::layout::sa_latch {sizes} {
     foreach {name x y} [list sa [expr {$centre - 2.59}] $pl2 sab [expr {$centre + 2.59}] $pl2] {
         tag $name metal1 [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
     }
+
+    # where the slice meets the cell
+    variable latch_points [dict create centre $centre left $left right $right top $ptop_high \
+        vss_y $ptop_y vdd_y $vdd_y pin_y $pl1 dl_x [expr {$iso_left + 0.125}] dlb_x [expr {$iso_right + 0.555}] \
+        pre_n_y $rst_pc sae_y $bg1 dout_n_x [expr {$centre - 5.35}] dout_x [expr {$centre + 5.35 + $shift}] \
+        out_low $nl1 out_high $pl1]
     return [script sa_latch]
 }
