@@ -1,31 +1,13 @@
-* Stimulus and bisection of the offset bench. The including deck places the latch as
-* xdut on dl dlb sae dout dout_n vdd and ground.
+* Bisection of the offset benches. The including deck sets tsae, drives the
+* split dv from its two data inputs, fires sae at tsae, and loads dout and dout_n.
 *
 * In an included file ngspice takes a blank and a dollar sign as the start of a comment,
 * even inside .control, so every expansion below is quoted or follows an equals sign.
 * Semicolons start comments too, in ngspice and in signoff, and must not appear.
 
 .param dv=0
-.param tpre=1n tsae=1.1n
 .csparam rail={vdd}
 .csparam tsae={tsae}
-
-vsupply vdd 0 {vdd}
-
-* data lines set through bench switches
-vpre pre 0 pwl(0 {vdd} {tpre} {vdd} {tpre + 10p} 0)
-vdlset dl_set 0 {vdd}
-vdlbset dlb_set 0 {vdd - dv}
-sdl dl dl_set pre 0 bench_switch
-sdlb dlb dlb_set pre 0 bench_switch
-.model bench_switch sw vt={vdd / 2} vh=0 ron=10 roff=1e15
-cdl dl 0 17f
-cdlb dlb 0 17f
-
-* sense enable and loads
-vsae sae 0 pwl(0 0 {tsae} 0 {tsae + 50p} {vdd})
-cdout dout 0 10f
-cdoutn dout_n 0 10f
 
 .control
 let low_mv = -150.15
@@ -55,9 +37,9 @@ while step lt 40
   let dv_volts = dv_mv / 1000
   alterparam dv=$&dv_volts
   reset
-  tran 5p 4.1n
+  tran 10p 2.2n
 
-  * decision 3 ns after sae
+  * decision 1.5 ns after sae
   let out = v(dout)[length(time) - 1]
   let out_n = v(dout_n)[length(time) - 1]
   let early = vecmax((v(dout) + v(dout_n)) * (time lt tsae))

@@ -1,11 +1,13 @@
 # Renders a PNG of a built GDS for the docs, for example
 #   klayout -zz -r doc/bitcell_png.py -rd gds=build/magic/hydsa_bitcell.gds -rd png=doc/bitcell.png -rd hide=70/20
+# with -rd size=WxH for another picture size than 1200x560
 import os
 import pya
 
 gds = gds  # noqa: F821, set by -rd
 png = png  # noqa: F821, set by -rd
 extra = globals().get("hide", "")
+size = globals().get("size", "1200x560")
 lyp = os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/klayout/tech/sky130A.lyp")
 
 view = pya.LayoutView()
@@ -30,4 +32,5 @@ while not layer.at_end():
 view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.zoom_fit()
-view.save_image(png, 1200, 560)
+width, height = (int(part) for part in size.split("x"))
+view.save_image(png, width, height)

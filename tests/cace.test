@@ -182,7 +182,7 @@ test cace-2.1 {emit -cace writes both datasheets, the testbenches, corners and p
 } -body {
     lassign [cace_run emit -cace build/sa_col4] cace_status cace_output cace_errors
     list $cace_status $cace_output $cace_errors [cace_files]
-} -result {0 {{sa_latch: sizes from build/sa_col4/sky130A/size.tcl} {sa_latch: no row holds a figure of bench latch_gm, so it is left out, as in sign-off} {sa_latch: CACE datasheet build/sa_col4/sky130A/cace/sa_latch.yaml, short form sa_latch_short.yaml, 4 testbenches}} {} {hydsa_bitcell.magic.log sa_latch.yaml sa_latch_short.yaml scripts/latch_delay.py scripts/offset.py scripts/offset_mismatch.py scripts/read_core.py spiceinit templates/cells/hydsa_bitcell.spice templates/corners/ff_cold.spice templates/corners/ff_cold_mm.spice templates/corners/ss_hot.spice templates/corners/ss_hot_mm.spice templates/corners/tt.spice templates/corners/tt_mm.spice templates/latch_delay.sch templates/offset.sch templates/offset_mismatch.sch templates/read_core.sch}}
+} -result {0 {{sa_latch: sizes from build/sa_col4/sky130A/size.tcl} {sa_latch: no row holds a figure of bench latch_gm, so it is left out, as in sign-off} {sa_latch: CACE datasheet build/sa_col4/sky130A/cace/sa_latch.yaml, short form sa_latch_short.yaml, 4 testbenches}} {} {hydsa_bitcell.magic.log sa_latch.yaml sa_latch_short.yaml scripts/latch_delay.py scripts/latch_offset.py scripts/latch_offset_mismatch.py scripts/read_core.py spiceinit templates/cells/hydsa_bitcell.spice templates/corners/ff_cold.spice templates/corners/ff_cold_mm.spice templates/corners/ss_hot.spice templates/corners/ss_hot_mm.spice templates/corners/tt.spice templates/corners/tt_mm.spice templates/latch_delay.sch templates/latch_offset.sch templates/latch_offset_mismatch.sch templates/read_core.sch}}
 
 test cace-2.2 {every file but Magic's log says that it is generated} -body {
     lsort -unique [lmap name [lsearch -all -inline -not [cace_files] *.log] {
@@ -197,7 +197,7 @@ test cace-2.3 {the limits of the rows, corners and seeds come from the limits fi
     list [cace_spec sa_latch.yaml offset_mv_3sigma] [cace_spec sa_latch.yaml offset_mv] \
         [cace_spec sa_latch.yaml sae_to_out_error_pct] [cace_spec sa_latch.yaml sae_split_mv] \
         [regexp -inline -line {^    enumerate: .*$} $cace_full] [regexp -all {seed:\n.*\n        enumerate: \[1, 2, 3,[^\]]* 30\]} $cace_full]
-} -result {{{display: 'offset (mV), 3sigma of the samples'} minimum: {value: -60} maximum: {value: 60}} {{display: 'offset_nominal (mV)'} minimum: {value: -0.2} maximum: {value: 0.2}} {{display: 'sae_to_out_hand (%)'} maximum: {value: 40}} {{display: 'sae_split (mV)'} minimum: {value: 100}} {{    enumerate: [tt, ss_hot, ff_cold]}} 1}
+} -result {{{display: 'latch_offset (mV), 3sigma of the samples'} minimum: {value: -60} maximum: {value: 60}} {{display: 'latch_offset_nominal (mV)'} minimum: {value: -0.2} maximum: {value: 0.2}} {{display: 'sae_to_out_hand (%)'} maximum: {value: 40}} {{display: 'sae_split (mV)'} minimum: {value: 100}} {{    enumerate: [tt, ss_hot, ff_cold]}} 1}
 
 test cace-2.4 {stretch rows and figures without a row are printed with the limit any} -body {
     list [cace_spec sa_latch.yaml sae_to_out_ps] [cace_spec sa_latch.yaml dl_high_ps]
@@ -207,16 +207,16 @@ test cace-2.5 {the short form runs the typical corner without Monte Carlo} -body
     set cace_short [cace_read [file join [cace_folder] sa_latch_short.yaml]]
     list [regexp -all -inline -line {^    enumerate: .*$} $cace_short] [string first mismatch $cace_short] \
         [regexp -all -inline -line {^  [a-z_]+:$} $cace_short]
-} -result {{{    enumerate: [tt]}} -1 {{  dl:} {  dlb:} {  sae:} {  pre_n:} {  dout:} {  dout_n:} {  vdd:} {  vss:} {  corner:} {  offset:} {  latch_delay:} {  read_core:}}}
+} -result {{{    enumerate: [tt]}} -1 {{  dl:} {  dlb:} {  sae:} {  pre_n:} {  dout:} {  dout_n:} {  vdd:} {  vss:} {  corner:} {  latch_offset:} {  latch_delay:} {  read_core:}}}
 
 test cace-2.6 {a changed limit reaches the datasheet, in both files} -setup {
     cace_tree
-    cace_edit signoff/sa_col4_sky130.limits.toml "min = -60\nmax = 60" "min = -55.5\nmax = 54.5"
+    cace_edit signoff/sa_col4_sky130.toml "min = -60\nmax = 60" "min = -55.5\nmax = 54.5"
     cace_edit signoff/sa_col4_sky130.toml "unit = \"%\"\nmax = 40" "unit = \"%\"\nmax = 41.25"
 } -body {
     lassign [cace_run emit -cace build/sa_col4] cace_status
     list $cace_status [cace_spec sa_latch.yaml offset_mv_3sigma] [cace_spec sa_latch.yaml split_error_pct]
-} -result {0 {{display: 'offset (mV), 3sigma of the samples'} minimum: {value: -55.5} maximum: {value: 54.5}} {{display: 'split_hand (%)'} maximum: {value: 41.25}}}
+} -result {0 {{display: 'latch_offset (mV), 3sigma of the samples'} minimum: {value: -55.5} maximum: {value: 54.5}} {{display: 'split_hand (%)'} maximum: {value: 41.25}}}
 
 test cace-2.7 {the testbench holds the deck, which xschem gives back unchanged} -setup {
     cace_tree
@@ -236,7 +236,7 @@ test cace-2.7 {the testbench holds the deck, which xschem gives back unchanged} 
 } -result {1 1 {{.include CACE{templates}/corners/CACE{corner}.spice} {.option seed=1} {.include CACE{DUT_path}}}}
 
 test cace-2.8 {the mismatch testbench takes the _mm corner and a seed} -body {
-    set cace_text [cace_read [file join [cace_folder] templates offset_mismatch.sch]]
+    set cace_text [cace_read [file join [cace_folder] templates latch_offset_mismatch.sch]]
     list [regexp -all -inline -line {^\.include CACE.*$|^\.option .*$} $cace_text] \
         [cace_read [file join [cace_folder] templates corners ss_hot_mm.spice]]
 } -result [list {{.include CACE\{templates\}/corners/CACE\{corner\}_mm.spice} {.option seed=CACE\{seed\}} {.include CACE\{DUT_path\}}} "* generated by hydsa emit -cace, corner ss_hot\n.lib $env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice ss_mm\n.temp 125\n.param vdd=1.8\n"]

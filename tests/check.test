@@ -137,7 +137,7 @@ test check-1.1 {no cace: signoff sim at the typical corner, said in the first li
     lassign [check_run check -short build/sa_col4] check_status check_output check_errors
     list $check_status [string match "hydsa check: CACE is not available (*), so the benches run through signoff sim on the extracted layouts instead" \
         [lindex $check_output 0]] [lindex $check_output end] $check_errors [check_calls]
-} -result {0 1 {hydsa check: signoff sim passes every bench} {} {{sim signoff/sa_col4_sky130.toml offset --corner tt --samples 0} {sim signoff/sa_col4_sky130.toml latch_delay --corner tt --samples 0} {sim signoff/sa_col4_sky130.toml read_core --corner tt --samples 0}}}
+} -result {0 1 {hydsa check: signoff sim passes every bench} {} {{sim signoff/sa_col4_sky130.toml latch_offset --corner tt --samples 0} {sim signoff/sa_col4_sky130.toml latch_delay --corner tt --samples 0} {sim signoff/sa_col4_sky130.toml read_core --corner tt --samples 0}}}
 
 test check-1.2 {no cace, full form: every corner of the limits file, samples as the rows ask} -setup {
     check_inputs

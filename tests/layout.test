@@ -470,4 +470,21 @@ test layout-8.6 {a size file without slice sizes: status 2, nothing written} -se
     removeDirectory layout_no_slice
 } -match glob -result {2 {{hydsa layout: */size.tcl: sets no slice sizes, run hydsa size again}} size.tcl}
 
+test layout-8.7 {the latch nodes and tail are labelled, and none of them is a port} -body {
+    set layout_script [hydsa::layout::sa_latch [hydsa::latch::sizes]]
+    list [regexp -all -line {^label (sa|sab|tail) c metal1$} $layout_script] \
+        [regexp -all -line {^findlabel (sa|sab|tail)$} $layout_script]
+} -result {3 0}
+
+test layout-9.1 {sa_col4_array.spice is the output of its generator} -setup {
+    set layout_dir [makeDirectory layout_array]
+    set layout_cells [file join [file dirname [file normalize [info script]]] .. cells sky130A]
+    file copy [file join $layout_cells sa_col4_array_spice.tcl] $layout_dir
+} -body {
+    exec [info nameofexecutable] [file join $layout_dir sa_col4_array_spice.tcl]
+    expr {[layout_read [file join $layout_dir sa_col4_array.spice]] eq [layout_read [file join $layout_cells sa_col4_array.spice]]}
+} -cleanup {
+    removeDirectory layout_array
+} -result 1
+
 cleanupTests

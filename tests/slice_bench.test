@@ -183,7 +183,7 @@ test slice-decks-1 {benches/*.sp of the slice are the output of benches/slice_de
     set slice_bench_dir [file join $slice_cases .. .. .. benches]
     exec [info nameofexecutable] [file join $slice_bench_dir slice_decks.tcl] $slice_out
     set slice_differ {}
-    foreach slice_name {sense read kickback equalise write latch_recovery} {
+    foreach slice_name {sense read kickback equalise write latch_recovery offset} {
         set slice_channel [open [file join $slice_out $slice_name.sp]]
         set slice_made [read $slice_channel]
         close $slice_channel

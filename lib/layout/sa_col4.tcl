@@ -171,10 +171,10 @@ proc hydsa::layout::sa_col4 {latch_sizes cells} {
     # above the latch's top
     foreach {name above} {
         d2_base 0.30  d2_level 0.80  d2_floor 1.49  din_level 1.98  we_level 2.38
-        d1_top 3.99  d1_level 3.73  pre_d1 2.83  dlb_level 4.18  shield_level 4.58  dl_level 4.98
-        pre_level 5.43  cp2_top 6.17  bl_level 5.96  vdd_y 6.73  cp1_base 7.18  cp1_level 7.60
-        seln_level 8.34  sel_level 8.90  cn_top 9.595  cn_level 9.385  cn_upper 9.765  vss_y 10.22
-        seam 10.695  nwell_low 2.58  nwell_high 8.53
+        d1_top 3.99  d1_level 3.73  pre_d1 2.83  shield_low 4.18  dlb_level 4.58  shield_level 4.98
+        dl_level 5.38  shield_high 5.78  pre_level 6.23  cp2_top 6.97  bl_level 6.76  vdd_y 7.53
+        cp1_base 7.98  cp1_level 8.40  seln_level 9.14  sel_level 9.70  cn_top 10.395  cn_level 10.185
+        cn_upper 10.565  vss_y 11.02  seam 11.495  nwell_low 2.58  nwell_high 9.33
     } {
         set $name [expr {$latch_top + $above}]
     }
@@ -190,6 +190,7 @@ proc hydsa::layout::sa_col4 {latch_sizes cells} {
         set dl [expr {$bl + 0.43}]
         set dlb [expr {$blb - 0.43}]
         set seln [expr {$x + 1.6}]
+        set seln_bar [expr {$x + 2.64}]
         set sel sel$column
         set sel_n sel${column}_n
 
@@ -209,7 +210,7 @@ proc hydsa::layout::sa_col4 {latch_sizes cells} {
             mcon_at $column_x $cn_upper $low $high
         }
         mcon_at [expr {$x + 1.905}] $cn_level $low $high
-        track $cn_level $seln [expr {$x + 1.905}]
+        track $cn_level $seln $seln_bar
         track $sel_level [expr {$x + 0.94}] [expr {$x + 3.3}]
 
         # pmos mux and select pfet; the select pfet's gate runs up to the
@@ -231,7 +232,7 @@ proc hydsa::layout::sa_col4 {latch_sizes cells} {
             mcon_at $column_x $cp1_level $low $high
         }
         mcon_at [expr {$x + 1.905}] $cp1_level $low $high
-        track $cp1_level $seln [expr {$x + 1.905}]
+        track $cp1_level $seln $seln_bar
         track $seln_level [expr {$x + 0.94}] [expr {$x + 3.3}]
 
         # precharge and equaliser in one diffusion, gates joined below
@@ -258,11 +259,15 @@ proc hydsa::layout::sa_col4 {latch_sizes cells} {
         if {$column == 1} {
             strap_narrow $vdd $top $vdd_y [list $vdd_y]
         } else {
-            strap_narrow $vdd $top $d1_level [list $vdd_y [list $shield_level wide] $d1_level]
+            strap_narrow $vdd $top $d1_level [list $vdd_y [list $shield_high wide] [list $shield_level wide] \
+                [list $shield_low wide] [list $d1_level wide]]
         }
         strap_narrow $dl $cn_upper $dl_level [list $cn_upper $cp1_level [list $dl_level wide]]
         strap_narrow $dlb $cn_upper $dlb_level [list $cn_upper $cp1_level [list $dlb_level wide]]
-        strap_narrow $seln $cn_level $cp1_level [list $cn_level $seln_level $cp1_level]
+        # sel_n has a strap beside each data line, so both see the same load
+        foreach strap_x [list $seln $seln_bar] {
+            strap_narrow $strap_x $cn_level $cp1_level [list $cn_level $seln_level $cp1_level]
+        }
 
         # the bitcells' vss meets the tap rail at the seam
         rect m1 [expr {$x + 0.50}] $vss_y [expr {$x + 0.73}] $seam
@@ -278,10 +283,12 @@ proc hydsa::layout::sa_col4 {latch_sizes cells} {
     track $pre_level 0.145 [expr {$width - 0.145}]
     track $dl_level [expr {$bitline_x + 0.43}] [expr {3 * $bitcell_pitch + $bitline_x + 0.43}]
     track $dlb_level [expr {$bitline_bar_x - 0.43}] [expr {3 * $bitcell_pitch + $bitline_bar_x - 0.43}]
-    # A vdd track between the data lines keeps one from coupling into the
-    # other as it falls: without it the undischarged line moved by about
-    # 25 mV more after extraction at ss_hot.
-    track $shield_level $bitcell_vdd_x [expr {3 * $bitcell_pitch + $bitcell_vdd_x}]
+    # The data lines run between vdd tracks, so one does not couple into the
+    # other as it falls (without them the undischarged line moved by about
+    # 25 mV more after extraction at ss_hot), and both see the same load.
+    foreach level [list $shield_low $shield_level $shield_high] {
+        track $level 0.145 [expr {$width - 0.145}]
+    }
     rect nwell 0 $nwell_low $width $nwell_high
 
     # write driver: two stacks mirrored about the centre, the data lines at
@@ -376,8 +383,14 @@ proc hydsa::layout::sa_col4 {latch_sizes cells} {
     # pre_n and sae reach the latch's contacts on the mirror axis through
     # metal1 run out sideways in this cell
     set pre_x_latch $pre_x
-    rect m1 [expr {$centre - 0.2}] [expr {$latch_pre_n_y - 0.115}] [expr {$pre_x_latch + 0.13}] [expr {$latch_pre_n_y + 0.115}]
+    # pre_n runs out the same length to both sides, so sa and sab see the same
+    rect m1 [expr {2 * $centre - $pre_x_latch - 0.13}] [expr {$latch_pre_n_y - 0.115}] \
+        [expr {$pre_x_latch + 0.13}] [expr {$latch_pre_n_y + 0.115}]
     strap_narrow $pre_x_latch $latch_pre_n_y $pre_level [list $latch_pre_n_y $pre_d1 $pre_level]
+    # Its mirror image over the latch is a stub of the same net, so the strap
+    # loads sa and sab alike: a few aF on one latch node move the offset by
+    # tenths of a millivolt.
+    strap_narrow [expr {2 * $centre - $pre_x_latch}] $latch_pre_n_y [expr {$latch_vdd_y + 0.5}] [list $latch_pre_n_y]
     set sae_x [expr {$centre - 1.205}]
     rect m1 [expr {$sae_x - 0.13}] [expr {$latch_sae_y - 0.115}] [expr {$centre + 0.2}] [expr {$latch_sae_y + 0.115}]
     strap_narrow $sae_x $latch_sae_y [expr {$latch_top + 0.2}] [list [list $latch_sae_y wide]]

@@ -387,7 +387,7 @@ proc hydsa::layout::sa_latch {sizes} {
         dout [expr {$centre + 5.35 + $shift}] [expr {($nl1 + $pl1) / 2.0}]] {
         tag $name metal2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
     }
-    foreach {name x y} [list sa [expr {$centre - 2.59}] $pl2 sab [expr {$centre + 2.59}] $pl2] {
+    foreach {name x y} [list sa [expr {$centre - 2.59}] $pl2 sab [expr {$centre + 2.59}] $pl2 tail $centre $nl1] {
         tag $name metal1 [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
     }
 

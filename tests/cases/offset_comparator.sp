@@ -8,6 +8,7 @@ bout_n dout_n vss v = v(vdd) * (v(dl) > v(dlb) ? 0 : 1)
 .ends
 
 xdut dl dlb sae dout dout_n vdd 0 sa_latch
+.include ../../benches/offset_latch.inc
 .include ../../benches/offset_bisect.inc
 
 .end

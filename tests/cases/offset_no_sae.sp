@@ -9,6 +9,7 @@ xlatch dl dlb vss dout dout_n vdd vss level1_latch
 .ends
 
 xdut dl dlb sae dout dout_n vdd 0 sa_latch
+.include ../../benches/offset_latch.inc
 .include ../../benches/offset_bisect.inc
 
 .end
