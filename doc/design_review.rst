@@ -35,12 +35,15 @@ Findings
      - Each latch node drives an output inverter of equal size, and both are
        placed inside the common centroid. The slice has ``dout`` and
        ``dout_n``, and row 2 times the output that rises.
-     - The own row ``offset_nominal`` of ``signoff run``: the ``offset``
-       bench with mismatch off on the extracted ``sa_latch`` must stay within
-       one 0.2 mV step of 0 at the three corners. It measured +0.1448,
-       +0.1448 and -0.0017 mV at tt, ss_hot and ff_cold in the sign-off run
-       of commit a425e65, and the schematic -0.0017 mV at each corner
-       (``doc/latch.md``).
+     - The own rows ``offset_nominal`` and ``latch_offset_nominal`` of
+       ``signoff run``: the ``offset`` bench at the selected bitlines of the
+       extracted slice and the ``latch_offset`` bench on the extracted
+       ``sa_latch``, both with mismatch off, must stay within one 0.2 mV step
+       of 0 at the three corners. In run E of ``doc/slice.md`` (commit
+       20494f2) the slice measured -0.0017 mV at each corner and the latch
+       core +0.1448, +0.1448 and -0.0017 mV at tt, ss_hot and ff_cold. The
+       first slice layout loaded ``sab`` with 0.23 fF more of ``pre_n`` and
+       gave -9.5 mV at tt, which this row caught (``doc/slice.md``).
    * - R2
      - The comparison run of the kickback bench held ``sae`` low, so the
        isolation switches stayed closed and the cell discharged the latch
@@ -55,14 +58,14 @@ Findings
        isolation switches open at the same time but the footer stays off, so
        both runs carry the same load. The hand figure keeps the overlap term
        only.
-     - Built on the schematic. The ``kickback`` bench of the slice runs each
-       data value twice, firing and with the latch's ``tail`` held at VDD, and
-       prints both figures. Row 4 measured 7.18, 13.04 and 7.07 mV at tt,
-       ss_hot and ff_cold on the schematic of ``sa_col4`` (run C of
-       ``doc/slice.md``, commit 04a88fe). The post step's arithmetic is held
-       to two capacitive dividers that ngspice simulates, with kicks known by
-       hand (``tests/slice_bench.test``). The hand overlap term is 62 to 82 %
-       short, so its row is a stretch row, and the layout is not drawn yet.
+     - Built. The ``kickback`` bench of the slice runs each data value
+       twice, firing and with the latch's ``tail`` held at VDD, and prints
+       both figures. Row 4 measured 11.49, 7.97 and 8.66 mV at tt, ss_hot and
+       ff_cold on the extracted slice in run E of ``doc/slice.md`` (commit
+       20494f2), and 7.18, 13.04 and 7.07 mV on the schematic in run C. The
+       post step's arithmetic is held to two capacitive dividers that ngspice
+       simulates, with kicks known by hand (``tests/slice_bench.test``). The
+       hand overlap term is 69 to 78 % short, so its row is a stretch row.
    * - R3
      - One 0.42/0.15 precharge pfet restores an 11 fF bitline from 0 V to
        within 0.04 mV at tt, 2.4 to 2.7 mV at ss 125 C and about 0 mV at
@@ -76,9 +79,12 @@ Findings
        fault runs on the extracted slice at all three corners, and if row 5
        still passes the entry stays in ``signoff/pending`` and in this table
        with its figures.
-     - Not built yet. The ``no_equaliser`` entry of ``signoff run`` on the
-       extracted slice, and the ``equalise`` bench without the equalisers at
-       ss 125 C.
+     - Built. The ``no_equaliser`` entry of ``signoff run`` removes the
+       column and data-line equalisers from the generator, and row 5 then
+       reads 1.5 to 21.6 mV over the corners, over 5 mV at two of them, the
+       worst at ss_hot. Without the fault the extracted slice gives 0.0375,
+       0.134 and 0.0081 mV at tt, ss_hot and ff_cold (run E of
+       ``doc/slice.md``), so the fault is caught.
    * - R4
      - The row 2 budget of 60 ps left out the ``sae`` buffer, the common-mode
        droop of both latch nodes and the output edge. The first sizes gave
@@ -94,13 +100,14 @@ Findings
        latch spends its area on width at the shortest length, the output
        inverters are larger, and row 2 is closed on the schematic before any
        layout.
-     - Built on the schematic. Every hand figure of ``hydsa size`` that has
-       a bench of the same circuit is held against it (``doc/hand_figures.md``
-       and ``doc/slice.md``). The ``sense`` bench gave 152.2, 186.0 and
-       126.8 ps for row 2 at tt, ss_hot and ff_cold, and the ``read`` bench
-       with t_sae from ``hydsa size`` gave 570.5, 604.8 and 546.4 ps for row
-       3, both on the schematic of ``sa_col4`` in run C. The layout is not
-       drawn yet.
+     - Built. Every hand figure of ``hydsa size`` that has a bench of the
+       same circuit is held against it (``doc/hand_figures.md`` and
+       ``doc/slice.md``). On the extracted slice in run E (commit 20494f2)
+       the ``sense`` bench gave 205.9, 249.5 and 173.8 ps for row 2 at tt,
+       ss_hot and ff_cold, and the ``read`` bench with t_sae from
+       ``hydsa size`` gave 629.3, 677.4 and 595.7 ps for row 3. The schematic
+       gave 152.2, 186.0 and 126.8 ps and 570.5, 604.8 and 546.4 ps in
+       run C.
    * - R5
      - A pfet isolation switch held closed turns itself off once the latch
        node falls below its threshold, and the cell keeps pulling the losing
@@ -111,9 +118,14 @@ Findings
        ``iso_closed_kickback``, applies the same patch against row 4, where a
        closed switch lets the latch pull the bitline down. The row 2 entry
        stays and is listed as a miss if it does not show.
-     - Partly built. The ``sense`` and ``kickback`` benches run at the three
-       corners on the schematic (run C). The ``iso_closed`` patches need the
-       slice's layout generator, so the patched runs are not built yet.
+     - Built. ``tests/faults/iso_closed.patch`` ties the isolation gates to
+       ``vss`` in the schematic and the layout. Against row 4
+       (``iso_closed_kickback``) the kick reads 99.5 to 139.9 mV, so that
+       fault is caught. Against row 2 the slice still reads 197.9, 240.7 and
+       166.6 ps at tt, ss_hot and ff_cold, 7 to 9 ps faster than without the
+       fault, so ``iso_closed`` does not show. Its entry is left out of the
+       configuration, and the fault stays in ``signoff/pending`` and in
+       ``tests/misses`` with these figures (``doc/slice.md``).
    * - R6
      - The CI estimate of 41 minutes held on 8 cores only. Row 1 at 90
        samples, its rerun under ``latch_half_width``, the full 16x16 pattern
@@ -154,18 +166,19 @@ Findings
        ss 125 C and fs 125 C. No pulse width had been given.
      - medium
      - The write wordline is 1 ns wide, and the write time is printed.
-     - Built on the schematic. The ``write`` bench writes both data values
-       through the mux within a 1 ns wordline and requires the cell to hold
-       after it. It gave 241.8, 490.3 and 133.5 ps at tt, ss_hot and ff_cold
-       (run C), the written 1 being the slower. Its own row holds at most
-       1000 ps and is a stretch row until the layout exists. The ``pattern``
-       bench and the fs corner of the crossing study are not built yet.
+     - Built. The ``write`` bench writes both data values through the mux
+       within a 1 ns wordline and requires the cell to hold after it. On the
+       extracted slice it gave 327.8, 618.6 and 194.4 ps at tt, ss_hot and
+       ff_cold (run E of ``doc/slice.md``, commit 20494f2), and 241.8, 490.3
+       and 133.5 ps on the schematic (run C). Its own row holds at most
+       1000 ps. The ``pattern`` bench and the fs corner of the crossing study
+       are not built yet.
 
 Second review
 -------------
 
 A second review of the architecture raised two more cases. Both are now covered
-by benches of the slice on its schematic.
+by benches of the extracted slice.
 
 .. list-table::
    :header-rows: 1
@@ -192,9 +205,10 @@ by benches of the slice on its schematic.
        0.2 mV step (``doc/latch.md``). The ``latch_recovery`` bench reads a
        value, restores for 1 ns, reads the opposite value from the next
        cell, and prints abs(``sa`` - ``sab``) at the end of the restore:
-       0.0007, 0.010 and 0.00002 mV at tt, ss_hot and ff_cold on the
-       schematic (run C), against the 5 mV of its own row. That row is a
-       stretch row until the slice's layout exists.
+       0.353, 1.485 and 0.066 mV at tt, ss_hot and ff_cold on the extracted
+       slice (run E of ``doc/slice.md``, commit 20494f2), against the 5 mV
+       of its own row, and 0.0007, 0.010 and 0.00002 mV on the schematic
+       (run C).
    * - C2
      - No row checks that the t_sae given by ``hydsa size`` leaves the latch
        its split. Hand sizing can place ``sae`` early (for example at 145 ps
@@ -219,4 +233,5 @@ by benches of the slice on its schematic.
        The ``read`` bench of the slice prints ``wl_to_data_ps`` only when the
        other output stays under 10 % and the split at the ``sae`` edge is at
        least the 100 mV of ``-split``. On the schematic of ``sa_col4`` it
-       found 371.5, 261.7 and 457.1 mV at t_sae = 430 ps (run C).
+       found 371.5, 261.7 and 457.1 mV at t_sae = 430 ps (run C), and on the
+       extracted slice the row passed at every corner in run E.

@@ -39,7 +39,7 @@ The column benches place the precharge pair, the equaliser, the mux, the data-li
 | regeneration tau, small signal | `latch_delay`, split from 10 to 30 mV after a 2 mV start | tt | 15.8 ps | 24.5 ps | 35.6 % (miss) |
 | | | ss_hot | 19.2 ps | 33.1 ps | 41.9 % (miss) |
 | | | ff_cold | 11.8 ps | 17.7 ps | 33.3 % (miss) |
-| offset, 3 sigma | `offset`, 30 samples | tt | 26.8 mV | 24.7 mV | 8.6 % |
+| offset, 3 sigma | `latch_offset` (then `offset`), 30 samples | tt | 26.8 mV | 24.7 mV | 8.6 % |
 | | | ss_hot | 27.0 mV | 24.5 mV | 10.4 % |
 | | | ff_cold | 26.7 mV | 24.7 mV | 8.2 % |
 | restore after a read, VDD sum(C dV) with the node drops of the run, worse data value | `read_core`, charge from each read's supply | tt | 87.3 fJ | 90.7 fJ | 3.8 % |

@@ -63,7 +63,7 @@ Because reflection swaps A and B, the `sa` and `sab` tracks swap sides at the ce
 
 ### Systematic offset after extraction
 
-A latch that is symmetric on paper can still have an offset after extraction, because every net that switches during the sense can kick the two latch nodes by different amounts. We measured the `offset` bench with mismatch off on the extracted cell after each change of the floorplan, at tt and at the starting sizes (`signoff sim signoff/sa_col4_sky130.toml offset --corner tt --samples 0`). The floorplans before the last line were not kept in the history, so only the last one can be run again. It is the floorplan of commit 15118c6, which the generator still draws.
+A latch that is symmetric on paper can still have an offset after extraction, because every net that switches during the sense can kick the two latch nodes by different amounts. We measured the offset bench of the latch core (then named `offset`, now `latch_offset`) with mismatch off on the extracted cell after each change of the floorplan, at tt and at the starting sizes (`signoff sim signoff/sa_col4_sky130.toml latch_offset --corner tt --samples 0` in today's names). The floorplans before the last line were not kept in the history, so only the last one can be run again. It is the floorplan of commit 15118c6, which the generator still draws.
 
 | layout | offset at tt (mV) | what was unequal |
 |---|---|---|
@@ -82,9 +82,9 @@ Note that the extraction couples a metal3 run across the buffer to the two bridg
 
 `signoff run signoff/sa_col4_sky130.toml` measures every row below on the netlist that Magic extracts from the layout, with capacitance. The schematic figures come from `signoff sim signoff/sa_col4_sky130.toml BENCH --corner C --schematic`. The offset is v(`dl`) - v(`dlb`) at which the decision flips, so a latch that needs `dl` higher to read a 1 has a positive offset.
 
-### Offset (row 1)
+### Offset
 
-The `offset` bench sets `dl` to VDD and `dlb` to VDD - dV through bench switches, opens them 0.1 ns before `sae`, fires `sae` through the cell's own buffer and bisects dV from -150.15 to +150 mV until the bracket is under 0.2 mV. The lower end lies 0.15 mV further out, so that no step lands on 0 mV, where a matched latch would not decide. The final bracket is 0.1465 mV wide.
+Row 1 is measured at the selected bitlines of the slice (`doc/slice.md`). The latch core keeps its own bench, `latch_offset`, with the rows `latch_offset` (30 samples at tt, within -60 to 60 mV) and `latch_offset_nominal` (mismatch off, within one bisection step of 0). Before commit 20494f2 this bench was `offset` and carried row 1. It sets `dl` to VDD and `dlb` to VDD - dV through bench switches with 17 fF on each, opens them 0.1 ns before `sae`, fires `sae` through the cell's own buffer and bisects dV from -150.15 to +150 mV until the bracket is under 0.2 mV. Since commit 20494f2 the switches open at 0.6 ns, `sae` fires at 0.7 ns and the decision is read 1.5 ns after it, with a largest time step of 10 ps (3 ns after `sae` and 5 ps before), which both offset benches share in `benches/offset_bisect.inc`. The lower end lies 0.15 mV further out, so that no step lands on 0 mV, where a matched latch would not decide. The final bracket is 0.1465 mV wide.
 
 | corner | mismatch off, schematic (mV) | mismatch off, layout (mV) | 30 samples, layout: mean - 3 sigma, mean + 3 sigma (mV) |
 |---|---|---|---|
@@ -92,7 +92,7 @@ The `offset` bench sets `dl` to VDD and `dlb` to VDD - dV through bench switches
 | ss_hot | -0.0017 | +0.1448 | -26.9, +25.7 |
 | ff_cold | -0.0017 | -0.0017 | -27.1, +26.0 |
 
-The layout columns come from run C of `doc/slice.md` (the sign-off run inside the `.ci/run` of commit 04a88fe), at the sizes of `hydsa size`. The schematic column comes from `signoff sim signoff/sa_col4_sky130.toml offset --corner C --schematic --samples 0` at that commit, with the junctions of the layout in the schematic. With the restore pfets at 0.52 um the layout gave -0.0017 mV at every corner. At 0.77 um it gives +0.1448 mV at tt and ss_hot, still inside one bisection step and as in run A. Row 1 holds at every corner with about 33 mV to spare. The Monte Carlo samples are drawn over the devices in netlist order, so the three new devices changed the draws as well as the circuit (run A at commit a425e65 gave -25.1 to +24.3 mV at tt). Our own row `offset_nominal` holds the extracted latch with mismatch off to within one 0.2 mV step of 0, so a one-sided load like the one in finding R1 of the design review fails the run. At the starting sizes the sign-off run of commit ac93785 gave -32.3 to +26.3 mV.
+The layout columns come from run C of `doc/slice.md` (the sign-off run inside the `.ci/run` of commit 04a88fe), at the sizes of `hydsa size`, before the bench's timing changed. In run E at commit 20494f2, with the new timing, the layout gave +0.1448, +0.1448 and -0.0017 mV with mismatch off, and -27.0 and +26.0 mV over 30 samples at tt. The schematic column comes from `signoff sim signoff/sa_col4_sky130.toml offset --corner C --schematic --samples 0` at that commit, with the junctions of the layout in the schematic. With the restore pfets at 0.52 um the layout gave -0.0017 mV at every corner. At 0.77 um it gives +0.1448 mV at tt and ss_hot, still inside one bisection step and as in run A. Row 1 holds at every corner with about 33 mV to spare. The Monte Carlo samples are drawn over the devices in netlist order, so the three new devices changed the draws as well as the circuit (run A at commit a425e65 gave -25.1 to +24.3 mV at tt). Our own row `offset_nominal` holds the extracted latch with mismatch off to within one 0.2 mV step of 0, so a one-sided load like the one in finding R1 of the design review fails the run. At the starting sizes the sign-off run of commit ac93785 gave -32.3 to +26.3 mV.
 
 ### Pelgrom check
 
@@ -104,7 +104,7 @@ The hand figure is 3 sqrt(sigma_n^2 + (g_m,p / g_m,n)^2 sigma_p^2) with sigma = 
 | Monte Carlo, layout, 30 samples (mean -3.0 mV) | 29.2 |
 | Monte Carlo, schematic, 30 samples (mean +0.1 mV) | 37.0 |
 
-The hand figure leaves out the isolation switches, the loads and any current-factor mismatch. A 3 sigma from 30 samples is uncertain by about 13 %, and the schematic and the extracted netlist draw different samples, because their devices come in a different order. The schematic run is `signoff sim signoff/sa_col4_sky130.toml offset --corner tt --schematic --samples 30`. At the sizes of `hydsa size`, which uses the kit's own coefficients (A_n = 11.5 and A_p = 7.4 mV um), the hand figure is 26.8 mV at tt against 26.5 mV from the layout's Monte Carlo in run C (24.7 mV in run A of `doc/hand_figures.md`).
+The hand figure leaves out the isolation switches, the loads and any current-factor mismatch. A 3 sigma from 30 samples is uncertain by about 13 %, and the schematic and the extracted netlist draw different samples, because their devices come in a different order. The schematic run is `signoff sim signoff/sa_col4_sky130.toml latch_offset --corner tt --schematic --samples 30` in today's names. At the sizes of `hydsa size`, which uses the kit's own coefficients (A_n = 11.5 and A_p = 7.4 mV um), the hand figure is 26.8 mV at tt against 26.5 mV from the layout's Monte Carlo in run C (24.7 mV in run A of `doc/hand_figures.md`).
 
 ### sae to output
 
