@@ -476,6 +476,34 @@ test layout-8.7 {the latch nodes and tail are labelled, and none of them is a po
         [regexp -all -line {^findlabel (sa|sab|tail)$} $layout_script]
 } -result {3 0}
 
+test layout-8.8 {a write nfet just wider than its row is refused} -body {
+    set layout_cells $layout_slice
+    dict set layout_cells write w 1.005
+    hydsa::layout::sa_col4 [hydsa::latch::sizes] $layout_cells
+} -returnCodes error -result {write: the slice has room for W = 1 um, not 1.005}
+
+test layout-8.9 {a precharge and an equaliser of unequal widths are refused, either way round} -body {
+    set layout_cells $layout_slice
+    lmap layout_pair {{0.42 0.4} {0.4 0.42}} {
+        lassign $layout_pair layout_pre layout_eq
+        dict set layout_cells precharge w $layout_pre
+        dict set layout_cells equaliser w $layout_eq
+        catch {hydsa::layout::sa_col4 [hydsa::latch::sizes] $layout_cells} layout_message
+        set layout_message
+    }
+} -result {{the precharge and equaliser share one diffusion, so they need one width, not 0.42 and 0.4} {the precharge and equaliser share one diffusion, so they need one width, not 0.4 and 0.42}}
+
+test layout-8.10 {a select inverter of another width than the mux is refused, either way round} -body {
+    lmap layout_pair {{0.42 0.5} {0.5 0.42}} {
+        set layout_cells $layout_slice
+        lassign $layout_pair layout_mux layout_select
+        dict set layout_cells mux_n w $layout_mux
+        dict set layout_cells select_n w $layout_select
+        catch {hydsa::layout::sa_col4 [hydsa::latch::sizes] $layout_cells} layout_message
+        set layout_message
+    }
+} -result {{select_n: the slice has room for W = 0.42 um, not 0.5} {mux_n: the slice has room for W = 0.42 um, not 0.5}}
+
 test layout-9.1 {sa_col4_array.spice is the output of its generator} -setup {
     set layout_dir [makeDirectory layout_array]
     set layout_cells [file join [file dirname [file normalize [info script]]] .. cells sky130A]

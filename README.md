@@ -15,7 +15,7 @@ The units also run on their own with `tclsh tests/all.tcl` from the top of the t
 
 Only a sign-off run whose last line is `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` has failing items, and every one of them is listed in `signoff/pending`.
 
-A complete `bash .ci/run` on a fresh clone, with an empty HOME and under `taskset -c 0,1`, took 10 min 4 s of wall time and 16 min 35 s of CPU at commit 427d837, against 6 min 47 s at fd8ae1f. Most of it is the 90 Monte Carlo runs of row 1 and their repeat under the planted fault. The reference steps added about a minute of CPU and the short CACE check about half a minute, and the installation of CACE into `build/cace-venv` takes about 20 s. The bitcell and the latch core are built so far, so this figure will grow with every block.
+A complete `bash .ci/run` on a fresh clone, with an empty HOME and under `taskset -c 0,1`, took 20 min 54 s of wall time and 33 min 57 s of CPU at commit df53992, against 10 min 4 s at 427d837. The sign-off run takes about 18 minutes of it. In run E of `doc/slice.md`, the same run on two cores, the rows took 664 s and the three faults 399 s, which sign-off runs one process each with a clean run of the same rows beside them. The unit tests take about 4 minutes, the short CACE check about half a minute, and the installation of CACE into `build/cace-venv` about 20 s. The pattern test on `sa_col4_array` is not built yet, so this figure will grow.
 
 ## Tools
 
