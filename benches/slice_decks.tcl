@@ -183,11 +183,16 @@ print sense0_ps sense1_ps wrong0_v wrong1_v
     deck "sa_col4 sae to output with sae at the 100 mV split, both data values" $sources $copies $control
 }
 
+# the controls of one read of column 0, as read and kickback share them
+proc decks::read_sources {} {
+    list "vpre pre_n 0 [precharge 0.9 2.0]" "vsel sel0 0 [pulse 0.9 1.95]" \
+        "vwl wl0 0 [pulse 1.0 1.95]" "vwe we 0 0"
+}
+
 # Row 3 and the energy of a read: sae at t_sae, then 1 ns of restore
 proc decks::read {} {
     variable latch
-    set sources [list "vpre pre_n 0 [precharge 0.9 2.0]" "vsel sel0 0 [pulse 0.9 1.95]" \
-        "vwl wl0 0 [pulse 1.0 1.95]" "vwe we 0 0"]
+    set sources [read_sources]
     set copies {}
     foreach value {0 1} {
         set line [expr {$value ? "blb" : "bl"}]
@@ -233,8 +238,7 @@ print wl_ps sae_ps access0_ps access1_ps wrong0_v wrong1_v split0_mv split1_mv e
 # load on the discharging bitline, and their difference is the latch's kick.
 proc decks::kickback {} {
     variable latch
-    set sources [list "vpre pre_n 0 [precharge 0.9 2.0]" "vsel sel0 0 [pulse 0.9 1.95]" \
-        "vwl wl0 0 [pulse 1.0 1.95]" "vwe we 0 0"]
+    set sources [read_sources]
     set copies {}
     foreach value {0 1} {
         set line [expr {$value ? "blb" : "bl"}]

@@ -302,8 +302,16 @@ spiceprefix=X
 proc hydsa::emit::symbol {} {
     variable pins
     variable body
+    symbol_text $hydsa::latch::ports $pins $body 45 {-10 4 0}
+}
+
+# Symbol of a cell: the ports in their order with their pins, the body box,
+# how far above it the cell's name stands, and the x and y offsets and the
+# rotation of a port's name on the top edge.
+proc hydsa::emit::symbol_text {ports pins body lift top} {
     variable stamp
-    lassign $body left top right bottom
+    lassign $body left top_y right bottom
+    lassign $top top_dx top_dy top_turn
 
     set lines {}
     lappend lines "T {$stamp} $left [expr {$bottom + 40}] 0 0 0.2 0.2 {hide=instance}"
@@ -315,24 +323,24 @@ template="name=x1"
     lappend lines {V {}} {S {}} {E {}}
 
     # body
-    lappend lines "L 4 $left $top $right $top {}" "L 4 $right $top $right $bottom {}" \
-        "L 4 $right $bottom $left $bottom {}" "L 4 $left $bottom $left $top {}"
-    lappend lines "T {@symname} $left [expr {$top - 45}] 0 0 0.3 0.3 {}"
-    lappend lines "T {@name} $right [expr {$top - 45}] 0 1 0.2 0.2 {}"
+    lappend lines "L 4 $left $top_y $right $top_y {}" "L 4 $right $top_y $right $bottom {}" \
+        "L 4 $right $bottom $left $bottom {}" "L 4 $left $bottom $left $top_y {}"
+    lappend lines "T {@symname} $left [expr {$top_y - $lift}] 0 0 0.3 0.3 {}"
+    lappend lines "T {@name} $right [expr {$top_y - $lift}] 0 1 0.2 0.2 {}"
 
     # The order of the B records is the order of @pinlist, so they follow the port list.
-    foreach port $hydsa::latch::ports {
+    foreach port $ports {
         lassign [dict get $pins $port] direction x y
         set ex [expr {max($left, min($right, $x))}]
-        set ey [expr {max($top, min($bottom, $y))}]
+        set ey [expr {max($top_y, min($bottom, $y))}]
         lappend lines "B 5 [expr {$x - 2.5}] [expr {$y - 2.5}] [expr {$x + 2.5}] [expr {$y + 2.5}] {name=$port dir=$direction}"
         lappend lines "L 7 $x $y $ex $ey {}"
         if {$ex == $left} {
             lappend lines "T {$port} [expr {$ex + 5}] [expr {$ey - 6}] 0 0 0.2 0.2 {}"
         } elseif {$ex == $right} {
             lappend lines "T {$port} [expr {$ex - 5}] [expr {$ey - 6}] 0 1 0.2 0.2 {}"
-        } elseif {$ey == $top} {
-            lappend lines "T {$port} [expr {$ex - 10}] [expr {$ey + 4}] 0 0 0.2 0.2 {}"
+        } elseif {$ey == $top_y} {
+            lappend lines "T {$port} [expr {$ex + $top_dx}] [expr {$ey + $top_dy}] $top_turn 0 0.2 0.2 {}"
         } else {
             lappend lines "T {$port} [expr {$ex - 10}] [expr {$ey - 16}] 0 0 0.2 0.2 {}"
         }
@@ -370,12 +378,12 @@ proc hydsa::emit::netlist {folder rcfile {cell ""}} {
     }
 }
 
-# A netlist that fails the check is deleted, because a later step must not
-# take it for a good one.
-proc hydsa::emit::check_netlist {file fingers kit} {
-    variable kits
+# A netlist that fails its check is deleted, because a later step must not
+# take it for a good one. The check is a script run in the caller's frame that
+# gives back the problem, or "" for none.
+proc hydsa::emit::check_or_delete {file check} {
     try {
-        set problem [netlist_problem $file $fingers [dict get $kits $kit]]
+        set problem [uplevel 1 $check]
     } on error message {
         set problem [lindex [split $message \n] 0]
     }
@@ -383,6 +391,11 @@ proc hydsa::emit::check_netlist {file fingers kit} {
         file delete $file
         fail emit "$file: $problem"
     }
+}
+
+proc hydsa::emit::check_netlist {file fingers kit} {
+    variable kits
+    check_or_delete $file {netlist_problem $file $fingers [dict get $kits $kit]}
 }
 
 proc hydsa::emit::netlist_problem {file fingers devices} {
@@ -656,61 +669,17 @@ spiceprefix=X
     return [join $lines \n]\n
 }
 
-# symbol: bitlines on top, controls on the left, outputs on the right, supplies below
+# symbol: bitlines on top, controls on the left, outputs on the right, supplies
+# below. The bitline names stand upright, since the pairs are 30 apart.
 proc hydsa::emit::slice_symbol {} {
     variable slice_pins
     variable slice_body
-    variable stamp
-    lassign $slice_body left top right bottom
-
-    set lines {}
-    lappend lines "T {$stamp} $left [expr {$bottom + 40}] 0 0 0.2 0.2 {hide=instance}"
-    lappend lines {v {xschem version=3.4.5 file_version=1.2}} {G {}}
-    lappend lines {K {type=subcircuit
-format="@name @pinlist @symname"
-template="name=x1"
-}}
-    lappend lines {V {}} {S {}} {E {}}
-
-    # body
-    lappend lines "L 4 $left $top $right $top {}" "L 4 $right $top $right $bottom {}" \
-        "L 4 $right $bottom $left $bottom {}" "L 4 $left $bottom $left $top {}"
-    lappend lines "T {@symname} $left [expr {$top - 75}] 0 0 0.3 0.3 {}"
-    lappend lines "T {@name} $right [expr {$top - 75}] 0 1 0.2 0.2 {}"
-
-    # The B records follow the port list, because their order is the order of @pinlist.
-    foreach port $hydsa::slice::ports {
-        lassign [dict get $slice_pins $port] direction x y
-        set ex [expr {max($left, min($right, $x))}]
-        set ey [expr {max($top, min($bottom, $y))}]
-        lappend lines "B 5 [expr {$x - 2.5}] [expr {$y - 2.5}] [expr {$x + 2.5}] [expr {$y + 2.5}] {name=$port dir=$direction}"
-        lappend lines "L 7 $x $y $ex $ey {}"
-        if {$ex == $left} {
-            lappend lines "T {$port} [expr {$ex + 5}] [expr {$ey - 6}] 0 0 0.2 0.2 {}"
-        } elseif {$ex == $right} {
-            lappend lines "T {$port} [expr {$ex - 5}] [expr {$ey - 6}] 0 1 0.2 0.2 {}"
-        } elseif {$ey == $top} {
-            # bitline names stand upright, since the pairs are 30 apart
-            lappend lines "T {$port} [expr {$ex + 6}] [expr {$ey + 5}] 1 0 0.2 0.2 {}"
-        } else {
-            lappend lines "T {$port} [expr {$ex - 10}] [expr {$ey - 16}] 0 0 0.2 0.2 {}"
-        }
-    }
-    return [join $lines \n]\n
+    symbol_text $hydsa::slice::ports $slice_pins $slice_body 75 {6 5 1}
 }
 
-# A netlist that fails the check is deleted, so no later step takes it for a good one.
 proc hydsa::emit::slice_check {file fingers kit latch_nets latch_file} {
     variable kits
-    try {
-        set problem [slice_problem $file $fingers [dict get $kits $kit] $latch_nets $latch_file]
-    } on error message {
-        set problem [lindex [split $message \n] 0]
-    }
-    if {$problem ne ""} {
-        file delete $file
-        fail emit "$file: $problem"
-    }
+    check_or_delete $file {slice_problem $file $fingers [dict get $kits $kit] $latch_nets $latch_file}
 }
 
 # subcircuits of a netlist: name to its .subckt words and its element lines

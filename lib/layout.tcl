@@ -480,6 +480,91 @@ proc hydsa::layout::bridge {x1 x2 y} {
     rect m3 [expr {min($x1, $x2) - 0.165}] [expr {$y - 0.165}] [expr {max($x1, $x2) + 0.165}] [expr {$y + 0.165}]
 }
 
+# via1 with metal1 and metal2 pads 0.26 wide, for straps on a 0.43 um pitch;
+# a wide one has its metal1 pad grown sideways instead, where a track runs
+# close above or below
+proc hydsa::layout::via_narrow {x y {shape narrow}} {
+    if {$shape eq "wide"} {
+        rect m1 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
+    } else {
+        rect m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    }
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    rect m2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+}
+
+# vertical metal2 strap 0.26 wide with via1 on the given levels, each y or {y wide}
+proc hydsa::layout::strap_narrow {x y1 y2 vias} {
+    rect m2 [expr {$x - 0.13}] [expr {min($y1, $y2) - 0.16}] [expr {$x + 0.13}] [expr {max($y1, $y2) + 0.16}]
+    foreach via $vias {
+        via_narrow $x {*}$via
+    }
+}
+
+# mcon on an li column at x, with the column grown to reach y
+proc hydsa::layout::mcon_at {x y {low ""} {high ""}} {
+    if {$low eq ""} { set low $y }
+    if {$high eq ""} { set high $y }
+    rect li [expr {$x - 0.085}] [expr {min($low, $y - 0.085)}] [expr {$x + 0.085}] [expr {max($high, $y + 0.085)}]
+    rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+}
+
+# metal1 track 0.23 high from x1 to x2, padded past mcons at its ends
+proc hydsa::layout::track {y x1 x2} {
+    rect m1 [expr {min($x1, $x2) - 0.145}] [expr {$y - 0.115}] [expr {max($x1, $x2) + 0.145}] [expr {$y + 0.115}]
+}
+
+# gate contacts of an island to the li and mcon at level y, for the nets given
+proc hydsa::layout::gate_taps {island levels} {
+    foreach pc [dict get $island pcs] {
+        lassign $pc x net low high kind
+        rect li [expr {$x - 0.165}] $low [expr {$x + 0.165}] $high
+        if {[dict exists $levels $net]} {
+            mcon_at $x [dict get $levels $net] $low $high
+        }
+    }
+}
+
+# li over the contacts of every column of an island
+proc hydsa::layout::li_columns {island} {
+    lassign [dict get $island li] low high
+    foreach x [dict get $island columns] {
+        rect li [expr {$x - 0.085}] $low [expr {$x + 0.085}] $high
+    }
+}
+
+# li from every column of net in an island to the rail at y
+proc hydsa::layout::to_rail {island net y} {
+    lassign [dict get $island li] low high
+    foreach x [dict get $island columns] name [dict get $island nets] {
+        if {$name eq $net} {
+            rect li [expr {$x - 0.085}] [expr {min($low, $y - 0.085)}] [expr {$x + 0.085}] [expr {max($high, $y + 0.085)}]
+        }
+    }
+}
+
+# tap strip of type psd or nsd from x1 to x2 centred on y, with its li and metal1 rail
+proc hydsa::layout::tap_rail {type x1 x2 y} {
+    set contact [dict get {psd psc nsd nsc} $type]
+    rect $type [expr {$x1 + 0.2}] [expr {$y - 0.175}] [expr {$x2 - 0.2}] [expr {$y + 0.175}]
+    rect li $x1 [expr {$y - 0.085}] $x2 [expr {$y + 0.085}]
+    rect m1 $x1 [expr {$y - 0.115}] $x2 [expr {$y + 0.115}]
+    for {set x [expr {$x1 + 0.35}]} {$x + 0.52 <= $x2} {set x [expr {$x + 0.51}]} {
+        rect $contact $x [expr {$y - 0.085}] [expr {$x + 0.17}] [expr {$y + 0.085}]
+        rect mcon $x [expr {$y - 0.085}] [expr {$x + 0.17}] [expr {$y + 0.085}]
+    }
+}
+
+# a joined poly bar under or over the gates of a band, contacted at x
+proc hydsa::layout::gate_bar {island x} {
+    lassign [dict get $island pad] pad_low pad_high
+    lassign [dict get $island cut] cut_low cut_high
+    set gates [dict get $island gates]
+    rect poly [expr {[lindex $gates 0] - 0.075}] $pad_low [expr {[lindex $gates end] + 0.075}] $pad_high
+    rect pc [expr {$x - 0.085}] $cut_low [expr {$x + 0.085}] $cut_high
+    rect li [expr {$x - 0.165}] $cut_low [expr {$x + 0.165}] $cut_high
+}
+
 # A row of fingers becomes one island while the width stays the same, and a
 # new island starts 0.27 um on where it changes (a narrowed device).
 proc hydsa::layout::split_island {side x0 base nets fingers gates {pc_floor ""}} {

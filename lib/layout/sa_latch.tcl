@@ -276,12 +276,8 @@ proc hydsa::layout::sa_latch {sizes} {
     set band [island p [expr {$centre - [island_width 3] / 2.0}] $rst_top {vdd sa sab vdd} \
         [lrepeat 3 [list $w_MRSTL joined]] {pre_n pre_n pre_n}]
     route_columns $band [list [list sa $rst_level -$far $centre] [list sab $rst_level $centre $far]] $rails_p
-    lassign [dict get $band pad] pad_low pad_high
+    gate_bar $band $centre
     lassign [dict get $band cut] cut_low cut_high
-    set band_gates [dict get $band gates]
-    rect poly [expr {[lindex $band_gates 0] - 0.075}] $pad_low [expr {[lindex $band_gates end] + 0.075}] $pad_high
-    rect pc [expr {$centre - 0.085}] $cut_low [expr {$centre + 0.085}] $cut_high
-    rect li [expr {$centre - 0.165}] $cut_low [expr {$centre + 0.165}] $cut_high
     tap_column $centre $cut_low $cut_high $rst_pc
     segment pre_n $rst_pc $centre $centre 0.145
 
