@@ -72,7 +72,11 @@ proc hydsa::check::cace {program datasheet folder short} {
 
     # CACE extracts the latch core with capacitance, as sign-off does. At most
     # two ngspice runs go at once, each with one thread from the spiceinit.
-    set command [list $program [file normalize $datasheet] --source pex --jobs 2 --parallel-parameters 2 \
+    # Parameters run one after the other: CACE 2.13.0 loads every user script
+    # as the same module, so two post scripts at once can run with each
+    # other's globals. That failed one script and left CACE spinning in a CI
+    # run at commit 6180301.
+    set command [list $program [file normalize $datasheet] --source pex --jobs 2 --parallel-parameters 1 \
         --no-plot --no-progress-bar --run-path $runs]
     set status [run $command $log]
 

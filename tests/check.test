@@ -213,7 +213,7 @@ test check-2.1 {every row passes: CACE's table and status 0} -setup {
     list $check_status [lindex $check_output 0] [llength [lsearch -all $check_output {| inside_m*}]] [lindex $check_output end] $check_errors
 } -result {0 {hydsa check: CACE 2.13.0 on build/sa_col4/sky130A/cace/sa_latch_short.yaml, typical corner without Monte Carlo} 2 {hydsa check: CACE passes all 2 rows} {}}
 
-test check-2.2 {CACE runs the datasheet in batch, two runs at a time, on the extracted latch core} -setup {
+test check-2.2 {CACE runs the datasheet in batch, two runs at a time and one parameter at a time, on the extracted latch core} -setup {
     check_inputs
     check_fake_cace
     set env(CHECK_SUMMARY) [file join $check_cases pass.md]
@@ -221,7 +221,7 @@ test check-2.2 {CACE runs the datasheet in batch, two runs at a time, on the ext
     check_run check build/sa_col4
     set check_call [lindex [check_calls] 0]
     list [file tail [lindex $check_call 0]] [lrange $check_call 1 end-2] [file tail [lindex $check_call end]]
-} -result {sa_latch.yaml {--source pex --jobs 2 --parallel-parameters 2 --no-plot --no-progress-bar} full}
+} -result {sa_latch.yaml {--source pex --jobs 2 --parallel-parameters 1 --no-plot --no-progress-bar} full}
 
 test check-2.3 {a row that CACE fails gives a non-zero status} -setup {
     check_inputs

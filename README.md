@@ -95,7 +95,7 @@ The corners and every limit are read from the configuration and the limits file 
 
 `emit -cace` refuses to run without the schematic, symbol and GDS of `sa_latch` in `DIR/sky130A/`, and without the layout and schematic netlist of each other cell. It also refuses when Magic fails or its netlist has no `.subckt` of the cell with the ports of the schematic. A refusal removes the earlier datasheet and CACE's netlists, and so does every new run, so CACE always extracts the current layout.
 
-`hydsa check DIR` runs CACE in batch with `--source pex`, with at most two simulations at a time, and prints CACE's summary table. The short form `hydsa check -short DIR` is the one that `make test` runs, in about 20 s. Only CACE's own statuses decide. The check passes with status 0 when CACE passes every row, and it stops with one line on stderr and status 2 when CACE fails a row, cannot evaluate one, exits with a status that disagrees with its table, or leaves a table that cannot be read line for line. No run is stopped after a time, since the project limits runs by count only.
+`hydsa check DIR` runs CACE in batch with `--source pex`, with at most two simulations at a time and one parameter at a time, and prints CACE's summary table. CACE 2.13.0 loads the post script of every parameter as the same Python module, so two parameters at once could run one script with the other's globals. In a CI run at commit 6180301 that failed a script and left CACE spinning, which the one-at-a-time order avoids. The short form `hydsa check -short DIR` is the one that `make test` runs, in about 20 s. Only CACE's own statuses decide. The check passes with status 0 when CACE passes every row, and it stops with one line on stderr and status 2 when CACE fails a row, cannot evaluate one, exits with a status that disagrees with its table, or leaves a table that cannot be read line for line. No run is stopped after a time, since the project limits runs by count only.
 
 When the CACE of `build/cace-venv` or of PATH is missing or does not start, `check` says so in its first line and runs the same benches through `signoff sim` at the same corners, with `--samples 0` in the short form. `signoff sim` then extracts the layouts that its configuration names, as in sign-off. For that reason `check` refuses a `DIR` whose `sa_latch.mag` differs from that one (`build/sa_col4/sky130A/sa_latch.mag`). The check fails when `signoff sim` reports a miss or a failed run on any bench.
 
