@@ -5,13 +5,21 @@ Design review
 latch-type sense amplifier and one write driver. The design review of the
 architecture found nine cases in which the slice or its checks would have
 failed. Each one is listed below with its severity, the change to the design
-(or the reason there is none) and the test or run that will cover it. Row
+(or the reason there is none) and the test or run that covers it. Row
 numbers are the specification rows in ``signoff/sa_col4_sky130.limits.toml``.
 
-The bitcell and the latch core are drawn, and the whole slice exists as a
-schematic, so the covering tests that need the slice's layout do not exist
-yet. The figures in the failing cases come from the short ngspice decks of
-the design review and not from the project's benches.
+The bitcell, the latch core and the whole slice are drawn. The layout of
+``sa_col4`` is four bitcell pitches wide, it is clean in DRC and LVS, and every
+row of the slice but those of the pattern test is measured on its extraction.
+That was first done in run E of ``doc/slice.md`` (commit 20494f2), and the
+states below quote run F, ``signoff run signoff/sa_col4_sky130.toml`` at commit
+37cd70c. In run F the five cells passed DRC, LVS and extraction, 29 of the 31
+spec items passed, and three of the four faults were caught. The two open spec
+items are the rows of the pattern test, which is not built, and the fault that
+was not caught is ``iso_closed`` (R5), so the run ended ``SIGNOFF OPEN``. The
+SG13G2 configuration does not exist yet. The figures in the failing cases come
+from the short ngspice decks of the design review and not from the project's
+benches.
 
 Findings
 --------
@@ -35,15 +43,17 @@ Findings
      - Each latch node drives an output inverter of equal size, and both are
        placed inside the common centroid. The slice has ``dout`` and
        ``dout_n``, and row 2 times the output that rises.
-     - The own rows ``offset_nominal`` and ``latch_offset_nominal`` of
-       ``signoff run``: the ``offset`` bench at the selected bitlines of the
-       extracted slice and the ``latch_offset`` bench on the extracted
-       ``sa_latch``, both with mismatch off, must stay within one 0.2 mV step
-       of 0 at the three corners. In run E of ``doc/slice.md`` (commit
-       20494f2) the slice measured -0.0017 mV at each corner and the latch
-       core +0.1448, +0.1448 and -0.0017 mV at tt, ss_hot and ff_cold. The
-       first slice layout loaded ``sab`` with 0.23 fF more of ``pre_n`` and
-       gave -9.5 mV at tt, which this row caught (``doc/slice.md``).
+     - Built and met. The own rows ``offset_nominal`` and
+       ``latch_offset_nominal`` of ``signoff run`` hold the ``offset`` bench at
+       the selected bitlines of the extracted slice and the ``latch_offset``
+       bench on the extracted ``sa_latch``, both with mismatch off, within one
+       0.2 mV step of 0 at the three corners. In run F the slice measured
+       -0.0017 mV at each corner and the latch core +0.1448, +0.1448 and
+       -0.0017 mV at tt, ss_hot and ff_cold, as in run E. Row 1 itself, with
+       mismatch over 30 samples, stayed between -20.5 and +22.6 mV over the
+       three corners in run F. The first slice layout loaded ``sab`` with
+       0.23 fF more of ``pre_n`` and gave -9.5 mV at tt, which
+       ``offset_nominal`` caught (``doc/slice.md``).
    * - R2
      - The comparison run of the kickback bench held ``sae`` low, so the
        isolation switches stayed closed and the cell discharged the latch
@@ -58,14 +68,17 @@ Findings
        isolation switches open at the same time but the footer stays off, so
        both runs carry the same load. The hand figure keeps the overlap term
        only.
-     - Built. The ``kickback`` bench of the slice runs each data value
-       twice, firing and with the latch's ``tail`` held at VDD, and prints
-       both figures. Row 4 measured 11.49, 7.97 and 8.66 mV at tt, ss_hot and
-       ff_cold on the extracted slice in run E of ``doc/slice.md`` (commit
-       20494f2), and 7.18, 13.04 and 7.07 mV on the schematic in run C. The
-       post step's arithmetic is held to two capacitive dividers that ngspice
-       simulates, with kicks known by hand (``tests/slice_bench.test``). The
-       hand overlap term is 69 to 78 % short, so its row is a stretch row.
+     - Built and met. The ``kickback`` bench of the slice runs each data value
+       twice, firing and with the latch's ``tail`` held at VDD, and prints both
+       figures at every corner. On the extracted slice in run F row 4 measured
+       11.49, 7.97 and 8.66 mV at tt, ss_hot and ff_cold, the excursion of the
+       undischarged bitline being the larger part at each (at tt 11.49 mV
+       against a difference of 2.85 mV), as in run E. The schematic gave 7.18,
+       13.04 and 7.07 mV in run C. The post step's arithmetic is held to two
+       capacitive dividers that ngspice simulates, with kicks known by hand, in
+       the unit tests of ``tests/slice_bench.test``, which are not part of run
+       F. The hand overlap term is 69 to 78 % short in run F, so its row is a
+       stretch row.
    * - R3
      - One 0.42/0.15 precharge pfet restores an 11 fF bitline from 0 V to
        within 0.04 mV at tt, 2.4 to 2.7 mV at ss 125 C and about 0 mV at
@@ -79,12 +92,12 @@ Findings
        fault runs on the extracted slice at all three corners, and if row 5
        still passes the entry stays in ``signoff/pending`` and in this table
        with its figures.
-     - Built. The ``no_equaliser`` entry of ``signoff run`` removes the
-       column and data-line equalisers from the generator, and row 5 then
-       reads 1.5 to 21.6 mV over the corners, over 5 mV at two of them, the
-       worst at ss_hot. Without the fault the extracted slice gives 0.0375,
-       0.134 and 0.0081 mV at tt, ss_hot and ff_cold (run E of
-       ``doc/slice.md``), so the fault is caught.
+     - Built, and the fault is caught. The ``no_equaliser`` entry of ``signoff
+       run`` removes the column and data-line equalisers from the generator,
+       and the slice is rebuilt and extracted with it. In run F row 5 then read
+       6.76, 21.59 and 1.52 mV at tt, ss_hot and ff_cold, over 5 mV at tt and
+       ss_hot. Without the fault the extracted slice gives 0.0375, 0.134 and
+       0.0081 mV (run F, as run E).
    * - R4
      - The row 2 budget of 60 ps left out the ``sae`` buffer, the common-mode
        droop of both latch nodes and the output edge. The first sizes gave
@@ -100,14 +113,16 @@ Findings
        latch spends its area on width at the shortest length, the output
        inverters are larger, and row 2 is closed on the schematic before any
        layout.
-     - Built. Every hand figure of ``hydsa size`` that has a bench of the
-       same circuit is held against it (``doc/hand_figures.md`` and
-       ``doc/slice.md``). On the extracted slice in run E (commit 20494f2)
-       the ``sense`` bench gave 205.9, 249.5 and 173.8 ps for row 2 at tt,
-       ss_hot and ff_cold, and the ``read`` bench with t_sae from
-       ``hydsa size`` gave 629.3, 677.4 and 595.7 ps for row 3. The schematic
-       gave 152.2, 186.0 and 126.8 ps and 570.5, 604.8 and 546.4 ps in
-       run C.
+     - Built and met. Every hand figure of ``hydsa size`` that has a bench of
+       the same circuit is held against it (``doc/hand_figures.md`` and
+       ``doc/slice.md``). On the extracted slice in run F the ``sense`` bench
+       gave 205.9, 249.5 and 173.8 ps for row 2 at tt, ss_hot and ff_cold, and
+       the ``read`` bench with t_sae = 430 ps from ``hydsa size`` gave 629.3,
+       677.4 and 595.7 ps for row 3, the same as run E. The hand figures held
+       their 40 % in run F: ``sae_to_out_hand`` 11.2, 0.9 and 19.3 %,
+       ``split_hand`` 1.3, 9.0 and 5.8 % and ``access_hand`` 0.9, 2.4 and 3.2
+       %. The schematic gave 152.2, 186.0 and 126.8 ps for row 2 and 570.5,
+       604.8 and 546.4 ps for row 3 in run C.
    * - R5
      - A pfet isolation switch held closed turns itself off once the latch
        node falls below its threshold, and the cell keeps pulling the losing
@@ -118,14 +133,17 @@ Findings
        ``iso_closed_kickback``, applies the same patch against row 4, where a
        closed switch lets the latch pull the bitline down. The row 2 entry
        stays and is listed as a miss if it does not show.
-     - Built. ``tests/faults/iso_closed.patch`` ties the isolation gates to
-       ``vss`` in the schematic and the layout. Against row 4
-       (``iso_closed_kickback``) the kick reads 99.5 to 139.9 mV, so that
-       fault is caught. Against row 2 the slice still reads 197.9, 240.7 and
-       166.6 ps at tt, ss_hot and ff_cold, 7 to 9 ps faster than without the
-       fault, so ``iso_closed`` does not show. Its entry is left out of the
-       configuration, and the fault stays in ``signoff/pending`` and in
-       ``tests/misses`` with these figures (``doc/slice.md``).
+     - Built, and open for row 2. ``tests/faults/iso_closed.patch`` ties the
+       isolation gates to ``vss`` in the schematic and the layout. Against row
+       4 (``iso_closed_kickback``) the kick read 131.2, 139.9 and 99.5 mV at
+       tt, ss_hot and ff_cold in run F, so that fault is caught. Against row 2
+       (``iso_closed``, whose entry is back in the configuration since commit
+       37cd70c) the slice still read 197.9, 240.7 and 166.6 ps in run F, 7 to
+       9 ps faster than without the fault, so the fault does not show and run
+       F's faults check is open. The entry stands in ``signoff/pending`` with
+       the figures of run E, which run F repeated to 0.1 ps. Run F's report
+       gives the nominal figures under ``spec`` and the patched ones under
+       ``faults``.
    * - R6
      - The CI estimate of 41 minutes held on 8 cores only. Row 1 at 90
        samples, its rerun under ``latch_half_width``, the full 16x16 pattern
@@ -137,9 +155,12 @@ Findings
        its four 16-row columns, and ``hydsa check`` runs its short form
        without Monte Carlo. The full 16x16 pattern runs at review and for the
        release. The estimate is now about 47 CPU minutes.
-     - Measured. A complete ``bash .ci/run`` on a fresh clone, timed under
-       ``taskset -c 0,1``, with its figure in the README. The slice's layout
-       and the pattern are not built yet, so the figure grows with them.
+     - Open. The README names one complete ``bash .ci/run`` on a fresh clone
+       under ``taskset -c 0,1`` with an empty HOME, and its commit and wall
+       time are still to be filled in. Run F was not held to two cores, so it
+       gives only the split of the sign-off (178 s for the rows and 236 s for
+       the four faults, from its report). The pattern test and the SG13G2
+       configuration are not built yet, so the figure grows with them.
    * - R7
      - The SG13G2 layout belongs to a later step, so every SG13G2 row stays
        open in ``signoff/pending``, and no release can be cut while the list
@@ -147,8 +168,10 @@ Findings
      - medium
      - The first release tag waits for the SG13G2 layout (step 10 of the
        order of work). No row is eased.
-     - Not built yet. ``signoff run signoff/sa_col4_sg13g2.toml --release``,
-       which must end open until the SG13G2 layout is extracted.
+     - Not built yet. ``signoff run signoff/sa_col4_sg13g2.toml --release``
+       must end open until the SG13G2 layout is extracted. ``signoff/`` holds
+       the SG13G2 limits and its pending rows but no configuration yet, so that
+       run cannot be made, and run F covers SKY130 only.
    * - R8
      - A latch width given as "2.0/0.40, four fingers" can be read as total
        or per finger. The two readings differ four times in area, which gives
@@ -156,23 +179,27 @@ Findings
      - medium
      - Every width in the device table is written as fingers x W per finger
        (8 x 1.0/0.15 for each latch nfet on SKY130).
-     - Built for the latch core. The sizes of ``sa_latch`` are fingers x W
-       per finger, one instance per finger, ``hydsa size`` prints fingers and
-       W for every device, and LVS with sizes holds the layout to the
-       netlist.
+     - Built for the latch core and the slice. The sizes of ``sa_latch`` are
+       fingers x W per finger, one instance per finger, and the column and
+       data-line devices of the slice are single fingers. ``hydsa size`` prints
+       fingers and W for every latch device and W/L for every device of the
+       slice (the printout kept for run F). LVS with sizes holds each layout to
+       its netlist, and in run F it matched 44 devices of ``sa_latch``, 89 of
+       ``sa_col4`` and 473 of ``sa_col4_array``.
    * - R9
      - A write through the mux and the write driver needs about 450 ps of
        wordline at ss 125 C, and a 470 ps pulse lets the cell fall back at
        ss 125 C and fs 125 C. No pulse width had been given.
      - medium
      - The write wordline is 1 ns wide, and the write time is printed.
-     - Built. The ``write`` bench writes both data values through the mux
-       within a 1 ns wordline and requires the cell to hold after it. On the
-       extracted slice it gave 327.8, 618.6 and 194.4 ps at tt, ss_hot and
-       ff_cold (run E of ``doc/slice.md``, commit 20494f2), and 241.8, 490.3
-       and 133.5 ps on the schematic (run C). Its own row holds at most
-       1000 ps. The ``pattern`` bench and the fs corner of the crossing study
-       are not built yet.
+     - Not covered as planned. The ``pattern`` bench that the finding names is
+       not built, so its rows ``pattern_errors`` and ``pattern_bits`` are open
+       in run F, and the fs corner of the crossing study has not been run. What
+       exists is the ``write`` bench, which writes both data values through the
+       mux within a 1 ns wordline and requires the cell to hold after it. On
+       the extracted slice it gave 327.8, 618.6 and 194.4 ps at tt, ss_hot and
+       ff_cold in run F (as in run E), and 241.8, 490.3 and 133.5 ps on the
+       schematic in run C. Its own row holds at most 1000 ps.
 
 Second review
 -------------
@@ -206,8 +233,8 @@ by benches of the extracted slice.
        value, restores for 1 ns, reads the opposite value from the next
        cell, and prints abs(``sa`` - ``sab``) at the end of the restore:
        0.353, 1.485 and 0.066 mV at tt, ss_hot and ff_cold on the extracted
-       slice (run E of ``doc/slice.md``, commit 20494f2), against the 5 mV
-       of its own row, and 0.0007, 0.010 and 0.00002 mV on the schematic
+       slice in run F (as in run E of ``doc/slice.md``), against the 5 mV of
+       its own row, and 0.0007, 0.010 and 0.00002 mV on the schematic
        (run C).
    * - C2
      - No row checks that the t_sae given by ``hydsa size`` leaves the latch
@@ -219,19 +246,20 @@ by benches of the extracted slice.
        ``sae`` edge on the extracted slice at every corner. It prints
        ``wl_to_data_ps`` only when the output is correct and the split is at
        least the ``-split`` value.
-     - Built for the latch core. The own row ``sae_split`` of
-       ``signoff run`` reads one column through the mux onto the data lines
-       and the extracted latch core, for a stored 0 and a stored 1, and needs
-       100 mV between the latch nodes at the t_sae of ``hydsa size`` for the
-       smaller of the two. The own row ``sae_margin`` needs t_sae to come at
-       least 20 % after the time at which the slower read reaches 100 mV.
-       With t_sae at 425 ps the sign-off run of commit a425e65 measured 239.9,
-       163.7 and 316.9 mV and 75.1, 36.8 and 117.2 % at tt, ss_hot and
+     - Built. The own row ``sae_split`` of ``signoff run`` reads one column
+       through the mux onto the data lines and the extracted latch core, for a
+       stored 0 and a stored 1, and needs 100 mV between the latch nodes at the
+       t_sae of ``hydsa size`` for the smaller of the two. The own row
+       ``sae_margin`` needs t_sae to come at least 20 % after the time at which
+       the slower read reaches 100 mV. With t_sae at 430 ps run F measured
+       243.8, 165.5 and 323.9 mV and 76.8, 37.8 and 119.8 % at tt, ss_hot and
        ff_cold. At the earlier t_sae of 340 ps, with the column devices given
-       the junctions that the layout draws, the split at ss_hot was only
-       116 mV and the margin 9.4 %.
-       The ``read`` bench of the slice prints ``wl_to_data_ps`` only when the
-       other output stays under 10 % and the split at the ``sae`` edge is at
-       least the 100 mV of ``-split``. On the schematic of ``sa_col4`` it
-       found 371.5, 261.7 and 457.1 mV at t_sae = 430 ps (run C), and on the
-       extracted slice the row passed at every corner in run E.
+       the junctions that the layout draws, the split at ss_hot was only 116 mV
+       and the margin 9.4 %. The ``read`` bench of the slice prints
+       ``wl_to_data_ps`` only when the other output stays under 10 % and the
+       split at the ``sae`` edge is at least the 100 mV of ``-split``. On the
+       schematic of ``sa_col4`` it found 371.5, 261.7 and 457.1 mV at
+       t_sae = 430 ps (run C). On the extracted slice in run F the smaller
+       split at the ``sae`` edge was 175.0, 115.5 and 247.2 mV at tt, ss_hot
+       and ff_cold, so row 3 was printed and met at every corner, with 15.5 mV
+       above the 100 mV at ss_hot.

@@ -8,14 +8,14 @@ The method follows the exercise "Exercise 8: CAM, Part 3: RAM Sense Amplifier" (
 
 | command | what it does |
 |---|---|
-| `make` | builds the bitcell netlist with xschem and its layout with Magic, sizes the latch core and the slice with `hydsa size`, writes the schematics of `sa_latch` and `sa_col4` with `hydsa emit` and their layouts with `hydsa layout`, and places the slice under four 16-row columns of bitcells in the abutment cell `sa_col4_array`, into `build/` |
+| `make` | builds the bitcell netlist with xschem and its layout with Magic, sizes the latch core and the slice with `hydsa size`, writes the schematics of `sa_latch` and `sa_col4` with `hydsa emit` and their layouts with `hydsa layout`, and places the slice under four 16-row columns of bitcells in the abutment cell `sa_col4_array`, into `build/`. The printout of the hand figures of `hydsa size` goes to `build/sa_col4/sky130A/size.txt`, and `make` prints that path at the end |
 | `make test` | runs the tcltest units, the short CACE check of the latch core (`hydsa emit -cace` and `hydsa check -short`), then `signoff run signoff/sa_col4_sky130.toml`, and at the end prints `signoff/pending` and `tests/misses` |
 
 The units also run on their own with `tclsh tests/all.tcl` from the top of the tree. The last line gives the counts as `N passed, N failed`, and the status is non-zero when a test fails or is skipped, or when a test file does not load.
 
 Only a sign-off run whose last line is `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` has failing items, and every one of them is listed in `signoff/pending`.
 
-A complete `bash .ci/run` on a fresh clone, with an empty HOME and under `taskset -c 0,1`, took 20 min 54 s of wall time and 33 min 57 s of CPU at commit df53992, against 10 min 4 s at 427d837. The sign-off run takes about 18 minutes of it. In run E of `doc/slice.md`, the same run on two cores, the rows took 664 s and the three faults 399 s, which sign-off runs one process each with a clean run of the same rows beside them. The unit tests take about 4 minutes, the short CACE check about half a minute, and the installation of CACE into `build/cace-venv` about 20 s. The pattern test on `sa_col4_array` is not built yet, so this figure will grow.
+A complete `bash .ci/run` on a fresh clone of commit XXXXXXX, with an empty HOME and under `taskset -c 0,1`, took N min N s of wall time. How the sign-off inside it splits is taken from the report of `signoff run signoff/sa_col4_sky130.toml` at commit 37cd70c, run F. There the rows took 178 s and the four faults 236 s, since each fault rebuilds the slice in a copy of the project and runs its row at the three corners. DRC, LVS and extraction of the five cells took under 10 s together. Run F was not held to two cores (17 min 5 s of user CPU time in 6 min 55 s of wall time), so its times show the split and not the time on two cores. The pattern test on `sa_col4_array` is not built yet, so the CI time will grow.
 
 ## Tools
 
@@ -43,7 +43,7 @@ The project needs:
 | `lib/layout/` | the layout plan of each cell, `sa_latch.tcl` and `sa_col4.tcl`, on the drawing primitives of `lib/layout.tcl` |
 | `doc/` | design notes. The pictures are made by `doc/bitcell_png.py` and `doc/reference_steps_png.py`, as each note says |
 | `tests/` | the tcltest units, with inputs written here in `cases/`, files from elsewhere in `fixtures/`, planted faults in `faults/` and the failing cases in `misses` |
-| `build/` | everything that `make` and sign-off generate: `size.tcl`, the schematics, netlists and layouts of the latch core and the slice, the bitcell's netlist and layout, the abutment cell in `build/array/`, and the sign-off runs. It is never committed |
+| `build/` | everything that `make` and sign-off generate: `size.tcl` and the printout `size.txt`, the schematics, netlists and layouts of the latch core and the slice, the bitcell's netlist and layout, the abutment cell in `build/array/`, and the sign-off runs. It is never committed |
 
 Every generated text file that is committed says so in its first lines and names its generator, and each picture is named with its command in the note that shows it.
 
@@ -54,7 +54,7 @@ hydsa runs from the top of the tree, for example `./hydsa size -pdk sky130A -row
 | command | writes | state |
 |---|---|---|
 | `hydsa kit -pdk P` | `kits/P.tcl` with the device constants, from ngspice runs on the kit's models | sky130A only |
-| `hydsa size -pdk P -rows N -mux 4 -split V [-cbl auto\|C]` | `build/sa_col4/P/size.tcl` at 16 rows with `-cbl auto`, and the printed hand figures (`doc/hand_figures.md`) | sky130A only |
+| `hydsa size -pdk P -rows N -mux 4 -split V [-cbl auto\|C]` | `build/sa_col4/P/size.tcl` at 16 rows with `-cbl auto`. It prints the hand figures with their equations, and `make` keeps that printout in `build/sa_col4/sky130A/size.txt`. `doc/hand_figures.md` is the design note that holds these figures against simulation | sky130A only |
 | `hydsa emit -xschem DIR` | schematic, symbol and netlist of the latch core `sa_latch` in `DIR/sky130A/`, at the sizes of `DIR/sky130A/size.tcl`, and then the same three of the slice `sa_col4`, which places `sa_latch` by its symbol and takes the sizes of its column and data-line devices from the `slice` sizes of the same `size.tcl` | sky130A only |
 | `hydsa emit -cace DIR` | a CACE datasheet of `sa_latch` in `DIR/sky130A/cace/`, from the sign-off benches and limits, with the extracted netlists of the other cells that the benches place | sky130A only, latch core only |
 | `hydsa layout -magic DIR` | the Magic scripts of `sa_latch` and `sa_col4`, and from Magic the `.mag`, GDS and LEF of each, in `DIR/sky130A/` at the sizes of `DIR/sky130A/size.tcl`. The slice places the latch core as the cell `xlatch` | sky130A only |

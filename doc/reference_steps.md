@@ -4,7 +4,7 @@ The method of the slice comes from the exercise "Exercise 8: CAM, Part 3: RAM Se
 
 ## The bench
 
-Every circuit of the bench is a column of 16 extracted `hydsa_bitcell`s with its precharge pair, equaliser and transmission-gate mux from `benches/column.inc`, each device with the junctions that the layout draws. Cell 0 of every column holds a 0, so `bl` falls. All columns share one wordline, one `pre_n` and one `sae`, so the wordline rises at the same moment in each, and every time is taken from the wordline at 50 %. `sae` crosses 50 % at t_sae = 425 ps after it, the t_sae of `hydsa size`.
+Every circuit of the bench is a column of 16 extracted `hydsa_bitcell`s with its precharge pair, equaliser and transmission-gate mux from `benches/column.inc`, each device with the junctions that the layout draws. Cell 0 of every column holds a 0, so `bl` falls. All columns share one wordline, one `pre_n` and one `sae`, so the wordline rises at the same moment in each, and every time is taken from the wordline at 50 %. `sae` crosses 50 % at t_sae = 430 ps after it, the t_sae of `hydsa size`.
 
 | circuit | on the selected bitlines | figure |
 |---|---|---|
@@ -17,7 +17,7 @@ The exercise's latch is a plain cross-coupled pair with an enable. Ours is built
 
 ## Figures
 
-The simulated figures come from `signoff run signoff/sa_col4_sky130.toml` at commit 768c10b, on the extracted netlists, which we call run B. The hand figures are those that `hydsa size` prints at that commit (see "Hand figures" below, taken at 1a1cf03, which changed only the layout of the printout). The post step `benches/hand.tcl` prints each error, and rows of our own hold it under 40 %.
+The simulated figures come from `signoff run signoff/sa_col4_sky130.toml` at commit 37cd70c, on the extracted netlists, which we call run F. The hand figures are the printout of `hydsa size` that `make` kept for that run in `build/sa_col4/sky130A/size.txt` (see "Hand figures" below). The post step `benches/hand.tcl` prints each error from the unrounded hand figures of `size.tcl`, and rows of our own hold it under 40 %.
 
 | step | figure | corner | hand | simulated | error |
 |---|---|---|---|---|---|
@@ -27,40 +27,40 @@ The simulated figures come from `signoff run signoff/sa_col4_sky130.toml` at com
 | 2 | `t_latch_ps` | tt | 167.6 ps | 191.9 ps | 12.7 % |
 | | | ss_hot | 230.7 ps | 315.7 ps | 26.9 % |
 | | | ff_cold | 128.2 ps | 129.1 ps | 0.7 % |
-| 3 | `t_iso_ps` | tt | 451.0 ps | 454.8 ps | 0.9 % |
-| | | ss_hot | 455.7 ps | 467.1 ps | 2.4 % |
-| | | ff_cold | 447.5 ps | 446.9 ps | 0.1 % |
-| 4 | `t_noiso_ps` | tt | 451.0 ps | 453.8 ps | 0.6 % |
-| | | ss_hot | 455.7 ps | 465.8 ps | 2.2 % |
-| | | ff_cold | 447.5 ps | 446.1 ps | 0.3 % |
+| 3 | `t_iso_ps` | tt | 456.0 ps | 459.7 ps | 0.8 % |
+| | | ss_hot | 460.7 ps | 472.0 ps | 2.4 % |
+| | | ff_cold | 452.5 ps | 451.8 ps | 0.2 % |
+| 4 | `t_noiso_ps` | tt | 456.0 ps | 458.7 ps | 0.6 % |
+| | | ss_hot | 460.7 ps | 470.7 ps | 2.1 % |
+| | | ff_cold | 452.5 ps | 451.0 ps | 0.3 % |
 
-Since commit 04a88fe t_sae is 430 ps, and in run C of `doc/slice.md` the two latch steps came 5 ps later than in run B (459.7 and 458.7 ps at tt), with errors that moved by under 0.1 percentage points. The bare discharge and the bitline with the latch miss 20 % at ss_hot, where the hand read current is already 21 % above the DC run of the extracted cell (`doc/hand_figures.md`). Both are listed in `tests/misses`.
+Steps 1 and 2 are over before `sae` rises, so t_sae does not enter them. The bare discharge and the bitline with the latch miss 20 % at ss_hot, where the hand read current is already 21 % above the DC run of the extracted cell (`bitcell_read` in run F, and `doc/hand_figures.md`). Both are listed in `tests/misses`.
 
 The simplified latch stands in for the product, so its falling node is held against that of the extracted `sa_latch` in the same run. The row `iso_core` takes 100 abs(t_iso - t_core) / t_core and must stay within 20 %.
 
 | corner | `t_iso_ps` | `t_core_ps` | `iso_core_pct` |
 |---|---|---|---|
-| tt | 454.8 | 542.1 | 16.1 |
-| ss_hot | 467.1 | 576.0 | 18.9 |
-| ff_cold | 446.9 | 520.6 | 14.2 |
+| tt | 459.7 | 549.1 | 16.3 |
+| ss_hot | 472.0 | 583.5 | 19.1 |
+| ff_cold | 451.8 | 527.2 | 14.3 |
 
-The product is 74 to 109 ps later, because its isolation gates and footer see `sae` through the two-inverter buffer (70 to 88 ps by hand) and its latch nodes also carry the output inverters and 10.9 fF of wire.
+These are the figures of run F. The product is 75 to 112 ps later, because its isolation gates and footer see `sae` through the two-inverter buffer (70 to 88 ps by hand) and its latch nodes also carry the output inverters and about 13.9 fF each of extracted wiring (the sum of the capacitors on `sa` in run F's extraction of `sa_latch`). At ss_hot the row is 0.9 percentage points inside its limit.
 
 ![the four steps at tt](reference_steps.png)
 
-The picture shows the run at tt of run B. It is drawn by `doc/reference_steps_png.py` from the bench's own `wrdata` output, with `build/cace-venv/bin/python doc/reference_steps_png.py build/signoff/sa_col4_sky130/spec/steps/tt/steps.txt doc/reference_steps.png` (any Python with matplotlib will do).
+The picture shows the run at tt of run F (`build/signoff/sa_col4_sky130/spec/steps/tt/steps.txt` of that run). It is drawn by `doc/reference_steps_png.py` from the bench's own `wrdata` output, with `build/cace-venv/bin/python doc/reference_steps_png.py build/signoff/sa_col4_sky130/spec/steps/tt/steps.txt doc/reference_steps.png` (any Python with matplotlib will do).
 
 ## Answers to the exercise
 
 ### How long does a cell take to discharge the bus, and does it agree with its current?
 
-On the 5 pF bus of the exercise (`benches/bus5p.sp`, one extracted cell and no column devices), the bus reaches VDD/2 after 37.9 ns at tt. By hand, t = C (VDD/2) / I_read with the 139.7 uA that `hydsa size` solves for the pass gate in saturation over the pull-down in triode gives 32.2 ns, so the hand time is the ratio 0.85 of the simulated one. Most of the difference is in the current. The DC run of the extracted cell (`bitcell_read`) gives 124.8 uA into a bitline at VDD, 11 % below the hand figure, and as the bus falls the pass gate's current drops further with its drain voltage. At ss_hot the hand time is 21.5 % short, which is listed as a miss.
+On the 5 pF bus of the exercise (`benches/bus5p.sp`, one extracted cell and no column devices), the bus reaches VDD/2 after 37.9 ns at tt in run F. By hand, t = C (VDD/2) / I_read with the 139.7 uA that `hydsa size` solves for the pass gate in saturation over the pull-down in triode gives 32.2 ns, so the hand time is the ratio 0.85 of the simulated one. Most of the difference is in the current. The DC run of the extracted cell (`bitcell_read`, run F) gives 124.8 uA into a bitline at VDD, 11 % below the hand figure, and as the bus falls the pass gate's current drops further with its drain voltage. At ss_hot the hand time is 21.5 % short (the ratio 0.785 in run F), which is listed as a miss.
 
-On our own 16-row column the same discharge takes 126.0 ps at tt. Here the plain t = C dV / I came out 31 % short to VDD/2 and 69 % short to the 100 mV split in run A of `doc/hand_figures.md`, because the bitline does not start at VDD. As `pre_n` rises, the precharge pfet and the equaliser release half their channel charge and their overlap charge onto the floating bitline, 0.66 fC at tt, which lifts it 49 mV above VDD. The rising wordline adds the pass gate's overlap, another 14 mV. The cell's current also starts only once the wordline has passed vt + V(q), about 0.98 V, 2 ps after its 50 % point, and grows over the rest of the 50 ps edge. The hand model now carries all three terms (see "Hand figures" below). On the 5 pF bus they are lost in the noise, 0.2 mV and 15 ps against 32 ns.
+On our own 16-row column the same discharge takes 126.0 ps at tt (run F). Here the plain t = C dV / I came out 31 % short to VDD/2 and 69 % short to the 100 mV split in run A of `doc/hand_figures.md`, because the bitline does not start at VDD. As `pre_n` rises, the precharge pfet and the equaliser release half their channel charge and their overlap charge onto the floating bitline, 0.66 fC at tt, which lifts it 49 mV above VDD. The rising wordline adds the pass gate's overlap, another 14 mV. The cell's current also starts only once the wordline has passed vt + V(q), about 0.98 V, 2 ps after its 50 % point, and grows over the rest of the 50 ps edge. The hand model now carries all three terms (see "Hand figures" below). On the 5 pF bus they are lost in the noise, 0.2 mV and 15 ps against 32 ns.
 
 ### With the latch on the bitlines, how much faster is the discharge?
 
-On our column it is slower. `bl` reaches VDD/2 after 191.9 ps with the latch against 126.0 ps bare at tt, and 315.7 against 187.6 ps at ss_hot. The cell alone brings the line below VDD/2 long before the latch fires at 425 ps, so the latch only adds load: the data line, 8.5 fF by hand, and through the closed switches part of its own node. The latch can speed up only a line that is still high when `sae` fires. On the exercise's 5 pF bus the hand figures of `hydsa size -cbl 5p` give 24.4 ns with the latch against 32.2 ns bare at tt, about 25 % faster. The gain is small because the latch pulls the bus through a closed isolation pfet of 0.42 um, which passes at most 69 uA. These 5 pF figures are hand figures only, and no bench simulates them.
+On our column it is slower. `bl` reaches VDD/2 after 191.9 ps with the latch against 126.0 ps bare at tt, and 315.7 against 187.6 ps at ss_hot (run F). The cell alone brings the line below VDD/2 long before the latch fires at 430 ps, so the latch only adds load: the data line, 8.5 fF by hand, and through the closed switches part of its own node. The latch can speed up only a line that is still high when `sae` fires. On the exercise's 5 pF bus the hand figures of `hydsa size -cbl 5p` at commit 37cd70c give 24.4 ns with the latch against 32.2 ns bare at tt, about 25 % faster. The gain is small because the latch pulls the bus through a closed isolation pfet of 0.42 um, which passes at most 69 uA. These 5 pF figures are hand figures only, and no bench simulates them.
 
 ### Does the switch need an nmos or a pmos?
 
@@ -68,13 +68,13 @@ A pmos. The bitlines and data lines stay within a few hundred mV of VDD while th
 
 ### How does the speed at the latch side change when the switch is opened?
 
-The latch then moves only its own node, 20.4 fF by hand, with the 1.29 mA that the pair and footer carry at tt. The node falls from VDD to VDD/2 in 29.8 ps after `sae` at 50 % (454.8 - 425 ps), and the hand figure t_sae + footer turn-on + C_node (VDD/2) / I_stack gives 451.0 ps, within 1 %. On the 5 pF bus the bus no longer enters this figure at all.
+The latch then moves only its own node, 20.4 fF by hand, with the 1.29 mA that the pair and footer carry at tt. In run F the node falls from VDD to VDD/2 in 29.7 ps after `sae` at 50 % (459.7 - 430 ps), and the hand figure t_sae + footer turn-on + C_node (VDD/2) / I_stack gives 456.0 ps, within 1 %. On the 5 pF bus the bus no longer enters this figure at all.
 
 ### What happens when the switch is not opened, and why?
 
-On our column, nothing at the latch node. It reaches VDD/2 at 453.8 ps with the switches closed against 454.8 ps with them opened at tt, and the other corners differ by under 1.3 ps. There are two reasons. First, by t_sae the data line has already fallen to 0.36 V at tt, below the latch node, so the closed switch on the falling side lets charge leave the node rather than feed it. Second, a pfet switch with its gate at 0 V can carry at most its saturated current, 69 uA by hand, from a line that is still high, against the latch's 1.29 mA, and it cuts itself off once the node falls below |vt,p|. Where a closed switch does show is on the bitlines, in the kickback of row 4 and the restore of row 5, which the slice's own benches will measure.
+On our column, nothing at the latch node. In run F it reaches VDD/2 at 458.7 ps with the switches closed against 459.7 ps with them opened at tt, and the other corners differ by under 1.3 ps. There are two reasons. First, by t_sae the bitline has already fallen to 0.37 V at tt and the data line to 0.59 V, both far below the latch node at 1.33 V, so the closed switch on the falling side lets charge leave the node rather than feed it. These three voltages come from a copy of run F's tt deck with measures at the `sae` edge added, which gave run F's five step figures again. Second, a pfet switch with its gate at 0 V can carry at most its saturated current, 69 uA by hand, from a line that is still high, against the latch's 1.29 mA, and it cuts itself off once the node falls below |vt,p|. Where a closed switch does show is on the bitlines, in the kickback of row 4 and the restore of row 5. The `iso_closed_kickback` fault entry holds the switches closed against row 4, and in run F it read 99.5 to 139.9 mV over the corners against the 30 mV limit.
 
-The exercise expects the latch to slow down, because there a closed switch makes it discharge the whole bus. That needs a switch strong enough to carry the latch's current. With our isolation pfet the hand figures for the 5 pF bus give 8456.8 ps closed against 8456.0 ps opened, so the small pfet isolates the latch by itself. The design review saw the same in the slice: holding the isolation switches closed moved row 2 by only 16 ps at tt.
+The exercise expects the latch to slow down, because there a closed switch makes it discharge the whole bus. That needs a switch strong enough to carry the latch's current. With our isolation pfet the hand figures of `hydsa size -cbl 5p` for the 5 pF bus give 8466.8 ps closed against 8466.0 ps opened, so the small pfet isolates the latch by itself. The design review saw the same in the slice: holding the isolation switches closed moved row 2 by only 16 ps at tt.
 
 ### Equal bitlines matter more than bitlines at VDD
 
@@ -82,7 +82,7 @@ The release of `pre_n` lifts both bitlines of a pair alike, by 49 mV at tt, and 
 
 ## Hand figures
 
-`hydsa size` prints the discharge and the four steps with their equations and numbers. These are the tt lines of its printout at commit 1a1cf03, with the committed kit:
+`hydsa size` prints the discharge and the four steps with their equations and numbers. These are the tt lines of its printout for run F (`build/sa_col4/sky130A/size.txt` at commit 37cd70c), with the committed kit:
 
 ```
 Discharge from the wordline at 50 %, t = C (dV + kick) / I + edge
@@ -95,9 +95,9 @@ Discharge from the wordline at 50 %, t = C (dV + kick) / I + edge
 
 Reference steps from the wordline at 50 %, with the latch pair, footer and switches alone on the data lines (benches/steps.sp)
   t_bare  tt      = t_bl to VDD/2 = 108.0 ps
-  t_latch tt      = the line to VDD/2 by the cell = 167.6 ps, before t_sae = 425 ps, so the latch takes no part
-  t_iso   tt      = t_sae + turn-on + C_node (VDD/2) / I_stack = 425 + 11.7 + 20.38 fF x 0.90 V / 1289.7 uA = 451.0 ps
-  t_noiso tt      = t_iso = 451.0 ps, as the line is below VDD/2 at t_sae and a closed switch feeds the node nothing
+  t_latch tt      = the line to VDD/2 by the cell = 167.6 ps, before t_sae = 430 ps, so the latch takes no part
+  t_iso   tt      = t_sae + turn-on + C_node (VDD/2) / I_stack = 430 + 11.7 + 20.38 fF x 0.90 V / 1289.7 uA = 456.0 ps
+  t_noiso tt      = t_iso = 456.0 ps, as the line is below VDD/2 at t_sae and a closed switch feeds the node nothing
       turn-on is the footer's share of the 50 ps sae edge, I_switch the saturated current of a closed isolation pfet
 ```
 
