@@ -533,6 +533,7 @@ proc hydsa::cace::datasheet {spec parameters short} {
     variable stamp
     variable directions
     set lines [list "# $stamp[expr {$short ? " -short" : ""}] from [dict get $spec config] and [dict get $spec limits]"]
+    lappend lines "# runs on CACE's extraction of sky130A/$cell.gds, which hydsa layout -magic writes"
     lappend lines "name: $cell" \
         "description: [yaml "latch core of the sa_col4 sense slice, held to the sign-off rows of its benches"]" \
         "PDK: sky130A" "cace_format: 5.2" "authorship: {}"
@@ -680,7 +681,6 @@ def postprocess(results, conditions):
 # in a scratch folder of its own, and its log stays beside the datasheet. The
 # schematic netlist is read in first, so the ports keep its order.
 proc hydsa::cace::extract {name cell bench config folder} {
-    variable stamp
     global env
     set base [root]
 
@@ -770,7 +770,7 @@ proc hydsa::cace::extract {name cell bench config folder} {
     } finally {
         file delete -force $scratch
     }
-    return "* $stamp, extracted by Magic from $layout with capacitance only\n$text"
+    return "* extracted by hydsa check, by Magic from $layout with capacitance only\n$text"
 }
 
 # ports of a .subckt line as one string, or an empty string
@@ -792,13 +792,36 @@ proc hydsa::cace::python_string {text} {
     return \"[string map [list \\ \\\\ \" \\\" \n \\n] $text]\"
 }
 
-# Every file of the datasheet as a dict of relative path to text. The
-# other cells are extracted into it, so a later build cannot change them
-# under the datasheet.
-proc hydsa::cace::files {spec folder} {
+# each bench's deck, parsed, with the cells that it places by name
+proc hydsa::cace::decks {spec} {
+    set base [root]
+    set decks {}
+    dict for {bench entry} [dict get $spec benches] {
+        set parsed [deck [file join $base [dict get $entry deck]]]
+        dict set decks $bench $parsed
+
+        # Cells placed by name. hydsa check extracts them from their layouts
+        # before CACE runs, so the datasheet needs no layout.
+        set placed {}
+        dict for {name cell} [dict get $spec cells] {
+            if {[lsearch -regexp [dict get $parsed body] "^\\s*\[xX\]\\S*\\s.*\\m$name\\s*$"] >= 0} {
+                lappend placed $name
+            }
+        }
+        dict set decks $bench cells $placed
+    }
+    return $decks
+}
+
+# the text of one datasheet, as emit -cace writes it
+proc hydsa::cace::datasheet_text {spec decks short} {
+    datasheet $spec [parameters $spec $decks $short] $short
+}
+
+# Every file of the datasheet as a dict of relative path to text
+proc hydsa::cace::files {spec} {
     variable stamp
     global env
-    set base [root]
 
     if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq ""} {
         error "PDK_ROOT is not set"
@@ -809,29 +832,12 @@ proc hydsa::cace::files {spec folder} {
     }
 
     set files {}
-    set decks {}
-    dict for {bench entry} [dict get $spec benches] {
-        set parsed [deck [file join $base [dict get $entry deck]]]
-        dict set decks $bench $parsed
-
-        # cells placed by name
-        set placed {}
-        dict for {name cell} [dict get $spec cells] {
-            if {[lsearch -regexp [dict get $parsed body] "^\\s*\[xX\]\\S*\\s.*\\m$name\\s*$"] >= 0} {
-                lappend placed $name
-                if {![dict exists $files templates/cells/$name.spice]} {
-                    dict set files templates/cells/$name.spice \
-                        [extract $name $cell $bench [dict get $spec config] $folder]
-                }
-            }
-        }
-        dict set decks $bench cells $placed
-    }
+    set decks [decks $spec]
 
     foreach short {0 1} {
         set parameters [parameters $spec $decks $short]
         set name [expr {$short ? "sa_latch_short.yaml" : "sa_latch.yaml"}]
-        dict set files $name [datasheet $spec $parameters $short]
+        dict set files $name [datasheet_text $spec $decks $short]
         dict for {parameter entry} $parameters {
             set bench [dict get $entry bench]
             set parsed [dict get $decks $bench]
@@ -873,14 +879,15 @@ proc hydsa::cace::emit {dir} {
             fail emit "no $size_file, size the latch with hydsa size -pdk $kit -rows 16 -mux 4 -split 0.1,\
                 which writes build/sa_col4/$kit/size.tcl"
         }
-        hydsa::emit::expand [hydsa::emit::read_sizes $size_file] $size_file
+        try {
+            hydsa::slice::check_file $size_file
+        } on error message {
+            fail emit "$size_file: [lindex [split $message \n] 0]"
+        }
         foreach suffix {sch sym} {
             if {![file isfile [file join $sky $cell.$suffix]]} {
                 fail emit "no [file join $sky $cell.$suffix], which CACE netlists, run hydsa emit -xschem $dir first"
             }
-        }
-        if {![file isfile [file join $sky $cell.gds]]} {
-            fail emit "no [file join $sky $cell.gds], which CACE extracts, run hydsa layout -magic $dir first"
         }
         if {[file exists $folder] && ![file isdirectory $folder]} {
             fail emit "$folder is not a folder"
@@ -888,7 +895,7 @@ proc hydsa::cace::emit {dir} {
 
         set files [guard emit {
             set spec [hydsa::cace::spec]
-            hydsa::cace::files $spec $folder
+            hydsa::cace::files $spec
         }]
 
         # Files of an earlier datasheet that this one does not have go first,
@@ -913,6 +920,7 @@ proc hydsa::cace::emit {dir} {
         puts "$cell: no row holds a figure of bench $bench, so it is left out, as in sign-off"
     }
     puts "$cell: CACE datasheet [file join $folder sa_latch.yaml], short form sa_latch_short.yaml, $count testbenches"
+    puts "$cell: CACE extracts [file join $sky $cell.gds], which hydsa layout -magic $dir writes, when hydsa check $dir runs"
 }
 
 # The runs of CACE and Magic's logs stay, as they are results and not inputs.

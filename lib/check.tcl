@@ -19,12 +19,60 @@ proc hydsa::check {options} {
     if {![file isfile $datasheet]} {
         fail check "no $datasheet, write it with hydsa emit -cace $dir"
     }
+    check::layout_current $dir
 
     lassign [check::find_cace] program reason
     if {$program eq ""} {
-        return [check::signoff $dir $short $reason]
+        return [check::signoff $dir $short $reason $datasheet]
     }
+    check::cells $folder
     check::cace $program $datasheet $folder $short
+}
+
+# The layout that the datasheet names must exist and must have been drawn
+# from the size.tcl beside it. hydsa layout writes its record of that file
+# last, so a run that was stopped halfway leaves none.
+proc hydsa::check::layout_current {dir} {
+    set sky [file join $dir sky130A]
+    foreach name [list $hydsa::cace::cell.gds $hydsa::cace::cell.mag] {
+        if {![file isfile [file join $sky $name]]} {
+            fail check "no [file join $sky $name], draw the layout with hydsa layout -magic $dir"
+        }
+    }
+    set size_file [file join $sky size.tcl]
+    if {![file isfile $size_file]} {
+        fail check "no $size_file, size the slice with hydsa size and draw it again with hydsa layout -magic $dir"
+    }
+    set record [file join $sky $hydsa::layout::record]
+    if {![file isfile $record]} {
+        fail check "no $record, so the layout in $sky was not drawn to the end, draw it again with hydsa layout -magic $dir"
+    }
+    if {[guard check {contents $record}] ne [guard check {contents $size_file}]} {
+        fail check "the layout in $sky was drawn from other sizes than $size_file, draw it again with hydsa layout -magic $dir"
+    }
+}
+
+# Every cell that a testbench of the datasheet includes is extracted from the
+# layout that the configuration names, afresh on every check.
+proc hydsa::check::cells {folder} {
+    set spec [guard check {hydsa::cace::spec}]
+    set wanted {}
+    foreach template [lsort [glob -nocomplain -directory [file join $folder templates] *.sch]] {
+        set bench [regsub {_mismatch$} [file rootname [file tail $template]] ""]
+        foreach {- name} [regexp -all -inline {templates\\?\}/cells/([A-Za-z0-9_]+)\.spice} [contents $template]] {
+            if {![dict exists $wanted $name]} {
+                dict set wanted $name $bench
+            }
+        }
+    }
+    guard check {file delete -force [file join $folder templates cells]}
+    dict for {name bench} $wanted {
+        if {![dict exists $spec cells $name]} {
+            fail check "a testbench of $bench includes $name, which [dict get $spec config] does not name"
+        }
+        set text [guard check [list hydsa::cace::extract $name [dict get $spec cells $name] $bench [dict get $spec config] $folder]]
+        guard check [list hydsa::write_file [file join $folder templates cells $name.spice] $text]
+    }
 }
 
 # The CACE command and its version, or an empty command and the reason.
@@ -189,13 +237,20 @@ proc hydsa::check::verdict {rows expected status path} {
 # The same benches through signoff sim at the datasheet's corners. signoff
 # sim extracts the layout that its configuration names, so that must be the
 # one in DIR.
-proc hydsa::check::signoff {dir short reason} {
+proc hydsa::check::signoff {dir short reason datasheet} {
     puts "hydsa check: CACE is not available ($reason), so the benches run through signoff sim on the extracted layouts instead"
 
     set root [cace::root]
     set spec [guard check {hydsa::cace::spec}]
     if {[auto_execok signoff] eq ""} {
         fail check "signoff is not on PATH either"
+    }
+
+    # signoff sim reads the configuration and not the datasheet, so the
+    # datasheet must be the one that emit -cace writes from it today
+    set expected [guard check {hydsa::cace::datasheet_text $spec [hydsa::cace::decks $spec] $short}]
+    if {[guard check [list contents $datasheet]] ne $expected} {
+        fail check "$datasheet is not the datasheet that hydsa emit -cace writes from [dict get $spec config], write it again with hydsa emit -cace $dir"
     }
 
     set config [dict get $spec config]

@@ -140,7 +140,12 @@ proc hydsa::cli::kit_name {command name} {
     }
 }
 
+# Magic's and CACE's scripts take a path as one word, so a folder whose
+# path holds a space is refused before it can break an extraction.
 proc hydsa::cli::folder {command path} {
+    if {[regexp {\s} [file normalize $path]]} {
+        fail $command "the path of [file normalize $path] holds a space, which the Magic and CACE scripts cannot take, choose a folder without one"
+    }
     if {![file isdirectory $path]} {
         fail $command "$path is not a folder"
     }

@@ -90,6 +90,13 @@ proc hydsa::emit::xschem {dir kit} {
             fail emit "no $size_file, size the latch with hydsa size -pdk $kit -rows 16 -mux 4 -split 0.1,\
                 which writes build/sa_col4/$kit/size.tcl"
         }
+        # Both cells' sizes go against the layout plan before anything is
+        # written, so a size that no layout can draw never reaches xschem.
+        try {
+            hydsa::slice::check_file $size_file
+        } on error message {
+            fail emit "$size_file: [lindex [split $message \n] 0]"
+        }
         set sizes [read_sizes $size_file]
         set fingers [expand $sizes $size_file]
         set fingers [junctions $fingers $sizes $size_file]

@@ -3,6 +3,9 @@
 # Each cell has its own plan in lib/layout/.
 
 namespace eval hydsa::layout {
+    # the size.tcl that the cells in the folder were drawn from, written last
+    variable record layout_sizes.tcl
+
     variable shapes {}
     variable labels {}
     variable drawn {}
@@ -32,19 +35,23 @@ proc hydsa::layout {options} {
                 which writes build/sa_col4/sky130A/size.tcl"
         }
         try {
+            set size_text [layout::read_text $size_file]
+            set cells [lindex [slice::check_file $size_file] 1]
             set sizes [latch::sizes $size_file]
             set latch_script [layout::sa_latch $sizes]
-            set values [latch::size_file_values $size_file]
-            if {![dict exists $values slice]} {
-                error "sets no slice sizes, run hydsa size again"
-            }
-            set slice_script [layout::sa_col4 $sizes [dict get $values slice]]
+            set slice_script [layout::sa_col4 $sizes $cells]
         } on error message {
             fail layout "$size_file: [lindex [split $message \n] 0]"
         }
         puts "hydsa layout: sizes from $size_file"
+
+        # The record goes first and comes back last, so cells left by a run
+        # that was stopped halfway never pass for the new sizes.
+        set record [file join $folder $layout::record]
+        guard layout {file delete $record}
         layout::run_magic $folder $latch_script sa_latch
         layout::run_magic $folder $slice_script sa_col4 sa_latch
+        guard layout {hydsa::write_file $record $size_text}
     } on error {message options} {
         layout::clear $folder sa_latch
         layout::clear $folder sa_col4
@@ -53,9 +60,18 @@ proc hydsa::layout {options} {
 }
 
 proc hydsa::layout::clear {folder cell} {
+    variable record
     foreach suffix {mag gds lef} {
         catch {file delete [file join $folder $cell.$suffix]}
     }
+    catch {file delete [file join $folder $record]}
+}
+
+proc hydsa::layout::read_text {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
 }
 
 # Magic runs the script in a scratch folder of its own, so it draws the cell

@@ -86,13 +86,6 @@ namespace eval hydsa::size {
     # one strong standard-cell buffer at the 50 ps edge the benches use.
     variable pin_budget 5.0
 
-    # finger counts that lib/layout.tcl draws
-    variable drawn {
-        MISOL 1 MISOR 1 MNL 8 MNR 8 MPL 4 MPR 4 MFOOT 2 MBUF1N 1 MBUF1P 2
-        MBUF2N 2 MBUF2P 2 MOUTLN 1 MOUTLP 2 MOUTRN 1 MOUTRP 2
-        MRSTL 1 MRSTR 1 MRSTEQ 1
-    }
-
     # After a full read the latch nodes must come back within the 5 mV of our
     # own recovery row in the 1 ns restore, on their own precharge and
     # equaliser. The hand residual is held to a fiftieth of that, because a
@@ -133,13 +126,14 @@ proc hydsa::size {options} {
         set setup [dict create rows ${-rows} split ${-split} cbl ${-cbl} vdd [dict get $kit vdd]]
 
         set start [latch::sizes]
-        dict for {name count} $size::drawn {
-            if {[dict get $start $name fingers] != $count || [dict get $start $name l] != 0.15} {
-                fail size "the starting size of $name is [dict get $start $name], the layout draws $count fingers of L = 0.15"
-            }
+        if {[catch {slice::check_plan $start [size::slice_sizes $cells]} message]} {
+            fail size "the starting sizes are outside the layout plan: $message"
         }
         try {
             lassign [size::settle $kit $cells $setup $start] sizes steps
+            if {[catch {slice::check_plan $sizes [size::slice_sizes $cells]} message]} {
+                fail size "the sizes reached are outside the layout plan: $message"
+            }
             set result [size::evaluate $kit $cells $setup $sizes]
             set before [size::evaluate $kit $cells $setup $start]
             set text [size::report $kit $source $cells $setup $start $sizes $steps $result $before]
@@ -174,6 +168,15 @@ proc hydsa::size::cells {pdk} {
         fail size "no bitcell and latch figures for $pdk yet, only [join [dict keys $cells] {, }] can be sized"
     }
     dict get $cells $pdk
+}
+
+# the slice's own sizes, as size.tcl lists them
+proc hydsa::size::slice_sizes {cells} {
+    set result {}
+    foreach key $::hydsa::slice::size_keys {
+        dict set result $key [dict get $cells $key]
+    }
+    return $result
 }
 
 # kit constants and where they came from
@@ -490,6 +493,17 @@ proc hydsa::size::added_width {sizes group amount} {
     return $total
 }
 
+# whether every latch width lies inside the range of the layout plan
+proc hydsa::size::within_plan {sizes} {
+    dict for {name size} $sizes {
+        lassign [dict get $::hydsa::slice::plan $name] count least most
+        if {[dict get $size w] > $most + 1e-9} {
+            return 0
+        }
+    }
+    return 1
+}
+
 # the candidate with the largest gain per um of added gate width
 proc hydsa::size::best {gains} {
     worst $gains
@@ -520,6 +534,9 @@ proc hydsa::size::choose {kit cells setup start} {
         set trials {}
         foreach group [dict keys $groups] {
             set trial [grow $sizes $group $step]
+            if {![within_plan $trial]} {
+                continue
+            }
             set figures [score $kit $cells $setup $trial]
             if {[lindex $figures 2] > $pin_budget} {
                 continue

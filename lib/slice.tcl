@@ -106,3 +106,139 @@ proc hydsa::slice::fingers {cells} {
     }
     return $result
 }
+
+# Sizes that the layout plan can draw, one entry per latch device and per
+# slice size key: fingers, and the least and most width of a finger in um.
+# Every finger is drawn at L = 0.15 um. Each width was drawn alone at its
+# most and is DRC clean, and so are all of them at their most together.
+# Magic's DRC in hydsa layout still judges every other combination; the
+# range only keeps a size that no plan can draw away from xschem and Magic,
+# where a width of 1e6 um ran for minutes and then ran out of memory.
+namespace eval hydsa::slice {
+    variable length 0.15
+    variable plan {
+        MISOL     {1 0.42 1.5}
+        MISOR     {1 0.42 1.5}
+        MNL       {8 0.42 4.0}
+        MNR       {8 0.42 4.0}
+        MPL       {4 0.42 4.0}
+        MPR       {4 0.42 4.0}
+        MFOOT     {2 0.42 4.0}
+        MBUF1N    {1 0.42 4.0}
+        MBUF1P    {2 0.42 4.0}
+        MBUF2N    {2 0.42 4.0}
+        MBUF2P    {2 0.42 4.0}
+        MOUTLN    {1 0.42 4.0}
+        MOUTLP    {2 0.42 4.0}
+        MOUTRN    {1 0.42 4.0}
+        MOUTRP    {2 0.42 4.0}
+        MRSTL     {1 0.42 4.0}
+        MRSTR     {1 0.42 4.0}
+        MRSTEQ    {1 0.42 4.0}
+        precharge {1 0.42 0.42}
+        equaliser {1 0.42 0.42}
+        mux_n     {1 0.42 0.42}
+        mux_p     {1 0.42 0.84}
+        select_n  {1 0.42 0.42}
+        select_p  {1 0.42 0.84}
+        write     {1 0.42 1.0}
+        data_n    {1 0.42 0.42}
+        data_p    {1 0.42 0.84}
+    }
+
+    # devices drawn in one diffusion or one row, which need one width
+    variable shared {
+        {MRSTL MRSTR MRSTEQ} "MRSTL, MRSTR and MRSTEQ share one diffusion"
+        {precharge equaliser} "the precharge and equaliser share one diffusion"
+        {mux_n select_n} "the mux and the select inverter share their rows"
+        {mux_p select_p} "the mux and the select inverter share their rows"
+    }
+}
+
+# The latch sizes and the slice sizes of a size.tcl against the plan. The
+# first problem is raised as an error of one line.
+proc hydsa::slice::check_plan {sizes cells} {
+    check_table sizes $sizes
+    check_table slice $cells
+    check_shared [dict merge $sizes $cells]
+}
+
+# one table, sizes of sa_latch or slice of sa_col4, against its range
+proc hydsa::slice::check_table {what table} {
+    variable plan
+    variable length
+    set number {^(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?$}
+    if {$what eq "sizes"} {
+        set names [dict keys $hydsa::latch::devices]
+        set kind "device of sa_latch"
+        set missing "no size for"
+    } else {
+        set names $hydsa::slice::size_keys
+        set kind "slice size"
+        set missing "no slice size"
+    }
+
+    if {[catch {dict size $table}]} {
+        error "$what is not a dict of devices"
+    }
+    foreach name [dict keys $table] {
+        if {$name ni $names} {
+            error "$name is not a $kind"
+        }
+    }
+    foreach name $names {
+        if {![dict exists $table $name]} {
+            error "$missing $name"
+        }
+        set size [dict get $table $name]
+        if {[catch {dict size $size}] || ![dict exists $size fingers] || ![dict exists $size w] || ![dict exists $size l]} {
+            error "$name is not a dict of fingers, w and l"
+        }
+        lassign [dict get $plan $name] count least most
+        set fingers [dict get $size fingers]
+        if {![string is integer -strict $fingers] || $fingers != $count} {
+            error "$name: the layout draws [expr {$count == 1 ? "one finger" : "$count fingers"}], not $fingers"
+        }
+        set l [dict get $size l]
+        if {![regexp $number $l] || abs($l - $length) > 1e-9} {
+            error "$name: the layout draws L = $length um only, not $l"
+        }
+        set w [dict get $size w]
+        if {![regexp $number $w]} {
+            error "$name: W = $w is not a width in um"
+        }
+        if {$w < $least - 1e-9} {
+            error "$name: W = $w is below the kit's least of [format %g $least] um"
+        }
+        if {$w > $most + 1e-9} {
+            error "$name: the slice has room for W = [format %g $most] um, not $w"
+        }
+    }
+}
+
+proc hydsa::slice::check_shared {widths} {
+    variable shared
+    foreach {group reason} $shared {
+        set values [lmap name $group {dict get $widths $name w}]
+        foreach value [lrange $values 1 end] {
+            if {abs($value - [lindex $values 0]) > 1e-9} {
+                set listed [join [lrange $values 0 end-1] {, }]
+                error "$reason, so they need one width, not $listed and [lindex $values end]"
+            }
+        }
+    }
+}
+
+# The latch and slice sizes of a size.tcl, checked against the plan
+proc hydsa::slice::check_file {file} {
+    set values [hydsa::latch::size_file_values $file]
+    if {![dict exists $values sizes]} {
+        error "sets no latch sizes, run hydsa size again"
+    }
+    check_table sizes [dict get $values sizes]
+    if {![dict exists $values slice]} {
+        error "sets no slice sizes, run hydsa size again"
+    }
+    check_plan [dict get $values sizes] [dict get $values slice]
+    list [dict get $values sizes] [dict get $values slice]
+}

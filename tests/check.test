@@ -46,7 +46,18 @@ proc check_tool {name body} {
     file attributes $file -permissions 0755
 }
 
-# The datasheets and the layout that the configuration names, written afresh
+# The latch core's sizes as hydsa size writes them
+set check_lib [interp create]
+$check_lib eval [list source [file join $check_repo lib hydsa.tcl]]
+set check_sizes [$check_lib eval {
+    set cells [hydsa::size::cells sky130A]
+    set slice [dict filter $cells script {key value} {expr {$key in $hydsa::slice::size_keys}}]
+    string cat [list set sizes $hydsa::latch::start_sizes] \n [list set slice $slice] \n
+}]
+interp delete $check_lib
+
+# The datasheets, the sizes, and the layout that the configuration names
+# with the record of the sizes it was drawn from, written afresh
 proc check_inputs {} {
     global env
     set env(CHECK_MISS) ""
@@ -60,6 +71,22 @@ proc check_inputs {} {
     check_write [file join $::check_cace sa_latch.yaml] $datasheet
     check_write [file join $::check_cace sa_latch_short.yaml] $datasheet
     check_write [file join $::check_dir sky130A sa_latch.mag] "magic\ntech sky130A\n<< end >>\n"
+    check_write [file join $::check_dir sky130A sa_latch.gds] "stand-in\n"
+    foreach name {size.tcl layout_sizes.tcl} {
+        check_write [file join $::check_dir sky130A $name] $::check_sizes
+    }
+}
+
+# The datasheets that emit -cace writes in the tree, in place of the case's,
+# since signoff sim runs only on those
+proc check_emitted {} {
+    foreach suffix {sch sym} {
+        check_write [file join $::check_dir sky130A sa_latch.$suffix] "stand-in\n"
+    }
+    lassign [check_run emit -cace build/sa_col4] status output errors
+    if {$status != 0} {
+        error "emit -cace in the scratch tree: $errors"
+    }
 }
 
 # A cace that prints its version, records its arguments, and leaves the
@@ -132,6 +159,7 @@ set env(CHECK_CALLS) $check_calls
 # Without CACE, the benches go through signoff sim
 test check-1.1 {no cace: signoff sim at the typical corner, said in the first line} -setup {
     check_inputs
+    check_emitted
     check_fake_signoff
 } -body {
     lassign [check_run check -short build/sa_col4] check_status check_output check_errors
@@ -141,6 +169,7 @@ test check-1.1 {no cace: signoff sim at the typical corner, said in the first li
 
 test check-1.2 {no cace, full form: every corner of the limits file, samples as the rows ask} -setup {
     check_inputs
+    check_emitted
     check_fake_signoff
 } -body {
     lassign [check_run check build/sa_col4] check_status check_output check_errors
@@ -149,6 +178,7 @@ test check-1.2 {no cace, full form: every corner of the limits file, samples as 
 
 test check-1.3 {no cace: a miss of signoff sim fails the check} -setup {
     check_inputs
+    check_emitted
     check_fake_signoff
     set env(CHECK_MISS) latch_delay
 } -body {
@@ -158,6 +188,7 @@ test check-1.3 {no cace: a miss of signoff sim fails the check} -setup {
 
 test check-1.4 {no cace and no signoff: the check fails} -setup {
     check_inputs
+    check_emitted
 } -body {
     lassign [check_run check -short build/sa_col4] check_status check_output check_errors
     list $check_status [string match "hydsa check: CACE is not available*" [lindex $check_output 0]] $check_errors
@@ -165,10 +196,14 @@ test check-1.4 {no cace and no signoff: the check fails} -setup {
 
 test check-1.5 {no cace: a layout in DIR that signoff sim would not extract} -setup {
     check_inputs
+    check_emitted
     check_fake_signoff
     file mkdir [file join $check_tree other sky130A]
     file copy [file join $check_dir sky130A cace] [file join $check_tree other sky130A cace]
     check_write [file join $check_tree other sky130A sa_latch.mag] "magic\ntech sky130A\n<< another >>\n<< end >>\n"
+    foreach check_name {sa_latch.gds size.tcl layout_sizes.tcl} {
+        file copy [file join $check_dir sky130A $check_name] [file join $check_tree other sky130A $check_name]
+    }
 } -body {
     lassign [check_run check -short other] check_status check_output check_errors
     list $check_status $check_errors [check_calls]
@@ -178,6 +213,7 @@ test check-1.5 {no cace: a layout in DIR that signoff sim would not extract} -se
 
 test check-1.6 {a cace that does not start counts as missing} -setup {
     check_inputs
+    check_emitted
     check_fake_signoff
     check_tool cace {puts stderr "ModuleNotFoundError: No module named 'cace'"; exit 1}
 } -body {
@@ -187,21 +223,90 @@ test check-1.6 {a cace that does not start counts as missing} -setup {
 
 test check-1.7 {no cace: no layout in DIR} -setup {
     check_inputs
+    check_emitted
     check_fake_signoff
     file delete [file join $check_dir sky130A sa_latch.mag]
 } -body {
     lassign [check_run check -short build/sa_col4] check_status check_output check_errors
     list $check_status $check_errors [check_calls]
-} -result {2 {{hydsa check: no build/sa_col4/sky130A/sa_latch.mag, draw it with hydsa layout -magic build/sa_col4}} {}}
+} -result {2 {{hydsa check: no build/sa_col4/sky130A/sa_latch.mag, draw the layout with hydsa layout -magic build/sa_col4}} {}}
 
 test check-1.8 {no cace: neither form asks signoff sim for the schematic} -setup {
     check_inputs
+    check_emitted
     check_fake_signoff
 } -body {
     check_run check -short build/sa_col4
     check_run check build/sa_col4
     list [llength [check_calls]] [lsearch -all -glob [check_calls] *--schematic*]
 } -result {6 {}}
+
+# Without CACE nothing else reads the datasheet, so it must be the one that
+# emit -cace writes from the configuration
+test check-1.9 {no cace: a garbled datasheet fails in either form, and signoff sim never runs} -setup {
+    check_inputs
+    check_emitted
+    check_fake_signoff
+} -body {
+    lmap {check_form check_name} {-short sa_latch_short.yaml "" sa_latch.yaml} {
+        set check_text [check_read [file join $check_cace $check_name]]
+        check_write [file join $check_cace $check_name] [string range $check_text 0 end-40]
+        lassign [check_run check {*}$check_form build/sa_col4] check_status check_output check_errors
+        list $check_status $check_errors [llength [check_calls]]
+    }
+} -result {{2 {{hydsa check: build/sa_col4/sky130A/cace/sa_latch_short.yaml is not the datasheet that hydsa emit -cace writes from signoff/sa_col4_sky130.toml, write it again with hydsa emit -cace build/sa_col4}} 0} {2 {{hydsa check: build/sa_col4/sky130A/cace/sa_latch.yaml is not the datasheet that hydsa emit -cace writes from signoff/sa_col4_sky130.toml, write it again with hydsa emit -cace build/sa_col4}} 0}}
+
+test check-1.10 {no cace: a datasheet of an earlier limit fails} -setup {
+    check_inputs
+    check_emitted
+    check_fake_signoff
+    set check_limits [file join $check_tree signoff sa_col4_sky130.toml]
+    set check_saved_limits [check_read $check_limits]
+    check_write $check_limits [string map {"min = 100" "min = 101"} $check_saved_limits]
+} -body {
+    lassign [check_run check -short build/sa_col4] check_status check_output check_errors
+    list $check_status $check_errors [llength [check_calls]]
+} -cleanup {
+    check_write $check_limits $check_saved_limits
+} -result {2 {{hydsa check: build/sa_col4/sky130A/cace/sa_latch_short.yaml is not the datasheet that hydsa emit -cace writes from signoff/sa_col4_sky130.toml, write it again with hydsa emit -cace build/sa_col4}} 0}
+
+# The layout must be the one drawn from the sizes beside it, in both paths
+test check-3.1 {sizes changed after the layout was drawn: refused, naming layout -magic, with and without cace} -setup {
+    check_inputs
+    check_emitted
+} -body {
+    check_write [file join $check_dir sky130A size.tcl] [string map {"w 1.0 l" "w 1.05 l"} $check_sizes]
+    set check_result {}
+    foreach check_tools {{} {check_fake_cace}} {
+        foreach check_name [glob -nocomplain -directory $check_bin *] {
+            file delete $check_name
+        }
+        check_fake_signoff
+        {*}$check_tools
+        lappend check_result [check_run check -short build/sa_col4] [llength [check_calls]]
+    }
+    return $check_result
+} -result {{2 {} {{hydsa check: the layout in build/sa_col4/sky130A was drawn from other sizes than build/sa_col4/sky130A/size.tcl, draw it again with hydsa layout -magic build/sa_col4}}} 0 {2 {} {{hydsa check: the layout in build/sa_col4/sky130A was drawn from other sizes than build/sa_col4/sky130A/size.tcl, draw it again with hydsa layout -magic build/sa_col4}}} 0}
+
+test check-3.2 {a layout run stopped before its record: refused} -setup {
+    check_inputs
+    check_fake_cace
+    file delete [file join $check_dir sky130A layout_sizes.tcl]
+} -body {
+    list {*}[check_run check -short build/sa_col4] [llength [check_calls]]
+} -result {2 {} {{hydsa check: no build/sa_col4/sky130A/layout_sizes.tcl, so the layout in build/sa_col4/sky130A was not drawn to the end, draw it again with hydsa layout -magic build/sa_col4}} 0}
+
+test check-3.3 {a folder whose path holds a space: refused before anything runs} -setup {
+    check_inputs
+    check_fake_cace
+    file mkdir [file join $check_tree {with space} sky130A]
+    file copy [file join $check_dir sky130A cace] [file join $check_tree {with space} sky130A cace]
+} -body {
+    lassign [check_run check -short {with space}] check_status check_output check_errors
+    list $check_status [llength $check_errors] [string match {hydsa check: the path of */with space holds a space*} [lindex $check_errors 0]] [llength [check_calls]]
+} -cleanup {
+    file delete -force [file join $check_tree {with space}]
+} -result {2 1 1 0}
 
 # CACE's own summary decides
 test check-2.1 {every row passes: CACE's table and status 0} -setup {

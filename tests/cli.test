@@ -97,6 +97,12 @@ test cli-3.8 {emit into a missing folder} -body {
     hydsa emit -xschem out
 } -match glob -result {2 1 {hydsa emit: *out*} {} 1}
 
+test cli-3.9 {a folder whose path holds a space is refused by every command that takes one} -body {
+    lmap words {{emit -xschem {with space}} {emit -cace {with space}} {layout -magic {with space}} {check -short {with space}}} {
+        hydsa {*}$words
+    }
+} -match glob -result {{2 1 {hydsa emit: the path of */with space holds a space, *} {} 1} {2 1 {hydsa emit: the path of */with space holds a space, *} {} 1} {2 1 {hydsa layout: the path of */with space holds a space, *} {} 1} {2 1 {hydsa check: the path of */with space holds a space, *} {} 1}}
+
 # accepted, not written yet for this kit
 test cli-4.2 {kit on ihp-sg13g2} -body {
     hydsa kit -pdk ihp-sg13g2

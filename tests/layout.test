@@ -353,13 +353,17 @@ test layout-5.3 {a run over an earlier cell: status, files and Magic's technolog
     set layout_log [layout_read [file join $layout_dir sky130A sa_latch.magic.log]]
     list {*}$layout_fresh [layout_contents [file join $layout_dir sky130A]] \
         [regexp -all -inline -line {^(?:tech|drc): .*$} $layout_log]
-} -match glob -result {0 {{hydsa layout: sa_latch.mag, sa_latch.gds and sa_latch.lef in *} {hydsa layout: sa_col4.mag, sa_col4.gds and sa_col4.lef in *}} {sa_col4.gds sa_col4.lef sa_col4.mag sa_col4.magic.log sa_col4_layout.tcl sa_latch.gds sa_latch.lef sa_latch.mag sa_latch.magic.log sa_latch_layout.tcl size.tcl} {{tech: sky130A} {drc: 0 kinds}}}
+} -match glob -result {0 {{hydsa layout: sa_latch.mag, sa_latch.gds and sa_latch.lef in *} {hydsa layout: sa_col4.mag, sa_col4.gds and sa_col4.lef in *}} {layout_sizes.tcl sa_col4.gds sa_col4.lef sa_col4.mag sa_col4.magic.log sa_col4_layout.tcl sa_latch.gds sa_latch.lef sa_latch.mag sa_latch.magic.log sa_latch_layout.tcl size.tcl} {{tech: sky130A} {drc: 0 kinds}}}
 
 test layout-5.4 {the cell is drawn from nothing, not from the earlier .mag} -body {
     set layout_mag [layout_read [file join $layout_dir sky130A sa_latch.mag]]
     list [regexp {stale_label} $layout_mag] [regexp -line {^rlabel metal1 .* sae$} $layout_mag] \
         [lmap layout_suffix {mag gds lef} {expr {[file size [file join $layout_dir sky130A sa_latch.$layout_suffix]] > 1000}}]
 } -result {0 1 {1 1 1}}
+
+test layout-5.5 {the record of a finished run holds the size.tcl that it drew} -body {
+    expr {[layout_read [file join $layout_dir sky130A layout_sizes.tcl]] eq [layout_read [file join $layout_dir sky130A size.tcl]]}
+} -result 1
 removeDirectory layout_fresh
 
 # run_magic on small scripts of our own, cell layout_case
@@ -482,16 +486,24 @@ test layout-8.8 {a write nfet just wider than its row is refused} -body {
     hydsa::layout::sa_col4 [hydsa::latch::sizes] $layout_cells
 } -returnCodes error -result {write: the slice has room for W = 1 um, not 1.005}
 
-test layout-8.9 {a precharge and an equaliser of unequal widths are refused, either way round} -body {
+# The plan holds the precharge and the equaliser at 0.42 um both, so the
+# shared-diffusion check is reached only with a wider range.
+test layout-8.9 {a precharge and an equaliser of unequal widths are refused, either way round} -setup {
+    set layout_plan $hydsa::slice::plan
+    dict set hydsa::slice::plan precharge {1 0.42 0.5}
+    dict set hydsa::slice::plan equaliser {1 0.42 0.5}
+} -body {
     set layout_cells $layout_slice
-    lmap layout_pair {{0.42 0.4} {0.4 0.42}} {
+    lmap layout_pair {{0.42 0.5} {0.5 0.42}} {
         lassign $layout_pair layout_pre layout_eq
         dict set layout_cells precharge w $layout_pre
         dict set layout_cells equaliser w $layout_eq
         catch {hydsa::layout::sa_col4 [hydsa::latch::sizes] $layout_cells} layout_message
         set layout_message
     }
-} -result {{the precharge and equaliser share one diffusion, so they need one width, not 0.42 and 0.4} {the precharge and equaliser share one diffusion, so they need one width, not 0.4 and 0.42}}
+} -cleanup {
+    set hydsa::slice::plan $layout_plan
+} -result {{the precharge and equaliser share one diffusion, so they need one width, not 0.42 and 0.5} {the precharge and equaliser share one diffusion, so they need one width, not 0.5 and 0.42}}
 
 test layout-8.10 {a select inverter of another width than the mux is refused, either way round} -body {
     lmap layout_pair {{0.42 0.5} {0.5 0.42}} {

@@ -521,12 +521,23 @@ test size-file-restore {the restore pfets have the least width that holds the ta
 test size-file-drawn {finger counts and length are those the layout draws} -body {
     set size_wrong {}
     dict for {size_name size_size} $size_auto_sizes {
-        if {[dict get $size_size fingers] != [dict get $hydsa::size::drawn $size_name] || [dict get $size_size l] != 0.15
+        if {[dict get $size_size fingers] != [lindex [dict get $hydsa::slice::plan $size_name] 0] || [dict get $size_size l] != 0.15
             || [dict get $size_size w] < 0.42} {
             lappend size_wrong $size_name
         }
     }
     set size_wrong
+} -result {}
+
+test size-plan-within {a trial width just past the plan's most is not taken, one just inside is} -body {
+    lmap {size_name size_w} {MNL 4.0 MNL 4.01 MISOL 1.5 MISOL 1.51 MOUTRP 3.99 MOUTRP 4.02} {
+        set size_trial $hydsa::latch::start_sizes
+        hydsa::size::within_plan [dict set size_trial $size_name w $size_w]
+    }
+} -result {1 0 1 0 1 0}
+
+test size-plan-file {the sizes that size writes pass the plan that emit and layout hold} -body {
+    hydsa::slice::check_plan $size_auto_sizes [hydsa::size::slice_sizes [hydsa::size::cells sky130A]]
 } -result {}
 
 # Other row counts

@@ -488,7 +488,7 @@ test slice-4.2 {a missing slice size refuses, and the earlier outputs of both ce
     slice_earlier {sa_col4.sch sa_col4.sym sa_col4.spice}
 } -body {
     slice_without_size write
-} -result {2 {{hydsa emit: sa_col4: no size write for MWE}} {sa_latch.xschem.log size.tcl}}
+} -result {2 {{hydsa emit: out/sky130A/size.tcl: no slice size write}} size.tcl}
 
 test slice-4.3 {a size.tcl without slice sizes} -setup {
     file delete -force {*}[glob -nocomplain -directory $slice_folder *]
@@ -496,7 +496,7 @@ test slice-4.3 {a size.tcl without slice sizes} -setup {
 } -body {
     lassign [slice_run emit -xschem out] status output errors
     list $status $errors
-} -match glob -result {2 {{hydsa emit: *size.tcl sets no slice sizes, run hydsa size again}}}
+} -match glob -result {2 {{hydsa emit: *size.tcl: sets no slice sizes, run hydsa size again}}}
 
 interp delete $slice_lib
 set env(HOME) $slice_saved_home

@@ -25,33 +25,10 @@ proc hydsa::layout::sa_col4 {latch_sizes cells} {
     variable bitline_bar_x
     variable bitcell_vdd_x
 
+    # the column band is drawn for the sizes of the slice plan's range
+    hydsa::slice::check_plan $latch_sizes $cells
     foreach key $hydsa::slice::size_keys {
-        if {![dict exists $cells $key]} {
-            error "no slice size $key"
-        }
-        dict with cells $key {}
-        if {$fingers != 1} {
-            error "$key: the layout draws one finger, not $fingers"
-        }
-        if {abs($l - 0.15) > 1e-9} {
-            error "$key: the layout draws L = 0.15 um only, not $l"
-        }
-        set w_$key $w
-    }
-    # the column band is drawn for the sizes of the architecture's table
-    foreach {key most} {precharge 0.42 equaliser 0.42 mux_n 0.42 mux_p 0.84 select_n 0.42 select_p 0.84 data_n 0.42 data_p 0.84} {
-        if {[set w_$key] > $most + 1e-9} {
-            error "$key: the slice has room for W = $most um, not [set w_$key]"
-        }
-    }
-    if {$w_equaliser != $w_precharge} {
-        error "the precharge and equaliser share one diffusion, so they need one width, not $w_precharge and $w_equaliser"
-    }
-    if {$w_write > 1.0 + 1e-9} {
-        error "write: the slice has room for W = 1 um, not $w_write"
-    }
-    if {$w_mux_n != $w_select_n || $w_mux_p != $w_select_p} {
-        error "the mux and the select inverter share their rows, so they need one width each"
+        set w_$key [dict get $cells $key w]
     }
 
     # the latch's plan gives where the slice meets it

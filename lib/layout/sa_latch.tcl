@@ -83,14 +83,10 @@ proc hydsa::layout::sa_latch {sizes} {
             error "$name: the layout draws L = 0.15 um only, not $l"
         }
     }
-    foreach {name count} {MNL 8 MNR 8 MPL 4 MPR 4 MFOOT 2 MOUTLP 2 MOUTRP 2 MBUF1P 2 MBUF2P 2 MBUF2N 2} {
+    foreach name [dict keys $hydsa::latch::devices] {
+        set count [lindex [dict get $hydsa::slice::plan $name] 0]
         if {[set n_$name] != $count} {
-            error "$name: the layout draws $count fingers, not [set n_$name]"
-        }
-    }
-    foreach name {MISOL MISOR MBUF1N MOUTLN MOUTRN MRSTL MRSTR MRSTEQ} {
-        if {[set n_$name] != 1} {
-            error "$name: the layout draws one finger, not [set n_$name]"
+            error "$name: the layout draws [expr {$count == 1 ? "one finger" : "$count fingers"}], not [set n_$name]"
         }
     }
     if {$w_MRSTR != $w_MRSTL || $w_MRSTEQ != $w_MRSTL} {
