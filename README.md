@@ -56,8 +56,8 @@ hydsa runs from the top of the tree, for example `./hydsa size -pdk sky130A -row
 | `hydsa kit -pdk P` | `kits/P.tcl` with the device constants, from ngspice runs on the kit's models | sky130A only |
 | `hydsa size -pdk P -rows N -mux 4 -split V [-cbl auto\|C]` | `build/sa_col4/P/size.tcl` at 16 rows with `-cbl auto`. It prints the hand figures with their equations, and `make` keeps that printout in `build/sa_col4/sky130A/size.txt`. `doc/hand_figures.md` is the design note that holds these figures against simulation | sky130A only |
 | `hydsa emit -xschem DIR` | schematic, symbol and netlist of the latch core `sa_latch` in `DIR/sky130A/`, at the sizes of `DIR/sky130A/size.tcl`, and then the same three of the slice `sa_col4`, which places `sa_latch` by its symbol and takes the sizes of its column and data-line devices from the `slice` sizes of the same `size.tcl` | sky130A only |
-| `hydsa emit -cace DIR` | a CACE datasheet of `sa_latch` in `DIR/sky130A/cace/`, from the sign-off benches and limits, with the extracted netlists of the other cells that the benches place | sky130A only, latch core only |
-| `hydsa layout -magic DIR` | the Magic scripts of `sa_latch` and `sa_col4`, and from Magic the `.mag`, GDS and LEF of each, in `DIR/sky130A/` at the sizes of `DIR/sky130A/size.tcl`. The slice places the latch core as the cell `xlatch` | sky130A only |
+| `hydsa emit -cace DIR` | a CACE datasheet of `sa_latch` in `DIR/sky130A/cace/`, from the sign-off benches and limits, naming the layout that `layout -magic` writes. It needs `size.tcl` and the schematics only | sky130A only, latch core only |
+| `hydsa layout -magic DIR` | the Magic scripts of `sa_latch` and `sa_col4`, and from Magic the `.mag`, GDS and LEF of each, in `DIR/sky130A/` at the sizes of `DIR/sky130A/size.tcl`, and last `layout_sizes.tcl`, a copy of the `size.tcl` they were drawn from. The slice places the latch core as the cell `xlatch` | sky130A only |
 | `hydsa check [-short] DIR` | the results over corners and Monte Carlo on the extracted layouts, from CACE or from `signoff sim` | sky130A only, latch core only |
 
 `size` takes these options:
@@ -71,32 +71,46 @@ hydsa runs from the top of the tree, for example `./hydsa size -pdk sky130A -row
 
 The slice is signed off at 16 rows and a 4:1 mux, with the bitline of the bitcell. Only such a run writes `size.tcl`. Any other run is a study, which prints its figures, writes nothing and says so in its first line. The split must reach the 60 mV offset limit of row 1, or the read decides on mismatch, and it stays below VDD/4 because the hand model holds both latch nodes near VDD. A bare `-cbl 5` is refused rather than read as 5 F. When the new `size.tcl` has the same text as the old one, `size` leaves the file and its time alone. `make` runs `size` every time, so a hand run with another split is put right by the next `make`, and the latch core is rebuilt only on a real change.
 
-`emit` and `layout` read the sizes from `DIR/sky130A/size.tcl` and refuse to run without it (`make` uses `build/sa_col4` for `DIR`). `layout` runs Magic with `$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc` in a scratch folder of its own, so the cell is drawn from nothing. The `.mag`, GDS and LEF move into `DIR/sky130A/` only when Magic reports that it loaded sky130A, its DRC is clean (`drc: 0 kinds`) and none of the three is empty. Once Magic has run, the script `CELL_layout.tcl` and Magic's log `CELL.magic.log` of each cell are kept there whatever the outcome. A refusal of either cell removes the `.mag`, GDS and LEF of both.
+`emit` and `layout` read the sizes from `DIR/sky130A/size.tcl` and refuse to run without it (`make` uses `build/sa_col4` for `DIR`). `layout` runs Magic with `$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc` in a scratch folder of its own, so the cell is drawn from nothing. The `.mag`, GDS and LEF move into `DIR/sky130A/` only when Magic reports that it loaded sky130A, its DRC is clean (`drc: 0 kinds`) and none of the three is empty. Once Magic has run, the script `CELL_layout.tcl` and Magic's log `CELL.magic.log` of each cell are kept there whatever the outcome. A refusal of either cell removes the `.mag`, GDS and LEF of both. `layout` removes `layout_sizes.tcl` before it draws and writes it again only when both cells are in place, so a run that is stopped halfway leaves no record, and `check` refuses its cells.
 
-Every command checks its arguments before it does anything else. A wrong kit, an option out of range, a missing or broken input, a kit file with a constant outside the ranges of SKY130 1.8 V devices in `lib/kit.tcl`, or a folder it cannot write stops it with one line on stderr and status 2. A refused command writes nothing under its output names, and keeps only the logs of xschem and Magic and the Magic script to show what went wrong. A refused `emit` or `layout` also removes the outputs of an earlier run in `DIR/sky130A/` (of `sa_latch`, and for `emit` of `sa_col4` too), and a refused `size` at 16 rows removes an earlier `size.tcl`, so that no later step takes them for fresh. A fault in hydsa itself ends with one line on stderr and status 1.
+Both `emit` and `layout` hold every size of `size.tcl` to one range of the layout plan (`hydsa::slice::plan` in `lib/slice.tcl`) before they write anything: the finger count that the plan draws, L = 0.15 um, and a width per finger from 0.42 um up to what the plan has room for.
+
+| devices | fingers | W per finger (um) |
+|---|---|---|
+| `MISOL`, `MISOR` | 1 | 0.42 to 1.5 |
+| every other device of `sa_latch` | as drawn (8 for the latch nfets, 4 for its pfets, 2 for the footer, `MBUF1P`, `MBUF2N`, `MBUF2P`, `MOUTLP` and `MOUTRP`, 1 for the rest) | 0.42 to 4.0 |
+| `precharge`, `equaliser`, `mux_n`, `select_n`, `data_n` | 1 | 0.42 |
+| `mux_p`, `select_p`, `data_p` | 1 | 0.42 to 0.84 |
+| `write` | 1 | 0.42 to 1.0 |
+
+Each width of the table is DRC clean when drawn alone at its top, and so is the whole plan with every width at its top at once (test `plan-3.1`). The restore pfets, the precharge pair and equaliser, and the mux and select rows share a diffusion or a row, so each group needs one width. Magic's DRC in `layout` still judges every other combination. `hydsa size` takes no sizing step past the range. A width of 1e6 um once ran `emit` for minutes and `layout` out of memory, and is now refused with one line.
+
+Every command checks its arguments before it does anything else. A wrong kit, an option out of range, a missing or broken input, a size outside the layout plan, a folder whose path holds a space (which Magic's and CACE's scripts cannot take), a kit file with a constant outside the ranges of SKY130 1.8 V devices in `lib/kit.tcl`, or a folder it cannot write stops it with one line on stderr and status 2. A refused command writes nothing under its output names, and keeps only the logs of xschem and Magic and the Magic script to show what went wrong. A refused `emit` or `layout` also removes the outputs of an earlier run in `DIR/sky130A/` (of `sa_latch`, and for `emit` of `sa_col4` too), and a refused `size` at 16 rows removes an earlier `size.tcl`, so that no later step takes them for fresh. A fault in hydsa itself ends with one line on stderr and status 1.
 
 ## Characterisation with CACE
 
-`hydsa emit -cace DIR` turns the benches of `sa_latch` in `signoff/sa_col4_sky130.toml` (`latch_offset`, `latch_delay` and `read_core`) into a datasheet for CACE 2.13.0, which `.ci/run` installs from PyPI into `build/cace-venv`. Like sign-off, the datasheet runs on extracted netlists, because several rows hold hand figures that count the wiring of the layout. CACE extracts the latch core itself from `DIR/sky130A/sa_latch.gds` of `hydsa layout -magic`, with capacitance only, as sign-off does. We name the GDS and not the `.mag` in the datasheet, because CACE reads the port order of the schematic into Magic only for a GDS, and the port labels of the `.mag` start at `vss`. Each deck is placed whole in an xschem testbench schematic, with its includes written out, and a header that loads the corner, the DUT netlist that CACE extracted (`CACE{DUT_path}`) and the other cells that the deck places.
+`hydsa emit -cace DIR` turns the benches of `sa_latch` in `signoff/sa_col4_sky130.toml` (`latch_offset`, `latch_delay` and `read_core`) into a datasheet for CACE 2.13.0, which `.ci/run` installs from PyPI into `build/cace-venv`. Like sign-off, the datasheet runs on extracted netlists, because several rows hold hand figures that count the wiring of the layout. CACE extracts the latch core itself from `DIR/sky130A/sa_latch.gds` of `hydsa layout -magic`, with capacitance only, as sign-off does. The datasheet names that layout in its second line, but `emit -cace` needs only `size.tcl` and the schematics, so the commands can be typed in the user's order (`size`, `emit -xschem`, `emit -cace`, `layout -magic`, `check`, test `cace-6.1`). We name the GDS and not the `.mag` in the datasheet, because CACE reads the port order of the schematic into Magic only for a GDS, and the port labels of the `.mag` start at `vss`. Each deck is placed whole in an xschem testbench schematic, with its includes written out, and a header that loads the corner, the DUT netlist that CACE extracted (`CACE{DUT_path}`) and the other cells that the deck places.
 
-The other cells (`hydsa_bitcell` in `read_core`) are extracted by `emit -cace` itself. Magic runs on the layout that the configuration names for the cell (`build/magic/hydsa_bitcell.mag`), in a scratch folder of its own, and reads the cell's schematic netlist first, so the ports keep the schematic's order. It extracts capacitance only and keeps every coupling capacitor (`ext2spice cthresh 0`). Sign-off also extracts the resistance of the bitcell, which we leave out here. Magic's log stays beside the datasheet as `NAME.magic.log`.
+The other cells (`hydsa_bitcell` in `read_core`) are extracted by `check`, afresh before every CACE run, into `templates/cells/`. Magic runs on the layout that the configuration names for the cell (`build/magic/hydsa_bitcell.mag`), in a scratch folder of its own, and reads the cell's schematic netlist first, so the ports keep the schematic's order. It extracts capacitance only and keeps every coupling capacitor (`ext2spice cthresh 0`). Sign-off also extracts the resistance of the bitcell, which we leave out here. Magic's log stays beside the datasheet as `NAME.magic.log`.
 
 The corners and every limit are read from the configuration and the limits file that it includes, so a changed limit reaches the datasheet on the next `emit -cace`. A stretch row and a printed figure that no row holds are shown with the limit `any`, which CACE never fails. A bench that no row uses is left out, as sign-off leaves it out. This is `latch_gm`, which probes devices by their schematic names and so cannot run on an extracted netlist. Figures that only a post script gives are taken from that same script, which a small Python step of the datasheet runs with the variables that sign-off would set. A row with samples gets a parameter of its own over the seeds 1 to N, and its statistic (the latch core's own Monte Carlo row asks for the mean plus and minus 3 sigma, as row 1 does on the slice) is computed over the samples of each corner before CACE holds it to the limits. `emit -cace` also writes `sa_latch_short.yaml`, which runs the typical corner only and leaves out every row with samples.
 
 | file in `DIR/sky130A/cace/` | holds |
 |---|---|
 | `sa_latch.yaml`, `sa_latch_short.yaml` | the datasheets, every corner with Monte Carlo and the typical corner without |
-| `templates/` | one testbench schematic for each bench and for each row with samples, the corner files and the extracted netlists of the other cells |
+| `templates/` | one testbench schematic for each bench and for each row with samples, the corner files, and the extracted netlists of the other cells that `check` writes |
 | `scripts/` | the post steps |
 | `spiceinit` | ngspice's settings, as sign-off sets them, with one thread a run |
 | `netlist/` | CACE's netlists of `sa_latch`, from the schematic and from the layout |
-| `hydsa_bitcell.magic.log` | Magic's log of the bitcell's extraction |
+| `hydsa_bitcell.magic.log` | Magic's log of the bitcell's extraction by `check` |
 | `runs/` | CACE's runs, `full` and `short`, with its log beside each |
 
-`emit -cace` refuses to run without the schematic, symbol and GDS of `sa_latch` in `DIR/sky130A/`, and without the layout and schematic netlist of each other cell. It also refuses when Magic fails or its netlist has no `.subckt` of the cell with the ports of the schematic. A refusal removes the earlier datasheet and CACE's netlists, and so does every new run, so CACE always extracts the current layout.
+`emit -cace` refuses to run without `size.tcl`, or with sizes outside the layout plan, and without the schematic and symbol of `sa_latch` in `DIR/sky130A/`. A refusal removes the earlier datasheet and CACE's netlists, and so does every new run, so CACE always extracts the current layout.
+
+`check` refuses, naming `hydsa layout -magic DIR`, when the GDS or `.mag` of `sa_latch` is missing in `DIR/sky130A/`, when `layout_sizes.tcl` is missing, and when it differs from `size.tcl`, because then the layout was drawn from other sizes than the datasheet's. It also refuses without the layout and schematic netlist of each other cell, and when Magic fails or its netlist has no `.subckt` of the cell with the ports of the schematic.
 
 `hydsa check DIR` runs CACE in batch with `--source pex`, with at most two simulations at a time and one parameter at a time, and prints CACE's summary table. CACE 2.13.0 loads the post script of every parameter as the same Python module, so two parameters at once could run one script with the other's globals. In a CI run at commit 6180301 that failed a script and left CACE spinning, which the one-at-a-time order avoids. The short form `hydsa check -short DIR` is the one that `make test` runs, in about 20 s. Only CACE's own statuses decide. The check passes with status 0 when CACE passes every row, and it stops with one line on stderr and status 2 when CACE fails a row, cannot evaluate one, exits with a status that disagrees with its table, or leaves a table that cannot be read line for line. No run is stopped after a time, since the project limits runs by count only.
 
-When the CACE of `build/cace-venv` or of PATH is missing or does not start, `check` says so in its first line and runs the same benches through `signoff sim` at the same corners, with `--samples 0` in the short form. `signoff sim` then extracts the layouts that its configuration names, as in sign-off. For that reason `check` refuses a `DIR` whose `sa_latch.mag` differs from that one (`build/sa_col4/sky130A/sa_latch.mag`). The check fails when `signoff sim` reports a miss or a failed run on any bench.
+When the CACE of `build/cace-venv` or of PATH is missing or does not start, `check` says so in its first line and runs the same benches through `signoff sim` at the same corners, with `--samples 0` in the short form. `signoff sim` then extracts the layouts that its configuration names, as in sign-off. For that reason `check` refuses a `DIR` whose `sa_latch.mag` differs from that one (`build/sa_col4/sky130A/sa_latch.mag`). `signoff sim` reads the configuration and not the datasheet, so `check` first holds the datasheet to the text that `emit -cace` writes from the configuration today, and refuses one that is garbled or was written from other limits. The check fails when `signoff sim` reports a miss or a failed run on any bench.
 
 Note that the extraction of `sa_latch` by CACE is not the one of sign-off (CACE drops coupling capacitors under 0.01 fF, for one), so a figure can differ a little between the two. Test `cace-5.1` holds `sae_to_out_ps` of `latch_delay` at tt within 5 % of `signoff sim`.
