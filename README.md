@@ -58,7 +58,7 @@ hydsa runs from the top of the tree, for example `./hydsa size -pdk sky130A -row
 | `hydsa emit -xschem DIR` | schematic, symbol and netlist of the latch core `sa_latch` in `DIR/sky130A/`, at the sizes of `DIR/sky130A/size.tcl`, and then the same three of the slice `sa_col4`, which places `sa_latch` by its symbol and takes the sizes of its column and data-line devices from the `slice` sizes of the same `size.tcl` | sky130A only |
 | `hydsa emit -cace DIR` | a CACE datasheet of `sa_latch` in `DIR/sky130A/cace/`, from the sign-off benches and limits, naming the layout that `layout -magic` writes. It needs `size.tcl` and the schematics only | sky130A only, latch core only |
 | `hydsa layout -magic DIR` | the Magic scripts of `sa_latch` and `sa_col4`, and from Magic the `.mag`, GDS and LEF of each, in `DIR/sky130A/` at the sizes of `DIR/sky130A/size.tcl`, and last `layout_sizes.tcl`, a copy of the `size.tcl` they were drawn from. The slice places the latch core as the cell `xlatch` | sky130A only |
-| `hydsa check [-short] DIR` | the results over corners and Monte Carlo on the extracted layouts, from CACE or from `signoff sim` | sky130A only, latch core only |
+| `hydsa check [-short] DIR` | the results over corners and Monte Carlo on the extracted layouts, from CACE or from `signoff sim`. It refuses, naming `hydsa layout -magic`, when the layout is missing or was drawn from other sizes than `size.tcl` | sky130A only, latch core only |
 
 `size` takes these options:
 
