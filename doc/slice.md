@@ -145,7 +145,124 @@ Three planted faults are patches in `tests/faults/` that change the generator, s
 | `no_equaliser` | `no_equaliser.patch`: `MEQ0` to `MEQ3` and `MDEQ` removed, the precharge diffusions split | 5, at most 5 mV | 1.5 to 21.6 mV, the worst at ss_hot, two corners over | yes |
 | `iso_closed` | `iso_closed.patch` | 2, at most 300 ps | 197.9 / 240.7 / 166.6 ps | no |
 
-The figures come from `signoff run signoff/sa_col4_sky130.toml --only faults` at the state of commit 20494f2 with an `iso_closed` entry (`fails = "spec:sae_to_out"`) still in the configuration. With the switches held closed the latch still resolves, because a pfet switch turns itself off once the latch node falls below its threshold, and the cell then only slows the losing side. Row 2 even came out 7 to 9 ps faster than in run E, as finding R5 of the design review foresaw for a design with margin. The design is not weakened to catch it. The entry is left out of the configuration, because sign-off fails a fault that catches nothing and our pending list may not hold that key, and the fault stays in `signoff/pending` as `unbuilt:fault:iso_closed` with its figures and in `tests/misses`.
+The figures come from `signoff run signoff/sa_col4_sky130.toml --only faults` at the state of commit 20494f2 with an `iso_closed` entry (`fails = "spec:sae_to_out"`) in the configuration.
+
+### `iso_closed` against row 2
+
+With the isolation switches held closed the latch still resolves, and row 2 comes out 7 to 9 ps faster than without the fault. The `iso_closed` entry is in `signoff/sa_col4_sky130.toml`, and because it breaks nothing its row `sa_col4_sky130:faults:iso_closed` stands in `signoff/pending` with the figures of run E. The design is not weakened or slowed to catch it. Below we explain why the fault makes the slice faster and record three attempts to show it on row 2 with the design as it is. None of them broke row 2.
+
+| run | what was run |
+|---|---|
+| G | `signoff sim signoff/sa_col4_sky130.toml sense --corner C` and the same for `latch_delay`, for C = tt, ss_hot and ff_cold, in two clones of commit 37cd70c built with `make`, one of them with `tests/faults/iso_closed.patch` applied |
+| H | the decks that `benches/study/iso_closed/decks.tcl` writes from the extracted netlists of run G at tt, each run alone with `ngspice -b` on one thread |
+
+Run H's decks are the `sense` and `latch_delay` benches with the section of the kit's `sky130.lib.spice`, the temperature and the supply written into the deck, and with probes added. They repeat run G's figures to 0.01 ps wherever both ran. Magic's extraction of both copies at commit 191c3af is the same, byte for byte, as at 37cd70c. To repeat run H, run G at tt last in both clones (each `signoff sim` of a bench replaces that bench's folder), then, with `S` for `build/signoff/sa_col4_sky130.sim.sense/spec/sense/tt` and `L` for `build/signoff/sa_col4_sky130.sim.latch_delay/spec/latch_delay/tt`:
+
+```
+tclsh benches/study/iso_closed/decks.tcl NOMINAL/S/cells.spice FAULTED/S/cells.spice NOMINAL/L/cells.spice FAULTED/L/cells.spice FOLDER
+cd FOLDER && ngspice -b strong_tt_faulted.sp
+```
+
+The decks are named `CELL_CORNER_COPY.sp` (`strong` or `weak`, a corner of the scan below, `nominal` or `faulted`), `latch_CORNER_COPY.sp`, `stop_tt_COPY.sp` and `strong_tt_one_closed.sp`.
+
+#### Why the closed switches make row 2 faster
+
+The `sense` bench fires `sae` when the split between the latch nodes reaches 100 mV. At that moment the latch nodes lag far behind the column, because the falling level reaches them through the mux pfet and the isolation pfet in series. The tables follow the read of a 0 at tt, in which `bl0`, `dl` and `sa` fall and `dout_n` rises, in run H (`strong_tt_nominal.sp` and `strong_tt_faulted.sp`). Time counts from `sae` at 50 %, voltages are in V, and the last column is the current of `MISOL`, the switch between `sa` and `dl`, without its sign.
+
+Nominal slice, row 2 at 205.94 ps:
+
+| time (ps) | `saebuf` | `sa` | `sab` | `dl` | `dlb` | `bl0` | `blb0` | `dout_n` | `MISOL` (uA) |
+|---|---|---|---|---|---|---|---|---|---|
+| 0 | 0.00 | 1.720 | 1.820 | 1.36 | 1.84 | 0.75 | 1.84 | 0.00 | 31.1 |
+| 60 | 0.68 | 1.733 | 1.869 | 1.24 | 1.85 | 0.60 | 1.84 | 0.00 | 8.0 |
+| 80 | 1.31 | 1.736 | 1.869 | 1.17 | 1.86 | 0.56 | 1.84 | 0.00 | 0.0 |
+| 100 | 1.59 | 1.534 | 1.716 | 1.10 | 1.86 | 0.53 | 1.85 | -0.01 | 0.0 |
+| 120 | 1.69 | 1.123 | 1.528 | 1.02 | 1.85 | 0.49 | 1.85 | -0.03 | 0.0 |
+| 160 | 1.75 | 0.384 | 1.361 | 0.86 | 1.85 | 0.44 | 1.85 | 0.41 | 0.0 |
+| 200 | 1.79 | 0.134 | 1.468 | 0.70 | 1.84 | 0.40 | 1.85 | 1.54 | 0.0 |
+
+Faulted slice, row 2 at 197.91 ps:
+
+| time (ps) | `saebuf` | `sa` | `sab` | `dl` | `dlb` | `bl0` | `blb0` | `dout_n` | `MISOL` (uA) |
+|---|---|---|---|---|---|---|---|---|---|
+| 0 | 0.00 | 1.720 | 1.820 | 1.36 | 1.84 | 0.75 | 1.84 | 0.00 | 31.2 |
+| 60 | 0.80 | 1.722 | 1.861 | 1.25 | 1.84 | 0.60 | 1.84 | 0.00 | 38.3 |
+| 80 | 1.42 | 1.671 | 1.815 | 1.22 | 1.84 | 0.57 | 1.84 | 0.00 | 35.4 |
+| 100 | 1.65 | 1.386 | 1.640 | 1.16 | 1.83 | 0.54 | 1.84 | -0.02 | 13.7 |
+| 120 | 1.72 | 0.955 | 1.482 | 1.08 | 1.81 | 0.51 | 1.83 | -0.03 | 3.2 |
+| 160 | 1.77 | 0.298 | 1.401 | 0.91 | 1.75 | 0.45 | 1.80 | 0.65 | 1.4 |
+| 200 | 1.79 | 0.113 | 1.535 | 0.76 | 1.72 | 0.41 | 1.77 | 1.64 | 0.1 |
+
+When `sae` fires, `bl0` is already at 0.75 V and `dl` at 1.36 V while `sa` is at 1.72 V, and `MISOL` carries 31 uA from `sa` into `dl` in both copies. Nothing changes until the buffered `saebuf` rises, which opens the switches and turns on the footer. The tables show four things.
+
+1. The `sae` buffer is faster in the faulted copy, 62.5 ps from `sae` to `saebuf` at 50 % against 65.8 ps, because it no longer drives the two isolation gates and the patched layout's `saebuf` track is shorter (7.5 fF of extracted capacitance on `saebuf` against 9.0 fF). That is 3.3 of the 8.0 ps at tt, 3.6 of 8.8 ps at ss_hot and 3.2 of 7.3 ps at ff_cold.
+2. Behind the buffer the faulted `MISOL` keeps draining `sa` into `dl`, which sits 0.47 V lower, at 38 and 35 uA. The nominal `sa` stands at 1.73 V for 20 ps after the switch opens, and the faulted one is 65 mV lower at 80 ps and 148 mV lower at 100 ps, where the split is 254 mV against 182 mV. The lagging data line works on the falling node as one more pull-down, not as a load.
+3. About 113 ps after `sae`, `sa` passes below `dl` and `MISOL` conducts the other way, from `dl` into `sa`. It carries only 3 uA, and less than 0.2 uA from 200 ps on, once `dl`, now its source, has fallen to about its threshold above the gate at 0 V (0.82 V, raised by the body at VDD). This is the cut-off of finding R5, and it keeps the 12 fF data line and the 11 fF bitline off the falling node. It is not what makes the fault faster, though. At ss 125 C and 1.62 V (run H, `strong_ss_hot_1v62_faulted.sp`) the threshold is 0.70 V and `dl` stays above it (0.94 V at 250 ps, 36 ps before `dout_n` reaches 90 %), so `MISOL` feeds 2 to 6 uA into `sa` from 160 ps on, and there the fault gains 10.7 ps.
+4. On the standing side `dlb` and `blb0` hold `sab` up a little. Its lowest value is 1.40 V against 1.36 V, and at 200 ps it is back at 1.53 V against 1.47 V, while `dlb` is pulled from 1.84 to 1.72 V.
+
+The share of each switch and of the cell's own current was measured at tt in run H. `strong_tt_one_closed.sp` runs the nominal extraction with the gate of `MISOL` alone moved onto `vss`, which closes the switch of the falling node in the read of a 0 and that of the standing node in the read of a 1. The `stop` decks turn each copy's wordline off at its own `sae` edge.
+
+| case (run H deck) | read | row 2 figure (ps) | `sae` to `saebuf` (ps) | `saebuf` to `dout_n` at 90 % (ps) |
+|---|---|---|---|---|
+| nominal (`strong_tt_nominal.sp`) | 0 | 205.94 | 65.82 | 140.12 |
+| falling node's switch closed (`strong_tt_one_closed.sp`) | 0 | 202.20 | 65.24 | 136.96 |
+| standing node's switch closed (`strong_tt_one_closed.sp`) | 1 | 205.07, against 205.93 nominal | 65.24 | |
+| both closed (`strong_tt_faulted.sp`) | 0 | 197.91 | 62.51 | 135.40 |
+| nominal, wordline off at `sae` (`stop_tt_nominal.sp`) | 0 | 206.21 | 65.80 | 140.42 |
+| both closed, wordline off at `sae` (`stop_tt_faulted.sp`) | 0 | 199.25 | 62.49 | 136.76 |
+
+Of the 8.0 ps at tt, 3.3 ps come from the lighter buffer. Behind the buffer, the falling node's switch alone gives 3.2 ps, the standing node's about 0.3 ps, and both together 4.7 ps. The cell's current after `sae` is worth 1.3 ps in the faulted copy and 0.3 ps in the nominal one. So the cell does keep pulling the losing side through the mux, as R5 says, but most of the gain is charge that had left the data line and the bitline before `sae` fired.
+
+#### Attempt 1: the split forced at the latch core
+
+`latch_delay` forces a 100 mV split on 17 fF data lines at the latch core alone, holds it through bench switches for 1 ns and releases the lines 100 ps before `sae` starts to rise. The data lines then stand at the latch nodes' level when `sae` fires, and nothing lags behind the falling node. The `sense` bench makes its split with the cell through the mux. The first six figures of each row are from run G, and the last column from run H (`latch_CORNER_COPY.sp`, the case with `dl` high), where the time from `sae` to `saebuf` is taken off.
+
+| corner | `sense`, nominal | `sense`, faulted | change | `latch_delay`, nominal | `latch_delay`, faulted | change | `latch_delay` behind the buffer, change |
+|---|---|---|---|---|---|---|---|
+| tt | 205.94 | 197.91 | -8.03 | 208.26 | 205.46 | -2.80 | +0.55 |
+| ss_hot | 249.49 | 240.70 | -8.79 | 252.64 | 250.45 | -2.19 | +1.44 |
+| ff_cold | 173.83 | 166.58 | -7.25 | 175.37 | 172.10 | -3.27 | -0.03 |
+
+All figures are in ps. Without the lag, the closed switches only load the falling node and hold up the standing one, and behind the buffer they cost up to 1.4 ps. The buffer gains 3.3 to 3.7 ps in the same runs, so the latch core with the fault is still faster. The split made through the mux is what gives the fault its larger gain in `sense`, and the bench of row 2 always makes its split that way. Row 2 did not break, and `latch_delay` (our stretch row `latch_sae_to_out`) reached 250.45 ps at most with the fault.
+
+#### Attempt 2: a 3-sigma weak cell
+
+`hydsa_bitcell_weak` in run H's netlists is the extracted bitcell with a voltage source in series with every gate, 148 mV on the pass gates, 95 mV on the pull-downs and 56 mV on the pull-ups, each in the direction that weakens the device. These are the 3-sigma offsets of finding R15, from a 100-instance Monte Carlo of the kit at tt. In a read only the pass gate and the pull-down on the side that holds 0 and the pull-up on the other side carry current, so the one cell is weak against both data values. It replaces the cell that is read in both copies of the `weak_*` decks, so the split comes late and the cell pulls least after `sae`.
+
+| corner | wordline to 100 mV split, strong / weak cell (ps) | row 2, nominal, weak cell (ps) | row 2, faulted, weak cell (ps) | change (ps) |
+|---|---|---|---|---|
+| tt | 274.5 / 296.0 | 206.29 | 198.71 | -7.57 |
+| ss_hot | 351.8 / 382.7 | 249.89 | 241.60 | -8.29 |
+| ff_cold | 221.3 / 238.7 | 174.14 | 167.07 | -7.07 |
+
+The weak cell delays the split by 17 to 31 ps, and row 2 by under 1 ps. Its smaller current leaves the column less far ahead of the latch node when `sae` fires (at tt `bl0` is at 0.89 V and `dl` at 1.40 V rather than 0.75 and 1.36 V), so the fault gains up to 0.5 ps less, but it still gains 7.1 to 8.3 ps. Row 2 did not break.
+
+#### Attempt 3: the corner where row 2 is tightest
+
+Run H ran the nominal slice at the corners of the crossing study that bear on row 2, and the faulted slice beside it. The models are the kit's sections of `sky130.lib.spice`, and the extracted wiring does not change with the corner.
+
+| corner | process, temperature, supply | nominal (ps) | faulted (ps) | change (ps) |
+|---|---|---|---|---|
+| tt | tt, 27 C, 1.8 V | 205.94 | 197.91 | -8.03 |
+| ss_hot | ss, 125 C, 1.8 V | 249.49 | 240.70 | -8.79 |
+| ff_cold | ff, -40 C, 1.8 V | 173.83 | 166.58 | -7.25 |
+| ss_hot_1v62 | ss, 125 C, 1.62 V | 296.35 | 285.63 | -10.72 |
+| ss_cold | ss, -40 C, 1.8 V | 230.93 | 222.06 | -8.87 |
+| ss_cold_1v62 | ss, -40 C, 1.62 V | 293.12 | 281.42 | -11.71 |
+| sf_cold | sf, -40 C, 1.8 V | 203.42 | 195.46 | -7.96 |
+| sf_hot | sf, 125 C, 1.8 V | 212.36 | 203.96 | -8.41 |
+| fs_cold | fs, -40 C, 1.8 V | 197.52 | 190.49 | -7.03 |
+| fs_hot | fs, 125 C, 1.8 V | 220.01 | 212.35 | -7.67 |
+| ff_hot_1v62 | ff, 125 C, 1.62 V | 218.41 | 209.30 | -9.11 |
+| ss_hot_1v62, weak cell | ss, 125 C, 1.62 V | 296.87 | 286.83 | -10.04 |
+
+Row 2 is tightest at ss, 125 C and 1.62 V, where the nominal slice reads 296.35 ps. The faulted slice reads 285.63 ps there, and 286.83 ps with the weak cell of attempt 2 (`weak_ss_hot_1v62_faulted.sp`), the largest faulted figure of the study. Row 2 did not break. Note that the nominal slice itself is only 3.1 to 3.7 ps inside the limit at this corner, with either cell. The row binds at 1.8 V only, so sign-off does not see this, but the crossing study should list it.
+
+#### What the attempts show
+
+In all 22 pairs of run H (11 corners, both cells) the faulted slice was faster, by 6.7 to 11.7 ps. The `sense` bench fires `sae` at a 100 mV split between the latch nodes, and at that moment the data line of the falling side sits well below its latch node (by 0.24 to 0.63 V in all 44 `strong_*` and `weak_*` runs). With the switches closed that data line drains the falling node, and the `sae` buffer also has less to drive. Both make the fault faster wherever row 2 is measured, so row 2 could catch `iso_closed` only where the nominal slice had already failed it. The fault stays pending. Its best figure is 286.83 ps (run H, ss at 125 C and 1.62 V with the weak cell), and at the three locked corners 241.60 ps (ss_hot with the weak cell). Row 4 catches the same patch through `iso_closed_kickback`.
+
+Not run: the kit's own mismatch on the slice (attempt 2 uses fixed offsets on one cell), supplies under 1.62 V, other row counts and SG13G2.
 
 ## Still open
 
