@@ -4,7 +4,8 @@ Design review
 ``sa_col4`` serves four columns of ``hydsa_bitcell`` with a 4:1 mux, one
 latch-type sense amplifier and one write driver. The design review of the
 architecture found nine cases in which the slice or its checks would have
-failed. Each one is listed below with its severity, the change to the design
+failed (R1 to R9), the review of the array, its views and SG13G2 five more
+(R10 to R14), and the review of the built slice two (R15 and R16). Each one is listed below with its severity, the change to the design
 (or the reason there is none) and the test or run that covers it. Row
 numbers are the specification rows in ``signoff/sa_col4_sky130.limits.toml``.
 
@@ -141,9 +142,14 @@ Findings
        37cd70c) the slice still read 197.9, 240.7 and 166.6 ps in run F, 7 to
        9 ps faster than without the fault, so the fault does not show and run
        F's faults check is open. The entry stands in ``signoff/pending`` with
-       the figures of run E, which run F repeated to 0.1 ps. Run F's report
-       gives the nominal figures under ``spec`` and the patched ones under
-       ``faults``.
+       the figures of run E, which run F repeated to 0.1 ps, and with its best
+       figure of the three attempts of R14 (286.83 ps). Run F's report gives
+       the nominal figures under ``spec`` and the patched ones under
+       ``faults``. Run H of ``doc/slice.md`` shows that the finding's
+       explanation is only part of the gain: most of it comes from the data
+       line, which lags below the falling latch node when ``sae`` fires and
+       drains it through the closed switch, and from the ``sae`` buffer,
+       which no longer drives the isolation gates.
    * - R6
      - The CI estimate of 41 minutes held on 8 cores only. Row 1 at 90
        samples, its rerun under ``latch_half_width``, the full 16x16 pattern
@@ -200,6 +206,75 @@ Findings
        the extracted slice it gave 327.8, 618.6 and 194.4 ps at tt, ss_hot and
        ff_cold in run F (as in run E), and 241.8, 490.3 and 133.5 ps on the
        schematic in run C. Its own row holds at most 1000 ps.
+   * - R10
+     - ``hydsa size``, ``emit -xschem`` and then ``emit -cace`` on a fresh
+       folder stopped at ``emit -cace``, which wanted the latch core's GDS
+       before ``layout -magic`` had run. ``make test`` draws the layout first,
+       so CI never took the user's order.
+     - high
+     - ``emit -cace`` needs only ``size.tcl`` and the schematics and names
+       the layout that ``layout -magic`` writes. ``check`` refuses, naming
+       that command, when the layout is missing, when ``layout -magic`` did
+       not finish, or when it drew other sizes than ``size.tcl``. ``check``
+       extracts the other cells of the benches itself.
+     - Built for SKY130. Test ``cace-6.1`` types ``size``, ``emit -xschem``,
+       ``emit -cace``, ``layout -magic`` and ``check -short`` into an empty
+       folder and expects status 0 from each, with CACE passing all 25 rows.
+       ``cace-3.15``, ``cace-3.16``, ``cace-3.17`` and ``check-3.1`` hold the
+       refusals. SG13G2 has no datasheet yet.
+   * - R11
+     - The Verilog comparison read transistor-level files that do not exist
+       when the unit tests run, and sign-off empties its run folder first.
+     - high
+     - The pattern's post step runs the testbench in its own run folder and
+       prints ``model_mismatches``, held at 0 by a row of our own.
+     - Not built. The pattern bench and the model do not exist yet.
+   * - R12
+     - A read sampled at the end of a 1 ns wordline asks for data 1.0 ns
+       after the wordline, while row 3 allows 1.5 ns.
+     - high
+     - Reads are sampled 1.5 ns after the wordline, and the write wordline
+       is 1 ns or 1.5 times the kit's slowest write, from ``size.tcl``.
+     - Not built. The pattern's deck generator does not exist yet.
+   * - R13
+     - The CI budget was estimated and left out parts of the run.
+     - high
+     - The budget starts from a measured clean-clone run.
+     - The README gives the time of one named ``.ci/run`` on a clean clone
+       under two cores. The pattern and SG13G2 are not in CI yet.
+   * - R14
+     - ``iso_closed`` misses row 2 (197.9, 240.7 and 166.6 ps with the
+       switches closed, against 205.9, 249.5 and 173.8 ps), and the built
+       configuration had dropped its entry.
+     - high
+     - The entry and its pending row come back with the figures. The design
+       is not slowed to catch the fault, and the slice note gives the
+       analysis and three recorded attempts.
+     - Built. The entry runs in every ``signoff run`` (run F) and its row
+       stands in ``signoff/pending`` with the best figure reached.
+       ``doc/slice.md`` gives the node voltages of run H at tt, and three
+       attempts: the split forced at the latch core against the split made
+       by the cell through the mux (runs G and H), a 3-sigma weak cell, and
+       the tightest of eleven corners (ss, 125 C, 1.62 V). The faulted slice
+       was 6.7 to 11.7 ps faster than the nominal one in all 22 pairs, and
+       the largest faulted figure was 286.83 ps. Row 2 can catch the fault
+       only where the nominal slice already fails it.
+   * - R15
+     - A 3-sigma weak cell is not written through the mux at the slow
+       corners, and ``write`` takes 618.6 ps at ss_hot on the extraction.
+     - high
+     - The write path is resized inside the four pitches, and the row
+       ``write_weak`` writes the skewed cell at every corner.
+     - Not built yet.
+   * - R16
+     - The half-selected columns couple into the data lines, and the split
+       at ``sae`` on the whole slice leaves 8.9 % of margin at ss_hot.
+     - high
+     - ``sae_split`` and ``sae_margin`` move onto the ``read`` bench with the
+       half-selected columns holding the opposing data, and the margin is
+       mended.
+     - Not built yet. In run F the ``read`` bench's split at the ``sae`` edge
+       was 115.5 mV at ss_hot.
 
 Second review
 -------------

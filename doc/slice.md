@@ -145,7 +145,7 @@ Three planted faults are patches in `tests/faults/` that change the generator, s
 | `no_equaliser` | `no_equaliser.patch`: `MEQ0` to `MEQ3` and `MDEQ` removed, the precharge diffusions split | 5, at most 5 mV | 1.5 to 21.6 mV, the worst at ss_hot, two corners over | yes |
 | `iso_closed` | `iso_closed.patch` | 2, at most 300 ps | 197.9 / 240.7 / 166.6 ps | no |
 
-The figures come from `signoff run signoff/sa_col4_sky130.toml --only faults` at the state of commit 20494f2 with an `iso_closed` entry (`fails = "spec:sae_to_out"`) in the configuration.
+The figures come from run F, `signoff run signoff/sa_col4_sky130.toml` at commit 37cd70c, which restored the `iso_closed` entry (`fails = "spec:sae_to_out"`), and they equal those of run E.
 
 ### `iso_closed` against row 2
 
@@ -266,4 +266,4 @@ Not run: the kit's own mismatch on the slice (attempt 2 uses fixed offsets on on
 
 ## Still open
 
-The pattern test on `sa_col4_array` is not built yet, so `pattern_errors` and `pattern_bits` stay pending. The `iso_closed` fault does not break row 2. The hand figures of the read energy, the kick and the residual miss their 20 % (`tests/misses`).
+The pattern test on `sa_col4_array` is not built yet, so `pattern_errors` and `pattern_bits` stay pending. The `iso_closed` fault does not break row 2, and the analysis and three attempts above show it out of reach with the design as it is. Its row stays in `signoff/pending` with its best figure. At ss, 125 C and 1.62 V the nominal slice reads 296.35 ps on row 2 (run H), 3.65 ps inside the limit, which the crossing study must take up. The hand figures of the read energy, the kick and the residual miss their 20 % (`tests/misses`).
