@@ -700,7 +700,7 @@ proc hydsa::cace::extract {name cell bench config folder} {
     if {![file isfile [file join $base $schematic]]} {
         error "no netlist $schematic of $name, which bench $bench places"
     }
-    set ports [subckt_ports [read_text [file join $base $schematic]] $name]
+    set ports [subckt_ports [hydsa::read_file [file join $base $schematic]] $name]
     if {$ports eq ""} {
         error "$schematic has no .subckt $name"
     }
@@ -756,7 +756,7 @@ proc hydsa::cace::extract {name cell bench config folder} {
         if {![file isfile $netlist]} {
             error "Magic extracted no netlist of $name from $layout, see $log"
         }
-        set text [read_text $netlist]
+        set text [hydsa::read_file $netlist]
         set extracted [subckt_ports $text $name]
         if {$extracted eq ""} {
             error "Magic's netlist of $layout has no .subckt $name, see $log"
@@ -781,12 +781,6 @@ proc hydsa::cace::subckt_ports {text name} {
     join [regexp -all -inline {\S+} $ports]
 }
 
-proc hydsa::cace::read_text {path} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
 
 proc hydsa::cace::python_string {text} {
     return \"[string map [list \\ \\\\ \" \\\" \n \\n] $text]\"

@@ -47,7 +47,7 @@ proc hydsa::check::layout_current {dir} {
     if {![file isfile $record]} {
         fail check "no $record, so the layout in $sky was not drawn to the end, draw it again with hydsa layout -magic $dir"
     }
-    if {[guard check {contents $record}] ne [guard check {contents $size_file}]} {
+    if {[guard check {hydsa::read_file $record}] ne [guard check {hydsa::read_file $size_file}]} {
         fail check "the layout in $sky was drawn from other sizes than $size_file, draw it again with hydsa layout -magic $dir"
     }
 }
@@ -59,7 +59,7 @@ proc hydsa::check::cells {folder} {
     set wanted {}
     foreach template [lsort [glob -nocomplain -directory [file join $folder templates] *.sch]] {
         set bench [regsub {_mismatch$} [file rootname [file tail $template]] ""]
-        foreach {- name} [regexp -all -inline {templates\\?\}/cells/([A-Za-z0-9_]+)\.spice} [contents $template]] {
+        foreach {- name} [regexp -all -inline {templates\\?\}/cells/([A-Za-z0-9_]+)\.spice} [hydsa::read_file $template]] {
             if {![dict exists $wanted $name]} {
                 dict set wanted $name $bench
             }
@@ -249,7 +249,7 @@ proc hydsa::check::signoff {dir short reason datasheet} {
     # signoff sim reads the configuration and not the datasheet, so the
     # datasheet must be the one that emit -cace writes from it today
     set expected [guard check {hydsa::cace::datasheet_text $spec [hydsa::cace::decks $spec] $short}]
-    if {[guard check [list contents $datasheet]] ne $expected} {
+    if {[guard check [list hydsa::read_file $datasheet]] ne $expected} {
         fail check "$datasheet is not the datasheet that hydsa emit -cace writes from [dict get $spec config], write it again with hydsa emit -cace $dir"
     }
 
@@ -268,7 +268,7 @@ proc hydsa::check::signoff {dir short reason datasheet} {
     if {$configured eq "" || ![file isfile $configured]} {
         fail check "$config names no layout of $hydsa::cace::cell that exists"
     }
-    if {[contents $configured] ne [contents $layout]} {
+    if {[hydsa::read_file $configured] ne [hydsa::read_file $layout]} {
         fail check "signoff sim extracts $configured, which differs from $layout"
     }
 
@@ -299,9 +299,3 @@ proc hydsa::check::signoff {dir short reason datasheet} {
     puts "hydsa check: signoff sim passes every bench"
 }
 
-proc hydsa::check::contents {path} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}

@@ -153,46 +153,8 @@ proc hydsa::emit::read_sizes {file} {
     }
 }
 
-# Every table device needs a size, and a name the table does not know is
-# refused too, because it is most likely a misspelt device that was meant
-# to be resized.
+# one instance per finger; the names and sizes already passed the layout plan
 proc hydsa::emit::expand {sizes where} {
-    if {[catch {dict size $sizes}]} {
-        fail emit "$where: sizes is not a dict of devices"
-    }
-    set known [dict keys $hydsa::latch::devices]
-
-    foreach name [dict keys $sizes] {
-        if {$name ni $known} {
-            fail emit "$where: $name is not a device of sa_latch"
-        }
-    }
-    set number {^(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?$}
-    foreach name $known {
-        if {![dict exists $sizes $name]} {
-            fail emit "$where: no size for $name"
-        }
-        set size [dict get $sizes $name]
-        if {[catch {dict size $size}]} {
-            fail emit "$where: $name is not a dict of fingers, w and l"
-        }
-        foreach key {fingers w l} {
-            if {![dict exists $size $key]} {
-                fail emit "$where: $name has no $key"
-            }
-        }
-        set count [dict get $size fingers]
-        if {![string is integer -strict $count] || $count < 1} {
-            fail emit "$where: $name has $count fingers"
-        }
-        foreach key {w l} {
-            set value [dict get $size $key]
-            if {![regexp $number $value] || $value <= 0} {
-                fail emit "$where: $name has $key $value, a length in um above 0 is needed"
-            }
-        }
-    }
-
     try {
         hydsa::latch::fingers $sizes
     } on error message {

@@ -51,6 +51,15 @@ proc hydsa::write_file {path text} {
     }
 }
 
+proc hydsa::read_file {path} {
+    set channel [open $path]
+    try {
+        return [read $channel]
+    } finally {
+        close $channel
+    }
+}
+
 # Run a step that touches files, and refuse with the first line of its error
 proc hydsa::guard {command script} {
     try {

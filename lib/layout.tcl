@@ -35,7 +35,7 @@ proc hydsa::layout {options} {
                 which writes build/sa_col4/sky130A/size.tcl"
         }
         try {
-            set size_text [layout::read_text $size_file]
+            set size_text [hydsa::read_file $size_file]
             set cells [lindex [slice::check_file $size_file] 1]
             set sizes [latch::sizes $size_file]
             set latch_script [layout::sa_latch $sizes]
@@ -67,12 +67,6 @@ proc hydsa::layout::clear {folder cell} {
     catch {file delete [file join $folder $record]}
 }
 
-proc hydsa::layout::read_text {path} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
 
 # Magic runs the script in a scratch folder of its own, so it draws the cell
 # from nothing and never loads a .mag of an earlier run. The .mag, GDS and LEF
