@@ -161,11 +161,10 @@ Findings
        its four 16-row columns, and ``hydsa check`` runs its short form
        without Monte Carlo. The full 16x16 pattern runs at review and for the
        release. The estimate is now about 47 CPU minutes.
-     - Open. The README names one complete ``bash .ci/run`` on a fresh clone
-       under ``taskset -c 0,1`` with an empty HOME, and its commit and wall
-       time are still to be filled in. Run F was not held to two cores, so it
-       gives only the split of the sign-off (178 s for the rows and 236 s for
-       the four faults, from its report). The pattern test and the SG13G2
+     - Measured for what is built. A complete ``bash .ci/run`` on a fresh
+       clone of commit aca4e81 under ``taskset -c 0,1`` with an empty HOME
+       took 12 min 46 s of wall time (README), of which the sign-off's rows
+       took 358 s and its four faults 231 s. The pattern test and the SG13G2
        configuration are not built yet, so the figure grows with them.
    * - R7
      - The SG13G2 layout belongs to a later step, so every SG13G2 row stays
@@ -241,7 +240,8 @@ Findings
      - high
      - The budget starts from a measured clean-clone run.
      - The README gives the time of one named ``.ci/run`` on a clean clone
-       under two cores. The pattern and SG13G2 are not in CI yet.
+       under two cores, 12 min 46 s at commit aca4e81. The pattern and SG13G2
+       are not in CI yet.
    * - R14
      - ``iso_closed`` misses row 2 (197.9, 240.7 and 166.6 ps with the
        switches closed, against 205.9, 249.5 and 173.8 ps), and the built

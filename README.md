@@ -15,7 +15,7 @@ The units also run on their own with `tclsh tests/all.tcl` from the top of the t
 
 Only a sign-off run whose last line is `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` has failing items, and every one of them is listed in `signoff/pending`.
 
-A complete `bash .ci/run` on a fresh clone of commit XXXXXXX, with an empty HOME and under `taskset -c 0,1`, took N min N s of wall time. How the sign-off inside it splits is taken from the report of `signoff run signoff/sa_col4_sky130.toml` at commit 37cd70c, run F. There the rows took 178 s and the four faults 236 s, since each fault rebuilds the slice in a copy of the project and runs its row at the three corners. DRC, LVS and extraction of the five cells took under 10 s together. Run F was not held to two cores (17 min 5 s of user CPU time in 6 min 55 s of wall time), so its times show the split and not the time on two cores. The pattern test on `sa_col4_array` is not built yet, so the CI time will grow.
+A complete `bash .ci/run` on a fresh clone of commit aca4e81, with an empty HOME and under `taskset -c 0,1`, took 12 min 46 s of wall time and 20 min 10 s of user CPU time. Inside it the sign-off run gave 358 s for the rows and 231 s for the four faults, since each fault rebuilds the slice in a copy of the project and runs its row at the three corners, and under 20 s for DRC, LVS and extraction of the five cells. The tcltest units, the build, the installation of CACE and its short check took the rest. The pattern test on `sa_col4_array` is not built yet, so the CI time will grow.
 
 ## Tools
 
