@@ -781,7 +781,6 @@ proc hydsa::cace::subckt_ports {text name} {
     join [regexp -all -inline {\S+} $ports]
 }
 
-
 proc hydsa::cace::python_string {text} {
     return \"[string map [list \\ \\\\ \" \\\" \n \\n] $text]\"
 }

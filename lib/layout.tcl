@@ -67,7 +67,6 @@ proc hydsa::layout::clear {folder cell} {
     catch {file delete [file join $folder $record]}
 }
 
-
 # Magic runs the script in a scratch folder of its own, so it draws the cell
 # from nothing and never loads a .mag of an earlier run. The .mag, GDS and LEF
 # move into the folder only when Magic loaded sky130A, DRC is clean and all

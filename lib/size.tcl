@@ -493,15 +493,9 @@ proc hydsa::size::added_width {sizes group amount} {
     return $total
 }
 
-# whether every latch width lies inside the range of the layout plan
+# whether the latch sizes lie inside the range of the layout plan
 proc hydsa::size::within_plan {sizes} {
-    dict for {name size} $sizes {
-        lassign [dict get $::hydsa::slice::plan $name] count least most
-        if {[dict get $size w] > $most + 1e-9} {
-            return 0
-        }
-    }
-    return 1
+    expr {![catch {::hydsa::slice::check_table sizes $sizes}]}
 }
 
 # the candidate with the largest gain per um of added gate width

@@ -239,6 +239,7 @@ proc hydsa::slice::check_file {file} {
     if {![dict exists $values slice]} {
         error "sets no slice sizes, run hydsa size again"
     }
-    check_plan [dict get $values sizes] [dict get $values slice]
+    check_table slice [dict get $values slice]
+    check_shared [dict merge [dict get $values sizes] [dict get $values slice]]
     list [dict get $values sizes] [dict get $values slice]
 }
