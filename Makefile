@@ -8,7 +8,7 @@ MAGICRC := $(SKY130)/libs.tech/magic/sky130A.magicrc
 BUILD := build
 CELLS := cells/sky130A
 
-.PHONY: all netlists layout test clean
+.PHONY: all netlists layout cace test clean
 
 all: netlists layout
 	@echo "hand figures of hydsa size: $(SLICE)/size.txt"
@@ -16,7 +16,7 @@ all: netlists layout
 SLICE := $(BUILD)/sa_col4/sky130A
 LIB := $(wildcard lib/*.tcl lib/layout/*.tcl) hydsa
 
-netlists: $(BUILD)/xschem/hydsa_bitcell.spice $(SLICE)/sa_latch.spice
+netlists: $(BUILD)/xschem/hydsa_bitcell.spice $(SLICE)/schematic_sizes.tcl
 
 layout: $(BUILD)/magic/hydsa_bitcell.mag $(BUILD)/magic/hydsa_bitcell_tile.mag $(SLICE)/sa_latch.mag $(SLICE)/sa_col4.mag $(SLICE)/layout_sizes.tcl \
   $(BUILD)/array/sa_col4_array.mag
@@ -33,12 +33,19 @@ $(SLICE)/size.tcl: kits/sky130A.tcl $(LIB) FORCE
 
 FORCE:
 
-$(SLICE)/sa_latch.spice: $(LIB) $(SLICE)/size.tcl
+# emit writes schematic_sizes.tcl, its copy of size.tcl, last, so a run
+# stopped halfway leaves none. A missing copy, one that differs from size.tcl,
+# or a schematic or netlist edited after it sends make through emit again.
+EMITTED := $(wildcard $(foreach cell,sa_latch sa_col4,$(addprefix $(SLICE)/$(cell).,sch sym spice)))
+$(SLICE)/schematic_sizes.tcl: $(LIB) $(SLICE)/size.tcl $(EMITTED) FORCE
 	@mkdir -p $(HOME)/.xschem
-	./hydsa emit -xschem $(BUILD)/sa_col4
+	@if [ -n "$(filter-out FORCE,$?)" ] || ! cmp -s $(SLICE)/size.tcl $@; then \
+	  echo ./hydsa emit -xschem $(BUILD)/sa_col4; \
+	  ./hydsa emit -xschem $(BUILD)/sa_col4; \
+	fi
 
 # layout_sizes.tcl is written last, so a run stopped halfway draws again
-$(SLICE)/sa_latch.mag $(SLICE)/sa_col4.mag $(SLICE)/layout_sizes.tcl &: $(LIB) $(SLICE)/size.tcl
+$(SLICE)/sa_latch.mag $(SLICE)/sa_col4.mag $(SLICE)/layout_sizes.tcl &: $(LIB) $(SLICE)/size.tcl $(SLICE)/schematic_sizes.tcl
 	./hydsa layout -magic $(BUILD)/sa_col4
 
 # xschem exits 1 without a netlist when HOME has no .xschem
@@ -88,13 +95,53 @@ $(ARRAY).mag: $(CELLS)/sa_col4_array.tcl $(CELLS)/drc_full.tcl $(BUILD)/magic/hy
 	  && grep -q '^drc: 0 kinds' $(ARRAY).magic.log \
 	  || { cat $(ARRAY).magic.log; rm -f $@ $(ARRAY).gds; exit 1; }
 
-test: all
+# CACE from PyPI, pinned, in a virtual environment of the build. The mark
+# file is written only once the installed command starts and gives its
+# version, so a failed or broken install is tried again by the next make.
+# A failure does not stop make test: hydsa check then runs the benches
+# through signoff sim, and the end of make test says that CACE did not run.
+CACE_PYTHON := python3
+CACE_VERSION := 2.13.0
+CACE_VENV := $(BUILD)/cace-venv
+CACE_MARK := $(CACE_VENV)/cace-$(CACE_VERSION).installed
+
+cace: $(CACE_MARK)
+
+$(CACE_MARK):
+	@mkdir -p $(BUILD)
+	@rm -rf $(CACE_VENV)
+	@echo "installing CACE $(CACE_VERSION) from PyPI into $(CACE_VENV), log in $(BUILD)/cace-venv.log"
+	@{ $(CACE_PYTHON) -m venv $(CACE_VENV) \
+	  && $(CACE_VENV)/bin/pip install --disable-pip-version-check "cace==$(CACE_VERSION)"; } \
+	  > $(BUILD)/cace-venv.log 2>&1 \
+	  || { echo "CACE $(CACE_VERSION) could not be installed, see $(BUILD)/cace-venv.log"; rm -rf $(CACE_VENV); exit 0; }; \
+	if $(CACE_VENV)/bin/cace --version 2>&1 | tee -a $(BUILD)/cace-venv.log | grep -qx "cace $(CACE_VERSION)"; then \
+	  echo "cace $(CACE_VERSION)" > $@; \
+	else \
+	  echo "CACE $(CACE_VERSION) was installed but does not start:"; tail -n 1 $(BUILD)/cace-venv.log; \
+	fi
+
+CHECK_SHORT := $(BUILD)/check_short.txt
+
+test: all cace
 	@status=0; \
 	tclsh tests/all.tcl || status=1; \
-	{ ./hydsa emit -cace $(BUILD)/sa_col4 && ./hydsa check -short $(BUILD)/sa_col4; } || status=1; \
+	rm -f $(CHECK_SHORT); \
+	./hydsa emit -cace $(BUILD)/sa_col4 || status=1; \
+	./hydsa check -short $(BUILD)/sa_col4 > $(CHECK_SHORT) 2>&1 || status=1; \
+	cat $(CHECK_SHORT); \
 	signoff run signoff/sa_col4_sky130.toml || status=1; \
 	echo "== signoff/pending"; cat signoff/pending; \
 	echo "== tests/misses"; cat tests/misses; \
+	echo "== CACE"; \
+	if grep -q '^hydsa check: CACE $(CACE_VERSION) on ' $(CHECK_SHORT); then \
+	  echo "CACE $(CACE_VERSION) ran hydsa check -short"; \
+	elif grep -q '^hydsa check: CACE is not available' $(CHECK_SHORT); then \
+	  echo "CACE did not run: $$(sed -n 's/^hydsa check: CACE is not available (\(.*\)), so .*/\1/p' $(CHECK_SHORT))"; \
+	  echo "hydsa check -short ran its benches through signoff sim instead"; \
+	else \
+	  echo "CACE did not run: hydsa check -short stopped before it, see $(CHECK_SHORT)"; \
+	fi; \
 	exit $$status
 
 clean:

@@ -882,6 +882,7 @@ proc hydsa::cace::emit {dir} {
                 fail emit "no [file join $sky $cell.$suffix], which CACE netlists, run hydsa emit -xschem $dir first"
             }
         }
+        hydsa::emit::require_current emit $dir $kit 1
         if {[file exists $folder] && ![file isdirectory $folder]} {
             fail emit "$folder is not a folder"
         }

@@ -12,13 +12,18 @@ namespace eval hydsa::check {
 }
 
 proc hydsa::check {options} {
+    global env
     set dir [dict get $options DIR]
     set short [dict get $options -short]
+    if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq ""} {
+        fail check "PDK_ROOT is not set"
+    }
     set folder [cace::folder $dir]
     set datasheet [file join $folder [expr {$short ? "sa_latch_short.yaml" : "sa_latch.yaml"}]]
     if {![file isfile $datasheet]} {
         fail check "no $datasheet, write it with hydsa emit -cace $dir"
     }
+    emit::require_current check $dir sky130A 1
     check::layout_current $dir
 
     lassign [check::find_cace] program reason
@@ -103,9 +108,6 @@ proc hydsa::check::cace {program datasheet folder short} {
 
     if {![info exists env(HOME)] || $env(HOME) eq ""} {
         fail check "HOME is not set, xschem needs it"
-    }
-    if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq ""} {
-        fail check "PDK_ROOT is not set"
     }
     guard check {
         file delete -force $runs $log

@@ -81,7 +81,14 @@ proc hydsa::main {words} {
                 fail "" "no command given, see hydsa help"
             }
             help - -h - --help {
-                puts [cli::usage]
+                if {[llength $words] > 1} {
+                    fail "" "help takes one command at most, not [join $words]"
+                }
+                set named [lindex $words 0]
+                if {$named ne "" && $named ni $commands} {
+                    fail "" "unknown command $named, the commands are [join $commands {, }]"
+                }
+                puts [cli::usage $named]
                 return 0
             }
         }
@@ -93,7 +100,17 @@ proc hydsa::main {words} {
             return 0
         }
 
-        $command [cli::check $command $words]
+        # A 16-row size refused at its arguments removes the size.tcl of an
+        # earlier run too, as every other refusal of size does.
+        try {
+            set options [cli::check $command $words]
+        } trap {HYDSA REFUSED} {message details} {
+            if {$command eq "size"} {
+                size::forget $words
+            }
+            return -options $details $message
+        }
+        $command $options
     } trap {HYDSA REFUSED} message {
         puts stderr $message
         return 2

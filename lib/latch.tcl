@@ -58,11 +58,11 @@ proc hydsa::latch::sizes {{file ""}} {
     }
     set values [size_file_values $file]
     if {![dict exists $values sizes]} {
-        error "$file sets no sizes"
+        error "sets no sizes"
     }
     set sizes [dict get $values sizes]
     if {[catch {dict size $sizes}]} {
-        error "$file: sizes is not a dictionary"
+        error "sizes is not a dictionary"
     }
     return $sizes
 }
@@ -88,13 +88,16 @@ proc hydsa::latch::size_file_values {file} {
             continue
         }
         if {[catch {llength $command} words] || $words != 3 || [lindex $command 0] ne "set"} {
-            error "$file: only set NAME {...} commands may stand in a size file, not: [string trim $command]"
+            error "only set NAME {...} commands may stand in a size file, not: [string trim $command]"
+        }
+        if {[dict exists $values [lindex $command 1]]} {
+            error "[lindex $command 1] is set twice"
         }
         dict set values [lindex $command 1] [lindex $command 2]
         set command ""
     }
     if {$command ne ""} {
-        error "$file: the last command is not complete"
+        error "the last command is not complete"
     }
     return $values
 }

@@ -43,6 +43,7 @@ proc hydsa::layout {options} {
         } on error message {
             fail layout "$size_file: [lindex [split $message \n] 0]"
         }
+        emit::require_current layout $dir sky130A
         puts "hydsa layout: sizes from $size_file"
 
         # The record goes first and comes back last, so cells left by a run

@@ -149,9 +149,9 @@ proc hydsa::size {options} {
         if {!$served} {
             set text [list "Study [join $study { }], nothing is written." {*}[linsert $text 2 {*}$notes]]
         } elseif {[size::write $path $file]} {
-            lappend text "" "sizes and figures written to $path"
+            lappend text "" "sizes and figures written to [file normalize $path]"
         } else {
-            lappend text "" "sizes and figures in $path are unchanged"
+            lappend text "" "sizes and figures in [file normalize $path] are unchanged"
         }
     } trap {HYDSA REFUSED} {message options} {
         if {$served && [file isfile $path]} {
@@ -160,6 +160,21 @@ proc hydsa::size {options} {
         return -options $options $message
     }
     puts [join $text \n]
+}
+
+# The size.tcl of the kit that a refused command line names, when it names
+# that kit and 16 rows, without a word if there is none
+proc hydsa::size::forget {words} {
+    set kits [lmap index [lsearch -all -exact $words -pdk] {lindex $words $index+1}]
+    set rows [lmap index [lsearch -all -exact $words -rows] {lindex $words $index+1}]
+    if {[llength $rows] == 0 || [lsort -unique $rows] ne $::hydsa::rows} {
+        return
+    }
+    foreach kit $kits {
+        if {[dict exists $::hydsa::kits $kit]} {
+            catch {file delete [file join build sa_col4 $kit size.tcl]}
+        }
+    }
 }
 
 proc hydsa::size::cells {pdk} {

@@ -181,6 +181,26 @@ proc hydsa::slice::check_table {what table} {
     if {[catch {dict size $table}]} {
         error "$what is not a dict of devices"
     }
+
+    # A dict keeps the last of two equal keys without a word, so a name or a
+    # key given twice is refused here.
+    set seen {}
+    foreach {name size} $table {
+        if {$name in $seen} {
+            error "$name is given twice"
+        }
+        lappend seen $name
+        if {[catch {dict size $size}]} {
+            continue
+        }
+        set keys {}
+        foreach {key value} $size {
+            if {$key in $keys} {
+                error "$name gives $key twice"
+            }
+            lappend keys $key
+        }
+    }
     foreach name [dict keys $table] {
         if {$name ni $names} {
             error "$name is not a $kind"

@@ -40,12 +40,19 @@ proc cace_write {file text} {
     close $channel
 }
 
+# The schematics of the starting sizes, written once by emit -xschem, since
+# emit -cace and check take only those that emit wrote from the size.tcl
+# beside them
+set cace_sizes "[list set sizes $cace_start]\n[list set slice $cace_slice]\n"
+set cace_emitted [file join $cace_scratch emitted]
+cace_write [file join $cace_emitted sky130A size.tcl] $cace_sizes
+exec [info nameofexecutable] [file join $cace_repo hydsa] emit -xschem $cace_emitted >& [file join $cace_scratch emit.log]
+
 # A scratch tree of the command, its package, benches and sign-off files,
-# with DIR = build/sa_col4 holding sizes and stand-ins for the schematic,
-# symbol, netlist and layout, and the record of a layout drawn from those
-# sizes. Only emit -cace and the refusals of check read them here. check
-# extracts the bitcell before it starts CACE, so its layout is real, drawn
-# by make once.
+# with DIR = build/sa_col4 holding sizes, their schematics, stand-ins for
+# the layout, and the record of a layout drawn from those sizes. Only emit
+# -cace and the refusals of check read them here. check extracts the bitcell
+# before it starts CACE, so its layout is real, drawn by make once.
 proc cace_tree {} {
     file delete -force $::cace_tree
     file mkdir $::cace_tree
@@ -53,10 +60,12 @@ proc cace_tree {} {
         file copy [file join $::cace_repo $name] [file join $::cace_tree $name]
     }
     set sky [file join $::cace_tree build sa_col4 sky130A]
-    set sizes "[list set sizes $::cace_start]\n[list set slice $::cace_slice]\n"
-    cace_write [file join $sky size.tcl] $sizes
-    cace_write [file join $sky layout_sizes.tcl] $sizes
-    foreach suffix {sch sym spice gds mag} {
+    cace_write [file join $sky size.tcl] $::cace_sizes
+    cace_write [file join $sky layout_sizes.tcl] $::cace_sizes
+    foreach name {schematic_sizes.tcl sa_latch.sch sa_latch.sym sa_latch.spice sa_col4.sch sa_col4.sym sa_col4.spice} {
+        file copy [file join $::cace_emitted sky130A $name] [file join $sky $name]
+    }
+    foreach suffix {gds mag} {
         cace_write [file join $sky sa_latch.$suffix] "* stand-in\n"
     }
     cace_write [file join $::cace_tree build xschem hydsa_bitcell.spice] ".subckt hydsa_bitcell bl blb wl vdd vss\n.ends\n"
@@ -374,8 +383,14 @@ test cace-3.15 {check: no GDS of the latch core, naming layout -magic} -body {
     cace_check_refused file delete [file join $cace_tree build sa_col4 sky130A sa_latch.gds]
 } -result {2 {{hydsa check: no build/sa_col4/sky130A/sa_latch.gds, draw the layout with hydsa layout -magic build/sa_col4}} 0}
 
+# new sizes and their schematics, and no new layout
+proc cace_resized {} {
+    cace_edit build/sa_col4/sky130A/size.tcl "MNL    \{fingers 8 w 1.0 l" "MNL    \{fingers 8 w 1.05 l"
+    cace_run emit -xschem build/sa_col4
+}
+
 test cace-3.16 {check: sizes changed after the layout was drawn, naming layout -magic} -body {
-    cace_check_refused cace_edit build/sa_col4/sky130A/size.tcl "MNL    \{fingers 8 w 1.0 l" "MNL    \{fingers 8 w 1.05 l"
+    cace_check_refused cace_resized
 } -result {2 {{hydsa check: the layout in build/sa_col4/sky130A was drawn from other sizes than build/sa_col4/sky130A/size.tcl, draw it again with hydsa layout -magic build/sa_col4}} 0}
 
 test cace-3.17 {check: a layout that was stopped before its record, naming layout -magic} -body {

@@ -20,7 +20,6 @@ foreach check_name {hydsa lib signoff benches} {
 }
 set check_saved_env [array get env]
 set env(HOME) $check_home
-set env(PATH) "$check_bin:/usr/bin:/bin"
 
 set check_dir [file join $check_tree build sa_col4]
 set check_cace [file join $check_dir sky130A cace]
@@ -56,6 +55,22 @@ set check_sizes [$check_lib eval {
 }]
 interp delete $check_lib
 
+# The schematics that emit -xschem writes from those sizes and from sizes
+# changed afterwards, written once with the real xschem before PATH is cut
+regsub {(MNL\s+\{fingers 8 w) 1\.0 } $check_sizes {\1 1.05 } check_resized
+foreach {check_name check_text} [list emitted $check_sizes resized $check_resized] {
+    check_write [file join $check_scratch $check_name sky130A size.tcl] $check_text
+    exec [info nameofexecutable] [file join $check_repo hydsa] emit -xschem [file join $check_scratch $check_name] \
+        >& [file join $check_scratch $check_name.log]
+}
+set env(PATH) "$check_bin:/usr/bin:/bin"
+
+proc check_schematics {from} {
+    foreach name {schematic_sizes.tcl sa_latch.sch sa_latch.sym sa_latch.spice sa_col4.sch sa_col4.sym sa_col4.spice} {
+        file copy -force [file join $::check_scratch $from sky130A $name] [file join $::check_dir sky130A $name]
+    }
+}
+
 # The datasheets, the sizes, and the layout that the configuration names
 # with the record of the sizes it was drawn from, written afresh
 proc check_inputs {} {
@@ -75,14 +90,12 @@ proc check_inputs {} {
     foreach name {size.tcl layout_sizes.tcl} {
         check_write [file join $::check_dir sky130A $name] $::check_sizes
     }
+    check_schematics emitted
 }
 
 # The datasheets that emit -cace writes in the tree, in place of the case's,
 # since signoff sim runs only on those
 proc check_emitted {} {
-    foreach suffix {sch sym} {
-        check_write [file join $::check_dir sky130A sa_latch.$suffix] "stand-in\n"
-    }
     lassign [check_run emit -cace build/sa_col4] status output errors
     if {$status != 0} {
         error "emit -cace in the scratch tree: $errors"
@@ -201,7 +214,7 @@ test check-1.5 {no cace: a layout in DIR that signoff sim would not extract} -se
     file mkdir [file join $check_tree other sky130A]
     file copy [file join $check_dir sky130A cace] [file join $check_tree other sky130A cace]
     check_write [file join $check_tree other sky130A sa_latch.mag] "magic\ntech sky130A\n<< another >>\n<< end >>\n"
-    foreach check_name {sa_latch.gds size.tcl layout_sizes.tcl} {
+    foreach check_name {sa_latch.gds size.tcl layout_sizes.tcl schematic_sizes.tcl sa_latch.sch sa_latch.sym sa_latch.spice sa_col4.sch sa_col4.sym sa_col4.spice} {
         file copy [file join $check_dir sky130A $check_name] [file join $check_tree other sky130A $check_name]
     }
 } -body {
@@ -275,7 +288,8 @@ test check-3.1 {sizes changed after the layout was drawn: refused, naming layout
     check_inputs
     check_emitted
 } -body {
-    check_write [file join $check_dir sky130A size.tcl] [string map {"w 1.0 l" "w 1.05 l"} $check_sizes]
+    check_write [file join $check_dir sky130A size.tcl] $check_resized
+    check_schematics resized
     set check_result {}
     foreach check_tools {{} {check_fake_cace}} {
         foreach check_name [glob -nocomplain -directory $check_bin *] {
@@ -307,6 +321,31 @@ test check-3.3 {a folder whose path holds a space: refused before anything runs}
 } -cleanup {
     file delete -force [file join $check_tree {with space}]
 } -result {2 1 1 0}
+
+# Every other command refuses without PDK_ROOT up front, and so must check,
+# which would otherwise go on to signoff sim
+test check-3.4 {no PDK_ROOT: refused before anything runs, with and without cace} -setup {
+    check_inputs
+    check_emitted
+    check_fake_signoff
+    set check_pdk $env(PDK_ROOT)
+} -body {
+    set check_result {}
+    foreach check_tools {{} {check_fake_cace}} {
+        {*}$check_tools
+        foreach check_value {unset ""} {
+            if {$check_value eq "unset"} {
+                unset env(PDK_ROOT)
+            } else {
+                set env(PDK_ROOT) $check_value
+            }
+            lappend check_result [check_run check -short build/sa_col4] [llength [check_calls]]
+        }
+    }
+    return $check_result
+} -cleanup {
+    set env(PDK_ROOT) $check_pdk
+} -result {{2 {} {{hydsa check: PDK_ROOT is not set}}} 0 {2 {} {{hydsa check: PDK_ROOT is not set}}} 0 {2 {} {{hydsa check: PDK_ROOT is not set}}} 0 {2 {} {{hydsa check: PDK_ROOT is not set}}} 0}
 
 # CACE's own summary decides
 test check-2.1 {every row passes: CACE's table and status 0} -setup {

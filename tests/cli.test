@@ -210,6 +210,63 @@ test cli-8.2 {help of one command gives its forms only} -body {
     llength [split [$cli_lib eval {hydsa::cli::usage emit}] \n]
 } -result 3
 
+test cli-8.3 {help of a command named after help gives that command's forms only} -body {
+    set cli_lines [split [exec [info nameofexecutable] [file join $repo hydsa] help size] \n]
+    list [llength $cli_lines] [string match "usage: hydsa size -pdk P *" [lindex $cli_lines 0]] [lindex $cli_lines end]
+} -result {2 1 {kits: sky130A, ihp-sg13g2}}
+
+test cli-8.4 {help of an unknown command, or of two} -body {
+    list [hydsa help nocommand] [hydsa help size emit]
+} -match glob -result {{2 1 {hydsa: unknown command nocommand, *} {} 1} {2 1 {hydsa: help takes one command at most, not size emit} {} 1}}
+
+# A 16-row size refused at its arguments removes the size.tcl of an earlier
+# run. A study or another kit leaves it, as neither would write it.
+proc cli_over_earlier {args} {
+    set result [list]
+    foreach words $args {
+        file delete -force {*}[lmap name [contents $::scratch] {file join $::scratch $name}]
+        set earlier [file join $::scratch build sa_col4 sky130A size.tcl]
+        file mkdir [file dirname $earlier]
+        close [open $earlier w]
+        lassign [chan pipe] errors_in errors_out
+        set here [pwd]
+        cd $::scratch
+        set status [catch {exec [info nameofexecutable] [file join $::repo hydsa] size {*}$words 2>@ $errors_out} output options]
+        cd $here
+        close $errors_out
+        set lines [split [string trimright [read $errors_in] \n] \n]
+        close $errors_in
+        if {$status} {
+            set status [lindex [dict get $options -errorcode] 2]
+        }
+        lappend result [list $status [llength $lines] [file exists $earlier]]
+    }
+    return $result
+}
+
+test cli-10.1 {a 16-row size refused at -split, -cbl or -mux removes the earlier size.tcl} -body {
+    cli_over_earlier {-pdk sky130A -rows 16 -mux 4 -split 0.5} {-pdk sky130A -rows 16 -mux 4 -split 0.1 -cbl 5} \
+        {-pdk sky130A -rows 16 -mux 8 -split 0.1} {-pdk sky130A -rows 16 -mux 4 -split 0.1 -split 0.2} \
+        {-rows 16 -pdk sky130A -mux 4}
+} -result {{2 1 0} {2 1 0} {2 1 0} {2 1 0} {2 1 0}}
+
+test cli-10.2 {a refused study, or a refusal for another kit or no kit, leaves it} -body {
+    cli_over_earlier {-pdk sky130A -rows 32 -mux 4 -split 0.5} {-pdk ihp-sg13g2 -rows 16 -mux 4 -split 0.5} \
+        {-pdk nokit -rows 16 -mux 4 -split 0.1} {-rows 16 -mux 4 -split 0.1} {-pdk sky130A -rows 7 -mux 4 -split 0.1}
+} -result {{2 1 1} {2 1 1} {2 1 1} {2 1 1} {2 1 1}}
+
+# From another folder, size says where it wrote
+test cli-11.1 {size prints the whole path of the size.tcl it wrote, and of one it left alone} -body {
+    file delete -force {*}[lmap name [contents $::scratch] {file join $::scratch $name}]
+    set here [pwd]
+    cd $scratch
+    set cli_first [lindex [split [exec [info nameofexecutable] [file join $repo hydsa] size -pdk sky130A -rows 16 -mux 4 -split 0.1] \n] end]
+    set cli_second [lindex [split [exec [info nameofexecutable] [file join $repo hydsa] size -pdk sky130A -rows 16 -mux 4 -split 0.1] \n] end]
+    cd $here
+    set cli_path [file normalize [file join $scratch build sa_col4 sky130A size.tcl]]
+    list [expr {$cli_first eq "sizes and figures written to $cli_path"}] [expr {$cli_second eq "sizes and figures in $cli_path are unchanged"}]
+} -result {1 1}
+
 # A fault of hydsa itself ends as one line and status 1, with no traceback.
 test cli-9.1 {an unexpected Tcl error} -setup {
     set cli_wrapper [makeFile [join [list \

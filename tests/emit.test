@@ -158,7 +158,7 @@ test emit-1.1 {starting sizes: status, output and files} -body {
         [emit_contents [file join $emit_work out sky130A]] [file isdirectory [file join $emit_home .xschem]]
 } -match glob -result [list 0 [list {sa_latch: sizes from out/sky130A/size.tcl} "sa_latch: $emit_count devices in *sa_latch.spice" \
     {sa_col4: sizes from out/sky130A/size.tcl} {sa_col4: 45 devices and the latch core in *sa_col4.spice}] {} \
-    {sa_col4.sch sa_col4.spice sa_col4.sym sa_col4.xschem.log sa_latch.sch sa_latch.spice sa_latch.sym sa_latch.xschem.log size.tcl} 1]
+    {sa_col4.sch sa_col4.spice sa_col4.sym sa_col4.xschem.log sa_latch.sch sa_latch.spice sa_latch.sym sa_latch.xschem.log schematic_sizes.tcl size.tcl} 1]
 
 # Checks on the netlist, each giving back what is wrong
 proc emit_port_lines {file} {

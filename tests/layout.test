@@ -194,6 +194,7 @@ foreach {layout_case layout_scale} {3.2 0.6 3.3 1.6} {
             dict set sizes $name w [expr {max(0.42, [dict get $sizes $name w] * $layout_scale)}]
         }
         makeFile [layout_size_text $sizes] [file join $layout_dir sky130A size.tcl]
+        makeFile [layout_size_text $sizes] [file join $layout_dir sky130A schematic_sizes.tcl]
     } -body {
         exec tclsh [file join [file dirname [file normalize [info script]]] .. hydsa] layout -magic $layout_dir
         lmap layout_cell {sa_latch sa_col4} {
@@ -265,6 +266,7 @@ proc layout_folder {name {sizes ""}} {
         set sizes [layout_size_text $::hydsa::latch::start_sizes]
     }
     layout_write [file join $dir sky130A size.tcl] $sizes
+    layout_write [file join $dir sky130A schematic_sizes.tcl] $sizes
     foreach suffix {mag gds lef} {
         layout_write [file join $dir sky130A sa_latch.$suffix] "earlier run\n"
     }
@@ -278,7 +280,7 @@ test layout-4.1 {no size.tcl: refused, naming hydsa size, earlier cell removed} 
     list {*}[layout_run $layout_dir] [layout_contents [file join $layout_dir sky130A]]
 } -cleanup {
     removeDirectory layout_unsized
-} -match glob -result {2 {{hydsa layout: no */sky130A/size.tcl, size the latch with hydsa size -pdk sky130A -rows 16 -mux 4 -split 0.1*}} {}}
+} -match glob -result {2 {{hydsa layout: no */sky130A/size.tcl, size the latch with hydsa size -pdk sky130A -rows 16 -mux 4 -split 0.1*}} schematic_sizes.tcl}
 
 test layout-4.2 {a size.tcl cut off halfway: one line, earlier cell removed} -setup {
     set layout_text [list set sizes $::hydsa::latch::start_sizes]
@@ -287,7 +289,7 @@ test layout-4.2 {a size.tcl cut off halfway: one line, earlier cell removed} -se
     list {*}[layout_run $layout_dir] [layout_contents [file join $layout_dir sky130A]]
 } -cleanup {
     removeDirectory layout_cut
-} -match glob -result {2 {{hydsa layout: */size.tcl: *not complete}} size.tcl}
+} -match glob -result {2 {{hydsa layout: */size.tcl: *not complete}} {schematic_sizes.tcl size.tcl}}
 
 test layout-4.3 {DIR/sky130A is a file} -setup {
     set layout_dir [makeDirectory layout_file]
@@ -310,7 +312,7 @@ test layout-4.4 {read-only DIR/sky130A: one line, no scratch folder left} -setup
 } -cleanup {
     file attributes [file join $layout_dir sky130A] -permissions 0755
     removeDirectory layout_locked
-} -match glob -result {2 {{hydsa layout: *sa_latch.scratch*permission denied}} size.tcl}
+} -match glob -result {2 {{hydsa layout: *sa_latch.scratch*permission denied}} {schematic_sizes.tcl size.tcl}}
 
 test layout-4.5 {read-only DIR without sky130A: refused for the missing size.tcl} -setup {
     set layout_dir [makeDirectory layout_bare]
@@ -330,7 +332,7 @@ test layout-5.1 {PDK_ROOT without sky130A: refused before Magic runs} -setup {
 } -cleanup {
     removeDirectory layout_nopdk
     removeDirectory layout_pdk_empty
-} -match glob -result {2 {{hydsa layout: no Magic setup for sky130A at */sky130A/libs.tech/magic/sky130A.magicrc}} size.tcl}
+} -match glob -result {2 {{hydsa layout: no Magic setup for sky130A at */sky130A/libs.tech/magic/sky130A.magicrc}} {schematic_sizes.tcl size.tcl}}
 
 test layout-5.2 {a magicrc that loads no sky130A: refused on the technology} -setup {
     set layout_dir [layout_folder layout_minimum]
@@ -341,7 +343,7 @@ test layout-5.2 {a magicrc that loads no sky130A: refused on the technology} -se
 } -cleanup {
     removeDirectory layout_minimum
     removeDirectory layout_pdk_minimum
-} -match glob -result {2 {{hydsa layout: Magic loaded the technology minimum, not sky130A, see *sa_latch.magic.log}} {sa_latch.magic.log sa_latch_layout.tcl size.tcl}}
+} -match glob -result {2 {{hydsa layout: Magic loaded the technology minimum, not sky130A, see *sa_latch.magic.log}} {sa_latch.magic.log sa_latch_layout.tcl schematic_sizes.tcl size.tcl}}
 
 # An earlier .mag with a label of its own must not reach the new cell.
 set layout_dir [layout_folder layout_fresh]
@@ -353,7 +355,7 @@ test layout-5.3 {a run over an earlier cell: status, files and Magic's technolog
     set layout_log [layout_read [file join $layout_dir sky130A sa_latch.magic.log]]
     list {*}$layout_fresh [layout_contents [file join $layout_dir sky130A]] \
         [regexp -all -inline -line {^(?:tech|drc): .*$} $layout_log]
-} -match glob -result {0 {{hydsa layout: sa_latch.mag, sa_latch.gds and sa_latch.lef in *} {hydsa layout: sa_col4.mag, sa_col4.gds and sa_col4.lef in *}} {layout_sizes.tcl sa_col4.gds sa_col4.lef sa_col4.mag sa_col4.magic.log sa_col4_layout.tcl sa_latch.gds sa_latch.lef sa_latch.mag sa_latch.magic.log sa_latch_layout.tcl size.tcl} {{tech: sky130A} {drc: 0 kinds}}}
+} -match glob -result {0 {{hydsa layout: sa_latch.mag, sa_latch.gds and sa_latch.lef in *} {hydsa layout: sa_col4.mag, sa_col4.gds and sa_col4.lef in *}} {layout_sizes.tcl sa_col4.gds sa_col4.lef sa_col4.mag sa_col4.magic.log sa_col4_layout.tcl sa_latch.gds sa_latch.lef sa_latch.mag sa_latch.magic.log sa_latch_layout.tcl schematic_sizes.tcl size.tcl} {{tech: sky130A} {drc: 0 kinds}}}
 
 test layout-5.4 {the cell is drawn from nothing, not from the earlier .mag} -body {
     set layout_mag [layout_read [file join $layout_dir sky130A sa_latch.mag]]
@@ -472,7 +474,7 @@ test layout-8.6 {a size file without slice sizes: status 2, nothing written} -se
     list {*}[layout_run $layout_dir] [layout_contents [file join $layout_dir sky130A]]
 } -cleanup {
     removeDirectory layout_no_slice
-} -match glob -result {2 {{hydsa layout: */size.tcl: sets no slice sizes, run hydsa size again}} size.tcl}
+} -match glob -result {2 {{hydsa layout: */size.tcl: sets no slice sizes, run hydsa size again}} {schematic_sizes.tcl size.tcl}}
 
 test layout-8.7 {the latch nodes and tail are labelled, and none of them is a port} -body {
     set layout_script [hydsa::layout::sa_latch [hydsa::latch::sizes]]

@@ -93,6 +93,28 @@ foreach plan_command {emit layout} plan_major {1 2} {
     }
 }
 
+# A dict keeps the last of two equal keys, so a device or a key given twice,
+# or a table set twice, would pass with the last value if it were not refused
+set plan_twice [list \
+    1 "[list set sizes [concat $hydsa::latch::start_sizes [list MNL {fingers 8 w 1.1 l 0.15}]]]\n[list set slice $plan_slice]\n" \
+        {MNL is given twice} \
+    2 "[list set sizes [dict replace $hydsa::latch::start_sizes MNL {fingers 8 w 1.0 l 0.15 w 1.1}]]\n[list set slice $plan_slice]\n" \
+        {MNL gives w twice} \
+    3 "[list set sizes $hydsa::latch::start_sizes]\n[list set slice $plan_slice]\n[list set sizes $hydsa::latch::start_sizes]\n" \
+        {sizes is set twice} \
+    4 "[list set sizes $hydsa::latch::start_sizes]\n[list set slice [concat $plan_slice [list write {fingers 1 w 0.42 l 0.15}]]]\n" \
+        {write is given twice}]
+foreach plan_command {emit layout} plan_major {1 2} {
+    foreach {plan_number plan_text plan_message} $plan_twice {
+        test plan-4.$plan_major.$plan_number "$plan_command refuses a size file in which $plan_message" -setup {
+            set plan_dir [plan_folder $plan_command {}]
+            plan_write [file join $plan_dir sky130A size.tcl] $plan_text
+        } -body {
+            plan_run $plan_command $plan_dir
+        } -result [list 2 [list "hydsa $plan_command: $plan_scratch/dir/sky130A/size.tcl: $plan_message"] size.tcl]
+    }
+}
+
 # The top of every range at once is drawn DRC clean, and both commands pass
 test plan-3.1 {every size at the top of its range: emit and layout pass, DRC clean} -body {
     set plan_changes {}
@@ -101,8 +123,8 @@ test plan-3.1 {every size at the top of its range: emit and layout pass, DRC cle
         lappend plan_changes [expr {$plan_name in $hydsa::slice::size_keys ? "slice" : "sizes"}] $plan_name w $plan_most
     }
     set plan_dir [plan_folder layout $plan_changes]
-    set plan_layout [plan_run layout $plan_dir]
     set plan_emit [plan_run emit $plan_dir]
+    set plan_layout [plan_run layout $plan_dir]
     set plan_drc [lmap plan_cell {sa_latch sa_col4} {
         set channel [open [file join $plan_dir sky130A $plan_cell.magic.log]]
         set plan_text [read $channel]
@@ -110,7 +132,7 @@ test plan-3.1 {every size at the top of its range: emit and layout pass, DRC cle
         regexp -line -inline {^drc: .*$} $plan_text
     }]
     list [lindex $plan_layout 0] [lindex $plan_emit 0] $plan_drc [lindex $plan_layout 2]
-} -result {0 0 {{{drc: 0 kinds}} {{drc: 0 kinds}}} {layout_sizes.tcl sa_col4.gds sa_col4.lef sa_col4.mag sa_col4.magic.log sa_col4_layout.tcl sa_latch.gds sa_latch.lef sa_latch.mag sa_latch.magic.log sa_latch_layout.tcl size.tcl}}
+} -result {0 0 {{{drc: 0 kinds}} {{drc: 0 kinds}}} {layout_sizes.tcl sa_col4.gds sa_col4.lef sa_col4.mag sa_col4.magic.log sa_col4.sch sa_col4.spice sa_col4.sym sa_col4.xschem.log sa_col4_layout.tcl sa_latch.gds sa_latch.lef sa_latch.mag sa_latch.magic.log sa_latch.sch sa_latch.spice sa_latch.sym sa_latch.xschem.log sa_latch_layout.tcl schematic_sizes.tcl size.tcl}}
 
 test plan-3.2 {the plan's finger counts are those of the starting sizes} -body {
     lmap {plan_name plan_entry} $hydsa::slice::plan {
