@@ -208,14 +208,12 @@ proc hydsa::emit::require_current {command dir kit {contents 0}} {
     set devices [dict get $kits $kit]
     set latch_netlist [file join $folder $hydsa::emit::cell.spice]
     set slice_netlist [file join $folder $hydsa::slice::cell.spice]
-    foreach file [list $latch_netlist $slice_netlist] {
-        if {![file isfile $file]} {
-            fail $command "no $file, $again"
-        }
-    }
     foreach file [list $latch_netlist $slice_netlist] check [list \
         {netlist_problem $latch_netlist [dict get $latch fingers] $devices} \
         {slice_problem $slice_netlist [dict get $slice fingers] $devices [dict get $slice latch_nets] $latch_netlist}] {
+        if {![file isfile $file]} {
+            fail $command "no $file, $again"
+        }
         if {[catch $check problem]} {
             set problem [lindex [split $problem \n] 0]
         }

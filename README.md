@@ -9,7 +9,8 @@ The method follows the exercise "Exercise 8: CAM, Part 3: RAM Sense Amplifier" (
 | command | what it does |
 |---|---|
 | `make` | builds the bitcell netlist with xschem and its layout with Magic, sizes the latch core and the slice with `hydsa size`, writes the schematics of `sa_latch` and `sa_col4` with `hydsa emit` and their layouts with `hydsa layout`, and places the slice under four 16-row columns of bitcells in the abutment cell `sa_col4_array`, into `build/`. The printout of the hand figures of `hydsa size` goes to `build/sa_col4/sky130A/size.txt`, and `make` prints that path at the end |
-| `make test` | runs the tcltest units, the short CACE check of the latch core (`hydsa emit -cace` and `hydsa check -short`), then `signoff run signoff/sa_col4_sky130.toml`, and at the end prints `signoff/pending` and `tests/misses` |
+| `make test` | does what `make` does and installs CACE with `make cace`, then runs the tcltest units, the short CACE check of the latch core (`hydsa emit -cace` and `hydsa check -short`) and `signoff run signoff/sa_col4_sky130.toml`. At the end it prints `signoff/pending`, `tests/misses` and whether CACE ran the short check |
+| `make cace` | installs CACE 2.13.0 from PyPI into `build/cace-venv`, with the `python3` of PATH, unless an earlier run left it there and it starts |
 
 The units also run on their own with `tclsh tests/all.tcl` from the top of the tree. The last line gives the counts as `N passed, N failed`, and the status is non-zero when a test fails or is skipped, or when a test file does not load.
 
@@ -29,7 +30,9 @@ The project needs:
 - KLayout
 - the SKY130 and IHP SG13G2 PDKs under `$PDK_ROOT`
 - `signoff`, the sign-off command already installed on the machine
-- Python 3 with `venv`, and CACE 2.13.0 from PyPI, which `.ci/run` installs into `build/cace-venv` (see "Characterisation with CACE")
+- Python 3 with `venv` and `tkinter`, and CACE 2.13.0 from PyPI, which `make cace` installs into `build/cace-venv` (see "Characterisation with CACE")
+
+CACE 2.13.0 imports the Tk backend of matplotlib whatever it is asked to do, so it does not start in a Python without `tkinter`. Debian's own `python3` has no `tkinter` until `python3-tk` is installed, so `.ci/run` installs `python3-tk` when the `python3` of PATH cannot import `tkinter`, and `python3-venv` when it cannot import `venv` and `ensurepip`. `make cace` writes `build/cace-venv/cace-2.13.0.installed` only once the installed command gives its version, so a failed install is tried again by the next `make`. When the install fails or the command does not start, `make test` goes on, `hydsa check -short` runs its benches through `signoff sim` and says so, and the last lines of `make test` say that CACE did not run and why. The CACE units then fail, because they run CACE itself.
 
 ## Where files live
 
@@ -49,16 +52,16 @@ Every generated text file that is committed says so in its first lines and names
 
 ## The hydsa command
 
-hydsa runs from the top of the tree, for example `./hydsa size -pdk sky130A -rows 16 -mux 4 -split 0.1`. The kit is `sky130A` or `ihp-sg13g2`, and every command refuses `ihp-sg13g2` for now. `./hydsa help` prints the usage and marks every command that is not written yet or serves sky130A only.
+hydsa runs from the top of the tree, for example `./hydsa size -pdk sky130A -rows 16 -mux 4 -split 0.1`. The kit is `sky130A` or `ihp-sg13g2`, and every command refuses `ihp-sg13g2` for now. `./hydsa help` prints the usage and marks every command that is not written yet or serves sky130A only, and `./hydsa help size` prints that of one command.
 
 | command | writes | state |
 |---|---|---|
 | `hydsa kit -pdk P` | `kits/P.tcl` with the device constants, from ngspice runs on the kit's models | sky130A only |
-| `hydsa size -pdk P -rows N -mux 4 -split V [-cbl auto\|C]` | `build/sa_col4/P/size.tcl` at 16 rows with `-cbl auto`. It prints the hand figures with their equations, and `make` keeps that printout in `build/sa_col4/sky130A/size.txt`. `doc/hand_figures.md` is the design note that holds these figures against simulation | sky130A only |
-| `hydsa emit -xschem DIR` | schematic, symbol and netlist of the latch core `sa_latch` in `DIR/sky130A/`, at the sizes of `DIR/sky130A/size.tcl`, and then the same three of the slice `sa_col4`, which places `sa_latch` by its symbol and takes the sizes of its column and data-line devices from the `slice` sizes of the same `size.tcl` | sky130A only |
-| `hydsa emit -cace DIR` | a CACE datasheet of `sa_latch` in `DIR/sky130A/cace/`, from the sign-off benches and limits, naming the layout that `layout -magic` writes. It needs `size.tcl` and the schematics only | sky130A only, latch core only |
-| `hydsa layout -magic DIR` | the Magic scripts of `sa_latch` and `sa_col4`, and from Magic the `.mag`, GDS and LEF of each, in `DIR/sky130A/` at the sizes of `DIR/sky130A/size.tcl`, and last `layout_sizes.tcl`, a copy of the `size.tcl` they were drawn from. The slice places the latch core as the cell `xlatch` | sky130A only |
-| `hydsa check [-short] DIR` | the results over corners and Monte Carlo on the extracted layouts, from CACE or from `signoff sim`. It refuses, naming `hydsa layout -magic`, when the layout is missing or was drawn from other sizes than `size.tcl` | sky130A only, latch core only |
+| `hydsa size -pdk P -rows N -mux 4 -split V [-cbl auto\|C]` | `build/sa_col4/P/size.tcl` under the current folder, at 16 rows with `-cbl auto`, and it prints the whole path of that file. It prints the hand figures with their equations, and `make` keeps that printout in `build/sa_col4/sky130A/size.txt`. `doc/hand_figures.md` is the design note that holds these figures against simulation | sky130A only |
+| `hydsa emit -xschem DIR` | schematic, symbol and netlist of the latch core `sa_latch` in `DIR/sky130A/`, at the sizes of `DIR/sky130A/size.tcl`, and then the same three of the slice `sa_col4`, which places `sa_latch` by its symbol and takes the sizes of its column and data-line devices from the `slice` sizes of the same `size.tcl`, and last `schematic_sizes.tcl`, a copy of the `size.tcl` they were written from | sky130A only |
+| `hydsa emit -cace DIR` | a CACE datasheet of `sa_latch` in `DIR/sky130A/cace/`, from the sign-off benches and limits, naming the layout that `layout -magic` writes. It needs `size.tcl` and the schematics only, and refuses, naming `hydsa emit -xschem`, schematics that `emit -xschem` did not write from that `size.tcl` | sky130A only, latch core only |
+| `hydsa layout -magic DIR` | the Magic scripts of `sa_latch` and `sa_col4`, and from Magic the `.mag`, GDS and LEF of each, in `DIR/sky130A/` at the sizes of `DIR/sky130A/size.tcl`, and last `layout_sizes.tcl`, a copy of the `size.tcl` they were drawn from. The slice places the latch core as the cell `xlatch`. It refuses, naming `hydsa emit -xschem`, when `schematic_sizes.tcl` is missing or differs from `size.tcl` | sky130A only |
+| `hydsa check [-short] DIR` | the results over corners and Monte Carlo on the extracted layouts, from CACE or from `signoff sim`. It refuses, naming `hydsa emit -xschem`, schematics that `emit -xschem` did not write from `size.tcl`, and naming `hydsa layout -magic`, a layout that is missing or was drawn from other sizes | sky130A only, latch core only |
 
 `size` takes these options:
 
@@ -73,6 +76,8 @@ The slice is signed off at 16 rows and a 4:1 mux, with the bitline of the bitcel
 
 `emit` and `layout` read the sizes from `DIR/sky130A/size.tcl` and refuse to run without it (`make` uses `build/sa_col4` for `DIR`). `layout` runs Magic with `$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc` in a scratch folder of its own, so the cell is drawn from nothing. The `.mag`, GDS and LEF move into `DIR/sky130A/` only when Magic reports that it loaded sky130A, its DRC is clean (`drc: 0 kinds`) and none of the three is empty. Once Magic has run, the script `CELL_layout.tcl` and Magic's log `CELL.magic.log` of each cell are kept there whatever the outcome. A refusal of either cell removes the `.mag`, GDS and LEF of both. `layout` removes `layout_sizes.tcl` before it draws and writes it again only when both cells are in place, so a run that is stopped halfway leaves no record, and `check` refuses its cells.
 
+`emit -xschem` keeps the same kind of record. It removes `schematic_sizes.tcl` first and writes it, a copy of `size.tcl`, only after both cells and their netlists are in place, so an `emit` stopped between the two cells (by SIGINT, say) leaves the latch core at the new sizes, the slice at the old ones, and no record. `layout -magic` refuses, naming `hydsa emit -xschem`, when the record is missing or differs from `size.tcl`, so a `size` with another split followed by `layout` alone cannot draw the layout at other sizes than the netlists hold (test `record-2.1`). `emit -cace` and `check` refuse the same two cases, and also schematics or symbols whose text is not what `emit -xschem` writes from `size.tcl` today and netlists that fail the netlist checks of `emit`, so a schematic edited by hand is refused too (tests `record-3.2`, `record-4.1` and `record-4.2`). `make` runs `emit` again when the record is missing or differs from `size.tcl`, or when a schematic, symbol or netlist is newer than it (test `record-3.3`).
+
 Both `emit` and `layout` hold every size of `size.tcl` to one range of the layout plan (`hydsa::slice::plan` in `lib/slice.tcl`) before they write anything: the finger count that the plan draws, L = 0.15 um, and a width per finger from 0.42 um up to what the plan has room for.
 
 | devices | fingers | W per finger (um) |
@@ -85,11 +90,11 @@ Both `emit` and `layout` hold every size of `size.tcl` to one range of the layou
 
 Each width of the table is DRC clean when drawn alone at its top, and so is the whole plan with every width at its top at once (test `plan-3.1`). The restore pfets, the precharge pair and equaliser, and the mux and select rows share a diffusion or a row, so each group needs one width. Magic's DRC in `layout` still judges every other combination. `hydsa size` takes no sizing step past the range. A width of 1e6 um once ran `emit` for minutes and `layout` out of memory, and is now refused with one line.
 
-Every command checks its arguments before it does anything else. A wrong kit, an option out of range, a missing or broken input, a size outside the layout plan, a folder whose path holds a space (which Magic's and CACE's scripts cannot take), a kit file with a constant outside the ranges of SKY130 1.8 V devices in `lib/kit.tcl`, or a folder it cannot write stops it with one line on stderr and status 2. A refused command writes nothing under its output names, and keeps only the logs of xschem and Magic and the Magic script to show what went wrong. A refused `emit` or `layout` also removes the outputs of an earlier run in `DIR/sky130A/` (of `sa_latch`, and for `emit` of `sa_col4` too), and a refused `size` at 16 rows removes an earlier `size.tcl`, so that no later step takes them for fresh. A fault in hydsa itself ends with one line on stderr and status 1.
+Every command checks its arguments before it does anything else. A wrong kit, an option out of range, a missing or broken input, a size outside the layout plan, a folder whose path holds a space (which Magic's and CACE's scripts cannot take), a kit file with a constant outside the ranges of SKY130 1.8 V devices in `lib/kit.tcl`, a `size.tcl` that gives a device, a key of a device or a table twice, a `check` without `PDK_ROOT`, or a folder it cannot write stops it with one line on stderr and status 2. A refused command writes nothing under its output names, and keeps only the logs of xschem and Magic and the Magic script to show what went wrong. A refused `emit` or `layout` also removes the outputs of an earlier run in `DIR/sky130A/` (of `sa_latch`, and for `emit` of `sa_col4` too), and a refused `size` at 16 rows removes an earlier `size.tcl`, whether it was refused at its arguments, its kit file or its equations, so that no later step takes them for fresh. A fault in hydsa itself ends with one line on stderr and status 1.
 
 ## Characterisation with CACE
 
-`hydsa emit -cace DIR` turns the benches of `sa_latch` in `signoff/sa_col4_sky130.toml` (`latch_offset`, `latch_delay` and `read_core`) into a datasheet for CACE 2.13.0, which `.ci/run` installs from PyPI into `build/cace-venv`. Like sign-off, the datasheet runs on extracted netlists, because several rows hold hand figures that count the wiring of the layout. CACE extracts the latch core itself from `DIR/sky130A/sa_latch.gds` of `hydsa layout -magic`, with capacitance only, as sign-off does. The datasheet names that layout in its second line, but `emit -cace` needs only `size.tcl` and the schematics, so the commands can be typed in the user's order (`size`, `emit -xschem`, `emit -cace`, `layout -magic`, `check`, test `cace-6.1`). We name the GDS and not the `.mag` in the datasheet, because CACE reads the port order of the schematic into Magic only for a GDS, and the port labels of the `.mag` start at `vss`. Each deck is placed whole in an xschem testbench schematic, with its includes written out, and a header that loads the corner, the DUT netlist that CACE extracted (`CACE{DUT_path}`) and the other cells that the deck places.
+`hydsa emit -cace DIR` turns the benches of `sa_latch` in `signoff/sa_col4_sky130.toml` (`latch_offset`, `latch_delay` and `read_core`) into a datasheet for CACE 2.13.0, which `make cace` installs from PyPI into `build/cace-venv`. Like sign-off, the datasheet runs on extracted netlists, because several rows hold hand figures that count the wiring of the layout. CACE extracts the latch core itself from `DIR/sky130A/sa_latch.gds` of `hydsa layout -magic`, with capacitance only, as sign-off does. The datasheet names that layout in its second line, but `emit -cace` needs only `size.tcl` and the schematics, so the commands can be typed in the user's order (`size`, `emit -xschem`, `emit -cace`, `layout -magic`, `check`, test `cace-6.1`). We name the GDS and not the `.mag` in the datasheet, because CACE reads the port order of the schematic into Magic only for a GDS, and the port labels of the `.mag` start at `vss`. Each deck is placed whole in an xschem testbench schematic, with its includes written out, and a header that loads the corner, the DUT netlist that CACE extracted (`CACE{DUT_path}`) and the other cells that the deck places.
 
 The other cells (`hydsa_bitcell` in `read_core`) are extracted by `check`, afresh before every CACE run, into `templates/cells/`. Magic runs on the layout that the configuration names for the cell (`build/magic/hydsa_bitcell.mag`), in a scratch folder of its own, and reads the cell's schematic netlist first, so the ports keep the schematic's order. It extracts capacitance only and keeps every coupling capacitor (`ext2spice cthresh 0`). Sign-off also extracts the resistance of the bitcell, which we leave out here. Magic's log stays beside the datasheet as `NAME.magic.log`.
 
@@ -105,9 +110,9 @@ The corners and every limit are read from the configuration and the limits file 
 | `hydsa_bitcell.magic.log` | Magic's log of the bitcell's extraction by `check` |
 | `runs/` | CACE's runs, `full` and `short`, with its log beside each |
 
-`emit -cace` refuses to run without `size.tcl`, or with sizes outside the layout plan, and without the schematic and symbol of `sa_latch` in `DIR/sky130A/`. A refusal removes the earlier datasheet and CACE's netlists, and so does every new run, so CACE always extracts the current layout.
+`emit -cace` refuses to run without `size.tcl`, or with sizes outside the layout plan, without the schematic and symbol of `sa_latch` in `DIR/sky130A/`, and with schematics that `emit -xschem` did not write from that `size.tcl`. A refusal removes the earlier datasheet and CACE's netlists, and so does every new run, so CACE always extracts the current layout.
 
-`check` refuses, naming `hydsa layout -magic DIR`, when the GDS or `.mag` of `sa_latch` is missing in `DIR/sky130A/`, when `layout_sizes.tcl` is missing, and when it differs from `size.tcl`, because then the layout was drawn from other sizes than the datasheet's. It also refuses without the layout and schematic netlist of each other cell, and when Magic fails or its netlist has no `.subckt` of the cell with the ports of the schematic.
+`check` refuses without `PDK_ROOT` before anything else, and naming `hydsa emit -xschem DIR`, on the schematics that `emit -cace` refuses. It refuses, naming `hydsa layout -magic DIR`, when the GDS or `.mag` of `sa_latch` is missing in `DIR/sky130A/`, when `layout_sizes.tcl` is missing, and when it differs from `size.tcl`, because then the layout was drawn from other sizes than the datasheet's. It also refuses without the layout and schematic netlist of each other cell, and when Magic fails or its netlist has no `.subckt` of the cell with the ports of the schematic.
 
 `hydsa check DIR` runs CACE in batch with `--source pex`, with at most two simulations at a time and one parameter at a time, and prints CACE's summary table. CACE 2.13.0 loads the post script of every parameter as the same Python module, so two parameters at once could run one script with the other's globals. In a CI run at commit 6180301 that failed a script and left CACE spinning, which the one-at-a-time order avoids. The short form `hydsa check -short DIR` is the one that `make test` runs, in about 20 s. Only CACE's own statuses decide. The check passes with status 0 when CACE passes every row, and it stops with one line on stderr and status 2 when CACE fails a row, cannot evaluate one, exits with a status that disagrees with its table, or leaves a table that cannot be read line for line. No run is stopped after a time, since the project limits runs by count only.
 
