@@ -97,3 +97,55 @@ All values are in mV. The cell is read-stable and writable at every locked corne
 ### Layout checks
 
 In run A, `signoff run signoff/sa_col4_sky130.toml` passes drc (the kit's KLayout deck and Magic's full rules), lvs and pex for `hydsa_bitcell` and for the 2x2 tile, and prints the stretch row `bitcell_width` as 4.24 um. The extracted cell carries 3.9 fF of wiring capacitance.
+
+## Local mismatch
+
+Benches that skew a cell by a few sigma need the threshold sigma of each kind of device in it. We measure it with a Monte Carlo of the kit's own local mismatch at tt and 27 C, and keep the result in `benches/study/bitcell_sigma/sigma.tcl`, which a later script can `source`. Each variable is a dict keyed by `pass`, `pulldown` and `pullup`, except the count.
+
+| variable | holds |
+|---|---|
+| `bitcell_samples` | instances of each device in the Monte Carlo (100) |
+| `bitcell_nominal_mv` | threshold with mismatch off |
+| `bitcell_mean_mv` | mean threshold over the instances |
+| `bitcell_sigma_mv` | sample sigma of the threshold |
+| `bitcell_three_sigma_mv` | 3 sigma, the gate offset of a 3-sigma device |
+
+For example, `dict get $bitcell_three_sigma_mv pass` gives 174.6 after the file is sourced. A 3-sigma device is modelled as a source of that value in series with its gate, in whichever direction the bench needs.
+
+### Method
+
+`benches/study/bitcell_sigma/run.tcl` reads the sizes of the six devices from the schematic and refuses a cell whose two halves differ. It writes two decks, `bitcell_sigma.sp` with 100 instances of each device and `bitcell_nominal.sp` with one instance of each and mismatch off, runs them in `build/bitcell_sigma/` under the current folder, and writes both decks and `sigma.tcl` beside itself (or into a folder given as its one argument). `post.tcl` reads the two logs and prints the table, and it also runs on its own as `tclsh benches/study/bitcell_sigma/post.tcl MISMATCH_LOG NOMINAL_LOG`.
+
+Mismatch is switched on as sign-off does it for a sample. The header of sample N (in `signoff sim signoff/sa_col4_sky130.toml snm --corner tt --samples 30`, for example) sets `MC_MM_SWITCH=1` and `.option seed=N` and includes the continuous models of `libs.tech/combined`. The section `tt_mm` of `sky130.lib.spice` holds the same switches and includes, so the deck loads that section. In ngspice 45 every instance of `sky130_fd_pr__nfet_01v8` and `sky130_fd_pr__pfet_01v8` then draws its own `AGAUSS` into its `delvto` when the netlist is expanded, and the draws follow `.options seed`, which is 1 here. Test `sigma-3.1` runs the study's deck with two instances of each device and checks that the two differ, that a second run gives the same numbers, and that the two are equal with mismatch off.
+
+Every instance has its own drain supply at |Vds| = 50 mV, with source and bulk at 0 V, and the gates of each type share one DC sweep from 0 to 1.8 V in 1 mV steps. The threshold of an instance is the gate voltage at which its own drain current reaches 100 nA x W/L, found by a `meas` on its supply. We use this constant-current threshold because a source in series with the gate shifts exactly that voltage. The pfets sit below their grounded source, so their thresholds come out as |Vgs|. The sigma is the sample sigma (over n - 1).
+
+### Results
+
+The run was `taskset -c 4-7 tclsh benches/study/bitcell_sigma/run.tcl` at commit de08811, and it took 19 s of wall time.
+
+| device | W/L (um) | current (nA) | nominal (mV) | mean (mV) | sigma (mV) | 3 sigma (mV) |
+|---|---|---|---|---|---|---|
+| pass gate (`MPGL`, `MPGR`) | 0.42/0.15 | 280 | 699.7 | 702.9 | 58.2 | 174.6 |
+| pull-down (`MPDL`, `MPDR`) | 0.64/0.15 | 427 | 692.8 | 697.5 | 36.6 | 109.9 |
+| pull-up (`MPUL`, `MPUR`) | 0.42/0.15 | 280 | 741.3 | 739.2 | 24.1 | 72.3 |
+
+Each row has 100 instances. A sample sigma of 100 values is itself uncertain by about 7 % (1 / sqrt(2 x 99)), so 3 sigma of the pass gate is known to about 12 mV. The means lie within 5 mV of the nominal thresholds, which is less than 0.3 sigma (three standard errors of a mean over 100), and test `sigma-4.4` holds them to that. Attempt 2 of the `iso_closed` study in `doc/slice.md` used earlier offsets of 148, 95 and 56 mV. Ours are 16 to 29 % larger, and that study was not run again.
+
+### Pelgrom check
+
+In `libs.tech/combined/continuous/models_global.spice` the kit gives the single-device threshold coefficient of each device as `sw_mm_vth0_sky130_fd_pr__nfet_01v8` (3.356e-3) and `sw_mm_vth0_sky130_fd_pr__pfet_01v8` (5.856e-3), in V um with W and L in um. In `continuous/models_fet.spice` each instance adds that coefficient times `AGAUSS(0,1.0,1) / sqrt(l*w*mult)` to its threshold shift, so sigma = A_vt / sqrt(W L). The pfet adds it as it is. The nfet adds it inside `swx_vth`, and its `delvto` multiplies all of `swx_vth` by a size factor,
+
+```
+(0.008*8/l + 0.992) * (0.035*7/w + 0.965) * (0.001*56/(w*l) + 0.999)
+```
+
+which is large for narrow, short devices. For the pass gate, sqrt(0.42 x 0.15) = 0.2510 um, so A_vt / sqrt(W L) = 3.356 / 0.2510 = 13.37 mV. The factor is 1.419 x 1.548 x 1.888 = 4.147, which gives 55.4 mV.
+
+| device | A_vt (mV um) | sqrt(W L) (um) | A_vt / sqrt(W L) (mV) | size factor | Pelgrom sigma (mV) | Monte Carlo sigma (mV) | ratio |
+|---|---|---|---|---|---|---|---|
+| pass gate | 3.356 | 0.2510 | 13.37 | 4.147 | 55.4 | 58.2 | 1.05 |
+| pull-down | 3.356 | 0.3098 | 10.83 | 3.026 | 32.8 | 36.6 | 1.12 |
+| pull-up | 5.856 | 0.2510 | 23.33 | 1 | 23.3 | 24.1 | 1.03 |
+
+The Monte Carlo lies 3 to 12 % above the kit's figure, within the 7 % spread of a 100-instance sigma for the pass gate and pull-up and at 1.6 times that spread for the pull-down. Note that the plain A_vt / sqrt(W L) without the size factor would be 4 times too small for the pass gate. For the same reason the pair coefficients in `kits/sky130A.tcl` (A_n = 11.5 mV um, from pairs at W = 1 um) must not be scaled down to these widths. Test `sigma-4.2` holds the Pelgrom arithmetic above, `sigma-4.1` checks that the kit's model files still read as described, and `sigma-4.3` holds every committed Monte Carlo sigma within 25 % of the Pelgrom figure. That is 3.5 times the spread of the sample, and a factor of 2 either way fails it.
