@@ -30,12 +30,12 @@ namespace eval hydsa::size {
     # column and data-line devices
     dict set cells sky130A precharge {fingers 1 w 0.42 l 0.15}
     dict set cells sky130A equaliser {fingers 1 w 0.42 l 0.15}
-    dict set cells sky130A mux_n {fingers 1 w 0.42 l 0.15}
+    dict set cells sky130A mux_n {fingers 1 w 0.84 l 0.15}
     dict set cells sky130A mux_p {fingers 1 w 0.84 l 0.15}
-    dict set cells sky130A write {fingers 1 w 1.0 l 0.15}
+    dict set cells sky130A write {fingers 1 w 2.0 l 0.15}
 
     # inverters of the slice that make sel0..sel3 and din complemented
-    dict set cells sky130A select_n {fingers 1 w 0.42 l 0.15}
+    dict set cells sky130A select_n {fingers 1 w 0.84 l 0.15}
     dict set cells sky130A select_p {fingers 1 w 0.84 l 0.15}
     dict set cells sky130A data_n {fingers 1 w 0.42 l 0.15}
     dict set cells sky130A data_p {fingers 1 w 0.84 l 0.15}

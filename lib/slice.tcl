@@ -137,11 +137,11 @@ namespace eval hydsa::slice {
         MRSTEQ    {1 0.42 4.0}
         precharge {1 0.42 0.42}
         equaliser {1 0.42 0.42}
-        mux_n     {1 0.42 0.42}
+        mux_n     {1 0.42 0.84}
         mux_p     {1 0.42 0.84}
-        select_n  {1 0.42 0.42}
+        select_n  {1 0.42 0.84}
         select_p  {1 0.42 0.84}
-        write     {1 0.42 1.0}
+        write     {1 0.42 2.0}
         data_n    {1 0.42 0.42}
         data_p    {1 0.42 0.84}
     }

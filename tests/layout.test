@@ -484,9 +484,9 @@ test layout-8.7 {the latch nodes and tail are labelled, and none of them is a po
 
 test layout-8.8 {a write nfet just wider than its row is refused} -body {
     set layout_cells $layout_slice
-    dict set layout_cells write w 1.005
+    dict set layout_cells write w 2.005
     hydsa::layout::sa_col4 [hydsa::latch::sizes] $layout_cells
-} -returnCodes error -result {write: the slice has room for W = 1 um, not 1.005}
+} -returnCodes error -result {write: the slice has room for W = 2 um, not 2.005}
 
 # The plan holds the precharge and the equaliser at 0.42 um both, so the
 # shared-diffusion check is reached only with a wider range.
@@ -516,7 +516,7 @@ test layout-8.10 {a select inverter of another width than the mux is refused, ei
         catch {hydsa::layout::sa_col4 [hydsa::latch::sizes] $layout_cells} layout_message
         set layout_message
     }
-} -result {{select_n: the slice has room for W = 0.42 um, not 0.5} {mux_n: the slice has room for W = 0.42 um, not 0.5}}
+} -result {{the mux and the select inverter share their rows, so they need one width, not 0.42 and 0.5} {the mux and the select inverter share their rows, so they need one width, not 0.5 and 0.42}}
 
 test layout-9.1 {sa_col4_array.spice is the output of its generator} -setup {
     set layout_dir [makeDirectory layout_array]

@@ -80,7 +80,7 @@ set plan_cases {
     8 {slice precharge w 0.43}   {precharge: the slice has room for W = 0.42 um, not 0.43}
     9 {slice precharge w 0.41}   {precharge: W = 0.41 is below the kit's least of 0.42 um}
     10 {slice mux_p w 0.85 slice select_p w 0.85} {mux_p: the slice has room for W = 0.84 um, not 0.85}
-    11 {slice write w 1.01}      {write: the slice has room for W = 1 um, not 1.01}
+    11 {slice write w 2.01}      {write: the slice has room for W = 2 um, not 2.01}
     12 {slice precharge fingers 2} {precharge: the layout draws one finger, not 2}
     13 {slice precharge w 1e6}   {precharge: the slice has room for W = 0.42 um, not 1e6}
     14 {sizes MOUTLP w 1u}       {MOUTLP: W = 1u is not a width in um}

@@ -293,8 +293,8 @@ test size-latch-restore-tail {the tail lifted before the difference closes} -bod
 } -result {0.3083 121.9593 200.0000 400.0000 200.0000 400.0000 1.0000 2.5200 6.3000}
 
 # Select inverter by hand: two 0.84/0.15 pfet gates at 2/3 of 10 fF/um2 load it
-# with 1.68 fF. Its nfet gives (50 x 2.8 x 1.3^2 + 20 x 0.42) / 2 = 122.5 uA, so
-# the ramp is 1.68 fF x 0.9 V / 122.5 uA = 12.343 ps, and the 50 ps edge adds
+# with 1.68 fF. Its nfet gives (50 x 5.6 x 1.3^2 + 20 x 0.84) / 2 = 245.0 uA, so
+# the ramp is 1.68 fF x 0.9 V / 245.0 uA = 6.171 ps, and the 50 ps edge adds
 # (0.5 - (1 - 0.5 / 1.8) / 3) x 50 = 12.963 ps.
 test size-inverters {select and din inverter delays worked by hand} -body {
     set size_device {vt_v 0.5 k_ua 50 alpha 2 klin_ua 100 cg_ff_um2 10 cov_ff_um 0 cj_ff_um2 0 cjsw_ff_um 0 id_ua 20}
@@ -302,7 +302,7 @@ test size-inverters {select and din inverter delays worked by hand} -body {
     set size_figures [hydsa::size::inverters $size_device $size_device $size_cells 1.8]
     list [lmap size_value [dict get $size_figures select] {format %.3f $size_value}] \
         [format %.3f [lindex [dict get $size_figures data] 1]]
-} -result {{25.306 1.680 122.500} 1.000}
+} -result {{19.134 1.680 245.000} 2.000}
 
 test size-drain {a single 0.42 finger and eight shared 1.0 fingers} -body {
     lmap size_size {{fingers 1 w 0.42 l 0.15} {fingers 8 w 1.0 l 0.15}} {
@@ -458,7 +458,7 @@ test size-print-figures {every figure at every corner} -body {
         {t_sae = * ps at * (slowest) x 1.20 / 0.80, rounded up to 5 ps = * ps after the wordline}
         {worst * mV at *. A latch nfet needs W L = * um2 for the 60 mV limit *}
         {row 2 * ps at * (worst)*} {*the extracted wiring of the latch core adds * ps*}
-        {slice devices, as the architecture's table gives them: precharge 0.42/0.15, equaliser 0.42/0.15, mux_n 0.42/0.15, mux_p 0.84/0.15, *, data_p 0.84/0.15}
+        {slice devices, as the architecture's table gives them: precharge 0.42/0.15, equaliser 0.42/0.15, mux_n 0.84/0.15, mux_p 0.84/0.15, *, data_p 0.84/0.15}
     } {
         if {![regexp -line -- "^ *[string map {* .* ( \\( ) \\) + \\+ | \\| / / . \\.} $size_pattern]\$" $size_output]} {
             lappend size_missing $size_pattern

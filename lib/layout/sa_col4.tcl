@@ -52,14 +52,26 @@ proc hydsa::layout::sa_col4 {latch_sizes cells} {
 
     # vertical plan, from the latch up to the seam with the bitcells, in um
     # above the latch's top
-    foreach {name above} {
-        d2_base 0.30  d2_level 0.80  d2_floor 1.49  din_level 1.98  we_level 2.38
+    # The figures are for write nfets of 1.0 um and mux nfets of 0.42 um.
+    # Wider write nfets lift every level from their gate contacts up, and
+    # wider mux nfets lift the top of their row and all above it too. A
+    # narrower write stack keeps the room of 1.0 um, because d2_level must
+    # stay over its diffusion.
+    set write_rise [expr {max(0.0, $w_write - 1.0)}]
+    set mux_rise [expr {$write_rise + $w_mux_n - 0.42}]
+    foreach {rise levels} [list 0 {
+        d2_base 0.30  d2_level 0.80
+    } $write_rise {
+        d2_floor 1.49  din_level 1.98  we_level 2.38
         d1_top 3.99  d1_level 3.73  pre_d1 2.83  shield_low 4.18  dlb_level 4.58  shield_level 4.98
         dl_level 5.38  shield_high 5.78  pre_level 6.23  cp2_top 6.97  bl_level 6.76  vdd_y 7.53
-        cp1_base 7.98  cp1_level 8.40  seln_level 9.14  sel_level 9.70  cn_top 10.395  cn_level 10.185
-        cn_upper 10.565  vss_y 11.02  seam 11.495  nwell_low 2.58  nwell_high 9.33
-    } {
-        set $name [expr {$latch_top + $above}]
+        cp1_base 7.98  cp1_level 8.40  seln_level 9.14  sel_level 9.70  nwell_low 2.58  nwell_high 9.33
+    } $mux_rise {
+        cn_top 10.395  cn_level 10.185  cn_upper 10.565  vss_y 11.02  seam 11.495
+    }] {
+        foreach {name above} $levels {
+            set $name [expr {$latch_top + $above + $rise}]
+        }
     }
     set d1_floor [expr {$d1_top - max($w_data_p, $w_precharge) - 0.235}]
     set blb_level $bl_level
