@@ -25,16 +25,16 @@ Every device is one finger at L = 0.15 um and carries the junctions of a single 
 |---|---|---|---|
 | MPREK, MPREBK | precharge of `blK` and `blbK` | pfet | 0.42 |
 | MEQK | equaliser between `blK` and `blbK` | pfet | 0.42 |
-| MMUXNK, MMUXNBK | mux nfets, gate `selK` | nfet | 0.42 |
+| MMUXNK, MMUXNBK | mux nfets, gate `selK` | nfet | 0.84 |
 | MMUXPK, MMUXPBK | mux pfets, gate `selK_n` | pfet | 0.84 |
-| MSELNK, MSELPK | select inverter, `selK` to `selK_n` | nfet, pfet | 0.42, 0.84 |
+| MSELNK, MSELPK | select inverter, `selK` to `selK_n` | nfet, pfet | 0.84, 0.84 |
 | MDPRE, MDPREB, MDEQ | data-line precharge and equaliser | pfet | 0.42 |
-| MWE, MWD | write stack on `dl`: `we` next to the line, then `din_n` | nfet | 1.0 |
-| MWEB, MWDB | write stack on `dlb`: `we`, then `din` | nfet | 1.0 |
+| MWE, MWD | write stack on `dl`: `we` next to the line, then `din_n` | nfet | 2.0 |
+| MWEB, MWDB | write stack on `dlb`: `we`, then `din` | nfet | 2.0 |
 | MDINN, MDINP | `din` inverter | nfet, pfet | 0.42, 0.84 |
 | `xlatch` | `sa_latch` on `dl`, `dlb`, `sae`, `pre_n`, `dout`, `dout_n` | | |
 
-The column and data-line sizes are the architecture's starting table, held in `hydsa::size::cells`. `hydsa size` writes them into `size.tcl` beside the latch's sizes (`set slice`), and `emit` takes them from there and refuses a `size.tcl` without them. `hydsa size` prints the delay of the select and `din` inverters with their loads (two mux pfet gates and one write nfet gate): 31.6, 38.5 and 26.7 ps for the select inverter and 27.8, 33.4 and 23.7 ps for the `din` inverter at tt, ss_hot and ff_cold, far inside the 100 ps between the select and the wordline of the benches.
+The column and data-line sizes are the architecture's starting table, held in `hydsa::size::cells`. `hydsa size` writes them into `size.tcl` beside the latch's sizes (`set slice`), and `emit` takes them from there and refuses a `size.tcl` without them. `hydsa size` prints the delay of the select and `din` inverters with their loads (two mux pfet gates and one write nfet gate): 22.6, 26.6 and 19.5 ps for the select inverter and 38.2, 46.8 and 32.2 ps for the `din` inverter at tt, ss_hot and ff_cold, far inside the 100 ps between the select and the wordline of the benches.
 
 ## Operation
 
@@ -44,7 +44,7 @@ All times below are from the benches, in which every edge takes 50 ps and the wo
 |---|---|---|---|
 | precharge | until 0.9 ns | `pre_n` low, every select, `sae` and `we` low | bitlines, data lines and latch nodes at VDD and equal |
 | access | from 0.9 ns | `pre_n` and `sel0` rise, the wordline rises at 1.0 ns | the cell discharges one bitline of column 0, and the split reaches the latch nodes through the mux and the closed isolation switches |
-| sense | `sae` at 50 % t_sae after the wordline | t_sae = 430 ps from `hydsa size` | the isolation switches open, the latch regenerates and one output rises |
+| sense | `sae` at 50 % t_sae after the wordline | t_sae = 445 ps from `hydsa size` | the isolation switches open, the latch regenerates and one output rises |
 | write | with the wordline, for 1 ns | `we` and `din` with `sel0` | the write stack pulls one data line and, through the mux, one bitline to 0 V, and the cell flips |
 | restore | 1 ns | wordline, `sae`, `sel0` and `we` low, then `pre_n` low | bitlines, data lines and latch nodes return to VDD |
 
@@ -52,11 +52,11 @@ The latch nodes have their own restore since this release. A column read on the 
 
 ## Layout
 
-`hydsa layout -magic build/sa_col4` draws `sa_col4` after `sa_latch`, from the plan in `lib/layout/sa_col4.tcl` and the same sizes. The slice is exactly four bitcell pitches wide (16.96 um), and sign-off measures that width against the bitcell's for the goal `pitch_ratio`, which comes out at 4.0. It is 27.72 um tall.
+`hydsa layout -magic build/sa_col4` draws `sa_col4` after `sa_latch`, from the plan in `lib/layout/sa_col4.tcl` and the same sizes. The slice is exactly four bitcell pitches wide (16.96 um), and sign-off measures that width against the bitcell's for the goal `pitch_ratio`, which comes out at 4.0. It is 29.14 um tall. The nmos mux row and the write-driver row grow with the widths of their nfets beyond 0.42 um and 1.0 um and lift every row above them, which makes the slice taller but not wider.
 
 ![sa_col4, metal3 hidden](slice.png)
 
-The picture was made with `klayout -zz -r doc/bitcell_png.py -rd gds=build/sa_col4/sky130A/sa_col4.gds -rd png=doc/slice.png -rd hide=70/20 -rd size=760x1240`.
+The picture was made at commit 94756c2 with `klayout -zz -r doc/bitcell_png.py -rd gds=build/sa_col4/sky130A/sa_col4.gds -rd png=doc/slice.png -rd hide=70/20 -rd size=760x1240`.
 
 From the top edge, where the bitcells sit, down to the latch core:
 
@@ -75,7 +75,7 @@ From the top edge, where the bitcells sit, down to the latch core:
 
 The bitlines come down on metal2 at the bitcell's own x, and each column's data-line straps and select-complement straps run beside them. The data lines drop onto the latch core's `dl` and `dlb` contacts on metal2, `sae` and `pre_n` reach the contacts on the latch's mirror axis through metal1 run out sideways in this cell, and two straps at the cell's edges join the latch's top tap row to the seam's vss rail. The well ties sit inside the slice, so it needs nothing from the level above but its ports.
 
-The first drawing put -9.5 mV of systematic offset at the selected bitlines at tt, with mismatch off, although the latch core alone sits within one bisection step of 0. One latch node carries about 14 fF, and a trial that added 0.1 fF to `sa` in the ff_cold deck of `signoff sim` moved the offset by -0.9 mV. The `pre_n` metal1 had been run out to one side only, and its strap passed near the `sab` straps, which loaded `sab` with 0.23 fF more than `sa`. The slice now runs `pre_n` out to both sides by the same length and places a `pre_n` stub where the strap's mirror image would lie. The same care went into the data lines. Each column has a select-complement strap beside both its data-line straps, and both data lines run between vdd tracks across the whole slice. The tracks also keep the falling line from coupling into the other, which without them moved the undischarged bitline by about 25 mV more at ss_hot in the `kickback` bench. After these changes Magic's extraction gives 14.112 and 14.112 fF on `sa` and `sab`, and 12.1 and 12.4 fF on `dl` and `dlb`, and the offset with mismatch off is -0.0017 mV at all three corners.
+The first drawing put -9.5 mV of systematic offset at the selected bitlines at tt, with mismatch off, although the latch core alone sits within one bisection step of 0. One latch node carries about 14 fF, and a trial that added 0.1 fF to `sa` in the ff_cold deck of `signoff sim` moved the offset by -0.9 mV. The `pre_n` metal1 had been run out to one side only, and its strap passed near the `sab` straps, which loaded `sab` with 0.23 fF more than `sa`. The slice now runs `pre_n` out to both sides by the same length and places a `pre_n` stub where the strap's mirror image would lie. The same care went into the data lines. Each column has a select-complement strap beside both its data-line straps, and both data lines run between vdd tracks across the whole slice. The tracks also keep the falling line from coupling into the other, which without them moved the undischarged bitline by about 25 mV more at ss_hot in the `kickback` bench. After these changes Magic's extraction gives 14.112 and 14.112 fF on `sa` and `sab`, and 12.9 and 13.2 fF on `dl` and `dlb`, and the offset with mismatch off is -0.0017 mV at all three corners. These figures are from `signoff sim signoff/sa_col4_sky130.toml offset --corner C --samples 0` at commit 94756c2, for C = tt, ss_hot and ff_cold, and the capacitances are the sum of the capacitors on each net in the extracted `cells.spice` of the tt run.
 
 The bench labels of the latch's inner nets `sa`, `sab` and `tail` are kept in `sa_latch` as labels that are no ports. A net named by its label keeps its name in an extraction that no LVS has matched, as under a planted fault, so the benches can still probe these nets there.
 
