@@ -159,16 +159,27 @@ proc slice::bench_read {figures} {
         error "$hand::size_file has no split_mv"
     }
     set least [dict get $values figures split_mv]
+    set reaches {}
     foreach value {0 1} {
         check_low $figures wrong${value}_v "read of a $value"
         set split [figure $figures split${value}_mv]
         if {$split < $least} {
             error "read of a $value: the split at sae was [format %.1f $split] mV, under the $least mV of t_sae"
         }
+        set reach [figure $figures reach${value}_ps]
+        if {!($reach > 0)} {
+            error "read of a $value: the split reached 100 mV [format %.1f $reach] ps after the wordline"
+        }
+        lappend reaches $reach
     }
     set access [worse [list [figure $figures access0_ps] [figure $figures access1_ps]]]
     set energy [worse [list [figure $figures energy0_fj] [figure $figures energy1_fj]]]
     print wl_to_data_ps $access
+
+    # the split at sae, and t_sae against the slower read's 100 mV split, with
+    # the half-selected columns holding the opposite data
+    print sae_split_mv [tcl::mathfunc::min [figure $figures split0_mv] [figure $figures split1_mv]]
+    print sae_margin_pct [expr {100.0 * (1e12 * [t_sae] / [worse $reaches] - 1.0)}]
     print energy_fj $energy
     print access_error_pct [hand::error_pct [hand_figure access_ps] $access]
     print energy_error_pct [hand::error_pct [expr {1000.0 * [hand_figure energy_pj]}] $energy]

@@ -183,10 +183,11 @@ print sense0_ps sense1_ps wrong0_v wrong1_v
     deck "sa_col4 sae to output with sae at the 100 mV split, both data values" $sources $copies $control
 }
 
-# the controls of one read of column 0, as read and kickback share them
-proc decks::read_sources {} {
-    list "vpre pre_n 0 [precharge 0.9 2.0]" "vsel sel0 0 [pulse 0.9 1.95]" \
-        "vwl wl0 0 [pulse 1.0 1.95]" "vwe we 0 0"
+# the controls of one read of column 0, the wordline and select falling at end
+proc decks::read_sources {{end 1.95}} {
+    variable edge
+    list "vpre pre_n 0 [precharge 0.9 [format %g [expr {$end + $edge}]]]" "vsel sel0 0 [pulse 0.9 $end]" \
+        "vwl wl0 0 [pulse 1.0 $end]" "vwe we 0 0"
 }
 
 # Row 3 and the energy of a read: sae at t_sae, then 1 ns of restore
@@ -214,6 +215,8 @@ let split_0 = v(xdut_0.LATCH.sab) - v(xdut_0.LATCH.sa)
 let split_1 = v(xdut_1.LATCH.sa) - v(xdut_1.LATCH.sab)
 meas tran at_sae_0 find split_0 when v(sae_0)=0.5*rail rise=1
 meas tran at_sae_1 find split_1 when v(sae_1)=0.5*rail rise=1
+meas tran reach_0 when split_0=0.1 rise=1
+meas tran reach_1 when split_1=0.1 rise=1
 meas tran drawn_0 integ i(vsupply_0) from=0.9n to=3.025n
 meas tran drawn_1 integ i(vsupply_1) from=0.9n to=3.025n
 let wl_ps = 1e12 * wl
@@ -224,9 +227,11 @@ let wrong0_v = wrong_0
 let wrong1_v = wrong_1
 let split0_mv = 1e3 * at_sae_0
 let split1_mv = 1e3 * at_sae_1
+let reach0_ps = 1e12 * (reach_0 - wl)
+let reach1_ps = 1e12 * (reach_1 - wl)
 let energy0_fj = -1e15 * rail * drawn_0
 let energy1_fj = -1e15 * rail * drawn_1
-print wl_ps sae_ps access0_ps access1_ps wrong0_v wrong1_v split0_mv split1_mv energy0_fj energy1_fj
+print wl_ps sae_ps access0_ps access1_ps wrong0_v wrong1_v split0_mv split1_mv reach0_ps reach1_ps energy0_fj energy1_fj
 }]
     deck "sa_col4 wordline to valid data with sae at t_sae, and the energy of the read cycle, both data values" \
         $sources $copies $control
@@ -236,15 +241,17 @@ print wl_ps sae_ps access0_ps access1_ps wrong0_v wrong1_v split0_mv split1_mv e
 # once with the latch's tail held at VDD, so its isolation switches open at
 # the same moment but the pair never pulls. Both copies then carry the same
 # load on the discharging bitline, and their difference is the latch's kick.
+# The wordline and select stay high until 2.3 ns, because the 500 ps after sae
+# must not take in the kick of their falling edges through the mux.
 proc decks::kickback {} {
     variable latch
-    set sources [read_sources]
+    set sources [read_sources 2.3]
     set copies {}
     foreach value {0 1} {
         set line [expr {$value ? "blb" : "bl"}]
         foreach {kind about} {f firing n "footer held off"} {
             set copy [copy $kind$value $value [dict create about "read of a stored $value, $line falls, $about" \
-                gates {0 wl0} held [dict create 0 $value] half {} sae [sae_at_t_sae 1.95]]]
+                gates {0 wl0} held [dict create 0 $value] half {} sae [sae_at_t_sae 2.3]]]
             if {$kind eq "n"} {
                 set copy [linsert $copy end-1 "vhold_n$value xdut_n$value.$latch.tail 0 {vdd}"]
             }
@@ -252,7 +259,7 @@ proc decks::kickback {} {
         }
     }
     set control {
-tran 2p 2.0n
+tran 2p 2.3n
 
 * waveforms of the 500 ps after sae: the bitline that stays up in the firing
 * copy, and the falling bitline in both copies
@@ -269,7 +276,13 @@ wrdata kick1.txt v(bl0_f1) v(blb0_f1) v(blb0_n1)
 }
 
 # The write of row 5 and of the write bench: the selected cell holds the
-# opposite value, and we, din and the wordline write it for 1 ns.
+# opposite value, and we, din and the wordline write it for 1 ns. we rises
+# once pre_n is high, so the write stack never fights the data-line precharge.
+proc decks::write_sources {} {
+    list "vpre pre_n 0 [precharge 0.9 2.05]" "vsel sel0 0 [pulse 0.9 2.0]" \
+        "vwe we 0 [pulse 0.95 2.0]" "vwl wl0 0 [pulse 1.0 2.0]"
+}
+
 proc decks::writes {half} {
     set copies {}
     foreach value {0 1} {
@@ -283,8 +296,6 @@ proc decks::writes {half} {
 # Row 5. After the write, pre_n falls for 1 ns on the written column and on a
 # half-selected column whose cell saw the same wordline.
 proc decks::equalise {} {
-    set sources [list "vpre pre_n 0 [precharge 0.9 2.05]" "vsel sel0 0 [pulse 0.9 2.0]" \
-        "vwe we 0 [pulse 0.9 2.0]" "vwl wl0 0 [pulse 1.0 2.0]"]
     set control {
 tran 2p 3.2n
 meas tran restore when v(pre_n)=0.5*rail fall=1
@@ -301,14 +312,12 @@ let half_1 = v(bl1_1) - v(blb1_1)
 wrdata equalise.txt written_0 half_0 written_1 half_1
 }
     deck "sa_col4 bitline difference after 1 ns of precharge following a full-swing write, written and half-selected columns, both data values" \
-        $sources [writes {1}] $control
+        [write_sources] [writes {1}] $control
 }
 
 # Write of the review's finding R9: the cell must flip inside the 1 ns
 # wordline and hold after it.
 proc decks::write {} {
-    set sources [list "vpre pre_n 0 [precharge 0.9 2.05]" "vsel sel0 0 [pulse 0.9 2.0]" \
-        "vwe we 0 [pulse 0.9 2.0]" "vwl wl0 0 [pulse 1.0 2.0]"]
     set control {
 tran 2p 2.6n
 meas tran wl when v(wl0)=0.5*rail rise=1
@@ -322,8 +331,19 @@ let write1_ps = 1e12 * flip_1
 let held0_v = held_0
 let held1_v = held_1
 print wl_ps write0_ps write1_ps held0_v held1_v
+
+* supply current from the release of precharge until the wordline is high
+meas tran peak_0 min i(vsupply_0) from=0.9n to=1.05n
+meas tran peak_1 min i(vsupply_1) from=0.9n to=1.05n
+meas tran drawn_0 integ i(vsupply_0) from=0.9n to=1.05n
+meas tran drawn_1 integ i(vsupply_1) from=0.9n to=1.05n
+let supply0_ua = -1e6 * peak_0
+let supply1_ua = -1e6 * peak_1
+let charge0_fc = -1e15 * drawn_0
+let charge1_fc = -1e15 * drawn_1
+print supply0_ua supply1_ua charge0_fc charge1_fc
 }
-    deck "sa_col4 write through the mux inside a 1 ns wordline, both data values" $sources [writes {}] $control
+    deck "sa_col4 write through the mux inside a 1 ns wordline, both data values" [write_sources] [writes {}] $control
 }
 
 # Review case C1. A full read, 1 ns of restore, and then a read of the

@@ -40,6 +40,10 @@ namespace eval hydsa::size {
     dict set cells sky130A data_n {fingers 1 w 0.42 l 0.15}
     dict set cells sky130A data_p {fingers 1 w 0.84 l 0.15}
 
+    # Each unselected bitline couples 0.634 fF into the data line beside its
+    # mux, from the extracted sa_col4 (Cw9 bl1 dl and its kin).
+    dict set cells sky130A half_coupling 0.634
+
     # Wiring of the latch core, summed per net from the extracted sa_latch at the
     # starting sizes. It is held when the widths change, although taller rows make
     # the straps longer.
@@ -62,11 +66,13 @@ namespace eval hydsa::size {
     variable offset_target 42.0
     variable path_target 255.0
 
-    # t_sae must come 20 % after the split that the bench measures at the slowest
-    # corner. A hand figure counts as held within 20 % of its bench, so the hand
-    # split is divided by 0.8 as well: t_sae = 1.2 t_split / 0.8.
+    # t_sae must come 20 % after the split that the read bench measures at the
+    # slowest corner, with the half-selected columns holding the opposite data.
+    # The hand split is divided by 0.7 as well, because it came out 25.6 % short
+    # of that bench at ss_hot (305.8 against 411 ps, doc/slice.md), beyond the
+    # 20 % that a hand figure is held to: t_sae = 1.2 t_opposed / 0.7.
     variable sae_margin 0.2
-    variable hand_allowance 0.2
+    variable hand_allowance 0.3
 
     # Widths that move together while sizing, as multiples of the group's own width.
     # The footer shares the latch pair's diffusion, so it keeps the pair's finger
@@ -714,7 +720,16 @@ proc hydsa::size::evaluate {kit cells setup sizes} {
         set r_iso [hydsa::eq::on_kohm [dict get $p klin_ua] [dict get $p vt_v] [width [dict get $sizes MISOL]] 0.15 $vdd]
         set lag [hydsa::eq::ladder_lag_ps $r_mux $r_iso $c_bl $c_dl $c_sa]
         set ramp [hydsa::eq::ramp_ps $c_read $split $i_read]
-        dict set figures split [list [expr {$ramp + $lag}] $ramp $lag $r_mux $r_iso]
+
+        # The three half-selected columns on the same wordline fall like a lone
+        # bitline and couple into the other data line, which shares its charge
+        # with the whole read load, so the split grows more slowly by 3 C_c / C_bl.
+        set loss [expr {3.0 * [dict get $cells half_coupling] / $c_bl}]
+        if {$loss >= 1.0} {
+            error "the half-selected columns take the whole split, 3 x [dict get $cells half_coupling] fF against C_bl = [format %.2f $c_bl] fF"
+        }
+        set opposed [expr {$ramp / (1.0 - $loss) + $lag}]
+        dict set figures split [list [expr {$ramp + $lag}] $ramp $lag $r_mux $r_iso $opposed $loss]
 
         dict set figures path [path $n $p $cells $sizes $vdd $split]
         dict set figures offset [offset $kit $n $p $cells $sizes]
@@ -742,10 +757,10 @@ proc hydsa::size::evaluate {kit cells setup sizes} {
         dict set result $corner $figures
     }
 
-    # t_sae from the slowest split
+    # t_sae from the slowest split against opposing half-selected columns
     set splits {}
     foreach corner $corners {
-        dict set splits $corner [lindex [dict get $result $corner split] 0]
+        dict set splits $corner [lindex [dict get $result $corner split] 5]
     }
     set slowest [worst $splits]
     set t_sae [expr {5.0 * ceil([sae_factor] * [dict get $splits $slowest] / 5.0)}]
@@ -926,6 +941,13 @@ proc hydsa::size::report {kit source cells setup start sizes steps result before
             $corner $c_read $mv $i_read $lag $t_split]
         lappend lines [format "      lag = R_mux (C_dl + C_sa) C_bl / C_read + R_iso C_sa (C_bl + C_dl) / C_read, R_mux %.2f kOhm, R_iso %.2f kOhm" \
             $r_mux $r_iso]
+    }
+    lappend lines "  with the three half-selected columns holding the opposite data, each coupling C_c into the other data line"
+    foreach corner $corners {
+        lassign [dict get $result $corner split] t_split ramp lag r_mux r_iso opposed loss
+        lassign [dict get $result $corner read_load] c_read c_bl
+        lappend lines [format "  t_opposed %-7s = C_read dV / I / (1 - 3 C_c / C_bl) + lag = %.1f ps / (1 - 3 x %.3f fF / %.2f fF) + %.1f ps = %.1f ps" \
+            $corner $ramp [dict get $cells half_coupling] $c_bl $lag $opposed]
     }
     lassign [dict get $result t_sae] t_sae slowest t_slowest
     lappend lines [format "  t_sae = %.1f ps at %s (slowest) x %.2f / %.2f, rounded up to 5 ps = %.0f ps after the wordline" \
@@ -1203,6 +1225,7 @@ proc hydsa::size::file_text {options source sizes result} {
         t_bl_split_ps discharge 0 %.2f
         t_bl_half_ps discharge 1 %.2f
         t_split_ps split 0 %.2f
+        t_opposed_ps split 5 %.2f
         access_ps access 0 %.2f
         kickback_mv kickback 0 %.3f
         residual_mv residual 0 %.4g

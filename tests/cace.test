@@ -217,9 +217,9 @@ test cace-2.2 {every file but Magic's log says that it is generated} -body {
 test cace-2.3 {the limits of the rows, corners and seeds come from the limits file} -body {
     set cace_full [cace_read [file join [cace_folder] sa_latch.yaml]]
     list [cace_spec sa_latch.yaml offset_mv_3sigma] [cace_spec sa_latch.yaml offset_mv] \
-        [cace_spec sa_latch.yaml sae_to_out_error_pct] [cace_spec sa_latch.yaml sae_split_mv] \
+        [cace_spec sa_latch.yaml sae_to_out_error_pct] [cace_spec sa_latch.yaml split_error_pct] \
         [regexp -inline -line {^    enumerate: .*$} $cace_full] [regexp -all {seed:\n.*\n        enumerate: \[1, 2, 3,[^\]]* 30\]} $cace_full]
-} -result {{{display: 'latch_offset (mV), 3sigma of the samples'} minimum: {value: -60} maximum: {value: 60}} {{display: 'latch_offset_nominal (mV)'} minimum: {value: -0.2} maximum: {value: 0.2}} {{display: 'sae_to_out_hand (%)'} maximum: {value: 40}} {{display: 'sae_split (mV)'} minimum: {value: 100}} {{    enumerate: [tt, ss_hot, ff_cold]}} 1}
+} -result {{{display: 'latch_offset (mV), 3sigma of the samples'} minimum: {value: -60} maximum: {value: 60}} {{display: 'latch_offset_nominal (mV)'} minimum: {value: -0.2} maximum: {value: 0.2}} {{display: 'sae_to_out_hand (%)'} maximum: {value: 40}} {{display: 'split_hand (%)'} maximum: {value: 40}} {{    enumerate: [tt, ss_hot, ff_cold]}} 1}
 
 test cace-2.4 {stretch rows and figures without a row are printed with the limit any} -body {
     list [cace_spec sa_latch.yaml sae_to_out_ps] [cace_spec sa_latch.yaml dl_high_ps]
@@ -338,8 +338,8 @@ test cace-3.5 {a garbled line in the limits file} -body {
 } -match glob -result {2 {} {{hydsa emit: */signoff/sa_col4_sky130.limits.toml:*: cannot read the value "= 60"}} {}}
 
 test cace-3.6 {a limit that is not a number} -body {
-    cace_refused cace_edit signoff/sa_col4_sky130.toml "min = 100" "min = \"100 mV\""
-} -result {2 {} {{hydsa emit: signoff/sa_col4_sky130.toml: row sae_split has min 100 mV, not a number}} {}}
+    cace_refused cace_edit signoff/sa_col4_sky130.toml "min = -60" "min = \"-60 mV\""
+} -result {2 {} {{hydsa emit: signoff/sa_col4_sky130.toml: row latch_offset has min -60 mV, not a number}} {}}
 
 test cace-3.7 {a limits file without corners} -body {
     cace_refused cace_edit signoff/sa_col4_sky130.limits.toml {[[corner]]} {[[other]]}

@@ -105,15 +105,17 @@ test size-best-1 {the largest gain wins} -body {
 
 # t_sae = 1.2 t_split / 0.8 of the slowest corner, rounded up to 5 ps: with
 # the test kit's split at ss_hot the hand figure is 1.5 times it
-test size-sae-1 {t_sae is 1.5 times the slowest split, rounded up to 5 ps} -body {
+test size-sae-1 {t_sae is 1.2 / 0.7 times the slowest split against opposing columns, rounded up to 5 ps} -body {
     set size_kit_data [size_kit_dict]
     set size_cells [hydsa::size::cells sky130A]
     set size_setup {rows 16 split 0.1 cbl auto vdd 1.8}
     set size_result [hydsa::size::evaluate $size_kit_data $size_cells $size_setup [hydsa::latch::sizes]]
     lassign [dict get $size_result t_sae] size_t_sae size_corner size_split
-    list [format %.2f [hydsa::size::sae_factor]] [expr {$size_t_sae >= 1.5 * $size_split}] \
-        [expr {$size_t_sae < 1.5 * $size_split + 5.0}] [expr {fmod($size_t_sae, 5.0) == 0.0}]
-} -result {1.50 1 1 1}
+    set size_opposed [lindex [dict get $size_result $size_corner split] 5]
+    list [format %.4f [hydsa::size::sae_factor]] [expr {$size_split == $size_opposed}] \
+        [expr {$size_t_sae >= 1.2 / 0.7 * $size_split}] [expr {$size_t_sae < 1.2 / 0.7 * $size_split + 5.0}] \
+        [expr {fmod($size_t_sae, 5.0) == 0.0}]
+} -result {1.7143 1 1 1 1}
 
 # t_sae comes from the slowest split, whichever corner that is
 test size-slowest-1 {ss_hot is slowest with the kit as it is} -body {
@@ -438,6 +440,7 @@ test size-print-figures {every figure at every corner} -body {
             "t_noiso $size_corner *= t_iso = * ps, as the line is below VDD/2 at t_sae *" \
             "select $size_corner *= * ps into * fF (two mux pfets) at * uA, din * ps into * fF (write nfet) at * uA" \
             "t_split $size_corner *= C_read dV / I + lag = * ps" \
+            "t_opposed $size_corner *= C_read dV / I / (1 - 3 C_c / C_bl) + lag = * ps / (1 - 3 x 0.634 fF / * fF) + * ps = * ps" \
             "split at t_sae $size_corner *= * mV, access = *" \
             "sae to output $size_corner *= * + * + * + * = * ps" \
             "offset $size_corner *= |*| + 3 sqrt(*) = * mV" \
@@ -455,7 +458,7 @@ test size-print-figures {every figure at every corner} -body {
         {droop = * ps footer turn-on + C_sa |vt,p| / (I / 2) = * + * fF x * V / * uA = * ps, tail at * V} {regeneration = tau ln(0.9 VDD / dV) = *}
         {output = C_out 0.9 VDD / I_eff = *} {mean = |vt,p| (C_sa - C_sab) / C = *}
         {lag = R_mux (C_dl + C_sa) C_bl / C_read + R_iso *} {* mV without it *}
-        {t_sae = * ps at * (slowest) x 1.20 / 0.80, rounded up to 5 ps = * ps after the wordline}
+        {t_sae = * ps at * (slowest) x 1.20 / 0.70, rounded up to 5 ps = * ps after the wordline}
         {worst * mV at *. A latch nfet needs W L = * um2 for the 60 mV limit *}
         {row 2 * ps at * (worst)*} {*the extracted wiring of the latch core adds * ps*}
         {slice devices, as the architecture's table gives them: precharge 0.42/0.15, equaliser 0.42/0.15, mux_n 0.84/0.15, mux_p 0.84/0.15, *, data_p 0.84/0.15}

@@ -118,15 +118,25 @@ test slice-equalise-4 {a write of a 0 that left q over 10 %} -body {
 } -result {1 {{Error: the write of a 0 left q at 0.181 V}}}
 
 # Read. The split just over 100 mV and the wrong output just under 0.18 V pass.
-test slice-read-1 {worse access and energy, and their hand errors} -body {
+# The slower read reaches 100 mV at 354 ps, and t_sae = 425 ps of the size
+# file is 425 / 354 - 1 = 20.06 % after it.
+test slice-read-1 {worse access and energy, the split at sae and its margin, and the hand errors} -body {
     lassign [slice_run read read.log {}] status output
     list $status $output
-} -result {0 {{wl_to_data_ps = 660.00} {energy_fj = 480.00} {access_error_pct = 1.52} {energy_error_pct = 4.17}}}
+} -result {0 {{wl_to_data_ps = 660.00} {sae_split_mv = 100.10} {sae_margin_pct = 20.06} {energy_fj = 480.00} {access_error_pct = 1.52} {energy_error_pct = 4.17}}}
 
 test slice-read-2 {the same with the data values swapped} -body {
     lassign [slice_run read read_swapped.log {}] status output
-    list $status [lrange $output 0 1]
-} -result {0 {{wl_to_data_ps = 660.00} {energy_fj = 480.00}}}
+    list $status [lmap name {wl_to_data_ps sae_split_mv sae_margin_pct energy_fj} {slice_figure $output $name}]
+} -result {0 {660.00 100.10 20.06 480.00}}
+
+test slice-read-6 {no time at which the split reached 100 mV} -body {
+    lindex [slice_run read read_no_reach.log {}] 0
+} -result 1
+
+test slice-read-7 {a split that reached 100 mV at the wordline} -body {
+    slice_run read read_reach_zero.log {}
+} -result {1 {{Error: read of a 1: the split reached 100 mV 0.0 ps after the wordline}}}
 
 test slice-read-3 {the other output at 0.181 V} -body {
     slice_run read read_wrong.log {}
