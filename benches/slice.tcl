@@ -126,14 +126,6 @@ proc slice::size_values {} {
     hydsa::latch::size_file_values $hand::size_file
 }
 
-proc slice::t_sae {} {
-    set values [size_values]
-    if {![dict exists $values figures t_sae_ps]} {
-        error "$hand::size_file has no t_sae_ps"
-    }
-    expr {1e-12 * [dict get $values figures t_sae_ps]}
-}
-
 proc slice::hand_figure {name} {
     set hands [hand::read_size $hand::size_file $::env(SIGNOFF_CORNER)]
     hand::hand $hands $name
@@ -176,10 +168,11 @@ proc slice::bench_read {figures} {
     set energy [worse [list [figure $figures energy0_fj] [figure $figures energy1_fj]]]
     print wl_to_data_ps $access
 
-    # the split at sae, and t_sae against the slower read's 100 mV split, with
-    # the half-selected columns holding the opposite data
+    # the split at sae, and the sae edge that the deck measured against the
+    # slower read's 100 mV split, with the half-selected columns holding the
+    # opposite data
     print sae_split_mv [tcl::mathfunc::min [figure $figures split0_mv] [figure $figures split1_mv]]
-    print sae_margin_pct [expr {100.0 * (1e12 * [t_sae] / [worse $reaches] - 1.0)}]
+    print sae_margin_pct [expr {100.0 * ([figure $figures sae_ps] / [worse $reaches] - 1.0)}]
     print energy_fj $energy
     print access_error_pct [hand::error_pct [hand_figure access_ps] $access]
     print energy_error_pct [hand::error_pct [expr {1000.0 * [hand_figure energy_pj]}] $energy]

@@ -18,7 +18,11 @@ states below quote run F, ``signoff run signoff/sa_col4_sky130.toml`` at commit
 spec items passed, and three of the four faults were caught. The two open spec
 items are the rows of the pattern test, which is not built, and the fault that
 was not caught is ``iso_closed`` (R5), so the run ended ``SIGNOFF OPEN``. The
-SG13G2 configuration does not exist yet. The figures in the failing cases come
+SG13G2 configuration does not exist yet. R9, R15 and R16 quote run I of
+``doc/slice.md``, the same command on the tree of commit aad2e6b, after the
+write path was resized and t_sae moved. In run I 30 of the 32 spec items
+passed, the two open ones again those of the pattern test, and the same three
+faults were caught. The figures in the failing cases come
 from the short ngspice decks of the design review and not from the project's
 benches.
 
@@ -204,7 +208,9 @@ Findings
        mux within a 1 ns wordline and requires the cell to hold after it. On
        the extracted slice it gave 327.8, 618.6 and 194.4 ps at tt, ss_hot and
        ff_cold in run F (as in run E), and 241.8, 490.3 and 133.5 ps on the
-       schematic in run C. Its own row holds at most 1000 ps.
+       schematic in run C. Its own row holds at most 1000 ps. After the
+       resize of R15 it gives 190.4, 306.4 and 125.3 ps in run I, and
+       ``write_weak`` writes a 3-sigma weak cell in 222.7, 384.1 and 142.7 ps.
    * - R10
      - ``hydsa size``, ``emit -xschem`` and then ``emit -cace`` on a fresh
        folder stopped at ``emit -cace``, which wanted the latch core's GDS
@@ -266,7 +272,15 @@ Findings
      - high
      - The write path is resized inside the four pitches, and the row
        ``write_weak`` writes the skewed cell at every corner.
-     - Not built yet.
+     - Built. The mux and select nfets are 0.84 um and the write stacks
+       2.0 um, and ``we`` rises after ``pre_n``. ``write_weak`` writes cell 0
+       of the extracted ``sa_col4_array`` with gate offsets of 174.6, 109.9
+       and 72.3 mV (the kit's 3-sigma thresholds, ``doc/bitcell.md``) on the
+       four devices that resist the write. It gives 222.7, 384.1 and 142.7 ps
+       in run I, and ``write`` 190.4, 306.4 and 125.3 ps. The gap between the
+       schematic and the extraction is the wire capacitance of the bitline and
+       the data line (``doc/slice.md``). The fs 125 C corner of the crossing
+       study has not been run.
    * - R16
      - The half-selected columns couple into the data lines, and the split
        at ``sae`` on the whole slice leaves 8.9 % of margin at ss_hot.
@@ -274,8 +288,16 @@ Findings
      - ``sae_split`` and ``sae_margin`` move onto the ``read`` bench with the
        half-selected columns holding the opposing data, and the margin is
        mended.
-     - Not built yet. In run F the ``read`` bench's split at the ``sae`` edge
-       was 115.5 mV at ss_hot.
+     - Built. ``sae_split`` and ``sae_margin`` come from ``read``, whose
+       three half-selected columns hold the opposing data. ``hydsa size``
+       counts their coupling and allows for the hand split's 25.6 % miss, so
+       t_sae went from 430 to 525 ps, at a cost of about 90 ps of row 3. In
+       run I the split at ``sae`` is 237.5, 153.1 and 317.4 mV and the margin
+       63.3, 27.7 and 105.2 %. At ss 125 C and 1.62 V the margin is 3 %, and
+       13 of 30 mismatch samples fall under 100 mV while every read decides
+       (``tests/misses``). A 3-sigma weak read cell with opposing neighbours
+       gave 125.3 mV at ``sae`` at ss_hot. The data-line straps are not
+       shielded.
 
 Second review
 -------------

@@ -275,7 +275,7 @@ test check-1.10 {no cace: a datasheet of an earlier limit fails} -setup {
     check_fake_signoff
     set check_limits [file join $check_tree signoff sa_col4_sky130.toml]
     set check_saved_limits [check_read $check_limits]
-    check_write $check_limits [string map {"min = 100" "min = 101"} $check_saved_limits]
+    check_write $check_limits [string map {"min = -0.2" "min = -0.21"} $check_saved_limits]
 } -body {
     lassign [check_run check -short build/sa_col4] check_status check_output check_errors
     list $check_status $check_errors [llength [check_calls]]

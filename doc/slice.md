@@ -44,8 +44,8 @@ All times below are from the benches, in which every edge takes 50 ps and the wo
 |---|---|---|---|
 | precharge | until 0.9 ns | `pre_n` low, every select, `sae` and `we` low | bitlines, data lines and latch nodes at VDD and equal |
 | access | from 0.9 ns | `pre_n` and `sel0` rise, the wordline rises at 1.0 ns | the cell discharges one bitline of column 0, and the split reaches the latch nodes through the mux and the closed isolation switches |
-| sense | `sae` at 50 % t_sae after the wordline | t_sae = 445 ps from `hydsa size` | the isolation switches open, the latch regenerates and one output rises |
-| write | with the wordline, for 1 ns | `we` and `din` with `sel0` | the write stack pulls one data line and, through the mux, one bitline to 0 V, and the cell flips |
+| sense | `sae` at 50 % t_sae after the wordline | t_sae = 525 ps from `hydsa size` | the isolation switches open, the latch regenerates and one output rises |
+| write | with the wordline, for 1 ns | `din` and `sel0` from 0.9 ns, `we` from 0.95 ns, once `pre_n` is high | the write stack pulls one data line and, through the mux, one bitline to 0 V, and the cell flips |
 | restore | 1 ns | wordline, `sae`, `sel0` and `we` low, then `pre_n` low | bitlines, data lines and latch nodes return to VDD |
 
 The latch nodes have their own restore since this release. A column read on the extracted latch core without it, with `pre_n` falling 50 ps after the wordline, `sae` and the select, left 1.34 V between `sa` and `sab` after 1 ns of restore at tt, because the low node could recover only through its isolation pfet and the data-line precharge in series. `doc/latch.md` has the three pfets that `sa_latch` now carries and how `hydsa size` sizes them.
@@ -85,49 +85,115 @@ The abutment cell `sa_col4_array` places the slice under four columns of 16 rows
 
 ## Benches
 
-`benches/slice_decks.tcl` writes the seven decks of the slice (`tclsh benches/slice_decks.tcl benches`), and a unit test holds the committed decks to its output. Every deck but `offset` places the slice with 16 extracted `hydsa_bitcell`s on column 0, and reads or writes both data values, each in its own copy of the circuit on its own supply. The post step `benches/slice.tcl` checks that every read and write came out right, prints the worse data value under the row's name, and holds the hand figures of `hydsa size` against it.
+`benches/slice_decks.tcl` writes the seven decks of the slice (`tclsh benches/slice_decks.tcl benches`), and a unit test holds the committed decks to its output. The eighth bench, `write_weak`, writes its deck for each run (see below). Every deck but `offset` places the slice with 16 extracted `hydsa_bitcell`s on column 0, and reads or writes both data values, each in its own copy of the circuit on its own supply. The post step `benches/slice.tcl` checks that every read and write came out right, prints the worse data value under the row's name, and holds the hand figures of `hydsa size` against it.
 
 | bench | circuit and method | figure |
 |---|---|---|
 | `offset` | Precharge off and column 0 selected from the start. Bench switches hold `bl0` at VDD and `blb0` at VDD - dV until 0.1 ns before `sae`, and 12.5 fF on each stands for the 16 cells (their share of the hand C_bl at tt). `benches/offset_bisect.inc` bisects dV from -150.15 to +150 mV to a bracket under 0.2 mV, as for the latch core alone (`doc/latch.md`). | `offset_mv`, row 1, and with mismatch off our row `offset_nominal` |
 | `sense` | A first pass with `sae` held low finds the time at which the split between the latch nodes reaches 100 mV. Then `sae` is moved there (`alterparam`, `reset`) and the run repeated. | `sae_to_out_ps`: `sae` at 50 % to the rising output at 90 %, row 2 |
-| `read` | Three half-selected columns with 16 cells each, their cell 0 on the same wordline, and `sae` at t_sae. The read counts only when the other output stays under 10 % and the split at the `sae` edge is at least the 100 mV of `-split`. | `wl_to_data_ps`, row 3, and `energy_fj`: the charge from the supply from the release of precharge to the end of the 1 ns restore, times VDD |
-| `kickback` | Each data value runs twice: firing, and with the latch's `tail` held at VDD, so the isolation switches open at the same moment but the pair never pulls. | `kickback_mv`, row 4: over 500 ps after `sae`, the larger of the undischarged bitline's excursion from its value at the `sae` edge and the difference on the falling bitline between the two runs |
+| `read` | Three half-selected columns with 16 cells each, their cell 0 on the same wordline and holding the opposite data, and `sae` at t_sae. The read counts only when the other output stays under 10 % and the split at the `sae` edge is at least the 100 mV of `-split`. | `wl_to_data_ps`, row 3, `energy_fj`: the charge from the supply from the release of precharge to the end of the 1 ns restore, times VDD, and our rows `sae_split_mv`, the smaller split at the `sae` edge, and `sae_margin_pct`, the measured `sae` edge over the time at which the slower read's split reaches 100 mV, less 1 |
+| `kickback` | Each data value runs twice: firing, and with the latch's `tail` held at VDD, so the isolation switches open at the same moment but the pair never pulls. The wordline and `sel0` stay high until 2.3 ns, so the window below ends before they fall. | `kickback_mv`, row 4: over 500 ps after `sae`, the larger of the undischarged bitline's excursion from its value at the `sae` edge and the difference on the falling bitline between the two runs |
 | `equalise` | The selected cell holds the opposite value and is written for 1 ns, then `pre_n` falls. Column 1 is half-selected, with its cell 0 on the same wordline. | `residual_mv`, row 5: abs(`bl` - `blb`) 1 ns after `pre_n` falls, on the written and the half-selected column |
-| `write` | The same write without the half-selected column. | `write_ps`: the wordline at 50 % to the flip of the cell at VDD/2, counted only when the cell still holds the value after the wordline |
+| `write` | The same write without the half-selected column. | `write_ps`: the wordline at 50 % to the flip of the cell at VDD/2, counted only when the cell still holds the value after the wordline. The deck also prints the peak supply current and the charge drawn from 0.9 to 1.05 ns |
+| `write_weak` | The write of `write` on two copies of the extracted `sa_col4_array`, with cell 0 of column 0 skewed 3 sigma against the write of each data value. | `write_weak_ps`, as `write_ps` |
 | `latch_recovery` | A full read, 1 ns of restore, and a read of the opposite value from the cell below on a second wordline. | `recovery_mv`: abs(`sa` - `sab`) 1 ns after `pre_n` falls, counted only when the second read comes out right |
 
 The post step's arithmetic has tests of its own in `tests/slice_bench.test`. The kick is taken from two capacitive dividers that ngspice simulates (30 and 12 mV, and 6 and 24 mV, by hand), and the residual from RC discharges of known time constant.
 
+## The write and the split at `sae`
+
+Findings R15 and R16 of the design review found two weaknesses of the extracted slice that none of the six rows saw. A cell skewed against the write was not written through the mux at the slow corners, and the three half-selected columns took so much of the split at `sae` that t_sae kept 8.9 % of margin at ss_hot against the 20 % of our row `sae_margin`. Both are mended in the design, and each has a row of our own.
+
+### Why the extraction writes slower than the schematic
+
+Before the change, `signoff sim signoff/sa_col4_sky130.toml write --corner ss_hot` at commit f6aa736 gave 618.55 ps on the extraction and 224.2 ps with `--schematic`. We reran both ss_hot decks with ngspice and wrote out the bitlines, the data lines and the cell's nodes in the write of a 0.
+
+| time (ns) | `bl0`, schematic | `dl`, schematic | `q`, schematic | `bl0`, extraction | `dl`, extraction | `q`, extraction | `blb0`, extraction |
+|---|---|---|---|---|---|---|---|
+| 1.0 | 1.29 | 0.60 | 1.80 | 1.80 | 1.24 | 1.80 | 1.84 |
+| 1.1 | 0.53 | 0.27 | 1.47 | 1.39 | 0.74 | 1.83 | 1.56 |
+| 1.2 | 0.44 | 0.21 | 0.92 | 1.02 | 0.42 | 1.80 | 1.28 |
+| 1.4 | 0.03 | 0.04 | 0.01 | 0.54 | 0.24 | 1.42 | 0.84 |
+| 1.6 | 0.02 | 0.03 | 0.01 | 0.42 | 0.18 | 0.70 | 0.74 |
+
+All voltages are in V. The gap is charge. The schematic has no wire, so the write stack and the mux nfet discharge only the junctions of the bitline and the data line, about 10 fF at ss_hot by the hand figures of `hydsa size` (6.2 fF of the 14.0 fF of C_bl and the 3.9 fF of device terminals on the data line). The extraction adds the bitline's wire over 16 rows (7.8 fF) and the data line's wire across the slice (the data line carries 12.1 fF in all), so the same devices move about 26 fF, 2.6 times as much. In the old bench `we` rose with `pre_n` 100 ps before the wordline, and on the schematic the bitline was already at 1.29 V when the cell opened, while on the extraction it was still at VDD. The bitline then lagged the data line by 0.3 to 0.7 V through the 0.42 um mux nfet, and the cell's pull-up held `q` up until the bitline fell below about 0.7 V. Nothing holds the other bitline high either, and the cell's own read current pulled `blb0` from 1.84 to 0.71 V before it flipped, so the rising side got no help from it.
+
+### The write path resized
+
+The mux nfets went from 0.42 to 0.84 um and the write stacks from 1.0 to 2.0 um. The select inverter's nfet shares the mux row and went to 0.84 um with it. The slice keeps its width of four pitches and grew from 27.72 to 29.14 um in height (Layout above). The wider mux nfet adds about 0.8 fF to each data line, and the extracted `dl` and `dlb` carry 12.9 and 13.2 fF, with the same 0.26 fF between them as before, so the offset with mismatch off stays at -0.0017 mV.
+
+The bench also raises `we` at 0.95 ns, once `pre_n` is high, rather than on the same edge. On the ss_hot deck of run I the peak supply current from 0.9 to 1.05 ns is 289 and 302 uA for the two data values. With `we` moved back onto the `pre_n` edge the same deck draws 475 and 490 uA and 6.4 fC more charge in that window, which is the write stack fighting the data-line precharge, and writes 48 ps faster (258.1 against 306.4 ps), because it starts 50 ps earlier.
+
+| `write.write_ps` (ps) | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| before, run E | 327.8 | 618.6 | 194.4 |
+| before, `we` after `pre_n` (`signoff sim ... write --corner ss_hot` on f6aa736 with the new deck) | | 682.0 | |
+| after, run I | 190.4 | 306.4 | 125.3 |
+
+### The weak cell, `write_weak`
+
+`benches/write_weak.tcl` is a command bench on the extracted `sa_col4_array`, so the cell sits in the abutted array with its real neighbours. It reads the array's netlist, finds the six devices of cell 0 of column 0 by their connections to `wl0`, `bl0` and `blb0`, and writes two copies of the array, each with a voltage source in series with the gates of the four devices that resist the write of one data value. Writing a 0 pulls `q` down through its pass gate against its pull-up, and `qb` must then rise through its pull-up against its pull-down, so the pass gate of `q` and the pull-up of `qb` are made weak and the pull-up of `q` and the pull-down of `qb` strong. A 1 is the mirror image. The offsets are the 3-sigma thresholds of the kit's Monte Carlo in `doc/bitcell.md`, 174.6 mV on the pass gate, 109.9 mV on the pull-down and 72.3 mV on the pull-up. The deck is the `write` deck, and the row `write_weak` must see the cell flip inside the 1 ns wordline and hold after it, at every corner.
+
+The array is extracted with capacitance only in this bench. With `parasitics = "rc"` its netlist held 10088 resistors, and one corner ran for more than 10 minutes before we stopped it. To check the bench against a second simulation, we ran it on the ss_hot netlists of run I with offsets of 0.001 mV. It gave 247.8 and 297.1 ps for the two data values, against 253.5 and 306.4 ps of the `write` bench in run I, which carries the resistance of the cells. The unit test `weak-skew-4` holds the gate source against a device whose gate is driven 148 mV lower.
+
+| `write_weak.write_weak_ps` (ps) | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| before the resize (`signoff sim ... write_weak` on cfb8057 with this bench) | 546.6 | the 0 never flipped, `q` stayed at 1.800 V | 325.9 |
+| after, run I | 222.7 | 384.1 | 142.7 |
+
+### The split at `sae` with the half-selected columns
+
+Every unselected bitline couples 0.634 fF into the data line beside its mux in the extraction (`Cw9 bl1 dl` and its kin). The `read` bench holds the three half-selected columns at the data that opposes the read, so as their cells discharge the other bitline of each column, the coupling pulls the data line that should stay high. The rows `sae_split` and `sae_margin` now come from this bench and no longer from `read_core`, which has no half-selected columns and no wiring of the slice. `read_core` still prints its own split at t_sae, for the hand figure `split_hand`. On f6aa736 with the new deck, `signoff sim signoff/sa_col4_sky130.toml read --corner ss_hot` gave 115.55 mV at `sae` and a margin of 8.82 %.
+
+We mended the margin with a later t_sae and left the data-line straps unshielded. A metal2 supply track between each bitline and its data-line strap needs 0.56 um between their centres where the plan has 0.43 um, and part of the coupling lies in the local interconnect of the mux islands, where a metal2 track shields nothing. Row 3 had about 820 ps to spare at ss_hot. `hydsa size` now counts the opposing columns in the split it picks t_sae from. The three half-selected bitlines fall like a lone bitline, and the charge they couple into the other data line spreads over the whole read load, so the split grows more slowly by the factor 1 - 3 C_c / C_bl. That adds only 6 to 10 ps to the hand split (t_opposed), because most of the hand split is the lag through the mux and the isolation switch. The hand split is still 13.6 to 25.6 % short of the bench (257.3, 305.8 and 221.0 ps against the 321.4, 411.1 and 255.8 ps at which the read bench reaches 100 mV in run I), which is beyond the 20 % that t_sae allowed for. So t_sae is now 1.2 t_opposed / 0.7 = 525 ps at ss_hot, the slowest corner, where it was 1.2 t_split / 0.8 = 430 ps. The miss of the hand split is listed in `tests/misses`.
+
+| figure, run I | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| `read.sae_split_mv` (at least 100 mV) | 237.5 | 153.1 | 317.4 |
+| `read.sae_margin_pct` (at least 20 %) | 63.3 | 27.7 | 105.2 |
+| `read.wl_to_data_ps`, row 3, run E | 629.3 | 677.4 | 595.7 |
+| `read.wl_to_data_ps`, row 3, run I | 720.3 | 767.6 | 687.9 |
+| `read.energy_fj`, run E | 661.4 | 679.7 | 640.5 |
+| `read.energy_fj`, run I | 674.1 | 686.9 | 654.4 |
+
+The cost is about 90 ps of row 3, which keeps 732 ps to spare at ss_hot, and up to 2 % more energy per read. The later `sae` also moved the 500 ps window of the `kickback` bench past the falling edges of the wordline and `sel0` at 1.95 ns. In `signoff run signoff/sa_col4_sky130.toml --only lef,pex,spec` at commit 295c9c1, with t_sae = 445 ps, row 4 read 29.43 mV at tt, almost all of it the falling select coupling into the bitline through the wider mux nfets, against 11.49 mV in run E. The `kickback` deck now holds the wordline and `sel0` high until 2.3 ns, and row 4 reads 7.64, 5.37 and 7.58 mV in run I.
+
+The specification binds at 1.8 V, and the rows above hold there. At the supply's low tolerance we ran `signoff sim signoff/sa_col4_sky130.toml read --corner ss_hot --at vdd=1.62` on aad2e6b, with mismatch off and with 30 samples of the kit's mismatch (`--samples 30`). Mismatch off, the split at `sae` is 105.1 mV and the margin 3.05 %, against 80.1 mV before the change (R16). Over the 30 samples the smaller split of each sample lies between 82.0 and 117.5 mV (62 to 94 mV before), and 13 of the 30 samples are under 100 mV, so the bench refuses them. Every read in them still came out right, with the other output at 6.0 mV at most and the output valid 832 ps after the wordline at the latest. The margin at 1.62 V is not met, and it is listed in `tests/misses` for the crossing study.
+
+A cell whose pass gate and pull-down on the side that reads 0 are both 3 sigma weak (174.6 and 109.9 mV) was run once at ss_hot, with the opposing half-selected columns in place. `benches/study/weak_read/decks.tcl` wrote the deck from the ss_hot folder of run I (`build/signoff/sa_col4_sky130/spec/read/ss_hot`), and ngspice ran it alone. The split at `sae` was 125.3 mV for both data values, and the split reached 100 mV 461 ps after the wordline (a margin of 13.9 % at the weak cell). That is 99 mV above the 26.0 mV of row 1's 3-sigma offset at ss_hot in run I.
+
 ## Figures
 
-The figures come from `signoff run signoff/sa_col4_sky130.toml` at commit 20494f2, which we call run E, on Magic's extraction of the slice with capacitance and of the bitcells with resistance and capacitance. Row 1 takes 30 samples with fixed seeds at each corner.
+The figures come from `signoff run signoff/sa_col4_sky130.toml` on the tree of commit aad2e6b, which we call run I, on Magic's extraction of the slice with capacitance and of the bitcells with resistance and capacitance. Row 1 takes 30 samples with fixed seeds at each corner. Run E (commit 20494f2) had the old sizes, t_sae = 430 ps and `we` on the edge of `pre_n`.
 
 | row | figure | limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|---|
-| 1 | `offset.offset_mv`, mean - 3 sigma and mean + 3 sigma | -60 to 60 mV | -20.5, +22.6 | -20.4, +22.4 | -20.5, +22.6 |
+| 1 | `offset.offset_mv`, mean - 3 sigma and mean + 3 sigma | -60 to 60 mV | -26.1, +24.9 | -26.0, +24.7 | -26.1, +25.0 |
 | own | `offset.offset_mv`, mismatch off | -0.2 to 0.2 mV | -0.0017 | -0.0017 | -0.0017 |
-| 2 | `sense.sae_to_out_ps` | at most 300 ps | 205.9 | 249.5 | 173.8 |
-| 3 | `read.wl_to_data_ps` | at most 1500 ps | 629.3 | 677.4 | 595.7 |
-| 4 | `kickback.kickback_mv` | at most 30 mV | 11.49 | 7.97 | 8.66 |
-| 5 | `equalise.residual_mv` | at most 5 mV | 0.0375 | 0.134 | 0.0081 |
+| 2 | `sense.sae_to_out_ps` | at most 300 ps | 205.9 | 249.6 | 173.8 |
+| 3 | `read.wl_to_data_ps` | at most 1500 ps | 720.3 | 767.6 | 687.9 |
+| 4 | `kickback.kickback_mv` | at most 30 mV | 7.64 | 5.37 | 7.58 |
+| 5 | `equalise.residual_mv` | at most 5 mV | 0.0429 | 0.141 | 0.0096 |
 | 6 | `pitch_ratio`, slice width over bitcell width | at most 4 | 16.96 / 4.24 = 4.0 | | |
-| stretch | `read.energy_fj` | printed | 661.4 | 679.7 | 640.5 |
-| own | `write.write_ps` | at most 1000 ps | 327.8 | 618.6 | 194.4 |
-| own | `latch_recovery.recovery_mv` | at most 5 mV | 0.353 | 1.485 | 0.066 |
+| stretch | `read.energy_fj` | printed | 674.1 | 686.9 | 654.4 |
+| own | `write.write_ps` | at most 1000 ps | 190.4 | 306.4 | 125.3 |
+| own | `write_weak.write_weak_ps` | at most 1000 ps | 222.7 | 384.1 | 142.7 |
+| own | `read.sae_split_mv` | at least 100 mV | 237.5 | 153.1 | 317.4 |
+| own | `read.sae_margin_pct` | at least 20 % | 63.3 | 27.7 | 105.2 |
+| own | `latch_recovery.recovery_mv` | at most 5 mV | 0.403 | 1.62 | 0.077 |
 
-Every row holds at every corner after extraction. Row 2 lost 54 to 64 ps against the schematic of run C (152.2, 186.0 and 126.8 ps), as the extracted latch core alone foretold, and still has 50 ps to spare at ss_hot. Row 3 lost about 60 ps, and the read costs about 170 fJ more on the extraction. At t_sae the split between the latch nodes is 243.8, 165.5 and 323.9 mV in `read_core` (run E), against the 100 mV it needs. The write at ss_hot now takes 619 of its 1000 ps.
+Every row holds at every corner after extraction. Row 2 lost 54 to 64 ps against the schematic of run C (152.2, 186.0 and 126.8 ps), as the extracted latch core alone foretold, and still has 50 ps to spare at ss_hot. The wider mux nfets moved row 1 from about -20.5 and +22.6 mV in run E to -26.1 and +25.0 mV, still well inside its 60 mV.
 
 The Monte Carlo of row 1 is tighter at the bitlines than at the latch core alone, whose own row `latch_offset` gave -27.0 and +26.0 mV at tt in the same run with 17 fF ideal data lines. A first version of the `offset` deck released precharge 0.4 ns before the hold ended, and the latch nodes were still settling through the mux and the isolation pfets, with a time constant of about 300 ps, when `sae` fired. The latch then saw only part of dV, and row 1 read +61.1 mV at ss_hot. A 20 mV shift on the gate of one of the 16 latch nfet fingers moved that deck's offset by 6.7 mV, while the same shift on a mux pfet, a mux nfet, an isolation pfet, a write nfet or a precharge pfet moved it by 0.3 mV at most (trials on the tt deck of `signoff sim`). The deck now keeps precharge off and the column selected from the start, so the operating point already holds the split at the latch nodes.
 
-`hydsa size` has a hand figure for rows 3 to 5 and for the read energy. The post step prints 100 abs(hand - sim) / sim. The errors are those of run E, on the extraction, and in brackets those of run C on the schematic.
+`hydsa size` has a hand figure for rows 3 to 5 and for the read energy. The post step prints 100 abs(hand - sim) / sim. The errors are those of run I, on the extraction, and in brackets those of run C on the schematic.
 
-| figure | hand, tt / ss_hot / ff_cold | bench | error |
-|---|---|---|---|
-| row 3, t_sae + `sae` to output | 635.0 / 661.0 / 614.9 ps | `read` | 0.9 / 2.4 / 3.2 % (11.3 / 9.3 / 12.5 %) |
-| energy of a read, VDD sum(C dV) | 498.1 / 496.2 / 495.1 fJ | `read` | 24.7 / 27.0 / 22.7 % (2.0 / 3.4 / 5.8 %), miss |
-| row 4, overlap term | 2.54 / 2.38 / 2.72 mV | `kickback` | 77.9 / 70.1 / 68.6 % (64.7 / 81.7 / 61.6 %), miss |
-| row 5, with the equaliser | 1.8e-6 / 2.9e-5 / 9.0e-8 mV | `equalise` | 100 / 99.98 / 100 % (97.7 / 97.6 / 99.3 %), miss |
+| figure | bench | error |
+|---|---|---|
+| row 3, t_sae + `sae` to output | `read` | 0.7 / 2.3 / 2.7 % (11.3 / 9.3 / 12.5 %) |
+| energy of a read, VDD sum(C dV) | `read` | 24.9 / 26.5 / 23.2 % (2.0 / 3.4 / 5.8 %), miss |
+| row 4, overlap term | `kickback` | 69.4 / 59.2 / 66.8 % (64.7 / 81.7 / 61.6 %), miss |
+| row 5, with the equaliser | `equalise` | 99.99 / 99.97 / 100 % (97.7 / 97.6 / 99.3 %), miss |
 
 The energy compared well on the schematic only because the bench carries the three half-selected columns that the hand sum counts (a trial of the deck without them read 340 fJ at tt). On the extraction the hand sum, which counts the devices and the bitline wire but no wiring of the slice, is 23 to 27 % short, so the miss is listed. It still holds our row at 40 %.
 
@@ -141,11 +207,11 @@ Three planted faults are patches in `tests/faults/` that change the generator, s
 
 | fault | patch | row | with the fault, tt / ss_hot / ff_cold | caught |
 |---|---|---|---|---|
-| `iso_closed_kickback` | `iso_closed.patch`: `MISOL` and `MISOR` have their gates on `vss` | 4, at most 30 mV | 99.5 to 139.9 mV, the worst at ss_hot | yes |
-| `no_equaliser` | `no_equaliser.patch`: `MEQ0` to `MEQ3` and `MDEQ` removed, the precharge diffusions split | 5, at most 5 mV | 1.5 to 21.6 mV, the worst at ss_hot, two corners over | yes |
-| `iso_closed` | `iso_closed.patch` | 2, at most 300 ps | 197.9 / 240.7 / 166.6 ps | no |
+| `iso_closed_kickback` | `iso_closed.patch`: `MISOL` and `MISOR` have their gates on `vss` | 4, at most 30 mV | 109.4 / 179.9 / 85.1 mV | yes |
+| `no_equaliser` | `no_equaliser.patch`: `MEQ0` to `MEQ3` and `MDEQ` removed, the precharge diffusions split | 5, at most 5 mV | 8.20 / 25.5 / 1.90 mV, two corners over | yes |
+| `iso_closed` | `iso_closed.patch` | 2, at most 300 ps | 197.7 / 240.8 / 166.5 ps | no |
 
-The figures come from run F, `signoff run signoff/sa_col4_sky130.toml` at commit 37cd70c, which restored the `iso_closed` entry (`fails = "spec:sae_to_out"`), and they equal those of run E.
+The figures come from run I. In run F, `signoff run signoff/sa_col4_sky130.toml` at commit 37cd70c, which restored the `iso_closed` entry (`fails = "spec:sae_to_out"`), the same faults gave 99.5 to 139.9 mV, 1.5 to 21.6 mV and 197.9 / 240.7 / 166.6 ps, equal to those of run E. The study of `iso_closed` below was made on the sizes of run F.
 
 ### `iso_closed` against row 2
 
@@ -266,4 +332,4 @@ Not run: the kit's own mismatch on the slice (attempt 2 uses fixed offsets on on
 
 ## Still open
 
-The pattern test on `sa_col4_array` is not built yet, so `pattern_errors` and `pattern_bits` stay pending. The `iso_closed` fault does not break row 2, and the analysis and three attempts above show it out of reach with the design as it is. Its row stays in `signoff/pending` with its best figure. At ss, 125 C and 1.62 V the nominal slice reads 296.35 ps on row 2 (run H), 3.65 ps inside the limit, which the crossing study must take up. The hand figures of the read energy, the kick and the residual miss their 20 % (`tests/misses`).
+The pattern test on `sa_col4_array` is not built yet, so `pattern_errors` and `pattern_bits` stay pending. At ss 125 C and 1.62 V the split at `sae` keeps 3 % of margin with mismatch off and falls under 100 mV in 13 of 30 mismatch samples, although every read still decides, and the write of the weak cell at fs 125 C has not been run. Both belong to the crossing study. The `iso_closed` fault does not break row 2, and the analysis and three attempts above show it out of reach with the design as it is. Its row stays in `signoff/pending` with its best figure. At ss, 125 C and 1.62 V the nominal slice reads 296.35 ps on row 2 (run H), 3.65 ps inside the limit, which the crossing study must take up. The hand figures of the read energy, the kick and the residual miss their 20 % (`tests/misses`).
