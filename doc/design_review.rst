@@ -360,4 +360,8 @@ by benches of the extracted slice.
        t_sae = 430 ps (run C). On the extracted slice in run F the smaller
        split at the ``sae`` edge was 175.0, 115.5 and 247.2 mV at tt, ss_hot
        and ff_cold, so row 3 was printed and met at every corner, with 15.5 mV
-       above the 100 mV at ss_hot.
+       above the 100 mV at ss_hot. Since finding R16 both own rows come from
+       the ``read`` bench, with the three half-selected columns holding the
+       opposing data, and ``read_core`` prints its split for the hand figure
+       only. In run I of ``doc/slice.md``, with t_sae at 525 ps, they gave
+       237.5, 153.1 and 317.4 mV and 63.3, 27.7 and 105.2 %.

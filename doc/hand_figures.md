@@ -53,6 +53,8 @@ The column benches place the precharge pair, the equaliser, the mux, the data-li
 
 ### t_sae and its margin
 
+This section describes the rule of run A. Since finding R16, `hydsa size` takes t_sae from the hand split against three half-selected columns that hold the opposite data, and divides it by 0.7, which gives 525 ps (`doc/slice.md`, The write and the split at `sae`).
+
 t_sae must come 20 % after the time at which the slower data value reaches the 100 mV split at the slowest corner in the bench. A hand figure counts as held while it lies within 20 % of its bench, so `hydsa size` divides the hand split by 0.8 as well, and t_sae = 1.2 x 282.8 ps / 0.8, rounded up to 425 ps (since commit 04a88fe the junctions of the latch-node restore lengthen the hand split to 284.2 ps, and t_sae is 430 ps). Our own row `sae_margin` holds t_sae / t_split - 1 at 20 % or more at every corner, on the split time that `read_core` measures. Run A gives 75.1, 36.8 and 117.2 % at tt, ss_hot and ff_cold, and the row `sae_split` gives 239.9, 163.7 and 316.9 mV at t_sae against the 100 mV it needs.
 
 With the junctions left out, the split at ss_hot took 292.0 ps in the sign-off run of commit 4137245, and the earlier rule of 1.2 times the hand split (340 ps) looked like 16 % of margin. With the junctions it takes 310.7 ps (run A), so 340 ps kept only 9.4 % and a split of 116 mV (`signoff sim signoff/sa_col4_sky130.toml read_core --corner ss_hot` on the corrected bench, with t_sae still at 340 ps). The hand split had been 3 % short of the bench, and became 9 % short. A rule that leaned on the hand figure alone could not keep its margin, which is why the margin is now checked on the bench.
