@@ -110,15 +110,19 @@ proc hydsa::slice::fingers {cells} {
 # Sizes that the layout plan can draw, one entry per latch device and per
 # slice size key: fingers, and the least and most width of a finger in um.
 # Every finger is drawn at L = 0.15 um. Each width was drawn alone at its
-# most and is DRC clean, and so are all of them at their most together.
+# most, with the rest at the starting sizes, and is DRC clean, and so are all
+# of them at their most together. MISOL and MISOR stop at 0.49 um because
+# their gate pads lie below their own diffusion. From 0.50 um on they come
+# closer than 0.21 um (poly.2) to the dummy gate pads of the pmos latch row
+# when that row is at its least height of 1 um, as at the starting sizes.
 # Magic's DRC in hydsa layout still judges every other combination; the
 # range only keeps a size that no plan can draw away from xschem and Magic,
 # where a width of 1e6 um ran for minutes and then ran out of memory.
 namespace eval hydsa::slice {
     variable length 0.15
     variable plan {
-        MISOL     {1 0.42 1.5}
-        MISOR     {1 0.42 1.5}
+        MISOL     {1 0.42 0.49}
+        MISOR     {1 0.42 0.49}
         MNL       {8 0.42 4.0}
         MNR       {8 0.42 4.0}
         MPL       {4 0.42 4.0}

@@ -72,7 +72,7 @@ proc plan_run {command dir} {
 set plan_cases {
     1 {sizes MNL w 4.01}         {MNL: the slice has room for W = 4 um, not 4.01}
     2 {sizes MNL w 0.41}         {MNL: W = 0.41 is below the kit's least of 0.42 um}
-    3 {sizes MISOL w 1.51}       {MISOL: the slice has room for W = 1.5 um, not 1.51}
+    3 {sizes MISOL w 0.50}       {MISOL: the slice has room for W = 0.49 um, not 0.50}
     4 {sizes MNL fingers 9}      {MNL: the layout draws 8 fingers, not 9}
     5 {sizes MNL fingers 7}      {MNL: the layout draws 8 fingers, not 7}
     6 {sizes MNL l 0.16}         {MNL: the layout draws L = 0.15 um only, not 0.16}
@@ -84,6 +84,7 @@ set plan_cases {
     12 {slice precharge fingers 2} {precharge: the layout draws one finger, not 2}
     13 {slice precharge w 1e6}   {precharge: the slice has room for W = 0.42 um, not 1e6}
     14 {sizes MOUTLP w 1u}       {MOUTLP: W = 1u is not a width in um}
+    15 {sizes MISOR w 0.50}      {MISOR: the slice has room for W = 0.49 um, not 0.50}
 }
 foreach plan_command {emit layout} plan_major {1 2} {
     foreach {plan_number plan_changes plan_message} $plan_cases {
@@ -142,6 +143,32 @@ test plan-3.2 {the plan's finger counts are those of the starting sizes} -body {
         set plan_name
     }
 } -result {}
+
+# At 0.50 um the gate pads of the isolation pfets break poly.2 against the
+# pmos latch row at the starting sizes, so their top is checked on its own.
+test plan-3.3 {MISOL, MISOR and both at the top of their range, the rest at the starting sizes: DRC clean} -body {
+    set plan_most [lindex [dict get $hydsa::slice::plan MISOL] 2]
+    lmap plan_names {MISOL MISOR {MISOL MISOR}} {
+        set plan_changes {}
+        foreach plan_name $plan_names {
+            lappend plan_changes sizes $plan_name w $plan_most
+        }
+        set plan_dir [plan_folder layout $plan_changes]
+        file copy -force [file join $plan_dir sky130A size.tcl] [file join $plan_dir sky130A schematic_sizes.tcl]
+        set plan_layout [plan_run layout $plan_dir]
+        set plan_drc [lmap plan_cell {sa_latch sa_col4} {
+            set plan_log [file join $plan_dir sky130A $plan_cell.magic.log]
+            set plan_text ""
+            if {[file exists $plan_log]} {
+                set channel [open $plan_log]
+                set plan_text [read $channel]
+                close $channel
+            }
+            regexp -line -inline {^drc: .*$} $plan_text
+        }]
+        list $plan_most [lindex $plan_layout 0] $plan_drc
+    }
+} -result {{0.49 0 {{{drc: 0 kinds}} {{drc: 0 kinds}}}} {0.49 0 {{{drc: 0 kinds}} {{drc: 0 kinds}}}} {0.49 0 {{{drc: 0 kinds}} {{drc: 0 kinds}}}}}
 
 set env(HOME) $plan_saved_home
 file delete -force $plan_scratch

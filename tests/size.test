@@ -533,7 +533,7 @@ test size-file-drawn {finger counts and length are those the layout draws} -body
 } -result {}
 
 test size-plan-within {a trial width just past the plan's most is not taken, one just inside is} -body {
-    lmap {size_name size_w} {MNL 4.0 MNL 4.01 MISOL 1.5 MISOL 1.51 MOUTRP 3.99 MOUTRP 4.02} {
+    lmap {size_name size_w} {MNL 4.0 MNL 4.01 MISOL 0.49 MISOL 0.50 MOUTRP 3.99 MOUTRP 4.02} {
         set size_trial $hydsa::latch::start_sizes
         hydsa::size::within_plan [dict set size_trial $size_name w $size_w]
     }

@@ -82,13 +82,13 @@ Both `emit` and `layout` hold every size of `size.tcl` to one range of the layou
 
 | devices | fingers | W per finger (um) |
 |---|---|---|
-| `MISOL`, `MISOR` | 1 | 0.42 to 1.5 |
+| `MISOL`, `MISOR` | 1 | 0.42 to 0.49 |
 | every other device of `sa_latch` | as drawn (8 for the latch nfets, 4 for its pfets, 2 for the footer, `MBUF1P`, `MBUF2N`, `MBUF2P`, `MOUTLP` and `MOUTRP`, 1 for the rest) | 0.42 to 4.0 |
 | `precharge`, `equaliser`, `data_n` | 1 | 0.42 |
 | `mux_n`, `select_n`, `mux_p`, `select_p`, `data_p` | 1 | 0.42 to 0.84 |
 | `write` | 1 | 0.42 to 2.0 |
 
-Each width of the table is DRC clean when drawn alone at its top, and so is the whole plan with every width at its top at once (test `plan-3.1`). The restore pfets, the precharge pair and equaliser, and the mux and select rows share a diffusion or a row, so each group needs one width. Magic's DRC in `layout` still judges every other combination. `hydsa size` takes no sizing step past the range. A width of 1e6 um once ran `emit` for minutes and `layout` out of memory, and is now refused with one line.
+Each width of the table is DRC clean when drawn alone at its top with the other devices at their starting sizes, and so is the whole plan with every width at its top at once (test `plan-3.1`). The isolation pfets `MISOL` and `MISOR` stop at 0.49 um because their gate pads lie below their own diffusion. From 0.50 um on, those pads come within 0.21 um (poly.2) of the dummy gate pads of the pmos latch row when that row is at its least height of 1 um, as it is at the starting sizes (test `plan-3.3`). The restore pfets, the precharge pair and equaliser, and the mux and select rows share a diffusion or a row, so each group needs one width. Magic's DRC in `layout` still judges every other combination. `hydsa size` takes no sizing step past the range. A width of 1e6 um once ran `emit` for minutes and `layout` out of memory, and is now refused with one line.
 
 Every command checks its arguments before it does anything else. A wrong kit, an option out of range, a missing or broken input, a size outside the layout plan, a folder whose path holds a space (which Magic's and CACE's scripts cannot take), a kit file with a constant outside the ranges of SKY130 1.8 V devices in `lib/kit.tcl`, a `size.tcl` that gives a device, a key of a device or a table twice, a `check` without `PDK_ROOT`, or a folder it cannot write stops it with one line on stderr and status 2. A refused command writes nothing under its output names, and keeps only the logs of xschem and Magic and the Magic script to show what went wrong. A refused `emit` or `layout` also removes the outputs of an earlier run in `DIR/sky130A/` (of `sa_latch`, and for `emit` of `sa_col4` too), and a refused `size` at 16 rows removes an earlier `size.tcl`, whether it was refused at its arguments, its kit file or its equations, so that no later step takes them for fresh. A fault in hydsa itself ends with one line on stderr and status 1.
 
