@@ -166,9 +166,9 @@ Findings
        without Monte Carlo. The full 16x16 pattern runs at review and for the
        release. The estimate is now about 47 CPU minutes.
      - Measured for what is built. A complete ``bash .ci/run`` on a fresh
-       clone of commit f6aa736 under ``taskset -c 0,1`` with an empty HOME
-       took 15 min 23 s of wall time (README), of which the sign-off's rows
-       took 411 s and its four faults 281 s. The pattern test and the SG13G2
+       clone of commit b829711 under ``taskset -c 2,3`` with an empty HOME
+       took 16 min 47 s of wall time (README), of which the sign-off's rows
+       took 478 s and its four faults 276 s. The pattern test and the SG13G2
        configuration are not built yet, so the figure grows with them.
    * - R7
      - The SG13G2 layout belongs to a later step, so every SG13G2 row stays
@@ -246,8 +246,8 @@ Findings
      - high
      - The budget starts from a measured clean-clone run.
      - The README gives the time of one named ``.ci/run`` on a clean clone
-       under two cores, 15 min 23 s at commit f6aa736, and 15 min 31 s for
-       the same commit with Debian's own ``python3``. The pattern and SG13G2
+       under two cores, 16 min 47 s at commit b829711, and 15 min 31 s at
+       commit f6aa736 with Debian's own ``python3``. The pattern and SG13G2
        are not in CI yet.
    * - R14
      - ``iso_closed`` misses row 2 (197.9, 240.7 and 166.6 ps with the
