@@ -45,7 +45,7 @@ All times below are from the benches, in which every edge takes 50 ps and the wo
 | precharge | until 0.9 ns | `pre_n` low, every select, `sae` and `we` low | bitlines, data lines and latch nodes at VDD and equal |
 | access | from 0.9 ns | `pre_n` and `sel0` rise, the wordline rises at 1.0 ns | the cell discharges one bitline of column 0, and the split reaches the latch nodes through the mux and the closed isolation switches |
 | sense | `sae` at 50 % t_sae after the wordline | t_sae = 525 ps from `hydsa size` | the isolation switches open, the latch regenerates and one output rises |
-| write | with the wordline, for 1 ns | `din` and `sel0` from 0.9 ns, `we` from 0.95 ns, once `pre_n` is high | the write stack pulls one data line and, through the mux, one bitline to 0 V, and the cell flips |
+| write | with the wordline, for 1 ns | `sel0` from 0.9 ns, `we` from 0.95 ns, once `pre_n` is high, and `din` held for the whole access | the write stack pulls one data line and, through the mux, one bitline to 0 V, and the cell flips |
 | restore | 1 ns | wordline, `sae`, `sel0` and `we` low, then `pre_n` low | bitlines, data lines and latch nodes return to VDD |
 
 The latch nodes have their own restore since this release. A column read on the extracted latch core without it, with `pre_n` falling 50 ps after the wordline, `sae` and the select, left 1.34 V between `sa` and `sab` after 1 ns of restore at tt, because the low node could recover only through its isolation pfet and the data-line precharge in series. `doc/latch.md` has the three pfets that `sa_latch` now carries and how `hydsa size` sizes them.
