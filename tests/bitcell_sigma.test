@@ -164,6 +164,12 @@ test sigma-2.5 {the committed decks are those that run.tcl writes today} -body {
     }
 } -result {1 1}
 
+test sigma-2.6 {the committed decks reach the kit through the link beside them} -body {
+    lmap sigma_name {bitcell_sigma.sp bitcell_nominal.sp} {
+        regexp -inline -line {^\.lib .*$} [sigma_read [file join $sigma_study $sigma_name]]
+    }
+} -result {{{.lib "pdk/sky130A/libs.tech/combined/sky130.lib.spice" tt_mm}} {{.lib "pdk/sky130A/libs.tech/combined/sky130.lib.spice" tt}}}
+
 # Two instances of each device with the deck of the study. With mismatch the
 # two differ, and a second run draws the same numbers from the same seed.
 # With mismatch off they are equal.

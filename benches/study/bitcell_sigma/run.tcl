@@ -184,15 +184,19 @@ proc sigma::main {arguments} {
     set sizes [sizes [file join $top $schematic]]
     set commit [commit]
 
+    # The decks reach the kit through a link named pdk beside them, so the
+    # committed copies hold no path of this machine.
     set run [file join [pwd] build bitcell_sigma]
     file delete -force $run
     file mkdir $run
+    file link -symbolic [file join $run pdk] [file normalize $::env(PDK_ROOT)]
     save [file join $run .spiceinit] "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+    set linked [file join pdk $library]
     set decks [dict create \
         bitcell_sigma.sp [deck "hydsa_bitcell thresholds with local mismatch, $samples instances of each device, tt at $temp C" \
-            $models tt_mm $samples $sizes] \
+            $linked tt_mm $samples $sizes] \
         bitcell_nominal.sp [deck "hydsa_bitcell thresholds with mismatch off, one instance of each device, tt at $temp C" \
-            $models tt 1 $sizes]]
+            $linked tt 1 $sizes]]
     set logs {}
     dict for {name text} $decks {
         save [file join $run $name] $text
