@@ -114,7 +114,7 @@ For example, `dict get $bitcell_three_sigma_mv pass` gives 174.6 after the file 
 
 ### Method
 
-`benches/study/bitcell_sigma/run.tcl` reads the sizes of the six devices from the schematic and refuses a cell whose two halves differ. It writes two decks, `bitcell_sigma.sp` with 100 instances of each device and `bitcell_nominal.sp` with one instance of each and mismatch off, runs them in `build/bitcell_sigma/` under the current folder, and writes both decks and `sigma.tcl` beside itself (or into a folder given as its one argument). `post.tcl` reads the two logs and prints the table, and it also runs on its own as `tclsh benches/study/bitcell_sigma/post.tcl MISMATCH_LOG NOMINAL_LOG`.
+`benches/study/bitcell_sigma/run.tcl` reads the sizes of the six devices from the schematic and refuses a cell whose two halves differ. It writes two decks, `bitcell_sigma.sp` with 100 instances of each device and `bitcell_nominal.sp` with one instance of each and mismatch off, runs them in `build/bitcell_sigma/` under the current folder, where a link named `pdk` to `$PDK_ROOT` lets the decks load the kit without a path of the machine, and writes both decks and `sigma.tcl` beside itself (or into a folder given as its one argument). `post.tcl` reads the two logs and prints the table, and it also runs on its own as `tclsh benches/study/bitcell_sigma/post.tcl MISMATCH_LOG NOMINAL_LOG`.
 
 Mismatch is switched on as sign-off does it for a sample. The header of sample N (in `signoff sim signoff/sa_col4_sky130.toml snm --corner tt --samples 30`, for example) sets `MC_MM_SWITCH=1` and `.option seed=N` and includes the continuous models of `libs.tech/combined`. The section `tt_mm` of `sky130.lib.spice` holds the same switches and includes, so the deck loads that section. In ngspice 45 every instance of `sky130_fd_pr__nfet_01v8` and `sky130_fd_pr__pfet_01v8` then draws its own `AGAUSS` into its `delvto` when the netlist is expanded, and the draws follow `.options seed`, which is 1 here. Test `sigma-3.1` runs the study's deck with two instances of each device and checks that the two differ, that a second run gives the same numbers, and that the two are equal with mismatch off.
 
@@ -122,7 +122,7 @@ Every instance has its own drain supply at |Vds| = 50 mV, with source and bulk a
 
 ### Results
 
-The run was `taskset -c 4-7 tclsh benches/study/bitcell_sigma/run.tcl` at commit de08811, and it took 19 s of wall time.
+The run was `taskset -c 4-7 tclsh benches/study/bitcell_sigma/run.tcl` at commit de08811, and it took 19 s of wall time. The same command at commit 07d7703, whose decks load the kit through the `pdk` link, gave the same figures to the last digit of the table.
 
 | device | W/L (um) | current (nA) | nominal (mV) | mean (mV) | sigma (mV) | 3 sigma (mV) |
 |---|---|---|---|---|---|---|
