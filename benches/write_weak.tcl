@@ -19,20 +19,25 @@ namespace eval weak {
     variable row 0
 }
 
+proc weak::contents {path} {
+    if {![file readable $path]} {
+        error "$path: no such file"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
 # 3-sigma threshold offsets in mV: pass, pulldown and pullup
 proc weak::sigmas {{path ""}} {
     variable sigma_file
     if {$path eq ""} {
         set path $sigma_file
     }
-    if {![file readable $path]} {
-        error "$path: no such file"
-    }
+    set text [contents $path]
     set interpreter [interp create -safe]
     try {
-        set channel [open $path]
-        set text [read $channel]
-        close $channel
         if {[catch {$interpreter eval $text} message]} {
             error "$path: $message"
         }
@@ -58,14 +63,8 @@ proc weak::sigmas {{path ""}} {
 
 # the lines of one subckt, continuation lines joined, from .subckt to .ends
 proc weak::subckt {path name} {
-    if {![file readable $path]} {
-        error "$path: no such file"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
     set lines {}
-    foreach line [split $text \n] {
+    foreach line [split [contents $path] \n] {
         if {[string match {+*} $line] && [llength $lines]} {
             lset lines end "[lindex $lines end] [string range $line 1 end]"
         } else {
@@ -354,10 +353,7 @@ proc weak::main {} {
     if {[catch {exec sh -c {cd "$1" && ngspice -b write_weak.sp > write_weak.log 2>&1} sh $folder}]} {
         error "ngspice failed, see $log"
     }
-    set channel [open $log]
-    set text [read $channel]
-    close $channel
-    set figures [figures $text]
+    set figures [figures [contents $log]]
     dict for {name value} $figures {
         puts "$name = $value"
     }

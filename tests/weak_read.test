@@ -11,7 +11,7 @@ test weak-read-1 {the pass gate and pull-down of the side that holds 0, for each
 } -result {{pass_q -0.17 pulldown_q -0.11} {pass_qb -0.17 pulldown_qb -0.11}}
 
 test weak-read-2 {the read cell of each copy swapped, the others and the cell below kept} -body {
-    lrange [split [study::deck [study::contents [file join $read_cases run.sp]]] \n] 1 6
+    lrange [split [study::deck [weak::contents [file join $read_cases run.sp]]] \n] 1 6
 } -result {{.include cells.spice} {.include weak_cells.spice} {xc0_0_0 bl0_0 blb0_0 wl0 vdd_0 0 hydsa_bitcell_weak0} {xc1_0_0 bl0_0 blb0_0 0 vdd_0 0 hydsa_bitcell} {xc0_1_0 bl1_0 blb1_0 wl0 vdd_0 0 hydsa_bitcell} {xc0_0_1 bl0_1 blb0_1 wl0 vdd_1 0 hydsa_bitcell_weak1}}
 
 test weak-read-3 {a deck without the read cell of copy 1} -body {
@@ -27,7 +27,7 @@ test weak-read-5 {the folder, with the weak cells on the extracted bitcell's gat
     file delete -force $read_out
 } -body {
     study::main $read_cases $read_out
-    set text [study::contents [file join $read_out weak_cells.spice]]
+    set text [weak::contents [file join $read_out weak_cells.spice]]
     list [lsort [glob -tails -directory $read_out *]] [regexp -all -line {^vskew_pass_q skew_pass_q wl__t1 dc -0\.\d+$} $text] \
         [regexp -all -line {^X1 bl__t0 skew_pass_q q__t0 } $text]
 } -cleanup {

@@ -18,16 +18,6 @@ proc study::skews {value sigmas} {
         pulldown_$low [expr {-1e-3 * [dict get $sigmas pulldown]}]
 }
 
-proc study::contents {path} {
-    if {![file readable $path]} {
-        error "$path: no such file"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 # the deck with the read cell of each copy swapped for its weak copy
 proc study::deck {text} {
     set lines [split $text \n]
@@ -54,7 +44,7 @@ proc study::main {run folder} {
     foreach value {0 1} {
         append text [join [weak::skewed $body hydsa_bitcell_weak$value $cell [skews $value $sigmas]] \n] \n\n
     }
-    set deck [deck [contents [file join $run run.sp]]]
+    set deck [deck [weak::contents [file join $run run.sp]]]
 
     file mkdir $folder
     file copy -force $cells [file join $folder cells.spice]
