@@ -117,6 +117,28 @@ test size-sae-1 {t_sae is 1.2 / 0.7 times the slowest split against opposing col
         [expr {fmod($size_t_sae, 5.0) == 0.0}]
 } -result {1.7143 1 1 1 1}
 
+# The opposing columns slow the split by 1 - 3 C_c / C_bl, which must stay
+# above 0 at the corner of the least C_bl
+proc size_half_coupling {scale} {
+    set size_kit_data [size_kit_dict]
+    set size_cells [hydsa::size::cells sky130A]
+    set size_setup {rows 16 split 0.1 cbl auto vdd 1.8}
+    set size_result [hydsa::size::evaluate $size_kit_data $size_cells $size_setup [hydsa::latch::sizes]]
+    set size_least [tcl::mathfunc::min {*}[lmap size_corner {tt ss_hot ff_cold} {
+        lindex [dict get $size_result $size_corner bitline] 0
+    }]]
+    dict set size_cells half_coupling [expr {$scale * $size_least / 3.0}]
+    hydsa::size::evaluate $size_kit_data $size_cells $size_setup [hydsa::latch::sizes]
+}
+
+test size-sae-2 {half-selected columns that take just under the whole split} -body {
+    dict exists [size_half_coupling 0.999] t_sae
+} -result 1
+
+test size-sae-3 {half-selected columns that take just over the whole split} -body {
+    size_half_coupling 1.001
+} -returnCodes error -match glob -result {the half-selected columns take the whole split, 3 x * fF against C_bl = * fF}
+
 # t_sae comes from the slowest split, whichever corner that is
 test size-slowest-1 {ss_hot is slowest with the kit as it is} -body {
     set size_kit_data [size_kit_dict]
