@@ -25,6 +25,13 @@ namespace eval hydsa::kit {
     variable step 0.005
     variable overdrive 0.2
 
+    # Curves from 0.3 to 1.8 V in 50 mV steps. The gate is swept one step past VDD
+    # for the central difference at VDD, and the fits stop at VDD.
+    variable curve {0.3 1.8 0.05}
+
+    # During a read the pass gate's source sits at the storage node, about 0.25 V
+    variable vsb 0.25
+
     # drain area and perimeter of the junction fit: b moves the area only, c the perimeter only
     variable drains {a {0.29 2.58} b {0.58 2.58} c {0.29 3.16}}
 
@@ -45,6 +52,11 @@ namespace eval hydsa::kit {
         cj_ff_um2 cjsw_ff_um cjgate_ff_um
         cj_vdd_ff_um2 cjsw_vdd_ff_um cjgate_vdd_ff_um
     }
+    variable cell_keys {
+        pass {w vt_v k_ua alpha fit_pct klin_ua body}
+        pulldown {w vt_v k_ua alpha fit_pct klin_ua}
+    }
+    variable curve_keys {vgs_v id_ua gm_us}
 
     # SKY130 1.8 V ranges: kits/sky130A.tcl at every corner with 1.3x room, each bound within 10x of every value
     variable ranges {
@@ -60,7 +72,18 @@ namespace eval hydsa::kit {
             cj_ff_um2 {0.15 2} cjsw_ff_um {0.03 0.4} cjgate_ff_um {0.05 0.5}
             cj_vdd_ff_um2 {0.15 1.5} cjsw_vdd_ff_um {0.025 0.25} cjgate_vdd_ff_um {0.015 0.15}
         }
+        cell {
+            w {0.3 2.0} vt_v {0.3 1.2} k_ua {20 200} alpha {0.75 2.0} fit_pct {0.5 15} klin_ua {40 500}
+            body {0.05 0.5}
+        }
         mismatch {nfet_mv_um {3 40} pfet_mv_um {3 40}}
+    }
+
+    # The curves start in weak inversion at tens of pA, so every point is held
+    # between 0 and a top with the same room only.
+    variable curve_ranges {
+        nfet {vgs_v {0 1.8} id_ua {0 700} gm_us {0 800}}
+        pfet {vgs_v {0 1.8} id_ua {0 200} gm_us {0 250}}
     }
 }
 
@@ -77,11 +100,13 @@ proc hydsa::kit {options} {
             fail kit "ngspice is not on PATH"
         }
 
+        set cells [kit::cell_widths $pdk]
+
         set scratch [kit::scratch]
         # the longest deck first, so the corners run beside it
         set decks [dict create mismatch [kit::mismatch_deck $library]]
         dict for {corner setting} $kit::corners {
-            dict set decks $corner [kit::corner_deck $library $corner [dict get $setting process] [dict get $setting temp]]
+            dict set decks $corner [kit::corner_deck $library $corner [dict get $setting process] [dict get $setting temp] $cells]
         }
         set outputs [kit::simulate $scratch $decks]
 
@@ -89,8 +114,15 @@ proc hydsa::kit {options} {
         dict for {corner setting} $kit::corners {
             set values [kit::values $corner [dict get $outputs $corner] [kit::op_names]]
             set table [kit::table $corner [file join $scratch $corner.txt]]
-            dict set setting nfet [kit::device $corner nfet $values $table]
-            dict set setting pfet [kit::device $corner pfet $values $table]
+            foreach type {nfet pfet} {
+                dict set setting $type [kit::device $corner $type $values $table]
+            }
+            dict for {device finger} $cells {
+                dict set setting cell $device [kit::cell $corner $device $finger $table]
+            }
+            foreach type {nfet pfet} {
+                dict set setting curves $type [kit::curve $corner $type $table]
+            }
             dict set corners $corner $setting
         }
         set mismatch [kit::mismatch [kit::table mismatch [file join $scratch mismatch.txt]]]
@@ -126,6 +158,22 @@ proc hydsa::kit::library {} {
     return $path
 }
 
+# The bitcell's pass gate and pull-down, as hydsa size draws them. The benches
+# place one finger of the kit's length, so any other cell device is refused.
+proc hydsa::kit::cell_widths {pdk} {
+    variable length
+    set cells [::hydsa::size::cells $pdk]
+    set widths {}
+    foreach device {pass pulldown} {
+        set figures [dict get $cells $device]
+        if {[dict get $figures fingers] != 1 || abs([dict get $figures l] - $length) > 1e-9} {
+            error "the $device of the bitcell is not one finger of L = $length um"
+        }
+        dict set widths $device [dict get $figures w]
+    }
+    return $widths
+}
+
 proc hydsa::kit::scratch {} {
     close [file tempfile path hydsa_kit]
     file delete $path
@@ -140,19 +188,24 @@ proc hydsa::kit::scratch {} {
 
 # decks
 
-proc hydsa::kit::instance {name drain gate type {drain_geometry ""}} {
+# options: width, source, and geometry as the drain's area and perimeter
+proc hydsa::kit::instance {name drain gate type args} {
     variable models
     variable width
     variable length
     variable diffusion
-    set area [expr {$width * $diffusion}]
-    set perimeter [expr {2 * ($width + $diffusion)}]
+    set options [dict merge [dict create width $width source 0 geometry ""] $args]
+    set finger [dict get $options width]
+    set source [dict get $options source]
+    set area [expr {$finger * $diffusion}]
+    set perimeter [expr {2 * ($finger + $diffusion)}]
+    set drain_geometry [dict get $options geometry]
     if {$drain_geometry eq ""} {
         set drain_geometry [list $area $perimeter]
     }
     lassign $drain_geometry drain_area drain_perimeter
-    set squares [expr {$diffusion / $width}]
-    return "x$name $drain $gate 0 0 [dict get $models $type] W=$width L=$length\
+    set squares [expr {$diffusion / $finger}]
+    return "x$name $drain $gate $source 0 [dict get $models $type] W=$finger L=$length\
         AD=$drain_area PD=$drain_perimeter AS=$area PS=$perimeter NRD=$squares NRS=$squares"
 }
 
@@ -164,11 +217,13 @@ proc hydsa::kit::probe {name type parameter} {
 
 # The pfet sits with source and bulk at 0 V and every other node below it, so both
 # devices share the sweep of vgate and every current keeps the sign of an nfet's.
-proc hydsa::kit::corner_deck {library corner process temp} {
+# cells holds the width of each bitcell device.
+proc hydsa::kit::corner_deck {library corner process temp cells} {
     variable vdd
     variable vlin
     variable vmid
     variable step
+    variable vsb
     variable drains
     set lines [list "hydsa kit: device curves and capacitances at $corner" ""]
     lappend lines ".lib \"$library\" $process" ".temp $temp" ""
@@ -193,10 +248,28 @@ proc hydsa::kit::corner_deck {library corner process temp} {
         lappend lines "" "* $type drain junctions at 0 V and at VDD"
         lappend lines "vjunction_$t junction_$t 0 [expr {$sign * $vdd}]"
         dict for {drain geometry} $drains {
-            lappend lines [instance ${drain}zero_$t 0 0 $type $geometry]
-            lappend lines [instance ${drain}vdd_$t junction_$t 0 $type $geometry]
+            lappend lines [instance ${drain}zero_$t 0 0 $type geometry $geometry]
+            lappend lines [instance ${drain}vdd_$t junction_$t 0 $type geometry $geometry]
         }
     }
+
+    lappend lines "" "* bitcell nfets"
+    dict for {device finger} $cells {
+        foreach bench {lin sat} bias [list $vlin $vdd] {
+            lappend lines "v${bench}_$device ${bench}_$device 0 $bias"
+            lappend lines [instance ${bench}_$device ${bench}_$device gate_n nfet width $finger]
+            lappend saved i(v${bench}_$device)
+        }
+    }
+
+    # gate and drain ride on the raised source, the bulk stays at 0 V
+    lappend lines "" "* pass gate with its source at vsb"
+    set finger [dict get $cells pass]
+    lappend lines "vsource_body source_body 0 $vsb"
+    lappend lines "egate_body gate_body source_body gate 0 1"
+    lappend lines "vlin_body lin_body source_body $vlin"
+    lappend lines [instance lin_body lin_body gate_body nfet width $finger source source_body]
+    lappend saved i(vlin_body)
 
     lappend lines "" ".control" "op"
     foreach type {nfet pfet} {
@@ -211,7 +284,7 @@ proc hydsa::kit::corner_deck {library corner process temp} {
     }
     lappend lines "print [op_names]"
     lappend lines "set wr_singlescale" "set wr_vecnames"
-    lappend lines "dc vgate 0 $vdd $step"
+    lappend lines "dc vgate 0 [expr {$vdd + $step}] $step"
     lappend lines "wrdata $corner.txt $saved"
     lappend lines ".endc" "" ".end"
     return [join $lines \n]\n
@@ -465,42 +538,65 @@ proc hydsa::kit::alpha_fit {gate current vt ratio} {
     list [expr {exp($offset) / $ratio}] $alpha [expr {100 * $worst}]
 }
 
-proc hydsa::kit::device {corner type values table} {
+# nfet currents leave the drain source at its plus end
+proc hydsa::kit::current {table bench type} {
+    set sign [expr {$type eq "nfet" ? -1 : 1}]
+    lmap value [column $table i(v$bench)] {expr {$sign * $value}}
+}
+
+# the sweep up to VDD, for the fits
+proc hydsa::kit::to_vdd {gate args} {
+    variable vdd
+    set last [at $gate $vdd]
+    lmap list [list $gate {*}$args] {lrange $list 0 $last}
+}
+
+# vt, the alpha-power law and klin of one device from its lin and sat benches
+proc hydsa::kit::laws {gate lin sat ratio} {
     variable vdd
     variable vlin
-    variable vmid
+    lassign [to_vdd $gate $lin $sat] gate lin sat
+    set vt [threshold $gate $lin $vlin]
+    lassign [alpha_fit $gate $sat $vt $ratio] k alpha worst
+
+    # klin at full gate drive, where every switch of the slice works
+    set top [at $gate $vdd]
+    set klin [expr {[lindex $lin $top] / ($ratio * ($vdd - $vt) * $vlin)}]
+
+    dict create vt_v $vt k_ua [expr {1e6 * $k}] alpha $alpha fit_pct $worst klin_ua [expr {1e6 * $klin}]
+}
+
+# gm by central difference on the sweep, so the source resistance is inside it
+proc hydsa::kit::slope {gate current voltage} {
     variable step
+    set index [at $gate $voltage]
+    if {$index == 0 || $index == [llength $gate] - 1} {
+        error "the sweep ends at $voltage V"
+    }
+    expr {([lindex $current $index+1] - [lindex $current $index-1]) / (2 * $step)}
+}
+
+proc hydsa::kit::device {corner type values table} {
+    variable vmid
     variable width
     variable length
     variable drains
     set t [string index $type 0]
     set ratio [expr {$width / $length}]
     set gate [column $table v-sweep]
-
-    # nfet currents leave the drain source at its plus end
-    set sign [expr {$type eq "nfet" ? -1 : 1}]
     foreach bench {lin mid sat} {
-        set $bench [lmap value [column $table i(v${bench}_$t)] {expr {$sign * $value}}]
+        set $bench [current $table ${bench}_$t $type]
     }
 
     try {
-        set vt [threshold $gate $lin $vlin]
-        lassign [alpha_fit $gate $sat $vt $ratio] k alpha worst
-
-        # klin at full gate drive, where every switch of the slice works
-        set top [at $gate $vdd]
-        set klin [expr {[lindex $lin $top] / ($ratio * ($vdd - $vt) * $vlin)}]
-
-        # gm by central difference on the sweep, so the source resistance is inside it
-        set middle [at $gate $vmid]
-        set gm [expr {([lindex $mid $middle+1] - [lindex $mid $middle-1]) / (2 * $step)}]
-        set id [lindex $mid $middle]
+        set result [laws $gate $lin $sat $ratio]
+        set gm [slope $gate $mid $vmid]
+        set id [lindex $mid [at $gate $vmid]]
     } on error {message} {
         error "$corner $type: $message"
     }
-
-    set result [dict create vt_v $vt k_ua [expr {1e6 * $k}] alpha $alpha fit_pct $worst \
-        klin_ua [expr {1e6 * $klin}] gm_us [expr {1e6 * $gm}] id_ua [expr {1e6 * $id}]]
+    dict set result gm_us [expr {1e6 * $gm}]
+    dict set result id_ua [expr {1e6 * $id}]
 
     # capacitances: op cgg is the intrinsic gate only, and cgdo holds overlap and fringe
     dict set result cg_ff_um2 [expr {1e15 * [dict get $values cgg_$t] / ($width * $length)}]
@@ -524,6 +620,63 @@ proc hydsa::kit::device {corner type values table} {
     dict for {key value} $result {
         if {$key ne "cjgate_ff_um" && $key ne "cjgate_vdd_ff_um" && !($value > 0)} {
             error "$corner $type: $key came out as $value"
+        }
+    }
+    return $result
+}
+
+# Id and gm of the mid bench at every point of the curve grid
+proc hydsa::kit::curve {corner type table} {
+    variable curve
+    set t [string index $type 0]
+    set gate [column $table v-sweep]
+    set mid [current $table mid_$t $type]
+    lassign $curve first last spacing
+    set points [expr {round(($last - $first) / $spacing)}]
+    set result [dict create vgs_v {} id_ua {} gm_us {}]
+    try {
+        for {set i 0} {$i <= $points} {incr i} {
+            set vg [expr {$first + $i * $spacing}]
+            dict lappend result vgs_v $vg
+            dict lappend result id_ua [expr {1e6 * [lindex $mid [at $gate $vg]]}]
+            dict lappend result gm_us [expr {1e6 * [slope $gate $mid $vg]}]
+        }
+    } on error {message} {
+        error "$corner $type curve: $message"
+    }
+    foreach key {id_ua gm_us} {
+        foreach value [dict get $result $key] vg [dict get $result vgs_v] {
+            if {!($value > 0)} {
+                error "$corner $type curve: $key came out as $value at $vg V"
+            }
+        }
+    }
+    return $result
+}
+
+# A bitcell nfet at its own width, with the same fits as the 1 um finger. The pass
+# gate also gives body, the rise of vt per volt of source above the bulk.
+proc hydsa::kit::cell {corner device finger table} {
+    variable length
+    variable vlin
+    variable vsb
+    set gate [column $table v-sweep]
+    try {
+        set result [dict create w $finger]
+        set lin [current $table lin_$device nfet]
+        set sat [current $table sat_$device nfet]
+        set result [dict merge $result [laws $gate $lin $sat [expr {$finger / $length}]]]
+        if {$device eq "pass"} {
+            lassign [to_vdd $gate [current $table lin_body nfet]] raised body
+            set shift [expr {[threshold $raised $body $vlin] - [dict get $result vt_v]}]
+            dict set result body [expr {$shift / $vsb}]
+        }
+    } on error {message} {
+        error "$corner $device: $message"
+    }
+    dict for {key value} $result {
+        if {!($value > 0)} {
+            error "$corner $device: $key came out as $value"
         }
     }
     return $result
@@ -588,14 +741,18 @@ proc hydsa::kit::text {pdk corners mismatch} {
     variable vmid
     variable samples
     variable seed
+    variable vsb
+    variable curve
+    lassign $curve first last
 
     set lines [list \
         "# Generated by hydsa kit -pdk $pdk, rerun that command instead of editing." \
         "# Models: \$PDK_ROOT/$library" \
         "#" \
-        "# Every device is one finger of W = $width um, L = $length um with $diffusion um diffusions." \
-        "# The laws hold for fingers of this width, because the narrow-width effect gives" \
-        "# a 2 um nfet finger about 11 % more saturated current per um." \
+        "# Every device is one finger of W = $width um, L = $length um with $diffusion um diffusions, and those" \
+        "# of cell are one finger of their own width w. The laws hold for fingers of the width they were" \
+        "# measured at, because the narrow-width effect gives a 2 um nfet finger about 11 % more" \
+        "# saturated current per um." \
         "# Voltages and currents of the pfet are magnitudes." \
         "#" \
         "# vt_v              peak-gm linear extrapolation at |Vds| = $vlin V" \
@@ -607,6 +764,9 @@ proc hydsa::kit::text {pdk corners mismatch} {
         "# cov_ff_um         overlap and fringe, per side and per width (op cgdo)" \
         "# cj, cjsw, cjgate  drain junction C = cj AD + cjsw PD + cjgate W at 0 V, and *_vdd_* at VDD reverse bias," \
         "#                   fitted from op capbd of three drains" \
+        "# cell              the laws above for the bitcell's nfet pass gate and pull-down at width w, and" \
+        "#                   body = (vt at Vsb = $vsb V - vt) / $vsb V of the pass gate" \
+        "# curves            id_ua and gm_us against vgs_v from $first to $last V at |Vds| = $vmid V, gm at the terminals" \
         "# mismatch          sigma of the pair difference of vt times sqrt(W L), $samples pairs of section tt_mm, seed $seed" \
         "" \
         "set kit \{" \
@@ -624,7 +784,23 @@ proc hydsa::kit::text {pdk corners mismatch} {
             }
             lappend lines "            $type {[join $pairs { }]}"
         }
-        lappend lines "        \}"
+        lappend lines "            cell \{"
+        dict for {device figures} [dict get $setting cell] {
+            set pairs {}
+            dict for {key value} $figures {
+                lappend pairs "$key [number $value]"
+            }
+            lappend lines "                $device {[join $pairs { }]}"
+        }
+        lappend lines "            \}" "            curves \{"
+        dict for {type lists} [dict get $setting curves] {
+            lappend lines "                $type \{"
+            dict for {key values} $lists {
+                lappend lines "                    $key {[join [lmap value $values {number $value}] { }]}"
+            }
+            lappend lines "                \}"
+        }
+        lappend lines "            \}" "        \}"
     }
     lappend lines "    \}"
     set pairs {}
@@ -641,6 +817,8 @@ proc hydsa::kit::text {pdk corners mismatch} {
 proc hydsa::kit::load {pdk {folder ""}} {
     variable corners
     variable keys
+    variable cell_keys
+    variable curve_keys
     if {$folder eq ""} {
         set folder [folder]
     }
@@ -684,21 +862,43 @@ proc hydsa::kit::load {pdk {folder ""}} {
         interp delete $interp
     }
 
-    set needed [list {} {pdk vdd corners mismatch} mismatch {nfet_mv_um pfet_mv_um samples seed}]
+    # each place with its keys and those of them that hold a number
+    set mismatch_keys {nfet_mv_um pfet_mv_um samples seed}
+    set needed [list {} {pdk vdd corners mismatch} vdd mismatch $mismatch_keys $mismatch_keys]
     foreach corner [dict keys $corners] {
-        lappend needed "corners $corner" {process temp nfet pfet}
-        lappend needed "corners $corner nfet" $keys "corners $corner pfet" $keys
+        set place [list corners $corner]
+        lappend needed $place {process temp nfet pfet cell curves} temp
+        foreach type {nfet pfet} {
+            lappend needed [list {*}$place $type] $keys $keys
+        }
+        lappend needed [list {*}$place cell] [dict keys $cell_keys] {}
+        dict for {device names} $cell_keys {
+            lappend needed [list {*}$place cell $device] $names $names
+        }
+        lappend needed [list {*}$place curves] {nfet pfet} {}
+        foreach type {nfet pfet} {
+            lappend needed [list {*}$place curves $type] $curve_keys {}
+        }
     }
-    foreach {place names} $needed {
+    foreach {place names numbers} $needed {
         if {[catch {dict get $kit {*}$place} part] || [catch {dict size $part}]} {
-            fail "" "$name: [expr {$place eq "" ? "the kit" : $place}] is not a dict"
+            fail "" "$name: [expr {$place eq "" ? "the kit" : [join $place]}] is not a dict"
         }
         foreach key $names {
             if {![dict exists $part $key]} {
-                fail "" "$name: [string trim "$place $key"] is missing"
+                fail "" "$name: [join [list {*}$place $key]] is missing"
             }
-            if {$key ni {pdk corners mismatch process nfet pfet} && ![string is double -strict [dict get $part $key]]} {
+            if {$key in $numbers && ![string is double -strict [dict get $part $key]]} {
                 fail "" "$name: [join [list {*}$place $key]] is not a number"
+            }
+        }
+    }
+    foreach corner [dict keys $corners] {
+        foreach type {nfet pfet} {
+            set place [list corners $corner curves $type]
+            set problem [curve_problem $place [dict get $kit {*}$place]]
+            if {$problem ne ""} {
+                fail "" "$name: $problem"
             }
         }
     }
@@ -712,17 +912,57 @@ proc hydsa::kit::load {pdk {folder ""}} {
     return $kit
 }
 
+# Every list of a curve holds numbers, as many as vgs_v, which must rise
+proc hydsa::kit::curve_problem {place curve} {
+    variable curve_keys
+    foreach key $curve_keys {
+        set values [dict get $curve $key]
+        if {[catch {llength $values} count]} {
+            return "[join $place] $key is not a list"
+        }
+        foreach value $values {
+            if {![string is double -strict $value]} {
+                return "[join $place] $key holds '$value', not a number"
+            }
+        }
+        if {$key eq "vgs_v"} {
+            set points $count
+            if {$points < 2} {
+                return "[join $place] vgs_v holds $points points, not two or more"
+            }
+        } elseif {$count != $points} {
+            return "[join $place] $key holds $count points, not the $points of vgs_v"
+        }
+    }
+    set previous ""
+    foreach value [dict get $curve vgs_v] {
+        if {$previous ne "" && !($value > $previous)} {
+            return "[join $place] vgs_v does not rise after $previous"
+        }
+        set previous $value
+    }
+    return ""
+}
+
 # The first constant outside its range, or "". Only the keys present are held,
 # so a kit with fewer keys (tests/cases/kit_provisional.tcl) passes the same
 # check. The samples and seed of the mismatch run are settings, not constants
 # of the devices, so they are held to whole numbers only.
 proc hydsa::kit::out_of_range {kit} {
     variable ranges
+    variable curve_ranges
     set places {}
+    set curves {}
     if {[dict exists $kit corners] && ![catch {dict keys [dict get $kit corners]} corners]} {
         foreach corner $corners {
+            dict for {type table} $curve_ranges {
+                lappend curves [list corners $corner curves $type] $table
+            }
             foreach type {nfet pfet} {
                 lappend places [list corners $corner $type] [dict get $ranges $type]
+            }
+            foreach device {pass pulldown} {
+                lappend places [list corners $corner cell $device] [dict get $ranges cell]
             }
         }
     }
@@ -740,6 +980,23 @@ proc hydsa::kit::out_of_range {kit} {
             set value [dict get $part $key]
             if {![string is double -strict $value] || $value < $least || $value > $most} {
                 return "[join $place] $key is $value, outside its range of $least to $most"
+            }
+        }
+    }
+    foreach {place table} $curves {
+        if {![dict exists $kit {*}$place] || [catch {dict size [dict get $kit {*}$place]}]} {
+            continue
+        }
+        set part [dict get $kit {*}$place]
+        dict for {key range} $table {
+            if {![dict exists $part $key] || [catch {llength [dict get $part $key]}]} {
+                continue
+            }
+            lassign $range least most
+            foreach value [dict get $part $key] {
+                if {![string is double -strict $value] || $value < $least || $value > $most} {
+                    return "[join $place] $key holds $value, outside its range of $least to $most"
+                }
             }
         }
     }
