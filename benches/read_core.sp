@@ -33,11 +33,11 @@ xcol0 bl0 blb0 dl0 dlb0 pre_n vdd0 0 vdd0 0 bench_column
 xoff1_0 vdd0 vdd0 dl0 dlb0 pre_n 0 vdd0 vdd0 0 bench_column
 xoff2_0 vdd0 vdd0 dl0 dlb0 pre_n 0 vdd0 vdd0 0 bench_column
 xoff3_0 vdd0 vdd0 dl0 dlb0 pre_n 0 vdd0 vdd0 0 bench_column
-* data lines: precharge, equaliser, write stacks off, and the 16.96 um of wire that
-* hydsa size assumes (0.285 fF per um) as capacitors
+* data lines: precharge, equaliser, write stacks off, and the 12.94 fF of wire that
+* the extracted sa_col4 carries on each data line, as capacitors
 xdl0 dl0 dlb0 pre_n 0 0 0 vdd0 0 bench_dataline
-cwire0 dl0 0 4.83f
-cwireb0 dlb0 0 4.83f
+cwire0 dl0 0 12.94f
+cwireb0 dlb0 0 12.94f
 xdut0 dl0 dlb0 sae pre_n dout0 dout_n0 vdd0 0 sa_latch
 cdout0 dout0 0 10f
 cdoutn0 dout_n0 0 10f
@@ -68,11 +68,11 @@ xcol1 bl1 blb1 dl1 dlb1 pre_n vdd1 0 vdd1 0 bench_column
 xoff1_1 vdd1 vdd1 dl1 dlb1 pre_n 0 vdd1 vdd1 0 bench_column
 xoff2_1 vdd1 vdd1 dl1 dlb1 pre_n 0 vdd1 vdd1 0 bench_column
 xoff3_1 vdd1 vdd1 dl1 dlb1 pre_n 0 vdd1 vdd1 0 bench_column
-* data lines: precharge, equaliser, write stacks off, and the 16.96 um of wire that
-* hydsa size assumes (0.285 fF per um) as capacitors
+* data lines: precharge, equaliser, write stacks off, and the 12.94 fF of wire that
+* the extracted sa_col4 carries on each data line, as capacitors
 xdl1 dl1 dlb1 pre_n 0 0 0 vdd1 0 bench_dataline
-cwire1 dl1 0 4.83f
-cwireb1 dlb1 0 4.83f
+cwire1 dl1 0 12.94f
+cwireb1 dlb1 0 12.94f
 xdut1 dl1 dlb1 sae pre_n dout1 dout_n1 vdd1 0 sa_latch
 cdout1 dout1 0 10f
 cdoutn1 dout_n1 0 10f

@@ -56,6 +56,7 @@ proc hand::read_core_main {} {
         puts [format "sae_split%d_mv = %.2f" $value [expr {1e3 * $split}]]
     }
     puts [format "sae_split_mv = %.2f" [tcl::mathfunc::min {*}$splits]]
+    puts [format "sae_split_error_pct = %.2f" [error_pct [hand $hands sae_split_core_mv] [tcl::mathfunc::min {*}$splits]]]
 
     # Time margin of t_sae over the slower read's split time
     puts [format "sae_margin_pct = %.2f" [expr {100.0 * ($t_sae_ps / [simulated $simulated split_ps] - 1.0)}]]

@@ -171,8 +171,11 @@ proc slice::bench_read {figures} {
     # the split at sae, and the sae edge that the deck measured against the
     # slower read's 100 mV split, with the half-selected columns holding the
     # opposite data
-    print sae_split_mv [tcl::mathfunc::min [figure $figures split0_mv] [figure $figures split1_mv]]
+    set least_split [tcl::mathfunc::min [figure $figures split0_mv] [figure $figures split1_mv]]
+    print sae_split_mv $least_split
     print sae_margin_pct [expr {100.0 * ([figure $figures sae_ps] / [worse $reaches] - 1.0)}]
+    print opposed_error_pct [hand::error_pct [hand_figure t_opposed_ps] [worse $reaches]]
+    print sae_split_error_pct [hand::error_pct [hand_figure sae_split_mv] $least_split]
     print energy_fj $energy
     print access_error_pct [hand::error_pct [hand_figure access_ps] $access]
     print energy_error_pct [hand::error_pct [expr {1000.0 * [hand_figure energy_pj]}] $energy]

@@ -58,8 +58,8 @@ xoff1_closed vdd vdd dl_closed dlb_closed pre_n 0 vdd vdd 0 bench_column
 xoff2_closed vdd vdd dl_closed dlb_closed pre_n 0 vdd vdd 0 bench_column
 xoff3_closed vdd vdd dl_closed dlb_closed pre_n 0 vdd vdd 0 bench_column
 xdl_closed dl_closed dlb_closed pre_n 0 0 0 vdd 0 bench_dataline
-cwire_closed dl_closed 0 4.83f
-cwireb_closed dlb_closed 0 4.83f
+cwire_closed dl_closed 0 12.94f
+cwireb_closed dlb_closed 0 12.94f
 xlatch_closed dl_closed dlb_closed sa_closed sab_closed 0 sae vdd 0 bench_latch
 .ic v(xc0_closed.q)=0 v(xc0_closed.qb)={vdd}
 .nodeset v(xc1_closed.q)={vdd} v(xc2_closed.q)={vdd} v(xc3_closed.q)={vdd} v(xc4_closed.q)={vdd} v(xc5_closed.q)={vdd} v(xc6_closed.q)={vdd} v(xc7_closed.q)={vdd}
@@ -88,8 +88,8 @@ xoff1_open vdd vdd dl_open dlb_open pre_n 0 vdd vdd 0 bench_column
 xoff2_open vdd vdd dl_open dlb_open pre_n 0 vdd vdd 0 bench_column
 xoff3_open vdd vdd dl_open dlb_open pre_n 0 vdd vdd 0 bench_column
 xdl_open dl_open dlb_open pre_n 0 0 0 vdd 0 bench_dataline
-cwire_open dl_open 0 4.83f
-cwireb_open dlb_open 0 4.83f
+cwire_open dl_open 0 12.94f
+cwireb_open dlb_open 0 12.94f
 xlatch_open dl_open dlb_open sa_open sab_open sae sae vdd 0 bench_latch
 .ic v(xc0_open.q)=0 v(xc0_open.qb)={vdd}
 .nodeset v(xc1_open.q)={vdd} v(xc2_open.q)={vdd} v(xc3_open.q)={vdd} v(xc4_open.q)={vdd} v(xc5_open.q)={vdd} v(xc6_open.q)={vdd} v(xc7_open.q)={vdd}
@@ -118,8 +118,8 @@ xoff1_core vdd vdd dl_core dlb_core pre_n 0 vdd vdd 0 bench_column
 xoff2_core vdd vdd dl_core dlb_core pre_n 0 vdd vdd 0 bench_column
 xoff3_core vdd vdd dl_core dlb_core pre_n 0 vdd vdd 0 bench_column
 xdl_core dl_core dlb_core pre_n 0 0 0 vdd 0 bench_dataline
-cwire_core dl_core 0 4.83f
-cwireb_core dlb_core 0 4.83f
+cwire_core dl_core 0 12.94f
+cwireb_core dlb_core 0 12.94f
 xdut dl_core dlb_core sae pre_n dout dout_n vdd 0 sa_latch
 cdout dout 0 10f
 cdoutn dout_n 0 10f

@@ -62,6 +62,24 @@ proc hydsa::eq::triode_ua {klin_ua vt_v w l vgs_v vds_v} {
     expr {$klin_ua * $w / double($l) * ($overdrive - $vds / 2.0) * $vds}
 }
 
+# Drain current at any Vds. Below Vd0 the current follows the parabola of
+# Sakurai and Newton, I = I_sat (2 - Vds / Vd0) Vds / Vd0, whose slope at small
+# Vds is the kit's klin. A short channel saturates by velocity before the long
+# channel's Vgs - vt, so the triode law alone would fall short of I_sat.
+proc hydsa::eq::drain_ua {k_ua alpha klin_ua vt_v w l vgs_v vds_v} {
+    set overdrive [expr {$vgs_v - $vt_v}]
+    if {$overdrive <= 0 || $vds_v <= 0} {
+        return 0.0
+    }
+    set saturated [sat_ua $k_ua $alpha $vt_v $w $l $vgs_v]
+    set knee [expr {2.0 * $saturated / ($klin_ua * $w / double($l) * $overdrive)}]
+    if {$vds_v >= $knee} {
+        return $saturated
+    }
+    set ratio [expr {$vds_v / $knee}]
+    expr {$saturated * (2.0 - $ratio) * $ratio}
+}
+
 # resistance of a switch at small Vds
 proc hydsa::eq::on_kohm {klin_ua vt_v w l vgs_v} {
     set overdrive [expr {$vgs_v - $vt_v}]
@@ -141,23 +159,6 @@ proc hydsa::eq::ladder_lag_ps {r1_kohm r2_kohm c0_ff c1_ff c2_ff} {
     expr {$r1_kohm * ($c1_ff + $c2_ff) * $c0_ff / $total + $r2_kohm * $c2_ff * ($c0_ff + $c1_ff) / $total}
 }
 
-# Time from the 50 % point of a gate edge (0 to 100 % in edge_ps) until a
-# device has moved charge_fc, its current growing with the edge by the
-# alpha-power law from vt_v up to i_ua at full gate drive. Past the edge this is
-# q / I plus the slope term of Sakurai and Newton.
-proc hydsa::eq::edge_discharge_ps {charge_fc i_ua edge_ps vt_v vdd alpha} {
-    if {!($i_ua > 0) || !($edge_ps > 0) || !($vt_v < $vdd) || !($charge_fc > 0)} {
-        error "no discharge of $charge_fc fC by $i_ua uA on a $edge_ps ps edge from $vt_v V"
-    }
-    set rising [expr {$edge_ps * (1.0 - double($vt_v) / $vdd)}]
-    set on_edge [expr {$i_ua * $rising / (1.0 + $alpha) / 1000.0}]
-    if {$charge_fc >= $on_edge} {
-        return [expr {1000.0 * $charge_fc / $i_ua + $edge_ps / 2.0 - $rising / (1.0 + $alpha)}]
-    }
-    set share [expr {($charge_fc / $on_edge) ** (1.0 / (1.0 + $alpha))}]
-    expr {$edge_ps * double($vt_v) / $vdd + $share * $rising - $edge_ps / 2.0}
-}
-
 # Charge a switch leaves on one side as its gate swings it off: half of its
 # channel charge and its overlap over the whole swing, in fC
 proc hydsa::eq::release_fc {cg_ff_um2 cov_ff_um w l overdrive_v vdd} {
@@ -184,13 +185,6 @@ proc hydsa::eq::stage_ps {c_ff vdd i_ua t_in_ps vt_v alpha} {
 # output edge of a stage, 0 to 100 %, for the slope term of the next one
 proc hydsa::eq::edge_ps {c_ff vdd i_ua} {
     ramp_ps $c_ff $vdd $i_ua
-}
-
-proc hydsa::eq::regeneration_ps {c_ff g_us dv_start_v dv_end_v} {
-    if {!($g_us > 0) || !($dv_start_v > 0) || !($dv_end_v > $dv_start_v)} {
-        error "regeneration from $dv_start_v V to $dv_end_v V with $g_us uS"
-    }
-    expr {1000.0 * $c_ff / $g_us * log($dv_end_v / double($dv_start_v))}
 }
 
 # Offset
@@ -250,4 +244,256 @@ proc hydsa::eq::energy_pj {vdd swings} {
         set charge [expr {$charge + $c_ff * $dv_v}]
     }
     expr {$vdd * $charge / 1000.0}
+}
+
+# Read transient of one column
+
+# Current of a switch from node a to node b. The source is the lower end of an
+# nfet and the upper end of a pfet, and the smaller of the saturated and the
+# triode law holds. A device with a body key raises its vt by body times the
+# source's distance from the bulk (bulk, 0 V unless given).
+proc hydsa::eq::switch_ua {device type vg va vb} {
+    if {[dict get $device w] <= 0} {
+        return 0.0
+    }
+    set body 0.0
+    set bulk 0.0
+    dict with device {}
+    set high [expr {max($va, $vb)}]
+    set low [expr {min($va, $vb)}]
+    if {$type eq "nfet"} {
+        set vgs [expr {$vg - $low}]
+        set vt_v [expr {$vt_v + $body * max(0.0, $low - $bulk)}]
+    } else {
+        set vgs [expr {$high - $vg}]
+        set vt_v [expr {$vt_v + $body * max(0.0, $bulk - $high)}]
+    }
+    set vds [expr {$high - $low}]
+    set current [drain_ua $k_ua $alpha $klin_ua $vt_v $w $l $vgs $vds]
+    expr {$va >= $vb ? $current : -$current}
+}
+
+# Storage node of a 6T cell read from its bitline at v_bl, with the pass
+# gate's gate at v_wl and the pull-down's at VDD, found by bisection
+proc hydsa::eq::cell_node_v {pass pulldown v_wl vdd v_bl} {
+    if {$v_bl <= 0.0 || $v_wl <= 0.0} {
+        return 0.0
+    }
+    set low 0.0
+    set high $v_bl
+    for {set step 0} {$step < 40} {incr step} {
+        set q [expr {($low + $high) / 2.0}]
+        if {[switch_ua $pass nfet $v_wl $v_bl $q] > [switch_ua $pulldown nfet $vdd $q 0.0]} {
+            set low $q
+        } else {
+            set high $q
+        }
+    }
+    expr {($low + $high) / 2.0}
+}
+
+# current the cell draws from its bitline
+proc hydsa::eq::cell_ua {pass pulldown v_wl vdd v_bl} {
+    if {$v_bl <= 0.0 || $v_wl <= 0.0} {
+        return 0.0
+    }
+    switch_ua $pass nfet $v_wl $v_bl [cell_node_v $pass $pulldown $v_wl $vdd $v_bl]
+}
+
+# Solves m x = b by Gauss-Jordan elimination with partial pivoting
+proc hydsa::eq::solve {m b} {
+    set size [llength $b]
+    for {set row 0} {$row < $size} {incr row} {
+        lset m $row end+1 [lindex $b $row]
+    }
+    for {set column 0} {$column < $size} {incr column} {
+        set pivot $column
+        for {set row $column} {$row < $size} {incr row} {
+            if {abs([lindex $m $row $column]) > abs([lindex $m $pivot $column])} {
+                set pivot $row
+            }
+        }
+        if {abs([lindex $m $pivot $column]) < 1e-12} {
+            error "singular capacitance matrix"
+        }
+        set swap [lindex $m $pivot]
+        lset m $pivot [lindex $m $column]
+        lset m $column $swap
+        set head [lindex $m $column $column]
+        lset m $column [lmap value [lindex $m $column] {expr {$value / double($head)}}]
+        for {set row 0} {$row < $size} {incr row} {
+            if {$row == $column} {
+                continue
+            }
+            set factor [lindex $m $row $column]
+            if {$factor == 0} {
+                continue
+            }
+            lset m $row [lmap value [lindex $m $row] pivot_value [lindex $m $column] {expr {$value - $factor * $pivot_value}}]
+        }
+    }
+    lmap row $m {lindex $row end}
+}
+
+# The read of one column stepped in time. The selected cell drains bl, which
+# feeds dl through the mux pair and sa through the isolation pfet. On the other
+# side blb, dlb and sab only move by coupling: the wordline's overlap on every
+# bitline, the three half-selected bitlines (h) that fall when they hold the
+# opposite data, and the couplings between bl and dl and between sa and sab.
+# Every node starts at start_v when the wordline starts to rise, and the times
+# count from its 50 % point. Devices are dicts of the kit's laws with w and l.
+# Returns the times in ps with the split sab - sa and each node's voltage.
+proc hydsa::eq::column_read {setup} {
+    foreach key {vdd edge_ps step_ps end_ps start_v c_bl c_dl c_sa c_wl c_c c_x opposed
+                 pass pulldown mux_n mux_p iso} {
+        if {![dict exists $setup $key]} {
+            error "column read without $key"
+        }
+    }
+    dict with setup {}
+    if {!($step_ps > 0) || !($end_ps > 0) || $end_ps / $step_ps > 20000} {
+        error "column read of $end_ps ps in steps of $step_ps ps"
+    }
+
+    # nodes bl dl sa sab dlb blb h, where h stands for each of the three
+    # half-selected bitlines
+    set half [expr {$opposed ? $c_c : 0.0}]
+    set m [list \
+        [list $c_bl [expr {-$c_c}] 0 0 0 0 0] \
+        [list [expr {-$c_c}] $c_dl 0 0 0 0 0] \
+        [list 0 0 $c_sa [expr {-$c_x}] 0 0 0] \
+        [list 0 0 [expr {-$c_x}] $c_sa 0 0 0] \
+        [list 0 0 0 0 $c_dl 0 [expr {-3.0 * $half}]] \
+        [list 0 0 0 0 0 $c_bl 0] \
+        [list 0 0 0 0 [expr {-$half}] 0 $c_bl]]
+    set columns {}
+    for {set index 0} {$index < 7} {incr index} {
+        set unit [lrepeat 7 0.0]
+        lset unit $index 1.0
+        lappend columns [solve $m $unit]
+    }
+    set inverse {}
+    for {set row 0} {$row < 7} {incr row} {
+        lappend inverse [lmap column $columns {lindex $column $row}]
+    }
+    set v [lrepeat 7 $start_v]
+    set ramp [expr {$vdd / $edge_ps}]
+
+    # cell current with the wordline up, on a 10 mV grid of the bitline
+    set grid 0.01
+    set table {}
+    for {set index 0} {$index * $grid <= $start_v + 0.2} {incr index} {
+        lappend table [cell_ua $pass $pulldown $vdd $vdd [expr {$index * $grid}]]
+    }
+    set times {}
+    set splits {}
+    set waves {}
+    set count [expr {int(round(($end_ps + $edge_ps / 2.0) / $step_ps))}]
+    for {set index 0} {$index <= $count} {incr index} {
+        set t [expr {$index * $step_ps - $edge_ps / 2.0}]
+        lassign $v bl dl sa sab dlb blb h
+        lappend times $t
+        lappend splits [expr {$sab - $sa}]
+        lappend waves $v
+        if {$index == $count} {
+            break
+        }
+
+        set wl [expr {min($vdd, max(0.0, $ramp * ($t + $edge_ps / 2.0)))}]
+        set lift [expr {$wl < $vdd ? $c_wl * $ramp : 0.0}]
+        set cell [cell_current $table $grid $pass $pulldown $wl $vdd $bl]
+        set mux [expr {[switch_ua $mux_p pfet 0.0 $dl $bl] + [switch_ua $mux_n nfet $vdd $dl $bl]}]
+        set muxb [expr {[switch_ua $mux_p pfet 0.0 $dlb $blb] + [switch_ua $mux_n nfet $vdd $dlb $blb]}]
+        set switch [switch_ua $iso pfet 0.0 $sa $dl]
+        set switchb [switch_ua $iso pfet 0.0 $sab $dlb]
+        set drain [expr {$opposed ? [cell_current $table $grid $pass $pulldown $wl $vdd $h] : 0.0}]
+
+        # charge per ps into each node in fC
+        set charge [list \
+            [expr {1e-3 * ($mux - $cell) + $lift}] \
+            [expr {1e-3 * ($switch - $mux)}] \
+            [expr {-1e-3 * $switch}] \
+            [expr {-1e-3 * $switchb}] \
+            [expr {1e-3 * ($switchb - $muxb)}] \
+            [expr {1e-3 * $muxb + $lift}] \
+            [expr {$lift - 1e-3 * $drain}]]
+        set slopes [lmap row $inverse {
+            set sum 0.0
+            foreach a $row b $charge {
+                set sum [expr {$sum + $a * $b}]
+            }
+            set sum
+        }]
+        set v [lmap value $v slope $slopes {expr {$value + $step_ps * $slope}}]
+    }
+    dict create times $times splits $splits waves $waves
+}
+
+# cell current from the table once the wordline is up, and solved on its edge
+proc hydsa::eq::cell_current {table grid pass pulldown v_wl vdd v_bl} {
+    if {$v_wl < $vdd || $v_bl <= 0.0} {
+        return [cell_ua $pass $pulldown $v_wl $vdd $v_bl]
+    }
+    set index [expr {int($v_bl / $grid)}]
+    if {$index + 1 >= [llength $table]} {
+        return [cell_ua $pass $pulldown $v_wl $vdd $v_bl]
+    }
+    set low [lindex $table $index]
+    expr {$low + ([lindex $table $index+1] - $low) * ($v_bl / $grid - $index)}
+}
+
+# First time at which a sampled quantity reaches level, by linear interpolation
+proc hydsa::eq::crossing_ps {times values level} {
+    set previous {}
+    foreach t $times value $values {
+        if {$value >= $level} {
+            if {$previous eq ""} {
+                return $t
+            }
+            lassign $previous t0 v0
+            return [expr {$t0 + ($level - $v0) * ($t - $t0) / ($value - $v0)}]
+        }
+        set previous [list $t $value]
+    }
+    error "the split never reaches [format %.1f [expr {1000.0 * $level}]] mV"
+}
+
+proc hydsa::eq::sample_at {times values t} {
+    set previous {}
+    foreach time $times value $values {
+        if {$time >= $t} {
+            if {$previous eq ""} {
+                return $value
+            }
+            lassign $previous t0 v0
+            return [expr {$v0 + ($value - $v0) * ($t - $t0) / ($time - $t0)}]
+        }
+        set previous [list $time $value]
+    }
+    error "the run ends before [format %.1f $t] ps"
+}
+
+# Time for a latch's split to grow from dv_start to dv_end. The nfet whose gate
+# is the high node keeps the gate drive vgs_v that the pair had when sae fired,
+# and the other loses gate drive with the split, so
+# C dDV/dt = I(vgs) - I(vgs - DV), integrated by Simpson's rule.
+proc hydsa::eq::regeneration_large_ps {c_ff device vgs_v dv_start_v dv_end_v} {
+    dict with device {}
+    if {!($c_ff > 0) || !($dv_start_v > 0) || !($dv_end_v > $dv_start_v)} {
+        error "regeneration from $dv_start_v V to $dv_end_v V on $c_ff fF"
+    }
+    set winning [sat_ua $k_ua $alpha $vt_v $w $l $vgs_v]
+    if {!($winning > 0)} {
+        error "the latch pair has no current at a gate drive of $vgs_v V"
+    }
+    set intervals 200
+    set width [expr {($dv_end_v - $dv_start_v) / $intervals}]
+    set sum 0.0
+    for {set index 0} {$index <= $intervals} {incr index} {
+        set split [expr {$dv_start_v + $index * $width}]
+        set losing [sat_ua $k_ua $alpha $vt_v $w $l [expr {$vgs_v - $split}]]
+        set weight [expr {$index == 0 || $index == $intervals ? 1 : ($index % 2 ? 4 : 2)}]
+        set sum [expr {$sum + $weight * $c_ff / ($winning - $losing)}]
+    }
+    expr {1000.0 * $sum * $width / 3.0}
 }

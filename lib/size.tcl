@@ -40,15 +40,24 @@ namespace eval hydsa::size {
     dict set cells sky130A data_n {fingers 1 w 0.42 l 0.15}
     dict set cells sky130A data_p {fingers 1 w 0.84 l 0.15}
 
-    # Each unselected bitline couples 0.634 fF into the data line beside its
+    # Each unselected bitline couples 0.705 fF into the data line beside its
     # mux, from the extracted sa_col4 (Cw9 bl1 dl and its kin).
-    dict set cells sky130A half_coupling 0.634
+    dict set cells sky130A half_coupling 0.705
 
     # Wiring of the latch core, summed per net from the extracted sa_latch at the
     # starting sizes. It is held when the widths change, although taller rows make
     # the straps longer.
     dict set cells sky130A wire {sa 10.9 sab 10.9 saebuf 6.23 saeb 1.89 dout 1.21}
     dict set cells sky130A latch_width 13.17
+
+    # wire between the sa and sab straps, from the extracted sa_col4 (Cw198)
+    dict set cells sky130A latch_coupling 5.50
+
+    # Wiring of the data line and of a latch node in the slice, summed per net
+    # from the extracted sa_col4. The data line runs across the slice and down
+    # to the latch, so it carries 2.7 times the wire of a bitline of its length.
+    dict set cells sky130A dataline_wire 12.94
+    dict set cells sky130A slice_sa_wire 14.11
 
     # each output drives 10 fF, and the sae pin and the wordline see the 50 ps
     # edges of the benches
@@ -68,11 +77,10 @@ namespace eval hydsa::size {
 
     # t_sae must come 20 % after the split that the read bench measures at the
     # slowest corner, with the half-selected columns holding the opposite data.
-    # The hand split is divided by 0.7 as well, because it came out 25.6 % short
-    # of that bench at ss_hot (305.8 against 411 ps, doc/slice.md), beyond the
-    # 20 % that a hand figure is held to: t_sae = 1.2 t_opposed / 0.7.
+    # The hand split is divided by 0.8 as well, for the 20 % that a hand figure
+    # may lie from its bench: t_sae = 1.2 t_opposed / 0.8.
     variable sae_margin 0.2
-    variable hand_allowance 0.3
+    variable hand_allowance 0.2
 
     # Widths that move together while sizing, as multiples of the group's own width.
     # The footer shares the latch pair's diffusion, so it keeps the pair's finger
@@ -141,7 +149,7 @@ proc hydsa::size {options} {
                 fail size "the sizes reached are outside the layout plan: $message"
             }
             set result [size::evaluate $kit $cells $setup $sizes]
-            set before [size::evaluate $kit $cells $setup $start]
+            set before [size::paths $kit $cells $setup $start]
             set text [size::report $kit $source $cells $setup $start $sizes $steps $result $before]
             if {$served} {
                 set file [size::file_text $options $source $sizes $result]
@@ -302,6 +310,26 @@ proc hydsa::size::device {constants width {length 0.15}} {
         alpha [dict get $constants alpha] klin_ua [dict get $constants klin_ua] w $width l $length
 }
 
+# Kit device for the read transient. The bitcell's pass gate and pull-down
+# take the constants that the kit measured at their own widths, and every
+# switch takes the body effect of the pass gate (nfets) or of the kit's pfet.
+proc hydsa::size::read_device {kit corner type size {role ""}} {
+    set constants [dict get $kit corners $corner $type]
+    if {$role ne "" && [dict exists $kit corners $corner cell $role]} {
+        set constants [dict merge $constants [dict get $kit corners $corner cell $role]]
+    }
+    set result [device $constants [width $size] [dict get $size l]]
+    set source [expr {$type eq "nfet" ? "pass" : "pfet"}]
+    dict set result body 0.0
+    if {[dict exists $kit corners $corner cell $source body]} {
+        dict set result body [dict get $kit corners $corner cell $source body]
+    }
+    if {$type eq "pfet"} {
+        dict set result bulk [dict get $kit vdd]
+    }
+    return $result
+}
+
 proc hydsa::size::width {size} {
     expr {[dict get $size fingers] * [dict get $size w]}
 }
@@ -409,6 +437,14 @@ proc hydsa::size::nodes {n p cells sizes} {
     return $result
 }
 
+# Capacitance between sa and sab: the gate-drain overlaps of both pairs and the
+# wire between the two straps
+proc hydsa::size::coupling {n p cells sizes} {
+    expr {[dict get $cells latch_coupling]
+        + [dict get $n cov_ff_um] * ([width [dict get $sizes MNL]] + [width [dict get $sizes MNR]])
+        + [dict get $p cov_ff_um] * ([width [dict get $sizes MPL]] + [width [dict get $sizes MPR]])}
+}
+
 proc hydsa::size::type {name} {
     lindex [dict get $::hydsa::latch::devices $name] 0
 }
@@ -435,29 +471,40 @@ proc hydsa::size::path {n p cells sizes vdd dv} {
     dict set result buffer $buffer
     dict set result stages $stages
 
-    # droop: the footer's share of the saebuf edge, then both nodes fall by |vt,p|
-    # at half the current of the pair over the footer
+    # The footer turns on during its share of the saebuf edge. From then on the
+    # split grows: the nfet whose gate is the high node keeps the gate drive of
+    # the pair over the footer with both nodes at VDD, and the other nfet loses
+    # gate drive with the split. The pfets stay off until the nodes have drooped
+    # by |vt,p|, which comes later than the split, and the sa-sab coupling counts
+    # twice for the difference of the nodes. The output inverter starts once the
+    # split reaches VDD/2, where the falling node passes its threshold.
     set pair [device $n [expr {[width $MNL] + [width $MNR]}]]
     set footer [device $n [width $MFOOT]]
     set tail [hydsa::eq::stack_v $pair $footer $vdd]
     set i_stack [hydsa::eq::stack_upper_ua $pair $vdd $tail]
     set share [hydsa::eq::slope_ps $edge2 [dict get $n vt_v] $vdd [dict get $n alpha]]
-    set fall [hydsa::eq::ramp_ps [dict get $c sa] [dict get $p vt_v] [expr {$i_stack / 2.0}]]
-    dict set result droop [expr {$share + $fall}]
-    dict set result droop_parts [list $share $fall $tail $i_stack]
+    dict set result turn_on $share
+    set c_x [coupling $n $p $cells $sizes]
+    set c_diff [expr {[dict get $c sa] + $c_x}]
+    set drive [expr {$vdd - $tail}]
+    dict set result regeneration [hydsa::eq::regeneration_large_ps $c_diff [device $n [width $MNL]] \
+        $drive $dv [expr {$vdd / 2.0}]]
+    dict set result stack [list $tail $i_stack $drive $c_x $c_diff]
 
-    # regeneration at the kit's gm for 0.85 V, close to the metastable point
+    # time constants of the latch_delay bench: small signal at the kit's g_m of
+    # the nfet pair for 0.85 V, large signal from a 0.2 to a 0.6 V split
     set g_n [expr {[dict get $n gm_us] * [width $MNL]}]
-    set g_p [expr {[dict get $p gm_us] * [width $MPL]}]
-    dict set result regeneration [hydsa::eq::regeneration_ps [dict get $c sa] [expr {$g_n + $g_p}] $dv [expr {0.9 * $vdd}]]
-    dict set result gm [list $g_n $g_p]
+    dict set result gm $g_n
+    dict set result tau [expr {1000.0 * $c_diff / $g_n}]
+    dict set result tau_large [expr {[hydsa::eq::regeneration_large_ps $c_diff [device $n [width $MNL]] \
+        $drive 0.2 0.6] / log(3.0)}]
 
     # output inverter from 0 to 90 %
     set i_out [effective_ua $p $MOUTRP $vdd]
     dict set result output [hydsa::eq::ramp_ps [dict get $c dout] [expr {0.9 * $vdd}] $i_out]
     dict set result i_out $i_out
 
-    dict set result total [expr {[dict get $result buffer] + [dict get $result droop]
+    dict set result total [expr {[dict get $result buffer] + [dict get $result turn_on]
         + [dict get $result regeneration] + [dict get $result output]}]
     return $result
 }
@@ -654,6 +701,17 @@ proc hydsa::size::sae_factor {} {
     expr {(1.0 + $sae_margin) / (1.0 - $hand_allowance)}
 }
 
+# sae to output alone at every corner, for the starting sizes of the printout
+proc hydsa::size::paths {kit cells setup sizes} {
+    variable corners
+    set result {}
+    foreach corner $corners {
+        dict set result $corner path [path [dict get $kit corners $corner nfet] [dict get $kit corners $corner pfet] \
+            $cells $sizes [dict get $setup vdd] [dict get $setup split]]
+    }
+    return $result
+}
+
 # Every figure at every corner for one set of sizes
 proc hydsa::size::evaluate {kit cells setup sizes} {
     variable corners
@@ -682,54 +740,80 @@ proc hydsa::size::evaluate {kit cells setup sizes} {
         # data line: four mux terminals, its own precharge, equaliser and write
         # stack, the isolation switch, and a wire across the slice
         set latch [nodes $n $p $cells $sizes]
-        set per_um [expr {$wire / [dict get $cells row_pitch]}]
-        set length [expr {4 * [dict get $cells column_pitch]}]
         set devices [expr {4 * ([terminal $n [dict get $cells mux_n]] + [terminal $p [dict get $cells mux_p]])
             + [terminal $p [dict get $cells precharge]] + [terminal $p [dict get $cells equaliser]]
             + [terminal $n [dict get $cells write]] + [terminal $p [dict get $sizes MISOL]]}]
-        set c_dl [expr {$devices + $per_um * $length}]
-        set c_sa [dict get $latch sa]
+        set c_dl [expr {$devices + [dict get $cells dataline_wire]}]
+        set c_sa [expr {[dict get $latch sa] + [dict get $cells slice_sa_wire] - [dict get $cells wire sa]}]
         set c_read [expr {$c_bl + $c_dl + $c_sa}]
-        dict set figures dataline [list $c_dl $devices $per_um $length]
+        dict set figures dataline [list $c_dl $devices [dict get $cells dataline_wire]]
         dict set figures read_load [list $c_read $c_bl $c_dl $c_sa]
 
-        # read current
+        # read current, with the cell's own devices
         set pulldown [dict get $cells pulldown]
-        set q [hydsa::eq::stack_v [device $n [width $pass]] [device $n [width $pulldown]] $vdd]
-        set i_read [hydsa::eq::stack_upper_ua [device $n [width $pass]] $vdd $q]
+        set pass_device [read_device $kit $corner nfet $pass pass]
+        set pulldown_device [read_device $kit $corner nfet $pulldown pulldown]
+        set q [hydsa::eq::cell_node_v $pass_device $pulldown_device $vdd $vdd $vdd]
+        set i_read [hydsa::eq::cell_ua $pass_device $pulldown_device $vdd $vdd $vdd]
         dict set figures read [list $i_read $q]
 
-        # Discharge from the wordline at 50 %. The line starts above VDD by the
-        # charge that its precharge and equaliser release as pre_n rises, and the
-        # selected pass gate's overlap lifts it further. The cell's current grows
-        # with the wordline from vt + V(q).
+        # The line starts above VDD by the charge that its precharge and
+        # equaliser release as pre_n rises, and the selected pass gate's overlap
+        # lifts it further as the wordline rises.
         set released [expr {[release $p [dict get $cells precharge] $vdd] + [release $p [dict get $cells equaliser] $vdd]}]
         set lifted [expr {[overlap $n $pass] * $vdd}]
         set kick [expr {($released + $lifted) / $c_bl}]
         set line [expr {$c_bl + $c_dl}]
         set line_kick [expr {(2 * $released + $lifted) / $line}]
         set edge [dict get $cells wordline_edge]
-        set vt_edge [expr {[dict get $n vt_v] + $q}]
-        set alpha [dict get $n alpha]
-        set t_bl_split [hydsa::eq::edge_discharge_ps [expr {$c_bl * ($split + $kick)}] $i_read $edge $vt_edge $vdd $alpha]
-        set t_bl_half [hydsa::eq::edge_discharge_ps [expr {$c_bl * ($vdd / 2.0 + $kick)}] $i_read $edge $vt_edge $vdd $alpha]
-        set t_line_half [hydsa::eq::edge_discharge_ps [expr {$line * ($vdd / 2.0 + $line_kick)}] $i_read $edge $vt_edge $vdd $alpha]
-        set slope [expr {$edge * (0.5 - (1.0 - $vt_edge / $vdd) / (1.0 + $alpha))}]
+        set read [dict create vdd $vdd edge_ps $edge c_wl [overlap $n $pass] c_c [dict get $cells half_coupling] \
+            c_x [coupling $n $p $cells $sizes] c_sa $c_sa \
+            pass $pass_device pulldown $pulldown_device iso [read_device $kit $corner pfet [dict get $sizes MISOL]] \
+            mux_n [read_device $kit $corner nfet [dict get $cells mux_n]] mux_p [read_device $kit $corner pfet [dict get $cells mux_p]]]
+
+        # bare bitline, and the line with the data line, with the mux off
+        set estimate [expr {1000.0 * $line * $vdd / $i_read}]
+        set step [expr {min(8.0, max(2.0, $estimate / 1500.0))}]
+        set bare [dict merge $read [dict create c_bl $c_bl c_dl $c_dl opposed 0 step_ps $step end_ps $estimate \
+            start_v [expr {$vdd + $released / $c_bl}]]]
+        dict set bare mux_n w 0
+        dict set bare mux_p w 0
+        set run [hydsa::eq::column_read $bare]
+        set falls [lmap wave [dict get $run waves] {expr {-[lindex $wave 0]}}]
+        set t_bl_split [hydsa::eq::crossing_ps [dict get $run times] $falls [expr {$split - $vdd}]]
+        set t_bl_half [hydsa::eq::crossing_ps [dict get $run times] $falls [expr {-$vdd / 2.0}]]
+        dict set bare c_bl $line
+        dict set bare start_v [expr {$vdd + 2.0 * $released / $line}]
+        set run [hydsa::eq::column_read $bare]
+        set falls [lmap wave [dict get $run waves] {expr {-[lindex $wave 0]}}]
+        set t_line_half [hydsa::eq::crossing_ps [dict get $run times] $falls [expr {-$vdd / 2.0}]]
+        set vt_edge [expr {[dict get $pass_device vt_v] + [dict get $pass_device body] * $q + $q}]
+        set slope [expr {$edge * (0.5 - (1.0 - $vt_edge / $vdd) / (1.0 + [dict get $pass_device alpha]))}]
         dict set figures discharge [list $t_bl_split $t_bl_half $t_line_half $kick $released $lifted $line_kick $vt_edge $slope]
+
+        # The selected column read through the mux and isolation switches onto
+        # the latch nodes, alone and with the three half-selected columns holding
+        # the opposite data. Each run covers three times the linear ladder's split
+        # time, which reaches past t_sae at every corner.
         set r_mux [hydsa::eq::on_kohm [dict get $p klin_ua] [dict get $p vt_v] [width [dict get $cells mux_p]] 0.15 $vdd]
         set r_iso [hydsa::eq::on_kohm [dict get $p klin_ua] [dict get $p vt_v] [width [dict get $sizes MISOL]] 0.15 $vdd]
         set lag [hydsa::eq::ladder_lag_ps $r_mux $r_iso $c_bl $c_dl $c_sa]
         set ramp [hydsa::eq::ramp_ps $c_read $split $i_read]
-
-        # The three half-selected columns on the same wordline fall like a lone
-        # bitline and couple into the other data line, which shares its charge
-        # with the whole read load, so the split grows more slowly by 3 C_c / C_bl.
         set loss [expr {3.0 * [dict get $cells half_coupling] / $c_bl}]
         if {$loss >= 1.0} {
             error "the half-selected columns take the whole split, 3 x [dict get $cells half_coupling] fF against C_bl = [format %.2f $c_bl] fF"
         }
-        set opposed [expr {$ramp / (1.0 - $loss) + $lag}]
-        dict set figures split [list [expr {$ramp + $lag}] $ramp $lag $r_mux $r_iso $opposed $loss]
+        set end [expr {3.0 * ($ramp / (1.0 - $loss) + $lag)}]
+        set step [expr {min(8.0, max(2.0, $end / 1500.0))}]
+        set runs {}
+        foreach opposed {0 1} {
+            set run [hydsa::eq::column_read [dict merge $read [dict create c_bl $c_bl c_dl $c_dl opposed $opposed \
+                step_ps $step end_ps $end start_v [expr {$vdd + $released / $c_bl}]]]]
+            set time [hydsa::eq::crossing_ps [dict get $run times] [dict get $run splits] $split]
+            lappend runs [list $time [dict get $run times] [dict get $run splits]]
+        }
+        dict set figures split [list [lindex $runs 0 0] [lindex $runs 1 0] $end $step]
+        dict set figures runs $runs
 
         dict set figures path [path $n $p $cells $sizes $vdd $split]
         dict set figures offset [offset $kit $n $p $cells $sizes]
@@ -760,7 +844,7 @@ proc hydsa::size::evaluate {kit cells setup sizes} {
     # t_sae from the slowest split against opposing half-selected columns
     set splits {}
     foreach corner $corners {
-        dict set splits $corner [lindex [dict get $result $corner split] 5]
+        dict set splits $corner [lindex [dict get $result $corner split] 1]
     }
     set slowest [worst $splits]
     set t_sae [expr {5.0 * ceil([sae_factor] * [dict get $splits $slowest] / 5.0)}]
@@ -771,14 +855,21 @@ proc hydsa::size::evaluate {kit cells setup sizes} {
         set n [dict get $kit corners $corner nfet]
         set p [dict get $kit corners $corner pfet]
         set figures [dict get $result $corner]
-        lassign [dict get $figures split] t_split ramp lag
         lassign [dict get $figures read_load] c_read c_bl c_dl c_sa
         set i_read [lindex [dict get $figures read] 0]
-        set at_sae [expr {min($vdd, $i_read * max(0.0, $t_sae - $lag) / (1000.0 * $c_read))}]
-        set at_sae [expr {max($at_sae, 1e-3)}]
-        set sense [path $n $p $cells $sizes $vdd [expr {min($at_sae, 0.8 * $vdd)}]]
+        set at_sae {}
+        foreach run [dict get $figures runs] {
+            lassign $run - times splits
+            if {$t_sae > [lindex $times end]} {
+                error "the read run at $corner ends at [format %.0f [lindex $times end]] ps, before t_sae = [format %.0f $t_sae] ps"
+            }
+            lappend at_sae [hydsa::eq::sample_at $times $splits $t_sae]
+        }
+        lassign $at_sae at_core at_opposed
+        set at_opposed [expr {max($at_opposed, 1e-3)}]
+        set sense [path $n $p $cells $sizes $vdd [expr {min($at_opposed, 0.45 * $vdd)}]]
         set access [expr {$t_sae + [dict get $sense total]}]
-        dict set figures access [list $access $at_sae [dict get $sense total]]
+        dict set figures access [list $access $at_opposed [dict get $sense total] $at_core]
 
         set line [expr {$c_bl + $c_dl}]
         set swing_line [expr {min($vdd, $i_read * $access / (1000.0 * $line))}]
@@ -823,7 +914,7 @@ proc hydsa::size::steps {n p cells sizes vdd figures t_sae} {
     lassign [dict get $figures discharge] t_split t_bare t_line kick released lifted line_kick vt_edge slope
     lassign [dict get $figures read_load] c_read c_bl c_dl
     set i_read [lindex [dict get $figures read] 0]
-    set i_stack [lindex [dict get $figures path droop_parts] 3]
+    set i_stack [lindex [dict get $figures path stack] 1]
     set c_line [expr {$c_bl + $c_dl}]
 
     set node 0.0
@@ -890,79 +981,59 @@ proc hydsa::size::report {kit source cells setup start sizes steps result before
         }
     }
     foreach corner $corners {
-        lassign [dict get $result $corner dataline] c_dl devices per_um length
-        lappend lines [format "  C_dl %-7s = %7.2f fF = %.2f fF of mux, precharge, equaliser, write and isolation terminals + %.3f fF/um x %.2f um of wire" \
-            $corner $c_dl $devices $per_um $length]
+        lassign [dict get $result $corner dataline] c_dl devices wire
+        lappend lines [format "  C_dl %-7s = %7.2f fF = %.2f fF of mux, precharge, equaliser, write and isolation terminals + %.2f fF of extracted wire" \
+            $corner $c_dl $devices $wire]
     }
     foreach corner $corners {
         lassign [dict get $result $corner read_load] c_read c_bl c_dl c_sa
-        lappend lines [format "  C_read %-7s = C_bl + C_dl + C_sa = %.2f + %.2f + %.2f = %.2f fF (C_sa is the latch node with its output inverter)" \
+        lappend lines [format "  C_read %-7s = C_bl + C_dl + C_sa = %.2f + %.2f + %.2f = %.2f fF (C_sa is the latch node with its output inverter and the slice's wire)" \
             $corner $c_bl $c_dl $c_sa $c_read]
     }
     foreach corner $corners {
         lassign [dict get $result $corner read] i_read q
-        lappend lines [format "  I_read %-7s = %6.1f uA: pass gate %s sat, pull-down %s triode, solved at V(q) = %.3f V" \
+        lappend lines [format "  I_read %-7s = %6.1f uA: pass gate %s over pull-down %s at their own widths, solved at V(q) = %.3f V" \
             $corner $i_read [size_text [dict get $cells pass]] [size_text [dict get $cells pulldown]] $q]
     }
 
-    lappend lines "" "Discharge from the wordline at 50 %, t = C (dV + kick) / I + edge"
-    set edge [dict get $cells wordline_edge]
+    lappend lines "" "Read transient from the wordline at 0 %, stepped in time: every switch at its own bias by the kit's laws"
+    lappend lines "  C dV/dt = I on bl, dl, sa and on blb, dlb, sab, with the cell's current at each bitline voltage,"
+    lappend lines "  the mux pair and the isolation pfet with body effect, and the couplings bl-dl, sa-sab and half-selected bitline to dlb"
     foreach corner $corners {
         set figures [dict get $result $corner]
-        lassign [dict get $figures discharge] t_split t_half t_line kick released lifted line_kick vt_edge slope
-        lassign [dict get $figures read_load] c_read c_bl c_dl
-        set i_read [lindex [dict get $figures read] 0]
-        set alpha [dict get $kit corners $corner nfet alpha]
+        lassign [dict get $figures discharge] t_split t_half t_line kick released lifted line_kick
+        lassign [dict get $figures read_load] c_read c_bl c_dl c_sa
         lappend lines [format "  kick %-7s = (released + lifted) / C_bl = (%.3f + %.3f) fC / %.2f fF = %.1f mV above VDD" \
             $corner $released $lifted $c_bl [expr {1000 * $kick}]]
-        lappend lines [format "  edge %-7s = (1/2 - (1 - (vt + V(q)) / VDD) / (1 + alpha)) x %.0f ps = (1/2 - (1 - %.3f / %.1f) / %.3f) x %.0f = %.1f ps" \
-            $corner $edge $vt_edge $vdd [expr {1 + $alpha}] $edge $slope]
-        foreach {what dv t} [list "the split" $split $t_split VDD/2 [expr {$vdd / 2}] $t_half] {
-            set charge [expr {$c_bl * ($dv + $kick)}]
-            if {abs(1000.0 * $charge / $i_read + $slope - $t) > 1e-6} {
-                set equation "reached on the wordline edge"
-            } else {
-                set equation [format "%.2f fF x (%.0f + %.1f) mV / %.1f uA + %.1f" $c_bl [expr {1000 * $dv}] [expr {1000 * $kick}] $i_read $slope]
-            }
-            lappend lines [format "  t_bl %-7s = %s = %.1f ps to %s" $corner $equation $t $what]
-        }
+        lappend lines [format "  t_bl %-7s = %.1f ps to the split, %.1f ps to VDD/2, bare bitline of %.2f fF" \
+            $corner $t_split $t_half $c_bl]
         lappend lines [format "      with C_dl, and both lines' precharge and equaliser released: %.2f fF, kick %.1f mV, %.1f ps to VDD/2" \
             [expr {$c_bl + $c_dl}] [expr {1000 * $line_kick}] $t_line]
     }
     lappend lines "      released = (W L C_g (VDD - |vt,p|) / 2 + C_ov W VDD) of precharge and equaliser as pre_n rises, lifted = C_ov,pass VDD"
-
-    lappend lines "" "Split at the latch nodes, through the mux pfet and the isolation pfet (the mux nfet has no gate drive near VDD)"
     foreach corner $corners {
         set figures [dict get $result $corner]
-        lassign [dict get $figures split] t_split ramp lag r_mux r_iso
+        lassign [dict get $figures split] t_split t_opposed end step
         lassign [dict get $figures read_load] c_read c_bl c_dl c_sa
-        set i_read [lindex [dict get $figures read] 0]
-        lappend lines [format "  t_split %-7s = C_read dV / I + lag = %.2f fF x %s mV / %.1f uA + %.1f ps = %.1f ps" \
-            $corner $c_read $mv $i_read $lag $t_split]
-        lappend lines [format "      lag = R_mux (C_dl + C_sa) C_bl / C_read + R_iso C_sa (C_bl + C_dl) / C_read, R_mux %.2f kOhm, R_iso %.2f kOhm" \
-            $r_mux $r_iso]
-    }
-    lappend lines "  with the three half-selected columns holding the opposite data, each coupling C_c into the other data line"
-    foreach corner $corners {
-        lassign [dict get $result $corner split] t_split ramp lag r_mux r_iso opposed loss
-        lassign [dict get $result $corner read_load] c_read c_bl
-        lappend lines [format "  t_opposed %-7s = C_read dV / I / (1 - 3 C_c / C_bl) + lag = %.1f ps / (1 - 3 x %.3f fF / %.2f fF) + %.1f ps = %.1f ps" \
-            $corner $ramp [dict get $cells half_coupling] $c_bl $lag $opposed]
+        set c_x [coupling [dict get $kit corners $corner nfet] [dict get $kit corners $corner pfet] $cells $sizes]
+        lappend lines [format "  t_split %-7s = %.1f ps to %s mV at the latch nodes alone, %.1f ps against the opposing half-selected columns" \
+            $corner $t_split $mv $t_opposed]
+        lappend lines [format "      C_bl %.2f, C_dl %.2f, C_sa %.2f, C_x %.2f, C_c %.3f fF, %.0f ps run in steps of %.0f ps" \
+            $c_bl $c_dl $c_sa $c_x [dict get $cells half_coupling] $end $step]
     }
     lassign [dict get $result t_sae] t_sae slowest t_slowest
     lappend lines [format "  t_sae = %.1f ps at %s (slowest) x %.2f / %.2f, rounded up to 5 ps = %.0f ps after the wordline" \
         $t_slowest $slowest [expr {1 + $sae_margin}] [expr {1 - $::hydsa::size::hand_allowance}] $t_sae]
     foreach corner $corners {
-        lassign [dict get $result $corner access] access at_sae sense
-        lappend lines [format "  split at t_sae %-7s = %.0f mV, access = t_sae + sae to output = %.0f + %.1f = %.1f ps, row 3 %s" \
-            $corner [expr {1000 * $at_sae}] $t_sae $sense $access [verdict $access [dict get $limits access]]]
+        lassign [dict get $result $corner access] access at_sae sense at_core
+        lappend lines [format "  split at t_sae %-7s = %.0f mV (%.0f mV alone), access = t_sae + sae to output = %.0f + %.1f = %.1f ps, row 3 %s" \
+            $corner [expr {1000 * $at_sae}] [expr {1000 * $at_core}] $t_sae $sense $access [verdict $access [dict get $limits access]]]
     }
 
-    lappend lines "" "sae to output at 90 %, with a $mv mV split = t_buffer + t_droop + tau ln(0.9 VDD / dV) + t_out"
+    lappend lines "" "sae to output at 90 %, with a $mv mV split = t_buffer + t_turn-on + t_regeneration to VDD/2 + t_out"
     lappend lines "  each stage = slope share of its input edge + C (VDD/2) / I_eff, I_eff = (I_sat at VDD + I at 0.85 V) / 2"
     foreach corner $corners {
-        lappend lines {*}[path_lines $corner [dict get $result $corner path] $vdd $split \
-            [dict get $kit corners $corner pfet vt_v]]
+        lappend lines {*}[path_lines $corner [dict get $result $corner path] $vdd $split]
     }
     set totals {}
     set starting {}
@@ -984,15 +1055,15 @@ proc hydsa::size::report {kit source cells setup start sizes steps result before
     }
     set corner [worst $starting]
     set parts [dict get $before $corner path]
-    set largest [worst [dict filter $parts key buffer droop regeneration output]]
+    set largest [worst [dict filter $parts key buffer turn_on regeneration output]]
     lappend lines [format "  at the starting sizes: %s, worst %.1f ps at %s, of which the %s is %.1f ps" \
         [join [lmap {c v} $starting {format "%s %.1f" $c $v}] {, }] [dict get $starting $corner] $corner \
         $largest [dict get $parts $largest]]
     set plain [path [dict get $kit corners $corner nfet] [dict get $kit corners $corner pfet] \
-        [dict replace $cells wire {sa 0 sab 0 saebuf 0 saeb 0 dout 0}] $start $vdd $split]
-    lappend lines [format "  the extracted wiring of the latch core adds %.1f ps of it at %s (buffer %.1f, droop %.1f, regeneration %.1f, output %.1f)" \
+        [dict replace $cells wire {sa 0 sab 0 saebuf 0 saeb 0 dout 0} latch_coupling 0] $start $vdd $split]
+    lappend lines [format "  the extracted wiring of the latch core adds %.1f ps of it at %s (buffer %.1f, turn-on %.1f, regeneration %.1f, output %.1f)" \
         [expr {[dict get $parts total] - [dict get $plain total]}] $corner \
-        {*}[lmap part {buffer droop regeneration output} {expr {[dict get $parts $part] - [dict get $plain $part]}}]]
+        {*}[lmap part {buffer turn_on regeneration output} {expr {[dict get $parts $part] - [dict get $plain $part]}}]]
 
     lappend lines "" "Offset = |mean| + 3 sqrt(sigma_n^2 + (g_m,p / g_m,n)^2 sigma_p^2), sigma = A / sqrt(W L)"
     set offsets {}
@@ -1162,13 +1233,12 @@ proc hydsa::size::verdict {value limit} {
     format "misses by %.3g" [expr {$value - $limit}]
 }
 
-proc hydsa::size::path_lines {corner parts vdd split vt_p} {
+proc hydsa::size::path_lines {corner parts vdd split} {
     dict with parts {}
-    lassign $droop_parts share fall tail i_stack
-    lassign $gm g_n g_p
+    lassign $stack tail i_stack drive c_x c_diff
     set lines {}
     lappend lines [format "  sae to output %-7s = %.1f + %.1f + %.1f + %.1f = %.1f ps" \
-        $corner $buffer $droop $regeneration $output $total]
+        $corner $buffer $turn_on $regeneration $output $total]
     set terms {}
     foreach stage $stages {
         lassign $stage node edge slope ramp c current
@@ -1176,13 +1246,14 @@ proc hydsa::size::path_lines {corner parts vdd split vt_p} {
             $node $slope $c [expr {$vdd / 2}] $current [expr {$slope + $ramp}] $edge]
     }
     lappend lines "      buffer = [join $terms {, }]"
-    lappend lines [format "      droop = %.1f ps footer turn-on + C_sa |vt,p| / (I / 2) = %.1f + %.2f fF x %.3f V / %.1f uA = %.1f ps, tail at %.3f V" \
-        $share $share [dict get $nodes sa] $vt_p [expr {$i_stack / 2}] $droop $tail]
-    lappend lines [format "      regeneration = tau ln(0.9 VDD / dV) = %.2f fF / (%.0f + %.0f uS) x ln(%.2f / %.3f) = %.2f ps x %.3f" \
-        [dict get $nodes sa] $g_n $g_p [expr {0.9 * $vdd}] $split \
-        [expr {1000 * [dict get $nodes sa] / ($g_n + $g_p)}] [expr {log(0.9 * $vdd / $split)}]]
+    lappend lines [format "      turn-on = the footer's share of the saebuf edge = %.1f ps, tail at %.3f V with the nodes at VDD" \
+        $turn_on $tail]
+    lappend lines [format "      regeneration = integral of (C_sa + C_x) dV / (I(%.3f V) - I(%.3f V - dV)) from %.3f to %.2f V, C_sa %.2f + C_x %.2f fF = %.1f ps" \
+        $drive $drive $split [expr {$vdd / 2}] [dict get $nodes sa] $c_x $regeneration]
     lappend lines [format "      output = C_out 0.9 VDD / I_eff = %.2f fF x %.2f V / %.1f uA = %.1f ps" \
         [dict get $nodes dout] [expr {0.9 * $vdd}] $i_out $output]
+    lappend lines [format "      tau = (C_sa + C_x) / g_m,n = %.2f fF / %.0f uS = %.2f ps small signal, %.2f ps from 0.2 to 0.6 V" \
+        $c_diff $gm $tau $tau_large]
     return $lines
 }
 
@@ -1225,7 +1296,7 @@ proc hydsa::size::file_text {options source sizes result} {
         t_bl_split_ps discharge 0 %.2f
         t_bl_half_ps discharge 1 %.2f
         t_split_ps split 0 %.2f
-        t_opposed_ps split 5 %.2f
+        t_opposed_ps split 1 %.2f
         access_ps access 0 %.2f
         kickback_mv kickback 0 %.3f
         residual_mv residual 0 %.4g
@@ -1248,13 +1319,21 @@ proc hydsa::size::file_text {options source sizes result} {
         lappend lines "    $key {[join [concat {*}$values]]}"
     }
 
-    # regeneration time constant C_sa / (g_m,n + g_m,p)
-    set values [lmap corner $corners {
-        set path [dict get $result $corner path]
-        lassign [dict get $path gm] g_n g_p
-        list $corner [format %.2f [expr {1000.0 * [dict get $path nodes sa] / ($g_n + $g_p)}]]
-    }]
-    lappend lines "    tau_ps {[join [concat {*}$values]]}"
+    # splits at t_sae with and without the opposing half-selected columns
+    foreach {key index} {sae_split_mv 1 sae_split_core_mv 3} {
+        set values [lmap corner $corners {
+            list $corner [format %.1f [expr {1000.0 * [lindex [dict get $result $corner access] $index]}]]
+        }]
+        lappend lines "    $key {[join [concat {*}$values]]}"
+    }
+
+    # regeneration time constants, small signal and from 0.2 to 0.6 V
+    foreach {key field} {tau_ps tau tau_large_ps tau_large} {
+        set values [lmap corner $corners {
+            list $corner [format %.2f [dict get $result $corner path $field]]
+        }]
+        lappend lines "    $key {[join [concat {*}$values]]}"
+    }
     lappend lines "\}"
     return [join $lines \n]\n
 }

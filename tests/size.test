@@ -105,17 +105,19 @@ test size-best-1 {the largest gain wins} -body {
 
 # t_sae = 1.2 t_split / 0.8 of the slowest corner, rounded up to 5 ps: with
 # the test kit's split at ss_hot the hand figure is 1.5 times it
-test size-sae-1 {t_sae is 1.2 / 0.7 times the slowest split against opposing columns, rounded up to 5 ps} -body {
+test size-sae-1 {t_sae is 1.2 / 0.8 times the slowest split against opposing columns, rounded up to 5 ps} -body {
     set size_kit_data [size_kit_dict]
     set size_cells [hydsa::size::cells sky130A]
     set size_setup {rows 16 split 0.1 cbl auto vdd 1.8}
     set size_result [hydsa::size::evaluate $size_kit_data $size_cells $size_setup [hydsa::latch::sizes]]
     lassign [dict get $size_result t_sae] size_t_sae size_corner size_split
-    set size_opposed [lindex [dict get $size_result $size_corner split] 5]
+    set size_opposed [lindex [dict get $size_result $size_corner split] 1]
+    set size_others [lmap size_other {tt ss_hot ff_cold} {lindex [dict get $size_result $size_other split] 1}]
     list [format %.4f [hydsa::size::sae_factor]] [expr {$size_split == $size_opposed}] \
-        [expr {$size_t_sae >= 1.2 / 0.7 * $size_split}] [expr {$size_t_sae < 1.2 / 0.7 * $size_split + 5.0}] \
+        [expr {$size_split == [tcl::mathfunc::max {*}$size_others]}] \
+        [expr {$size_t_sae >= 1.2 / 0.8 * $size_split}] [expr {$size_t_sae < 1.2 / 0.8 * $size_split + 5.0}] \
         [expr {fmod($size_t_sae, 5.0) == 0.0}]
-} -result {1.7143 1 1 1 1}
+} -result {1.5000 1 1 1 1 1}
 
 # The opposing columns slow the split by 1 - 3 C_c / C_bl, which must stay
 # above 0 at the corner of the least C_bl
@@ -252,9 +254,25 @@ test size-eq-stage {an input edge of 40 ps into 10 fF} -body {
     list [format %.4f [hydsa::eq::stage_ps 10 2.0 100 40 0.5 1.0]] [format %.4f [hydsa::eq::edge_ps 10 2.0 100]]
 } -result {105.0000 200.0000}
 
-test size-eq-regeneration {20 fF / 1000 uS x ln(16)} -body {
-    format %.4f [hydsa::eq::regeneration_ps 20 1000 0.1 1.6]
+# With alpha 1 and a gate drive that keeps both nfets on, I(v) - I(v - dV) =
+# k W/L dV, so the split grows as exp(t k W / L / C): 20 fF / 1000 uS x ln(16)
+test size-eq-regeneration-1 {the linear law against the exponential} -body {
+    format %.4f [hydsa::eq::regeneration_large_ps 20 {vt_v 0.5 k_ua 150 alpha 1 w 1 l 0.15} 2.5 0.1 1.6]
 } -result 55.4518
+
+# Once the losing nfet is off, the split grows at a constant 100 uA:
+# 20 fF x 0.5 V / 100 uA from 0.5 to 1.0 V with vt 0.5 and a drive of 1.0 V
+test size-eq-regeneration-2 {the losing nfet off, a slew of the whole current} -body {
+    format %.3f [hydsa::eq::regeneration_large_ps 20 {vt_v 0.5 k_ua 30 alpha 1 w 1 l 0.15} 1.0 0.5 1.0]
+} -result 100.000
+
+test size-eq-regeneration-3 {an end under the start} -body {
+    hydsa::eq::regeneration_large_ps 20 {vt_v 0.5 k_ua 30 alpha 1 w 1 l 0.15} 1.0 0.6 0.5
+} -returnCodes error -match glob -result {regeneration from*}
+
+test size-eq-regeneration-4 {a pair without gate drive} -body {
+    hydsa::eq::regeneration_large_ps 20 {vt_v 0.5 k_ua 30 alpha 1 w 1 l 0.15} 0.4 0.1 0.2
+} -returnCodes error -match glob -result {*no current*}
 
 test size-eq-offset {3 sqrt(10^2 + (0.5 x 8 / 0.8)^2) = 3 sqrt(125)} -body {
     format %.4f [hydsa::eq::pair_offset_mv 10 8 1.0 0.64 0.5]
@@ -451,19 +469,16 @@ test size-print-figures {every figure at every corner} -body {
             "C_bl $size_corner *= * fF = 16 rows x (* junction + * pass-gate overlap + * wire) + *" \
             "C_dl $size_corner *= * fF = *" \
             "C_read $size_corner *= C_bl + C_dl + C_sa = * fF*" \
-            "I_read $size_corner *= * uA: pass gate * sat, pull-down * triode, solved at V(q) = * V" \
+            "I_read $size_corner *= * uA: pass gate * over pull-down * at their own widths, solved at V(q) = * V" \
             "kick $size_corner *= (released + lifted) / C_bl = (* + *) fC / * fF = * mV above VDD" \
-            "edge $size_corner *= (1/2 - (1 - (vt + V(q)) / VDD) / (1 + alpha)) x 50 ps = * ps" \
-            "t_bl $size_corner *= * = * ps to the split" \
-            "t_bl $size_corner *= * fF x (900 + *) mV / * uA + * = * ps to VDD/2" \
+            "t_bl $size_corner *= * ps to the split, * ps to VDD/2, bare bitline of * fF" \
             "t_bare *$size_corner *= t_bl to VDD/2 = * ps" \
             "t_latch $size_corner *= the line to VDD/2 by the cell = * ps, before t_sae = * ps, so the latch takes no part" \
             "t_iso *$size_corner *= t_sae + turn-on + C_node (VDD/2) / I_stack = * + * + * fF x * V / * uA = * ps" \
             "t_noiso $size_corner *= t_iso = * ps, as the line is below VDD/2 at t_sae *" \
             "select $size_corner *= * ps into * fF (two mux pfets) at * uA, din * ps into * fF (write nfet) at * uA" \
-            "t_split $size_corner *= C_read dV / I + lag = * ps" \
-            "t_opposed $size_corner *= C_read dV / I / (1 - 3 C_c / C_bl) + lag = * ps / (1 - 3 x 0.634 fF / * fF) + * ps = * ps" \
-            "split at t_sae $size_corner *= * mV, access = *" \
+            "t_split $size_corner *= * ps to 100 mV at the latch nodes alone, * ps against the opposing half-selected columns" \
+            "split at t_sae $size_corner *= * mV (* mV alone), access = *" \
             "sae to output $size_corner *= * + * + * + * = * ps" \
             "offset $size_corner *= |*| + 3 sqrt(*) = * mV" \
             "kick $size_corner *= * fF x * V / * fF = * mV, row 4 *" \
@@ -477,10 +492,12 @@ test size-print-figures {every figure at every corner} -body {
     }
     foreach size_pattern {
         {buffer = saeb * + * fF x * V / * uA = * ps after a 50 ps edge, saebuf * + * fF x * V / * uA = * ps after a * ps edge}
-        {droop = * ps footer turn-on + C_sa |vt,p| / (I / 2) = * + * fF x * V / * uA = * ps, tail at * V} {regeneration = tau ln(0.9 VDD / dV) = *}
+        {turn-on = the footer's share of the saebuf edge = * ps, tail at * V with the nodes at VDD}
+        {regeneration = integral of (C_sa + C_x) dV / (I(* V) - I(* V - dV)) from 0.100 to 0.90 V, C_sa * + C_x * fF = * ps}
+        {tau = (C_sa + C_x) / g_m,n = * fF / * uS = * ps small signal, * ps from 0.2 to 0.6 V}
         {output = C_out 0.9 VDD / I_eff = *} {mean = |vt,p| (C_sa - C_sab) / C = *}
-        {lag = R_mux (C_dl + C_sa) C_bl / C_read + R_iso *} {* mV without it *}
-        {t_sae = * ps at * (slowest) x 1.20 / 0.70, rounded up to 5 ps = * ps after the wordline}
+        {C_bl *, C_dl *, C_sa *, C_x *, C_c 0.705 fF, * ps run in steps of 2 ps} {* mV without it *}
+        {t_sae = * ps at * (slowest) x 1.20 / 0.80, rounded up to 5 ps = * ps after the wordline}
         {worst * mV at *. A latch nfet needs W L = * um2 for the 60 mV limit *}
         {row 2 * ps at * (worst)*} {*the extracted wiring of the latch core adds * ps*}
         {slice devices, as the architecture's table gives them: precharge 0.42/0.15, equaliser 0.42/0.15, mux_n 0.84/0.15, mux_p 0.84/0.15, *, data_p 0.84/0.15}
@@ -582,18 +599,23 @@ test size-rows-16-no-note {no note at 16 rows} -body {
 # the edge term, worked again here from the printed terms, and with a line that
 # is still above VDD/2 at t_sae the latch steps take their second form.
 
+# On 5 pF the cell's current falls as the bus does, so the bus reaches VDD/2
+# later than C (VDD/2 + kick) / I_read, the time at a constant full current,
+# and by at most the 40 % that a hand figure is held to
 test size-cbl-5p {C_bl, the discharge to VDD/2 and the latch steps on a 5 pF bus, as a study} -body {
     lassign [size_run $size_kit -pdk sky130A -rows 16 -mux 4 -split 0.1 -cbl 5p] size_status size_errors size_output size_made size_same
     set size_result [list $size_status]
     set size_number {([0-9.]+)}
     foreach size_corner {tt ss_hot ff_cold} {
         regexp -line "^  C_bl $size_corner += +$size_number fF, given by -cbl" $size_output -> size_given_c
-        regexp -line "^  t_bl $size_corner += $size_number fF x \\(900 \\+ $size_number\\) mV / $size_number uA \\+ $size_number = $size_number ps to VDD/2" \
-            $size_output -> size_c size_kick size_i size_edge size_half
-        set size_by_hand [expr {$size_c * (900 + $size_kick) / $size_i + $size_edge}]
+        regexp -line "^  I_read $size_corner += +$size_number uA" $size_output -> size_i
+        regexp -line "^  kick $size_corner += .* = $size_number mV above VDD" $size_output -> size_kick
+        regexp -line "^  t_bl $size_corner += $size_number ps to the split, $size_number ps to VDD/2" \
+            $size_output -> size_split size_half
+        set size_constant [expr {$size_given_c * (900 + $size_kick) / $size_i}]
         regexp -line "^  t_iso +$size_corner += .* = $size_number ps\$" $size_output -> size_iso
         regexp -line "^  t_noiso $size_corner += .* = $size_number ps\$" $size_output -> size_noiso
-        lappend size_result $size_given_c [expr {abs($size_by_hand / $size_half - 1) < 1e-3}] \
+        lappend size_result $size_given_c [expr {$size_half > $size_constant && $size_half < 1.4 * $size_constant}] \
             [regexp -line "^  t_latch $size_corner += t_sae \\+ turn-on \\+ C_line" $size_output] [expr {$size_noiso > $size_iso}]
     }
     lappend size_result [regexp -line {^  C_bl tt += 5000.00 fF, given by -cbl} $size_output] \

@@ -119,16 +119,17 @@ test slice-equalise-4 {a write of a 0 that left q over 10 %} -body {
 
 # Read. The split just over 100 mV and the wrong output just under 0.18 V pass.
 # The slower read reaches 100 mV at 354 ps, and t_sae = 425 ps of the size
-# file is 425 / 354 - 1 = 20.06 % after it.
+# file is 425 / 354 - 1 = 20.06 % after it. The hand figures of the size file,
+# 300 ps to the split and 110 mV at t_sae, lie 15.25 % and 9.89 % from them.
 test slice-read-1 {worse access and energy, the split at sae and its margin, and the hand errors} -body {
     lassign [slice_run read read.log {}] status output
     list $status $output
-} -result {0 {{wl_to_data_ps = 660.00} {sae_split_mv = 100.10} {sae_margin_pct = 20.06} {energy_fj = 480.00} {access_error_pct = 1.52} {energy_error_pct = 4.17}}}
+} -result {0 {{wl_to_data_ps = 660.00} {sae_split_mv = 100.10} {sae_margin_pct = 20.06} {opposed_error_pct = 15.25} {sae_split_error_pct = 9.89} {energy_fj = 480.00} {access_error_pct = 1.52} {energy_error_pct = 4.17}}}
 
 test slice-read-2 {the same with the data values swapped} -body {
     lassign [slice_run read read_swapped.log {}] status output
-    list $status [lmap name {wl_to_data_ps sae_split_mv sae_margin_pct energy_fj} {slice_figure $output $name}]
-} -result {0 {660.00 100.10 20.06 480.00}}
+    list $status [lmap name {wl_to_data_ps sae_split_mv sae_margin_pct opposed_error_pct sae_split_error_pct energy_fj} {slice_figure $output $name}]
+} -result {0 {660.00 100.10 20.06 15.25 9.89 480.00}}
 
 test slice-read-6 {no time at which the split reached 100 mV} -body {
     lindex [slice_run read read_no_reach.log {}] 0

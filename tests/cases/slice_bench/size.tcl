@@ -4,6 +4,8 @@ set figures {
     t_sae_ps 425
     split_mv 100
     access_ps {tt 650.0}
+    t_opposed_ps {tt 300.0}
+    sae_split_mv {tt 110.0}
     energy_pj {tt 0.5}
     kickback_mv {tt 2.5}
     residual_mv {tt 10.0}
