@@ -169,14 +169,17 @@ proc hydsa::layout::tag {name layer x1 y1 x2 y2} {
     lappend labels [list $name $layer [round $x1] [round $y1] [round $x2] [round $y2]]
 }
 
-# Contacts of one column in a diffusion of height w from y0: count, first y
+# Contacts of one column in a diffusion of height w from y0: count, first y.
+# The column is centred down to the 5 nm grid, because half of an odd number
+# of grid steps would leave Magic a contact 5 nm short of 0.17 um.
 proc hydsa::layout::contacts {y0 w} {
     set count [expr {int(floor(($w - 0.12 + 0.17) / 0.34 + 1e-9))}]
     if {$count < 1} {
         error "a diffusion of $w um holds no contact"
     }
     set span [expr {0.34 * $count - 0.17}]
-    return [list $count [expr {$y0 + ($w - $span) / 2.0}] $span]
+    set margin [expr {0.005 * floor(($w - $span) / 2.0 / 0.005 + 1e-6)}]
+    return [list $count [expr {$y0 + $margin}] $span]
 }
 
 # One island of fingers sharing diffusion.

@@ -782,19 +782,14 @@ proc hydsa::size::evaluate {kit cells setup sizes} {
         set falls [lmap wave [dict get $run waves] {expr {-[lindex $wave 0]}}]
         set t_bl_split [hydsa::eq::crossing_ps [dict get $run times] $falls [expr {$split - $vdd}]]
         set t_bl_half [hydsa::eq::crossing_ps [dict get $run times] $falls [expr {-$vdd / 2.0}]]
-        dict set bare c_bl $line
-        dict set bare start_v [expr {$vdd + 2.0 * $released / $line}]
-        set run [hydsa::eq::column_read $bare]
-        set falls [lmap wave [dict get $run waves] {expr {-[lindex $wave 0]}}]
-        set t_line_half [hydsa::eq::crossing_ps [dict get $run times] $falls [expr {-$vdd / 2.0}]]
         set vt_edge [expr {[dict get $pass_device vt_v] + [dict get $pass_device body] * $q + $q}]
         set slope [expr {$edge * (0.5 - (1.0 - $vt_edge / $vdd) / (1.0 + [dict get $pass_device alpha]))}]
-        dict set figures discharge [list $t_bl_split $t_bl_half $t_line_half $kick $released $lifted $line_kick $vt_edge $slope]
 
         # The selected column read through the mux and isolation switches onto
         # the latch nodes, alone and with the three half-selected columns holding
         # the opposite data. Each run covers three times the linear ladder's split
-        # time, which reaches past t_sae at every corner.
+        # time, which reaches past t_sae at every corner, and the time in which
+        # the cell alone would bring the bitline and data line to VDD/2.
         set r_mux [hydsa::eq::on_kohm [dict get $p klin_ua] [dict get $p vt_v] [width [dict get $cells mux_p]] 0.15 $vdd]
         set r_iso [hydsa::eq::on_kohm [dict get $p klin_ua] [dict get $p vt_v] [width [dict get $sizes MISOL]] 0.15 $vdd]
         set lag [hydsa::eq::ladder_lag_ps $r_mux $r_iso $c_bl $c_dl $c_sa]
@@ -803,7 +798,7 @@ proc hydsa::size::evaluate {kit cells setup sizes} {
         if {$loss >= 1.0} {
             error "the half-selected columns take the whole split, 3 x [dict get $cells half_coupling] fF against C_bl = [format %.2f $c_bl] fF"
         }
-        set end [expr {3.0 * ($ramp / (1.0 - $loss) + $lag)}]
+        set end [expr {max(3.0 * ($ramp / (1.0 - $loss) + $lag), 1500.0 * $line * $vdd / 2.0 / $i_read)}]
         set step [expr {min(8.0, max(2.0, $end / 1500.0))}]
         set runs {}
         foreach opposed {0 1} {
@@ -811,9 +806,18 @@ proc hydsa::size::evaluate {kit cells setup sizes} {
                 step_ps $step end_ps $end start_v [expr {$vdd + $released / $c_bl}]]]]
             set time [hydsa::eq::crossing_ps [dict get $run times] [dict get $run splits] $split]
             lappend runs [list $time [dict get $run times] [dict get $run splits]]
+            if {!$opposed} {
+                set alone $run
+            }
         }
         dict set figures split [list [lindex $runs 0 0] [lindex $runs 1 0] $end $step]
         dict set figures runs $runs
+
+        # The selected bitline with the mux and the closed isolation switch on
+        # it, to VDD/2, for the reference step with the latch on the data lines
+        set falls [lmap wave [dict get $alone waves] {expr {-[lindex $wave 0]}}]
+        set t_line_half [hydsa::eq::crossing_ps [dict get $alone times] $falls [expr {-$vdd / 2.0}]]
+        dict set figures discharge [list $t_bl_split $t_bl_half $t_line_half $kick $released $lifted $line_kick $vt_edge $slope]
 
         dict set figures path [path $n $p $cells $sizes $vdd $split]
         dict set figures offset [offset $kit $n $p $cells $sizes]
@@ -1007,8 +1011,7 @@ proc hydsa::size::report {kit source cells setup start sizes steps result before
             $corner $released $lifted $c_bl [expr {1000 * $kick}]]
         lappend lines [format "  t_bl %-7s = %.1f ps to the split, %.1f ps to VDD/2, bare bitline of %.2f fF" \
             $corner $t_split $t_half $c_bl]
-        lappend lines [format "      with C_dl, and both lines' precharge and equaliser released: %.2f fF, kick %.1f mV, %.1f ps to VDD/2" \
-            [expr {$c_bl + $c_dl}] [expr {1000 * $line_kick}] $t_line]
+        lappend lines [format "      with the mux, the data line and the closed isolation switch on it: %.1f ps to VDD/2" $t_line]
     }
     lappend lines "      released = (W L C_g (VDD - |vt,p|) / 2 + C_ov W VDD) of precharge and equaliser as pre_n rises, lifted = C_ov,pass VDD"
     foreach corner $corners {

@@ -88,6 +88,24 @@ test layout-2.1 {a latch nfet at half width still draws} -body {
     expr {[llength [layout_shapes $sizes]] > 500}
 } -result 1
 
+# 0.575 um leaves 0.405 um beside one contact, an odd number of 5 nm steps, so
+# the column sits 0.2 um from the lower edge and 0.205 um from the upper one
+proc layout_on_grid {value} {
+    expr {abs($value / 0.005 - round($value / 0.005)) < 1e-6}
+}
+
+test layout-2.10 {contact columns stay on the 5 nm grid for odd and even margins} -body {
+    lmap layout_w {0.575 0.58 1.15} {
+        lassign [hydsa::layout::contacts 0.0 $layout_w] layout_count layout_first layout_span
+        list $layout_count [format %.3f $layout_first] [layout_on_grid $layout_first] \
+            [expr {$layout_first >= 0.06 && $layout_w - $layout_first - $layout_span >= 0.06}]
+    }
+} -result {{1 0.200 1 1} {1 0.205 1 1} {3 0.150 1 1}}
+
+test layout-2.11 {a diffusion too short for one contact is refused} -body {
+    hydsa::layout::contacts 0.0 0.28
+} -returnCodes error -result {a diffusion of 0.28 um holds no contact}
+
 test layout-2.2 {a finger count the floorplan does not hold is refused} -body {
     set sizes [hydsa::latch::sizes]
     dict set sizes MNR fingers 6
