@@ -311,18 +311,18 @@ proc hydsa::size::device {constants width {length 0.15}} {
 }
 
 # Kit device for the read transient. The bitcell's pass gate and pull-down
-# take the constants that the kit measured at their own widths, and every
-# switch takes the body effect of the pass gate (nfets) or of the kit's pfet.
+# take the constants that the kit measured at their own widths, and every nfet
+# takes the pass gate's body effect. The kit measures no body effect of the
+# pfet, whose sources stay within a few hundred mV of its bulk during a read.
 proc hydsa::size::read_device {kit corner type size {role ""}} {
     set constants [dict get $kit corners $corner $type]
     if {$role ne "" && [dict exists $kit corners $corner cell $role]} {
         set constants [dict merge $constants [dict get $kit corners $corner cell $role]]
     }
     set result [device $constants [width $size] [dict get $size l]]
-    set source [expr {$type eq "nfet" ? "pass" : "pfet"}]
     dict set result body 0.0
-    if {[dict exists $kit corners $corner cell $source body]} {
-        dict set result body [dict get $kit corners $corner cell $source body]
+    if {$type eq "nfet" && [dict exists $kit corners $corner cell pass body]} {
+        dict set result body [dict get $kit corners $corner cell pass body]
     }
     if {$type eq "pfet"} {
         dict set result bulk [dict get $kit vdd]
@@ -1002,7 +1002,7 @@ proc hydsa::size::report {kit source cells setup start sizes steps result before
 
     lappend lines "" "Read transient from the wordline at 0 %, stepped in time: every switch at its own bias by the kit's laws"
     lappend lines "  C dV/dt = I on bl, dl, sa and on blb, dlb, sab, with the cell's current at each bitline voltage,"
-    lappend lines "  the mux pair and the isolation pfet with body effect, and the couplings bl-dl, sa-sab and half-selected bitline to dlb"
+    lappend lines "  the mux pair and the isolation pfet, the nfets with body effect, and the couplings bl-dl, sa-sab and half-selected bitline to dlb"
     foreach corner $corners {
         set figures [dict get $result $corner]
         lassign [dict get $figures discharge] t_split t_half t_line kick released lifted line_kick
