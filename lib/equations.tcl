@@ -497,3 +497,76 @@ proc hydsa::eq::regeneration_large_ps {c_ff device vgs_v dv_start_v dv_end_v} {
     }
     expr {1000.0 * $sum * $width / 3.0}
 }
+
+# Metastable point of a latch
+
+# one column of a curve {vgs_v {...} NAME {...}} at vgs, by linear interpolation
+proc hydsa::eq::curve_at {curve name vgs} {
+    set gates [dict get $curve vgs_v]
+    set values [dict get $curve $name]
+    if {$vgs <= [lindex $gates 0]} {
+        return [expr {[lindex $values 0] * max(0.0, $vgs) / [lindex $gates 0]}]
+    }
+    if {$vgs > [lindex $gates end]} {
+        error "the curve ends at [lindex $gates end] V, below $vgs V"
+    }
+    set low 0
+    set high [expr {[llength $gates] - 1}]
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        if {[lindex $gates $middle] < $vgs} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    set below [lindex $values $low]
+    set start [lindex $gates $low]
+    expr {$below + ([lindex $values $high] - $below) * ($vgs - $start) / ([lindex $gates $high] - $start)}
+}
+
+# Both nodes of a latch at one voltage v with sae high: each nfet and pfet has
+# its gate and drain at v, so one finger's curve at |Vds| = 0.85 V stands for
+# it, and the two nfets share the footer's current through the tail. The nfet
+# pair's and pfet pair's widths scale the curves of a 1 um finger. Returns the
+# node and tail voltages and the g_m of one whole nfet and pfet there.
+proc hydsa::eq::metastable {curves width_n width_p footer vdd} {
+    foreach type {nfet pfet} {
+        if {![dict exists $curves $type]} {
+            error "no curve of the $type"
+        }
+    }
+    set low 0.0
+    set high [expr {$vdd / 2.0}]
+    for {set step 0} {$step < 30} {incr step} {
+        set tail [expr {($low + $high) / 2.0}]
+        set node [metastable_node $curves $width_n $width_p $tail $vdd]
+        set pair [expr {2.0 * $width_n * [curve_at [dict get $curves nfet] id_ua [expr {$node - $tail}]]}]
+        set through [stack_lower_ua $footer $vdd $tail]
+        if {$through < $pair} {
+            set low $tail
+        } else {
+            set high $tail
+        }
+    }
+    set node [metastable_node $curves $width_n $width_p $tail $vdd]
+    list $node $tail [expr {$width_n * [curve_at [dict get $curves nfet] gm_us [expr {$node - $tail}]]}] \
+        [expr {$width_p * [curve_at [dict get $curves pfet] gm_us [expr {$vdd - $node}]]}]
+}
+
+# node voltage at which one nfet over the tail and one pfet carry one current
+proc hydsa::eq::metastable_node {curves width_n width_p tail vdd} {
+    set low $tail
+    set high $vdd
+    for {set step 0} {$step < 30} {incr step} {
+        set node [expr {($low + $high) / 2.0}]
+        set down [expr {$width_n * [curve_at [dict get $curves nfet] id_ua [expr {$node - $tail}]]}]
+        set up [expr {$width_p * [curve_at [dict get $curves pfet] id_ua [expr {$vdd - $node}]]}]
+        if {$down < $up} {
+            set low $node
+        } else {
+            set high $node
+        }
+    }
+    expr {($low + $high) / 2.0}
+}

@@ -110,6 +110,8 @@ namespace eval hydsa::size {
     variable restore_target 0.1
     variable restore_time 1000.0
     variable restore_widest 2.0
+
+    variable metastable_points {}
 }
 
 proc hydsa::size {options} {
@@ -275,6 +277,10 @@ proc hydsa::size::check_kit {kit pdk source} {
         }
     }
     lappend places mismatch {nfet_mv_um pfet_mv_um}
+    foreach corner $corners {
+        lappend places [list corners $corner cell pass] {w vt_v k_ua alpha klin_ua body} \
+            [list corners $corner cell pulldown] {w vt_v k_ua alpha klin_ua}
+    }
     foreach {place names} $places {
         if {[catch {dict get $kit {*}$place} part] || [catch {dict size $part}]} {
             fail size "$source: [join $place] is missing"
@@ -286,6 +292,19 @@ proc hydsa::size::check_kit {kit pdk source} {
             set value [dict get $part $key]
             if {![string is double -strict $value] || !($value > 0)} {
                 fail size "$source: [join $place] $key is $value, not a positive number"
+            }
+        }
+    }
+    foreach corner $corners {
+        foreach type {nfet pfet} {
+            set place [list corners $corner curves $type]
+            if {[catch {dict get $kit {*}$place} curve] || [catch {dict size $curve}]} {
+                fail size "$source: [join $place] is missing"
+            }
+            foreach key {vgs_v id_ua gm_us} {
+                if {![dict exists $curve $key]} {
+                    fail size "$source: [join $place] $key is missing"
+                }
             }
         }
     }
@@ -316,14 +335,11 @@ proc hydsa::size::device {constants width {length 0.15}} {
 # pfet, whose sources stay within a few hundred mV of its bulk during a read.
 proc hydsa::size::read_device {kit corner type size {role ""}} {
     set constants [dict get $kit corners $corner $type]
-    if {$role ne "" && [dict exists $kit corners $corner cell $role]} {
+    if {$role ne ""} {
         set constants [dict merge $constants [dict get $kit corners $corner cell $role]]
     }
     set result [device $constants [width $size] [dict get $size l]]
-    dict set result body 0.0
-    if {$type eq "nfet" && [dict exists $kit corners $corner cell pass body]} {
-        dict set result body [dict get $kit corners $corner cell pass body]
-    }
+    dict set result body [expr {$type eq "nfet" ? [dict get $kit corners $corner cell pass body] : 0.0}]
     if {$type eq "pfet"} {
         dict set result bulk [dict get $kit vdd]
     }
@@ -509,18 +525,35 @@ proc hydsa::size::path {n p cells sizes vdd dv} {
     return $result
 }
 
-proc hydsa::size::offset {kit n p cells sizes} {
+# The metastable point moves only with the pairs and the footer, so the sizing
+# loop asks for each set of their widths once.
+proc hydsa::size::metastable {kit corner width_n width_p width_footer} {
+    variable metastable_points
+    set key [list [dict get $kit corners $corner] $width_n $width_p $width_footer]
+    if {![dict exists $metastable_points $key]} {
+        dict set metastable_points $key [hydsa::eq::metastable [dict get $kit corners $corner curves] \
+            $width_n $width_p [device [dict get $kit corners $corner nfet] $width_footer] [dict get $kit vdd]]
+    }
+    dict get $metastable_points $key
+}
+
+# The pfet pair is referred to the nfet gates by the ratio of their g_m at the
+# latch's metastable point, where the footer starves the nfets of gate drive.
+proc hydsa::size::offset {kit corner cells sizes} {
+    set n [dict get $kit corners $corner nfet]
+    set p [dict get $kit corners $corner pfet]
     dict with sizes {}
     set c [nodes $n $p $cells $sizes]
     set area_n [expr {[width $MNL] * [dict get $MNL l]}]
     set area_p [expr {[width $MPL] * [dict get $MPL l]}]
-    set ratio [expr {[dict get $p gm_us] * [width $MPL] / ([dict get $n gm_us] * [width $MNL])}]
+    lassign [metastable $kit $corner [width $MNL] [width $MPL] [width $MFOOT]] node tail g_n g_p
+    set ratio [expr {$g_p / $g_n}]
     set a_n [dict get $kit mismatch nfet_mv_um]
     set a_p [dict get $kit mismatch pfet_mv_um]
     set sigma3 [hydsa::eq::pair_offset_mv $a_n $a_p $area_n $area_p $ratio]
     set mean [hydsa::eq::imbalance_mv [dict get $c sa] [dict get $c sab] [dict get $p vt_v]]
     dict create sigma3 $sigma3 mean $mean total [expr {abs($mean) + $sigma3}] \
-        area_n $area_n area_p $area_p ratio $ratio a_n $a_n a_p $a_p
+        area_n $area_n area_p $area_p ratio $ratio a_n $a_n a_p $a_p node $node tail $tail
 }
 
 # load of the first buffer stage on the sae pin
@@ -538,7 +571,7 @@ proc hydsa::size::score {kit cells setup sizes} {
         set n [dict get $kit corners $corner nfet]
         set p [dict get $kit corners $corner pfet]
         dict set delays $corner [dict get [path $n $p $cells $sizes [dict get $setup vdd] [dict get $setup split]] total]
-        dict set offsets $corner [dict get [offset $kit $n $p $cells $sizes] total]
+        dict set offsets $corner [dict get [offset $kit $corner $cells $sizes] total]
         dict set pins $corner [pin $n $p $sizes]
     }
     list [dict get $delays [worst $delays]] [dict get $offsets [worst $offsets]] [dict get $pins [worst $pins]]
@@ -820,7 +853,7 @@ proc hydsa::size::evaluate {kit cells setup sizes} {
         dict set figures discharge [list $t_bl_split $t_bl_half $t_line_half $kick $released $lifted $line_kick $vt_edge $slope]
 
         dict set figures path [path $n $p $cells $sizes $vdd $split]
-        dict set figures offset [offset $kit $n $p $cells $sizes]
+        dict set figures offset [offset $kit $corner $cells $sizes]
 
         # kickback: the overlap term, with the channel charge beside it
         set iso [dict get $sizes MISOL]
@@ -1079,6 +1112,8 @@ proc hydsa::size::report {kit source cells setup start sizes steps result before
         lappend lines [format "      mean = |vt,p| (C_sa - C_sab) / C = %.3f V x (%.3f - %.3f) fF / %.3f fF" \
             [dict get $kit corners $corner pfet vt_v] [dict get $c sa] [dict get $c sab] \
             [expr {([dict get $c sa] + [dict get $c sab]) / 2}]]
+        lappend lines [format "      g_m ratio at the metastable point, nodes at %.3f V and the tail at %.3f V, from the kit's curves" \
+            $node $tail]
         dict set offsets $corner $total
     }
     set corner [worst $offsets]

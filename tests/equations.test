@@ -159,4 +159,42 @@ test equations-sample-1 {between two samples, and past the end} -body {
     list [hydsa::eq::sample_at {0 10 20} {0.0 0.2 0.4} 15] [catch {hydsa::eq::sample_at {0 10 20} {0.0 0.2 0.4} 25} equations_message] $equations_message
 } -result {0.30000000000000004 1 {the run ends before 25.0 ps}}
 
+# Metastable point
+
+set equations_curve {vgs_v {0.5 1.0 1.5} id_ua {10.0 40.0 90.0} gm_us {40.0 80.0 120.0}}
+
+test equations-curve-1 {between two points, and towards 0 below the first} -body {
+    list [hydsa::eq::curve_at $equations_curve id_ua 0.75] [hydsa::eq::curve_at $equations_curve gm_us 1.25] \
+        [hydsa::eq::curve_at $equations_curve id_ua 0.25]
+} -result {25.0 100.0 5.0}
+
+test equations-curve-2 {past the last point} -body {
+    hydsa::eq::curve_at $equations_curve id_ua 1.6
+} -returnCodes error -result {the curve ends at 1.5 V, below 1.6 V}
+
+# Equal curves for both types put the node at VDD/2 plus half the tail. With
+# 40 uA per 1 um at Vgs 1.0, an nfet over a tail near 0 and a footer that
+# passes 2 x 40 uA at a few tens of mV, the node sits near 1.0 V at VDD 2.0 V.
+test equations-metastable-1 {equal nfet and pfet curves} -body {
+    set equations_footer {vt_v 0.5 k_ua 1000 alpha 1 klin_ua 1000 w 1.0 l 0.15}
+    lassign [hydsa::eq::metastable [dict create nfet $equations_curve pfet $equations_curve] 1.0 1.0 \
+        $equations_footer 2.0] equations_node equations_tail equations_gn equations_gp
+    list [expr {abs($equations_node - (2.0 + $equations_tail) / 2.0) < 1e-6}] [expr {$equations_tail > 0.0 && $equations_tail < 0.1}] \
+        [expr {abs($equations_gn / $equations_gp - 1.0) < 1e-6}]
+} -result {1 1 1}
+
+# A wider nfet pair pulls the node down and a wider pfet pair pulls it up
+test equations-metastable-3 {unequal pairs in both orders} -body {
+    set equations_footer {vt_v 0.5 k_ua 1000 alpha 1 klin_ua 1000 w 1.0 l 0.15}
+    set equations_curves [dict create nfet $equations_curve pfet $equations_curve]
+    set equations_nodes [lmap {equations_n equations_p} {2.0 1.0 1.0 2.0} {
+        lindex [hydsa::eq::metastable $equations_curves $equations_n $equations_p $equations_footer 2.0] 0
+    }]
+    list [expr {[lindex $equations_nodes 0] < 1.0}] [expr {[lindex $equations_nodes 1] > 1.0}]
+} -result {1 1}
+
+test equations-metastable-2 {curves without the pfet} -body {
+    hydsa::eq::metastable [dict create nfet $equations_curve] 1.0 1.0 {vt_v 0.5 k_ua 1000 alpha 1 klin_ua 1000 w 1.0 l 0.15} 2.0
+} -returnCodes error -result {no curve of the pfet}
+
 cleanupTests

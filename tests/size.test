@@ -699,6 +699,35 @@ test size-refuse-folder {size.tcl is a folder: one line, nothing said written, n
     list $size_status $size_errors $size_output [size_contents [file dirname [size_file]]] [file isdirectory [size_file]]
 } -result {2 {{hydsa size: cannot write size.tcl: build/sa_col4/sky130A/size.tcl is a directory, not a file}} {} size.tcl 1}
 
+test size-refuse-kit-cell {a test kit without the cell's pass gate, or without the pfet's curve} -body {
+    lmap size_place {{corners tt cell pass} {corners ff_cold curves pfet}} {
+        set size_kit_data [size_kit_dict]
+        dict unset size_kit_data {*}$size_place
+        set size_path [size_kit_file [list set kit $size_kit_data]]
+        lassign [size_run $size_path -pdk sky130A -rows 16 -mux 4 -split 0.1] size_status size_errors size_output size_made size_same
+        file delete $size_path
+        list $size_status [llength $size_errors] \
+            [string match "hydsa size: $size_path (from HYDSA_KIT_FILE): [join $size_place] *is missing" [lindex $size_errors 0]] $size_made
+    }
+} -result {{2 1 1 {}} {2 1 1 {}}}
+
+# The latch_gm bench found the nodes at 0.81 V, the tail at 0.05 V and a g_m
+# ratio of 0.351, 0.348 and 0.324 at tt, ss_hot and ff_cold, on the schematic
+# at the sizes of run A of doc/hand_figures.md (8 x 1.4 um nfets, 4 x 1.0 um
+# pfets, 2 x 1.4 um footer)
+test size-metastable-bench {the metastable point of the committed kit against latch_gm} -body {
+    set size_good [hydsa::kit::load sky130A [file join $size_repo kits]]
+    lmap size_corner {tt ss_hot ff_cold} size_bench {0.351 0.348 0.324} {
+        lassign [hydsa::eq::metastable [dict get $size_good corners $size_corner curves] 11.2 4.0 \
+            [hydsa::size::device [dict get $size_good corners $size_corner nfet] 2.8] 1.8] size_node size_tail size_n size_p
+        set size_row [list [expr {abs($size_p / $size_n / $size_bench - 1.0) < 0.05}]]
+        if {$size_corner eq "tt"} {
+            lappend size_row [expr {abs($size_node - 0.81) < 0.02}] [expr {abs($size_tail - 0.05) < 0.02}]
+        }
+        set size_row
+    }
+} -result {{1 1 1} 1 1}
+
 test size-refuse-kit-range {a test kit with a constant times 10 or over 10} -body {
     lmap size_factor {10 0.1} {
         set size_kit_data [size_kit_dict]
