@@ -80,7 +80,7 @@ All figures come from benches of ours, run by sign-off at commit a425e65. The la
 | ss_hot | 88 | 102.6 | 87.5 | 84.7 | 224.1 | 231.8 |
 | ff_cold | 184 | 180.2 | 184.5 | 173.3 | 218.6 | 235.4 |
 
-The architecture's estimate was read from short ngspice runs of single devices, so the schematic agrees with it within 0.5 %. The hand figure of `hydsa size` solves the pass gate in saturation over the pull-down in triode with the kit's alpha-power constants, and has no body effect or narrow-width term. It is 7 % high at tt, 17 % high at ss_hot and 2 % low at ff_cold against the schematic, and `doc/hand_figures.md` holds it against the layout. The extracted cell draws about 5 % less than the schematic. Each diffusion contact is 185 ohm in the kit's extraction, and the bitline side has a single contact, so 239 ohm lie between `bl` and the pass gate. The pull-down source has two contacts in parallel (135 ohm to the `vss` label). That resistance also raises the bump by about 12 mV. The read noise margin below is measured with that bump in place.
+The architecture's estimate was read from short ngspice runs of single devices, so the schematic agrees with it within 0.5 %. The hand figure of `hydsa size` solves the pass gate in saturation over the pull-down in triode with the kit's alpha-power constants, and has no body effect or narrow-width term. It was 7 % high at tt, 17 % high at ss_hot and 2 % low at ff_cold against the schematic. Since run K of `doc/hand_figures.md` it takes the laws that `hydsa kit` measures on the cell's own pass gate and pull-down, with the pass gate's body effect, and lies within 4 % of the extracted cell at every corner. The extracted cell draws about 5 % less than the schematic. Each diffusion contact is 185 ohm in the kit's extraction, and the bitline side has a single contact, so 239 ohm lie between `bl` and the pass gate. The pull-down source has two contacts in parallel (135 ohm to the `vss` label). That resistance also raises the bump by about 12 mV. The read noise margin below is measured with that bump in place.
 
 ### Noise margins and write trip
 

@@ -116,8 +116,10 @@ The hand figure leaves out the isolation switches, the loads and any current-fac
 | ss_hot | 252.7 | 381.0 | 252.6 | 39.1 | 33.4 |
 | ff_cold | 179.5 | 264.6 | 175.4 | 22.8 | 17.8 |
 
+At the sizes that `hydsa size` chose in run K of `doc/hand_figures.md` (8 x 1.15 um latch nfets), the layout gives 218.8, 266.8 and 183.7 ps, with tau 31.8, 42.9 and 24.5 ps from 0.2 to 0.6 V and 26.8, 36.8 and 19.1 ps from 10 to 30 mV.
+
 This is the latch's share of row 2. At the starting sizes it missed the whole row's 300 ps at ss_hot after extraction, because the wiring added half again to the schematic delay, mostly on the buffer nodes. With the larger buffer and output inverters that `hydsa size` chose, it fits at every corner. Row 2 itself is measured by the `sense` bench of the slice, which reads a real cell through the mux (`doc/slice.md`).
 
 ### Planted fault
 
-`tests/faults/latch_half_width.patch` halves the width of MNL where both generators read their sizes, so MNL is drawn and netlisted at 8 x 0.7 um against 8 x 1.4 um for MNR. The generator splits the nmos row into islands where the width changes, so the faulted cell still passes DRC. With it applied, sign-off's `faults` check finds that row 1 fails (-123.7 mV at ss_hot in run C).
+`tests/faults/latch_half_width.patch` halves the width of MNL where both generators read their sizes, so MNL is drawn and netlisted at 8 x 0.7 um against 8 x 1.4 um for MNR. The generator splits the nmos row into islands where the width changes, so the faulted cell still passes DRC. With it applied, sign-off's `faults` check finds that row 1 fails (-123.7 mV at ss_hot in run C). At the sizes of run K (`doc/hand_figures.md`) MNL is drawn at 8 x 0.575 um, which first showed a contact column off the 5 nm grid in the layout generator (run J). Once that was mended, row 1 failed with -147.2 mV at ss_hot in run K.
