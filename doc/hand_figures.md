@@ -15,7 +15,7 @@ A read is a small network of switches, and most of the split at the latch nodes 
 - `bl` couples into `dl` (0.705 fF), `sa` into `sab` (C_x, the 5.50 fF between the two straps and the gate-drain overlaps of both pairs), and each half-selected bitline into `dlb` (0.705 fF each). The three half-selected columns, when they hold the opposite data, fall like a bare bitline with their own cells.
 - The wordline's rising edge lifts every bitline through the pass gate's overlap, and each line starts above VDD by the charge its precharge and equaliser leave as `pre_n` rises.
 
-The node capacitances are the hand's own sums of junctions, gates and the extracted wire of the slice. The data line carries 12.94 fF of wire and a latch node 14.11 fF in the extracted `sa_col4`, summed per net. Until this issue the data line was given 0.285 fF/um over the slice's 16.96 um (4.83 fF), the wire per um of a bitline, but the data line also runs down to the latch and along the mux islands. `read_core` and `steps` now place the 12.94 fF as a capacitor on each data line too.
+The node capacitances are the hand's own sums of junctions, gates and the extracted wire of the slice. The data line carries 12.94 fF of wire and a latch node 14.11 fF in the extracted `sa_col4`, summed per net. Up to commit a8f3b66 the data line was given 0.285 fF/um over the slice's 16.96 um (4.83 fF), the wire per um of a bitline, but the data line also runs down to the latch and along the mux islands. `read_core` and `steps` now place the 12.94 fF as a capacitor on each data line too.
 
 From one run of these equations come the time at which the split between the latch nodes reaches 100 mV, alone (`t_split`) and against three opposing half-selected columns (`t_opposed`), and the split at t_sae for both. A run with the mux off gives the bare bitline's times to the 100 mV split and to VDD/2, and the selected bitline's time to VDD/2 in the run alone gives the reference step with the latch on the data lines.
 
@@ -49,7 +49,7 @@ So sae to output = buffer + footer turn-on + regeneration to VDD/2 + output. At 
 
 ## The offset's g_m ratio
 
-Row 1 refers the pfet pair's mismatch to the nfet gates by the ratio of their g_m. The kit's g_m at 0.85 V gave 0.104, 0.157 and 0.065 at tt, ss_hot and ff_cold, against 0.351, 0.348 and 0.324 that the `latch_gm` bench found on the schematic at the metastable point (run A, 8 x 1.4 um nfets). There the nodes sit at 0.81 V and the tail at 0.05 V, so the nfets, starved by the footer, barely clear their threshold while the pfets have a full volt of gate drive. `hydsa size` now finds that point from the kit's curves of one finger at |Vds| = 0.85 V: each nfet and pfet has its gate and drain at the node voltage, one current flows through both, and the two nfets share the footer's current. At the sizes of run A it gives the nodes at 0.809 V, the tail at 0.053 V and the ratios 0.352, 0.348 and 0.326 (`tests/size.test`, size-metastable-bench). At the sizes of run K the hand 3 sigma is 31.4, 31.3 and 31.1 mV, against 30.8, 30.6 and 30.9 mV from run K's 30 samples (half the spread between the two figures of row 1), within 2 %. The sizes do not move, as row 1 was never the target that stopped the sizing.
+Row 1 refers the pfet pair's mismatch to the nfet gates by the ratio of their g_m. The kit's g_m at 0.85 V gave 0.104, 0.157 and 0.065 at tt, ss_hot and ff_cold, against 0.351, 0.348 and 0.324 that the `latch_gm` bench found on the schematic at the metastable point (`signoff sim signoff/sa_col4_sky130.toml latch_gm --corner C --schematic` at commit a425e65, with 8 x 1.4 um nfets). There the nodes sit at 0.81 V and the tail at 0.05 V, so the nfets, starved by the footer, barely clear their threshold while the pfets have a full volt of gate drive. `hydsa size` now finds that point from the kit's curves of one finger at |Vds| = 0.85 V: each nfet and pfet has its gate and drain at the node voltage, one current flows through both, and the two nfets share the footer's current. At those sizes it gives the nodes at 0.809 V, the tail at 0.053 V and the ratios 0.352, 0.348 and 0.326 (`tests/size.test`, size-metastable-bench). At the sizes of run K the hand 3 sigma is 31.4, 31.3 and 31.1 mV, against 30.8, 30.6 and 30.9 mV from run K's 30 samples (half the spread between the two figures of row 1), within 2 %. The sizes do not move, as row 1 was never the target that stopped the sizing.
 
 ## Comparison
 
@@ -76,7 +76,7 @@ Every simulated figure below comes from `signoff run signoff/sa_col4_sky130.toml
 
 Where a row gives two figures, the first is the hand figure and the second the bench. `read_core` reads one column of 16 extracted cells through its mux onto the data lines and the extracted latch core, with `sae` held low, once for each data value. The other columns' bitlines stay at VDD there, and the data lines carry the 12.94 fF of wire. `read` is the whole extracted slice, whose three half-selected columns hold the opposite data. Its rows `opposed_hand` and `sae_split_hand` hold the hand time to the 100 mV split against the slower read and the hand split at t_sae against the smaller one. The split at t_sae alone is held by `core_split_hand` against `read_core`. The tau rows, stretch rows until run K, now hold their 40 % too.
 
-The charge figures (the restore energy of `read_core` at ss_hot, the energy of a read, the kickback's overlap term, the latch restore and the residual of row 5) still miss and are listed in `tests/misses`. They belong to the next issue, which repairs the equations of the charge.
+The charge figures (the restore energy of `read_core` at ss_hot, the energy of a read, the kickback's overlap term, the latch restore and the residual of row 5) still miss. They stay listed in `tests/misses` until the equations of the charge are repaired in their turn.
 
 ## t_sae and its margin
 
@@ -98,7 +98,7 @@ The kick is the charge that the precharge pfet and the equaliser leave on the li
 
 `hydsa size` widens one group of devices at a time by 0.05 um until row 1 holds at 0.7 of its limit (42 mV) and row 2 at 0.85 of its limit (255 ps) at every corner by hand. Finger counts stay as the layout generator draws them, so the latch core stays 13.17 um wide. The first buffer stage may load the `sae` pin with at most 5 fF.
 
-| device | starting size | until this issue | now |
+| device | starting size | run I | run K |
 |---|---|---|---|
 | MNL, MNR | 8 x 1.0 | 8 x 1.4 | 8 x 1.15 |
 | MFOOT | 2 x 1.0 | 2 x 1.4 | 2 x 1.15 |
@@ -109,7 +109,7 @@ The kick is the charge that the precharge pfet and the equaliser leave on the li
 | MOUTLN/RN, MOUTLP/RP | 1 x 1.0, 2 x 1.0 | 1 x 2.5, 2 x 2.5 | 1 x 2.3, 2 x 2.3 |
 | MRSTL, MRSTR, MRSTEQ | 1 x 0.42 | 1 x 0.77 | 1 x 0.72 |
 
-At the sizes of run I the corrected path is 12.5 ps shorter at ss_hot, its worst corner, than the old one (242.3 against 254.8 ps), so it meets the 255 ps target with narrower latch nfets, buffers and output inverters, and the narrower nodes let the restore pfets shrink too. In run K row 2 reads 216.0, 263.1 and 181.9 ps (limit 300 ps) and row 1 reads -26.3 to +35.4 mV (limit 60 mV) over 30 samples at each corner. The hand offset of 29.9 mV at ss_hot lies 2 % from the 3 sigma of those samples (30.6 mV, half the spread between the two figures).
+At the sizes of run I the corrected path is 12.5 ps shorter at ss_hot, its worst corner, than the old one (242.3 against 254.8 ps), so it meets the 255 ps target with narrower latch nfets, buffers and output inverters, and the narrower nodes let the restore pfets shrink too. In run K row 2 reads 216.0, 263.1 and 181.9 ps (limit 300 ps) and row 1 reads -26.3 to +35.4 mV (limit 60 mV) over 30 samples at each corner. The hand offset, 31.3 mV at ss_hot since its g_m ratio was mended, lies 2.5 % from the 3 sigma of those samples (30.6 mV, half the spread between the two figures).
 
 The narrower latch nfets uncovered a fault in the layout generator. Our planted fault `latch_half_width` halves MNL to 0.575 um, and Magic refused the drawn cell (run J, `signoff run` on the tree of commit 2bc4ac0), because the contact column of a finger was centred on a 2.5 nm step and Magic drew the contact 5 nm short. The column is now centred down to the 5 nm grid (`tests/layout.test`, layout-2.10), and in run K the fault builds and row 1 catches it.
 
