@@ -72,7 +72,7 @@ hydsa runs from the top of the tree, for example `./hydsa size -pdk sky130A -row
 | `-split` | the split between the latch nodes at which `sae` fires, in volts as `0.1`, `0.1V` or `100mV`, from 60 mV to VDD/4 of the kit (0.45 V on sky130A) |
 | `-cbl` | `auto` for the bitline of the bitcell, or a capacitance with its scale letter (`13.5f`, `5p`, `5pF`) from 1 fF to 10 pF |
 
-The slice is signed off at 16 rows and a 4:1 mux, with the bitline of the bitcell. Only such a run writes `size.tcl`. Any other run is a study, which prints its figures, writes nothing and says so in its first line. The split must reach the 60 mV offset limit of row 1, or the read decides on mismatch, and it stays below VDD/4 because the hand model holds both latch nodes near VDD. A bare `-cbl 5` is refused rather than read as 5 F. When the new `size.tcl` has the same text as the old one, `size` leaves the file and its time alone. `make` runs `size` every time, so a hand run with another split is put right by the next `make`, and the latch core is rebuilt only on a real change.
+The slice is signed off at 16 rows and a 4:1 mux, with the bitline of the bitcell. Only such a run writes `size.tcl`. Any other run is a study, which prints its figures, writes nothing and says so in its first line. The split must reach the 60 mV offset limit of row 1, or the read decides on mismatch, and it stays below VDD/4, where both latch nodes are still near VDD when `sae` fires and the regeneration of the hand path has room to run to VDD/2. A bare `-cbl 5` is refused rather than read as 5 F. When the new `size.tcl` has the same text as the old one, `size` leaves the file and its time alone. `make` runs `size` every time, so a hand run with another split is put right by the next `make`, and the latch core is rebuilt only on a real change.
 
 `emit` and `layout` read the sizes from `DIR/sky130A/size.tcl` and refuse to run without it (`make` uses `build/sa_col4` for `DIR`). `layout` runs Magic with `$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc` in a scratch folder of its own, so the cell is drawn from nothing. The `.mag`, GDS and LEF move into `DIR/sky130A/` only when Magic reports that it loaded sky130A, its DRC is clean (`drc: 0 kinds`) and none of the three is empty. Once Magic has run, the script `CELL_layout.tcl` and Magic's log `CELL.magic.log` of each cell are kept there whatever the outcome. A refusal of either cell removes the `.mag`, GDS and LEF of both. `layout` removes `layout_sizes.tcl` before it draws and writes it again only when both cells are in place, so a run that is stopped halfway leaves no record, and `check` refuses its cells.
 

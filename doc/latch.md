@@ -16,20 +16,20 @@ After the read one latch node sits near 0 V. While `pre_n` is low, two precharge
 
 ## Devices
 
-Every size is fingers x W per finger at L = 0.15 um, and every finger is its own instance. `make` runs `hydsa size`, which writes `build/sa_col4/sky130A/size.tcl`, and both generators take the sizes from there. Without that file both refuse to run. The starting sizes in `lib/latch.tcl` are where `hydsa size` begins. How `hydsa size` picks its sizes is in `doc/hand_figures.md`.
+Every size is fingers x W per finger at L = 0.15 um, and every finger is its own instance. `make` runs `hydsa size`, which writes `build/sa_col4/sky130A/size.tcl`, and both generators take the sizes from there. Without that file both refuse to run. The starting sizes in `lib/latch.tcl` are where `hydsa size` begins. How `hydsa size` picks its sizes is in `doc/hand_figures.md`, whose sign-off runs I and K (commits aad2e6b and 51d2ffc) stand before and after the repair of its timing equations.
 
-| device | role | type | starting, fingers x W (um) | from `hydsa size` |
-|---|---|---|---|---|
-| MISOL, MISOR | isolation, `dl` to `sa` and `dlb` to `sab`, gate `saebuf` | pfet | 1 x 0.42 | 1 x 0.42 |
-| MNL, MNR | latch pair, drains `sa` and `sab` | nfet | 8 x 1.0 | 8 x 1.4 |
-| MPL, MPR | latch pull-ups | pfet | 4 x 1.0 | 4 x 1.0 |
-| MFOOT | footer, gate `saebuf` | nfet | 2 x 1.0 | 2 x 1.4 |
-| MBUF1N, MBUF1P | first buffer inverter, `sae` to `saeb` | nfet, pfet | 1 x 0.42, 2 x 0.42 | 1 x 1.57, 2 x 1.57 |
-| MBUF2N, MBUF2P | second buffer inverter, `saeb` to `saebuf` | nfet, pfet | 2 x 0.5, 2 x 1.0 | 2 x 1.05, 2 x 2.1 |
-| MOUTLN, MOUTLP | output inverter on `sa`, drives `dout_n` | nfet, pfet | 1 x 1.0, 2 x 1.0 | 1 x 2.5, 2 x 2.5 |
-| MOUTRN, MOUTRP | output inverter on `sab`, drives `dout` | nfet, pfet | 1 x 1.0, 2 x 1.0 | 1 x 2.5, 2 x 2.5 |
-| MRSTL, MRSTR | precharge, `sa` and `sab` to `vdd`, gate `pre_n` | pfet | 1 x 0.42 | 1 x 0.77 |
-| MRSTEQ | equaliser between `sa` and `sab`, gate `pre_n` | pfet | 1 x 0.42 | 1 x 0.77 |
+| device | role | type | starting, fingers x W (um) | from `hydsa size`, run I | from `hydsa size`, run K |
+|---|---|---|---|---|---|
+| MISOL, MISOR | isolation, `dl` to `sa` and `dlb` to `sab`, gate `saebuf` | pfet | 1 x 0.42 | 1 x 0.42 | 1 x 0.42 |
+| MNL, MNR | latch pair, drains `sa` and `sab` | nfet | 8 x 1.0 | 8 x 1.4 | 8 x 1.15 |
+| MPL, MPR | latch pull-ups | pfet | 4 x 1.0 | 4 x 1.0 | 4 x 1.0 |
+| MFOOT | footer, gate `saebuf` | nfet | 2 x 1.0 | 2 x 1.4 | 2 x 1.15 |
+| MBUF1N, MBUF1P | first buffer inverter, `sae` to `saeb` | nfet, pfet | 1 x 0.42, 2 x 0.42 | 1 x 1.57, 2 x 1.57 | 1 x 1.57, 2 x 1.57 |
+| MBUF2N, MBUF2P | second buffer inverter, `saeb` to `saebuf` | nfet, pfet | 2 x 0.5, 2 x 1.0 | 2 x 1.05, 2 x 2.1 | 2 x 0.95, 2 x 1.9 |
+| MOUTLN, MOUTLP | output inverter on `sa`, drives `dout_n` | nfet, pfet | 1 x 1.0, 2 x 1.0 | 1 x 2.5, 2 x 2.5 | 1 x 2.3, 2 x 2.3 |
+| MOUTRN, MOUTRP | output inverter on `sab`, drives `dout` | nfet, pfet | 1 x 1.0, 2 x 1.0 | 1 x 2.5, 2 x 2.5 | 1 x 2.3, 2 x 2.3 |
+| MRSTL, MRSTR | precharge, `sa` and `sab` to `vdd`, gate `pre_n` | pfet | 1 x 0.42 | 1 x 0.77 | 1 x 0.72 |
+| MRSTEQ | equaliser between `sa` and `sab`, gate `pre_n` | pfet | 1 x 0.42 | 1 x 0.77 | 1 x 0.72 |
 
 The starting buffer keeps the architecture's totals (n 0.42/p 0.84, then n 1.0/p 2.0). Its fingers are split so that the buffer itself is mirror-symmetric (see below).
 
