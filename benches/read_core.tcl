@@ -61,15 +61,18 @@ proc hand::read_core_main {} {
     # Time margin of t_sae over the slower read's split time
     puts [format "sae_margin_pct = %.2f" [expr {100.0 * ($t_sae_ps / [simulated $simulated split_ps] - 1.0)}]]
 
-    # restore energy by hand, VDD sum(C dV), with the drops of the same run on
-    # the falling bitline, data line and latch node of each read
+    # restore energy by hand, VDD (sum(C dV) + Q_pre), with the drops of the
+    # same run on the falling bitline, data line and latch node of each read,
+    # and the charge of the pfets that pre_n turns on
     set c_bl [hand $hands c_bl_ff]
     set c_dl [hand $hands c_dl_ff]
     set c_sa [expr {[hand $hands c_read_ff] - $c_bl - $c_dl}]
+    set pre_gate [hand $hands pre_gate_fc]
     set errors {}
     foreach value {0 1} {
         set hand_fj [expr {$::env(SIGNOFF_VDD) * ($c_bl * [simulated $simulated bl_drop${value}_v]
-            + $c_dl * [simulated $simulated dl_drop${value}_v] + $c_sa * [simulated $simulated sa_drop${value}_v])}]
+            + $c_dl * [simulated $simulated dl_drop${value}_v] + $c_sa * [simulated $simulated sa_drop${value}_v]
+            + $pre_gate)}]
         lappend errors [error_pct $hand_fj [simulated $simulated restore${value}_fj]]
     }
     puts [format "energy_error_pct = %.2f" [tcl::mathfunc::max {*}$errors]]

@@ -165,6 +165,12 @@ proc hydsa::eq::release_fc {cg_ff_um2 cov_ff_um w l overdrive_v vdd} {
     expr {0.5 * $w * $l * $cg_ff_um2 * $overdrive_v + $cov_ff_um * $w * $vdd}
 }
 
+# Charge a pfet with its source at vdd draws as its gate falls from VDD to 0:
+# its whole channel and both overlaps, in fC
+proc hydsa::eq::gate_charge_fc {cg_ff_um2 cov_ff_um w l overdrive_v vdd} {
+    expr {$w * $l * $cg_ff_um2 * $overdrive_v + 2.0 * $cov_ff_um * $w * $vdd}
+}
+
 # effective switching current of an inverter, the mean of the saturated current at
 # full gate drive and the current at half gate drive
 proc hydsa::eq::effective_ua {full_ua half_ua} {
@@ -236,12 +242,16 @@ proc hydsa::eq::restore_mv {vdd overdrive_v t_ps c_ff i_ua g_us} {
     expr {1000.0 * 2.0 * $overdrive_v / (1.0 + $ratio * exp(($t_ps - $t_sat) / $tau))}
 }
 
-# E = VDD sum(C dV), from a list of {C dV} pairs
-proc hydsa::eq::energy_pj {vdd swings} {
+# E = VDD (sum(C dV) + sum(Q)), from a list of {C dV} pairs and a list of
+# charges in fC that pass from vdd without charging a node
+proc hydsa::eq::energy_pj {vdd swings {charges {}}} {
     set charge 0.0
     foreach swing $swings {
         lassign $swing c_ff dv_v
         set charge [expr {$charge + $c_ff * $dv_v}]
+    }
+    foreach extra $charges {
+        set charge [expr {$charge + $extra}]
     }
     expr {$vdd * $charge / 1000.0}
 }

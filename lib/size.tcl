@@ -378,6 +378,23 @@ proc hydsa::size::release {constants size vdd} {
         [width $size] [dict get $size l] [expr {$vdd - [dict get $constants vt_v]}] $vdd
 }
 
+# Charge that the pfets gated by pre_n draw from vdd as pre_n falls: four
+# columns of two precharge pfets and an equaliser, the data line's three and
+# the latch core's three restore pfets
+proc hydsa::size::pre_gate_fc {p cells sizes vdd} {
+    set devices {}
+    foreach name {precharge precharge equaliser} {
+        lappend devices {*}[lrepeat 5 [dict get $cells $name]]
+    }
+    lappend devices [dict get $sizes MRSTL] [dict get $sizes MRSTR] [dict get $sizes MRSTEQ]
+    set total 0.0
+    foreach size $devices {
+        set total [expr {$total + [hydsa::eq::gate_charge_fc [dict get $p cg_ff_um2] [dict get $p cov_ff_um] \
+            [width $size] [dict get $size l] [expr {$vdd - [dict get $p vt_v]}] $vdd]}]
+    }
+    return $total
+}
+
 # Drain area and perimeter as lib/layout.tcl draws them: a single finger has end
 # regions on both sides, and fingers of a multi-finger device share 0.28 um
 # columns, half of each going to either side.
@@ -912,12 +929,25 @@ proc hydsa::size::evaluate {kit cells setup sizes} {
         set swing_line [expr {min($vdd, $i_read * $access / (1000.0 * $line))}]
         set swing_half [expr {min($vdd, $i_read * $access / (1000.0 * $c_bl))}]
         set c [dict get $sense nodes]
+        set inverters [inverters $n $p $cells $vdd]
+        set select [lindex [dict get $inverters select] 1]
         set swings [list [list $line $swing_line] [list [expr {3 * $c_bl}] $swing_half] \
-            [list [dict get $c sa] $vdd] [list [dict get $c sa] [dict get $p vt_v]] \
-            [list [dict get $c dout] $vdd] [list [dict get $c saeb] $vdd] [list [dict get $c saebuf] $vdd]]
-        dict set figures energy [list [hydsa::eq::energy_pj $vdd $swings] $swings $access]
+            [list $c_sa $vdd] [list $c_sa [dict get $p vt_v]] \
+            [list [dict get $c dout] $vdd] [list [dict get $c saeb] $vdd] [list [dict get $c saebuf] $vdd] \
+            [list $select $vdd]]
+
+        # Charge that passes from vdd without charging a node of the read: the
+        # pre_n pfets' channels and overlaps as pre_n falls, and the current that
+        # the nfet of the falling gate still carries through the winning pfet while
+        # the split regenerates, from half the stack current down to none.
+        set pre_gate [pre_gate_fc $p $cells $sizes $vdd]
+        lassign [dict get $sense stack] - i_stack
+        set crowbar [expr {$i_stack * [dict get $sense regeneration] / 4000.0}]
+        dict set figures energy [list [hydsa::eq::energy_pj $vdd $swings [list $pre_gate $crowbar]] \
+            $swings $access $pre_gate $crowbar]
+        dict set figures pre_gate $pre_gate
         dict set figures steps [steps $n $p $cells $sizes $vdd $figures $t_sae]
-        dict set figures inverters [inverters $n $p $cells $vdd]
+        dict set figures inverters $inverters
         dict set result $corner $figures
     }
     return $result
@@ -1167,14 +1197,15 @@ proc hydsa::size::report {kit source cells setup start sizes steps result before
         lappend lines [format "      at %g um the worst is %.3g mV at %s" $narrower [dict get $residuals $corner] $corner]
     }
 
-    lappend lines "" "Energy per read = VDD sum(C dV), wordline held until the output is valid"
+    lappend lines "" "Energy per read = VDD (sum(C dV) + Q_pre + Q_crowbar), wordline held until the output is valid"
     foreach corner $corners {
-        lassign [dict get $result $corner energy] energy swings access
-        lassign $swings line half loser winner out saeb saebuf
-        lappend lines [format "  E %-7s = %.1f V x (%.1f fF x %.3f V selected line + %.1f fF x %.3f V three half-selected bitlines + %.1f fF x (%.1f + %.3f) V latch nodes + %.1f fF x %.1f V output + %.1f + %.1f fF x %.1f V sae buffer) = %.3f pJ" \
+        lassign [dict get $result $corner energy] energy swings access pre_gate crowbar
+        lassign $swings line half loser winner out saeb saebuf select
+        lappend lines [format "  E %-7s = %.1f V x (%.1f fF x %.3f V selected line + %.1f fF x %.3f V three half-selected bitlines + %.1f fF x (%.1f + %.3f) V latch nodes + %.1f fF x %.1f V output + %.1f + %.1f fF x %.1f V sae buffer + %.2f fF x %.1f V select + %.2f fC pre_n pfets + %.2f fC crowbar) = %.3f pJ" \
             $corner $vdd {*}$line {*}$half [lindex $loser 0] [lindex $loser 1] [lindex $winner 1] {*}$out \
-            [lindex $saeb 0] [lindex $saebuf 0] $vdd $energy]
+            [lindex $saeb 0] [lindex $saebuf 0] $vdd {*}$select $pre_gate $crowbar $energy]
     }
+    lappend lines "      Q_pre = W L C_g (VDD - |vt,p|) + 2 C_ov W VDD of each pfet that pre_n gates, Q_crowbar = I_stack t_regeneration / 4"
 
     lappend lines "" "Inverters of the slice, input at 50 % to output at 50 % after a 50 ps edge"
     foreach corner $corners {
@@ -1341,6 +1372,7 @@ proc hydsa::size::file_text {options source sizes result} {
         residual_no_equaliser_mv residual 1 %.4g
         latch_restore_mv latch_restore 0 %.4g
         energy_pj energy 0 %.4f
+        pre_gate_fc energy 3 %.3f
     } {
         set values [lmap corner $corners {
             list $corner [format $format [lindex [dict get $result $corner $part] $index]]

@@ -41,6 +41,16 @@ if {$equations_failed && [file normalize [info script]] eq [file normalize $::ar
     exit 1
 }
 
+# 0.5 x 0.2 um at 10 fF/um2 and 1 V of overdrive holds 1.0 fC, and both
+# overlaps of 0.1 fF/um x 0.5 um over 2 V add 0.2 fC
+test equations-gate-charge {the whole channel and both overlaps} -body {
+    format %.4f [hydsa::eq::gate_charge_fc 10 0.1 0.5 0.2 1.0 2.0]
+} -result 1.2000
+
+test equations-energy-charges {C dV and a charge that charges no node} -body {
+    list [format %.4f [hydsa::eq::energy_pj 2.0 {{10 1.0}}]] [format %.4f [hydsa::eq::energy_pj 2.0 {{10 1.0}} {5.0}]]
+} -result {0.0200 0.0300}
+
 # Read transient of one column
 
 set equations_n {vt_v 0.5 k_ua 50 alpha 1 klin_ua 50 w 0.3 l 0.15}

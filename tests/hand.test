@@ -145,8 +145,9 @@ test hand-4.5 {no comparison at all} -body {
 # 50 % at 1.0 ns and t_sae is 400 ps, so the splits are read at 1.4 ns, 160 mV
 # on one ramp and 150 mV on the other. The margin is 400 / 320 - 1 = 25 %. The
 # hand split of 120 mV at t_sae is 20 % from the smaller, 150 mV. The
-# restore by hand is 1.8 V x (10 x 1.0 + 5 x 0.5 + 10 x 0.2) fC = 26.1 fJ,
-# which is 73.9 % from 100 fJ and 47.8 % from 50 fJ.
+# restore by hand is 1.8 V x (10 x 1.0 + 5 x 0.5 + 10 x 0.2 + 5.0) fC = 35.1 fJ,
+# with 5 fC of the pfets that pre_n turns on, which is 64.9 % from 100 fJ and
+# 29.8 % from 50 fJ.
 proc hand_read_core {log split0 split1} {
     set cases [file join [file dirname [file normalize [info script]]] cases read_core]
     set work [makeDirectory hand_read_core]
@@ -173,11 +174,11 @@ proc hand_read_core {log split0 split1} {
 
 test hand-7.1 {read_core: smaller split, margin and worse energy error} -body {
     hand_read_core run.log split_160mv.txt split_150mv.txt
-} -result {0 {{split_error_pct = 0.00} {sae_split0_mv = 160.00} {sae_split1_mv = 150.00} {sae_split_mv = 150.00} {sae_split_error_pct = 20.00} {sae_margin_pct = 25.00} {energy_error_pct = 73.90}}}
+} -result {0 {{split_error_pct = 0.00} {sae_split0_mv = 160.00} {sae_split1_mv = 150.00} {sae_split_mv = 150.00} {sae_split_error_pct = 20.00} {sae_margin_pct = 25.00} {energy_error_pct = 64.90}}}
 
 test hand-7.2 {read_core: the same with both reads swapped} -body {
     hand_read_core run_swapped.log split_150mv.txt split_160mv.txt
-} -result {0 {{split_error_pct = 0.00} {sae_split0_mv = 150.00} {sae_split1_mv = 160.00} {sae_split_mv = 150.00} {sae_split_error_pct = 20.00} {sae_margin_pct = 25.00} {energy_error_pct = 73.90}}}
+} -result {0 {{split_error_pct = 0.00} {sae_split0_mv = 150.00} {sae_split1_mv = 160.00} {sae_split_mv = 150.00} {sae_split_error_pct = 20.00} {sae_margin_pct = 25.00} {energy_error_pct = 64.90}}}
 
 test hand-7.3 {read_core: a missing waveform fails} -body {
     lindex [hand_read_core run.log split_160mv.txt ""] 0

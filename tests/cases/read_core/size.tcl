@@ -7,4 +7,5 @@ set figures {
     c_read_ff {tt 25.0}
     t_split_ps {tt 320.0}
     sae_split_core_mv {tt 120.0}
+    pre_gate_fc {tt 5.0}
 }
