@@ -97,6 +97,24 @@ proc slice::largest_difference {times a b start stop} {
     return $largest
 }
 
+# the largest rise of a waveform after its lowest point between start and stop
+proc slice::rise_after_low {times values start stop} {
+    if {$stop > [lindex $times end]} {
+        error "the waveform ends before [format %.1f [expr {$stop * 1e12}]] ps"
+    }
+    set low [value_at $times $values $start]
+    set rise 0.0
+    foreach time $times value $values {
+        if {$time > $start && $time <= $stop} {
+            if {$value < $low} {
+                set low $value
+            }
+            set rise [expr {max($rise, $value - $low)}]
+        }
+    }
+    return $rise
+}
+
 proc slice::worse {values} {
     tcl::mathfunc::max {*}$values
 }
@@ -189,6 +207,7 @@ proc slice::bench_kickback {figures} {
     set start [expr {1e-12 * ([figure $figures wl_ps] + [figure $figures sae_ps])}]
     set stop [expr {$start + $window}]
     set kicks {}
+    set jumps {}
     foreach value {0 1} {
         lassign [read_waves [file join $::env(SIGNOFF_DIR) kick$value.txt] 3] times steady firing held
         set excursion [largest_difference $times $steady [value_at $times $steady $start] $start $stop]
@@ -196,10 +215,19 @@ proc slice::bench_kickback {figures} {
         print excursion${value}_mv [expr {1000 * $excursion}]
         print difference${value}_mv [expr {1000 * $difference}]
         lappend kicks [expr {1000 * max($excursion, $difference)}]
+        set jump [expr {1000 * [rise_after_low $times $steady $start $stop]}]
+        print jump${value}_mv $jump
+        lappend jumps $jump
     }
     set kick [worse $kicks]
     print kickback_mv $kick
-    print kickback_error_pct [hand::error_pct [hand_figure kickback_mv] $kick]
+
+    # The steady line drifts down with its neighbours before the isolation
+    # pfets open, and the row takes that drift in. The hand kick is held
+    # against the rise that the opening makes from the lowest point instead.
+    set jump [worse $jumps]
+    print jump_mv $jump
+    print kickback_error_pct [hand::error_pct [hand_figure kickback_mv] $jump]
 }
 
 # Row 5: abs(bl - blb) 1 ns after pre_n falls, on the written and the
@@ -226,6 +254,50 @@ proc slice::bench_equalise {figures} {
     set residual [worse $residuals]
     print residual_mv $residual %.4g
     print residual_error_pct [hand::error_pct [hand_figure residual_mv] $residual]
+
+    # the slowest of the four restores, timed where the difference is far
+    # above the simulator's tolerance
+    set taus {}
+    foreach name {written0 half0 written1 half1} {
+        lappend taus [decay_ps $times [set $name] [expr {1e-12 * [figure $figures restore_ps]}] $name]
+    }
+    set tau [worse $taus]
+    print tau_ps $tau
+    print tau_error_pct [hand::error_pct [hand_figure residual_tau_ps] $tau]
+}
+
+# Time constant of a difference that decays towards 0 after start: the time
+# from 100 to 30 mV over ln(10 / 3). Both crossings are interpolated between
+# samples, and a difference already under 100 mV at start is refused.
+proc slice::decay_ps {times values start name} {
+    set crossings {}
+    set from $start
+    foreach level {0.1 0.03} {
+        set previous [list $from [expr {abs([value_at $times $values $from])}]]
+        if {[lindex $previous 1] < $level} {
+            error "$name: the difference is under [format %.0f [expr {1000 * $level}]] mV at the restore already"
+        }
+        set found {}
+        foreach time $times value $values {
+            if {$time <= $from} {
+                continue
+            }
+            set size [expr {abs($value)}]
+            if {$size < $level} {
+                lassign $previous t0 v0
+                set found [expr {$t0 + ($v0 - $level) * ($time - $t0) / ($v0 - $size)}]
+                break
+            }
+            set previous [list $time $size]
+        }
+        if {$found eq ""} {
+            error "$name: the difference never falls under [format %.0f [expr {1000 * $level}]] mV after the restore"
+        }
+        lappend crossings $found
+        set from $found
+    }
+    lassign $crossings high low
+    expr {1e12 * ($low - $high) / log(10.0 / 3.0)}
 }
 
 # write: the flip inside the wordline, and the value held after it
@@ -270,6 +342,13 @@ proc slice::bench_latch_recovery {figures} {
         lappend residuals $residual
     }
     print recovery_mv [worse $residuals] %.4g
+    set taus {}
+    foreach value {0 1} {
+        lappend taus [decay_ps $times [set latch$value] [expr {1e-12 * [figure $figures restore_ps]}] "latch of a $value"]
+    }
+    set tau [worse $taus]
+    print tau_ps $tau
+    print tau_error_pct [hand::error_pct [hand_figure latch_tau_ps] $tau]
 }
 
 proc slice::main {words} {

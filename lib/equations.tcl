@@ -223,23 +223,42 @@ proc hydsa::eq::least_area_um2 {area_um2 three_sigma_mv target_mv mean_mv} {
 
 # Kickback, restore and energy
 
-proc hydsa::eq::kickback_mv {c_ov_ff vdd c_line_ff} {
-    expr {1000.0 * $c_ov_ff * $vdd / ($c_line_ff + $c_ov_ff)}
+# kick of a charge in fC on a line in mV
+proc hydsa::eq::kick_mv {charge_fc c_line_ff} {
+    if {!($c_line_ff > 0)} {
+        error "a kick on a line of $c_line_ff fF"
+    }
+    expr {1000.0 * $charge_fc / $c_line_ff}
 }
 
 # Restore of a line from a full-swing deviation. The pull-up runs saturated at i_ua
 # until the deviation is down to the overdrive, and from there as a triode with
-# conductance g_us at small Vds, which has a closed form,
-# v(t) = 2 vov / (1 + exp(t / tau)) with tau = C / g.
-proc hydsa::eq::restore_mv {vdd overdrive_v t_ps c_ff i_ua g_us} {
+# the time constant tau of the line's differential restore at small Vds, which
+# has a closed form, v(t) = 2 vov / (1 + exp(t / tau)).
+proc hydsa::eq::restore_mv {vdd overdrive_v t_ps c_ff i_ua tau_ps} {
+    if {!($tau_ps > 0)} {
+        error "a restore with a time constant of $tau_ps ps"
+    }
     set start [expr {min($vdd, $overdrive_v)}]
     set t_sat [ramp_ps $c_ff [expr {$vdd - $start}] $i_ua]
     if {$t_ps <= $t_sat} {
         return [expr {1000.0 * ($vdd - $i_ua * $t_ps / (1000.0 * $c_ff))}]
     }
-    set tau [expr {1000.0 * $c_ff / $g_us}]
     set ratio [expr {2.0 * $overdrive_v / $start - 1.0}]
-    expr {1000.0 * 2.0 * $overdrive_v / (1.0 + $ratio * exp(($t_ps - $t_sat) / $tau))}
+    expr {1000.0 * 2.0 * $overdrive_v / (1.0 + $ratio * exp(($t_ps - $t_sat) / $tau_ps))}
+}
+
+# Slower time constant of two nodes that each restore through their own
+# conductance and share a third between them, in ps from fF and uS
+proc hydsa::eq::two_node_tau_ps {c1_ff g1_us c2_ff g2_us g12_us} {
+    if {!($c1_ff > 0) || !($c2_ff > 0) || $g1_us < 0 || $g2_us < 0 || $g12_us < 0 || !($g1_us + $g2_us > 0)} {
+        error "two nodes of $c1_ff and $c2_ff fF with $g1_us, $g2_us and $g12_us uS"
+    }
+    set a11 [expr {($g1_us + $g12_us) / double($c1_ff)}]
+    set a22 [expr {($g2_us + $g12_us) / double($c2_ff)}]
+    set cross [expr {$g12_us * $g12_us / double($c1_ff * $c2_ff)}]
+    set slower [expr {($a11 + $a22 - sqrt(($a11 - $a22) ** 2 + 4.0 * $cross)) / 2.0}]
+    expr {1000.0 / $slower}
 }
 
 # E = VDD (sum(C dV) + sum(Q)), from a list of {C dV} pairs and a list of

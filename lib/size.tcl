@@ -102,12 +102,12 @@ namespace eval hydsa::size {
 
     # After a full read the latch nodes must come back within the 5 mV of our
     # own recovery row in the 1 ns restore, on their own precharge and
-    # equaliser. The hand residual is held to a fiftieth of that, because a
-    # probe of the extracted latch core at 0.52 um left 24.4 mV at ss_hot where
-    # this equation gives 4.9 mV, and the residual halves with every 0.05 um.
-    # The three share one width, and the search stops at 2 um.
+    # equaliser. The hand residual is held to a fifth of that, because the
+    # restore runs for about ten time constants, so a 10 % error of tau moves
+    # the residual by a factor of 2 to 3 (run K of doc/hand_figures.md). The
+    # three share one width, and the search stops at 2 um.
     variable restore_devices {MRSTL MRSTR MRSTEQ}
-    variable restore_target 0.1
+    variable restore_target 1.0
     variable restore_time 1000.0
     variable restore_widest 2.0
 
@@ -672,15 +672,17 @@ proc hydsa::size::choose {kit cells setup start} {
 # also pulls the high node down. The low node's latch nfet stays on, so the
 # node must first lift the tail with it, from 0 V to about VDD - vt,n, before
 # the difference starts to close.
-proc hydsa::size::latch_restore {n p cells sizes vdd} {
+proc hydsa::size::latch_restore {kit corner cells sizes} {
     variable restore_time
-    set c_sa [dict get [nodes $n $p $cells $sizes] sa]
+    set n [dict get $kit corners $corner nfet]
+    set p [dict get $kit corners $corner pfet]
+    set vdd [dict get $kit vdd]
+    set c_sa [expr {[dict get [nodes $n $p $cells $sizes] sa] + [dict get $cells slice_sa_wire] - [dict get $cells wire sa]}]
     set overdrive [expr {$vdd - [dict get $p vt_v]}]
     set parts {}
     foreach name {MRSTL MRSTEQ} {
         set size [dict get $sizes $name]
-        lappend parts [full_ua $p $size $vdd] \
-            [expr {1000.0 / [hydsa::eq::on_kohm [dict get $p klin_ua] [dict get $p vt_v] [width $size] [dict get $size l] $vdd]}]
+        lappend parts [full_ua $p $size $vdd] [pfet_g_us $kit $corner $size]
     }
     lassign $parts i_pre g_pre i_eq g_eq
 
@@ -691,9 +693,39 @@ proc hydsa::size::latch_restore {n p cells sizes vdd} {
         + [overlap $n [dict get $sizes MNR]]}]
     set lift [hydsa::eq::ramp_ps $c_tail [expr {$vdd - [dict get $n vt_v]}] [expr {$i_pre + $i_eq}]]
     set left [expr {max(0.0, $restore_time - $lift)}]
-    set residual [hydsa::eq::restore_mv $vdd $overdrive $left $c_sa \
-        [expr {$i_pre + 2 * $i_eq}] [expr {$g_pre + 2 * $g_eq}]]
-    list $residual $c_sa $i_pre $g_pre $i_eq $g_eq $overdrive $c_tail $lift
+
+    # The difference of the latch nodes closes together with that of the data
+    # lines, which hang on them through the open isolation pfets and restore
+    # through their own precharge and equaliser. The coupling between sa and
+    # sab counts twice for the difference.
+    set c_diff [expr {$c_sa + [coupling $n $p $cells $sizes]}]
+    set c_dl [lindex [dataline_ff $n $p $cells $sizes] 0]
+    set g_line [expr {[pfet_g_us $kit $corner [dict get $cells precharge]] + 2 * [pfet_g_us $kit $corner [dict get $cells equaliser]]}]
+    set g_iso [pfet_g_us $kit $corner [dict get $sizes MISOL]]
+    set tau [hydsa::eq::two_node_tau_ps $c_diff [expr {$g_pre + 2 * $g_eq}] $c_dl $g_line $g_iso]
+    set residual [hydsa::eq::restore_mv $vdd $overdrive $left $c_sa [expr {$i_pre + 2 * $i_eq}] $tau]
+    list $residual $c_sa $i_pre $g_pre $i_eq $g_eq $overdrive $c_tail $lift $tau $c_diff $c_dl $g_line $g_iso
+}
+
+# data line: four mux terminals, its own precharge, equaliser and write
+# stack, the isolation switch, and the extracted wire
+proc hydsa::size::dataline_ff {n p cells sizes} {
+    set devices [expr {4 * ([terminal $n [dict get $cells mux_n]] + [terminal $p [dict get $cells mux_p]])
+        + [terminal $p [dict get $cells precharge]] + [terminal $p [dict get $cells equaliser]]
+        + [terminal $n [dict get $cells write]] + [terminal $p [dict get $sizes MISOL]]}]
+    list [expr {$devices + [dict get $cells dataline_wire]}] $devices
+}
+
+# Conductance of a pfet at small Vds with its gate at 0 V and its source at
+# VDD. A device of the slice's switch width takes the switch's own laws.
+proc hydsa::size::pfet_g_us {kit corner size} {
+    set constants [dict get $kit corners $corner pfet]
+    if {[dict exists $kit corners $corner cell switch]
+            && abs([dict get $kit corners $corner cell switch w] - [dict get $size w]) < 1e-9} {
+        set constants [dict merge $constants [dict get $kit corners $corner cell switch]]
+    }
+    expr {1000.0 / [hydsa::eq::on_kohm [dict get $constants klin_ua] [dict get $constants vt_v] [width $size] \
+        [dict get $size l] [dict get $kit vdd]]}
 }
 
 # the least common width of the restore pfets, in steps from the kit's least,
@@ -711,8 +743,7 @@ proc hydsa::size::restore_width {kit cells sizes vdd} {
         }
         set worst 0.0
         foreach corner $corners {
-            set residual [lindex [latch_restore [dict get $kit corners $corner nfet] \
-                [dict get $kit corners $corner pfet] $cells $trial $vdd] 0]
+            set residual [lindex [latch_restore $kit $corner $cells $trial] 0]
             set worst [expr {max($worst, $residual)}]
         }
         if {$worst <= $restore_target} {
@@ -790,10 +821,7 @@ proc hydsa::size::evaluate {kit cells setup sizes} {
         # data line: four mux terminals, its own precharge, equaliser and write
         # stack, the isolation switch, and a wire across the slice
         set latch [nodes $n $p $cells $sizes]
-        set devices [expr {4 * ([terminal $n [dict get $cells mux_n]] + [terminal $p [dict get $cells mux_p]])
-            + [terminal $p [dict get $cells precharge]] + [terminal $p [dict get $cells equaliser]]
-            + [terminal $n [dict get $cells write]] + [terminal $p [dict get $sizes MISOL]]}]
-        set c_dl [expr {$devices + [dict get $cells dataline_wire]}]
+        lassign [dataline_ff $n $p $cells $sizes] c_dl devices
         set c_sa [expr {[dict get $latch sa] + [dict get $cells slice_sa_wire] - [dict get $cells wire sa]}]
         set c_read [expr {$c_bl + $c_dl + $c_sa}]
         dict set figures dataline [list $c_dl $devices [dict get $cells dataline_wire]]
@@ -872,25 +900,32 @@ proc hydsa::size::evaluate {kit cells setup sizes} {
         dict set figures path [path $n $p $cells $sizes $vdd $split]
         dict set figures offset [offset $kit $corner $cells $sizes]
 
-        # kickback: the overlap term, with the channel charge beside it
+        # Kickback on the line that stays up: as saebuf opens its isolation
+        # pfet, the gate's overlap and the share of the channel charge that
+        # leaves towards the data line lift the bitline and the data line. The
+        # channel charge splits between the two sides by their capacitance.
         set iso [dict get $sizes MISOL]
         set c_ov [overlap $p $iso]
-        set kick [hydsa::eq::kickback_mv $c_ov $vdd [expr {$c_bl + $c_dl}]]
-        set channel [expr {0.5 * [width $iso] * [dict get $iso l] * [dict get $p cg_ff_um2] * ($vdd - [dict get $p vt_v])}]
-        dict set figures kickback [list $kick $c_ov [expr {1000.0 * $channel / ($c_bl + $c_dl)}] $channel]
+        set line [expr {$c_bl + $c_dl}]
+        set channel [expr {[width $iso] * [dict get $iso l] * [dict get $p cg_ff_um2] * ($vdd - [dict get $p vt_v])}]
+        set share [expr {$line / ($line + $c_sa)}]
+        set kick [hydsa::eq::kick_mv [expr {$c_ov * $vdd + $share * $channel}] $line]
+        dict set figures kickback [list $kick $c_ov $channel $share $line]
 
         # residual after 1 ns, with and without the equaliser
         set precharge [dict get $cells precharge]
         set equaliser [dict get $cells equaliser]
         set overdrive [expr {$vdd - [dict get $p vt_v]}]
         set i_pre [full_ua $p $precharge $vdd]
-        set g_pre [expr {1000.0 / [hydsa::eq::on_kohm [dict get $p klin_ua] [dict get $p vt_v] [width $precharge] 0.15 $vdd]}]
+        set g_pre [pfet_g_us $kit $corner $precharge]
         set i_eq [full_ua $p $equaliser $vdd]
-        set g_eq [expr {1000.0 / [hydsa::eq::on_kohm [dict get $p klin_ua] [dict get $p vt_v] [width $equaliser] 0.15 $vdd]}]
-        set alone [hydsa::eq::restore_mv $vdd $overdrive 1000.0 $c_bl $i_pre $g_pre]
-        set both [hydsa::eq::restore_mv $vdd $overdrive 1000.0 $c_bl [expr {$i_pre + 2 * $i_eq}] [expr {$g_pre + 2 * $g_eq}]]
-        dict set figures residual [list $both $alone $i_pre $g_pre $i_eq $g_eq $overdrive]
-        dict set figures latch_restore [latch_restore $n $p $cells $sizes $vdd]
+        set g_eq [pfet_g_us $kit $corner $equaliser]
+        set tau_alone [expr {1000.0 * $c_bl / $g_pre}]
+        set tau_both [expr {1000.0 * $c_bl / ($g_pre + 2 * $g_eq)}]
+        set alone [hydsa::eq::restore_mv $vdd $overdrive 1000.0 $c_bl $i_pre $tau_alone]
+        set both [hydsa::eq::restore_mv $vdd $overdrive 1000.0 $c_bl [expr {$i_pre + 2 * $i_eq}] $tau_both]
+        dict set figures residual [list $both $alone $i_pre $g_pre $i_eq $g_eq $overdrive $tau_both $tau_alone]
+        dict set figures latch_restore [latch_restore $kit $corner $cells $sizes]
 
         dict set result $corner $figures
     }
@@ -1154,33 +1189,36 @@ proc hydsa::size::report {kit source cells setup start sizes steps result before
         [dict get $offsets $corner] $corner $least_limit [dict get $limits offset] $least_target $offset_target [dict get $o area_n]]
     lappend lines "      (the pfet pair scaled with it, g_m ratio held)"
 
-    lappend lines "" "Kickback = C_ov,iso VDD / (C_bl + C_dl)"
+    lappend lines "" "Kickback = (C_ov,iso VDD + Q_channel C_line / (C_line + C_sa)) / C_line, C_line = C_bl + C_dl"
     foreach corner $corners {
-        lassign [dict get $result $corner kickback] kick c_ov channel_mv channel
-        lassign [dict get $result $corner read_load] c_read c_bl c_dl
-        lappend lines [format "  kick %-7s = %.4f fF x %.1f V / %.2f fF = %.2f mV, row 4 %s. Half the channel charge, %.3f fC, would add %.2f mV" \
-            $corner $c_ov $vdd [expr {$c_bl + $c_dl}] $kick [verdict $kick [dict get $limits kickback]] $channel $channel_mv]
+        lassign [dict get $result $corner kickback] kick c_ov channel share line
+        lappend lines [format "  kick %-7s = (%.4f fF x %.1f V + %.3f fC x %.3f) / %.2f fF = %.2f mV, row 4 %s" \
+            $corner $c_ov $vdd $channel $share $line $kick [verdict $kick [dict get $limits kickback]]]
     }
+    lappend lines "      Q_channel = W L C_g (VDD - |vt,p|) of the isolation pfet"
 
     lappend lines "" "Residual after 1 ns of precharge: saturated to |Vds| = Vov, then v = 2 Vov / (1 + exp(t / tau)), tau = C_bl / g"
     foreach corner $corners {
         lassign [dict get $result $corner residual] both alone i_pre g_pre i_eq g_eq overdrive
         set c_bl [lindex [dict get $result $corner bitline] 0]
-        lappend lines [format "  residual %-7s = %.3g mV with the equaliser (I %.1f + 2 x %.1f uA, g %.1f + 2 x %.1f uS), row 5 %s" \
-            $corner $both $i_pre $i_eq $g_pre $g_eq [verdict $both [dict get $limits residual]]]
+        lassign [dict get $result $corner residual] both alone i_pre g_pre i_eq g_eq overdrive tau_both tau_alone
+        lappend lines [format "  residual %-7s = %.3g mV with the equaliser (I %.1f + 2 x %.1f uA, g %.1f + 2 x %.1f uS, tau %.1f ps), row 5 %s" \
+            $corner $both $i_pre $i_eq $g_pre $g_eq $tau_both [verdict $both [dict get $limits residual]]]
         lappend lines [format "      %.3g mV without it (I %.1f uA, g %.1f uS, tau %.1f ps), Vov %.3f V" \
-            $alone $i_pre $g_pre [expr {1000 * $c_bl / $g_pre}] $overdrive]
+            $alone $i_pre $g_pre $tau_alone $overdrive]
     }
 
     set restore_target $::hydsa::size::restore_target
-    lappend lines "" "Latch nodes after 1 ns of pre_n from a full read, by the same equation on C_sa with MRSTL (MRSTR) and MRSTEQ"
+    lappend lines "" "Latch nodes after 1 ns of pre_n from a full read, by the same equation with MRSTL (MRSTR) and MRSTEQ,"
+    lappend lines "  tau the slower mode of the latch nodes (C_sa + C_x) and the data lines, joined by the open isolation pfets"
     foreach corner $corners {
-        lassign [dict get $result $corner latch_restore] residual c_sa i_pre g_pre i_eq g_eq overdrive c_tail lift
-        lappend lines [format "  restore %-7s = %.3g mV (I %.1f + 2 x %.1f uA, g %.1f + 2 x %.1f uS, C_sa %.2f fF, tau %.1f ps, after %.1f ps lifting %.2f fF of tail), target %g mV %s" \
-            $corner $residual $i_pre $i_eq $g_pre $g_eq $c_sa [expr {1000 * $c_sa / ($g_pre + 2 * $g_eq)}] \
-            $lift $c_tail $restore_target [verdict $residual $restore_target]]
+        lassign [dict get $result $corner latch_restore] residual c_sa i_pre g_pre i_eq g_eq overdrive c_tail lift tau c_diff c_dl g_line g_iso
+        lappend lines [format "  restore %-7s = %.3g mV (I %.1f + 2 x %.1f uA on C_sa %.2f fF, after %.1f ps lifting %.2f fF of tail), target %g mV %s" \
+            $corner $residual $i_pre $i_eq $c_sa $lift $c_tail $restore_target [verdict $residual $restore_target]]
+        lappend lines [format "      tau %.1f ps: %.2f fF with %.1f + 2 x %.1f uS, %.2f fF of data line with %.1f uS, %.1f uS between" \
+            $tau $c_diff $g_pre $g_eq $c_dl $g_line $g_iso]
     }
-    lappend lines [format "      MRSTL, MRSTR and MRSTEQ at %s, the least width in %.2f um steps from 0.42 um that holds %g mV (a fiftieth of the 5 mV row) at every corner" \
+    lappend lines [format "      MRSTL, MRSTR and MRSTEQ at %s, the least width in %.2f um steps from 0.42 um that holds %g mV at every corner" \
         [size_text [dict get $sizes MRSTL]] $::hydsa::size::step $restore_target]
     set narrower [expr {[dict get $sizes MRSTL w] - $::hydsa::size::step}]
     if {$narrower > 0.42 - 1e-9} {
@@ -1190,8 +1228,7 @@ proc hydsa::size::report {kit source cells setup start sizes steps result before
         }
         set residuals {}
         foreach corner $corners {
-            dict set residuals $corner [lindex [latch_restore [dict get $kit corners $corner nfet] \
-                [dict get $kit corners $corner pfet] $cells $trial $vdd] 0]
+            dict set residuals $corner [lindex [latch_restore $kit $corner $cells $trial] 0]
         }
         set corner [worst $residuals]
         lappend lines [format "      at %g um the worst is %.3g mV at %s" $narrower [dict get $residuals $corner] $corner]
@@ -1267,7 +1304,7 @@ proc hydsa::size::report {kit source cells setup start sizes steps result before
         1 "offset, |mean| + 3 sigma" offset offset total mV
         2 "sae to output" path path total ps
         3 "wordline to output" access access 0 ps
-        4 "kickback, overlap term" kickback kickback 0 mV
+        4 "kickback, overlap and channel" kickback kickback 0 mV
         5 "residual after 1 ns" residual residual 0 mV
     } {
         set values {}
@@ -1371,6 +1408,8 @@ proc hydsa::size::file_text {options source sizes result} {
         residual_mv residual 0 %.4g
         residual_no_equaliser_mv residual 1 %.4g
         latch_restore_mv latch_restore 0 %.4g
+        latch_tau_ps latch_restore 9 %.2f
+        residual_tau_ps residual 7 %.2f
         energy_pj energy 0 %.4f
         pre_gate_fc energy 3 %.3f
     } {

@@ -286,15 +286,26 @@ test size-eq-least-area {1.2 x (30 / (42 - 2))^2} -body {
     format %.4f [hydsa::eq::least_area_um2 1.2 30 42 -2]
 } -result 0.6750
 
-test size-eq-kickback {0.1 fF x 1.8 V / 18 fF} -body {
-    format %.4f [hydsa::eq::kickback_mv 0.1 1.8 17.9]
-} -result 10.0000
+test size-eq-kickback {0.18 fC on 18 fF, and a line of no capacitance} -body {
+    list [format %.4f [hydsa::eq::kick_mv 0.18 18]] [catch {hydsa::eq::kick_mv 0.18 0} size_message] $size_message
+} -result {10.0000 1 {a kick on a line of 0 fF}}
 
 # 100 ps saturated from 1.8 to 1.0 V, then 2 V / (1 + exp(400 / 100))
 test size-eq-restore {saturated phase, then the triode tail} -body {
     list [format %.4f [hydsa::eq::restore_mv 1.8 1.0 50 10 80 100]] \
         [format %.4f [hydsa::eq::restore_mv 1.8 1.0 500 10 80 100]]
 } -result {1400.0000 35.9724}
+
+# Two nodes apart restore on their own, and the slower one sets tau in either
+# order. Joined hard, they restore as one node of 40 fF on 200 uS.
+test size-eq-two-node-1 {unjoined nodes in both orders, and nodes joined hard} -body {
+    list [format %.3f [hydsa::eq::two_node_tau_ps 10 100 30 100 0]] [format %.3f [hydsa::eq::two_node_tau_ps 30 100 10 100 0]] \
+        [format %.2f [hydsa::eq::two_node_tau_ps 10 100 30 100 1e7]]
+} -result {300.000 300.000 200.00}
+
+test size-eq-two-node-2 {a node without capacitance} -body {
+    hydsa::eq::two_node_tau_ps 0 100 30 100 10
+} -returnCodes error -match glob -result {two nodes of 0 and 30 fF*}
 
 test size-eq-energy {1.8 V x (10 x 1.8 + 20 x 0.5) fC} -body {
     format %.4f [hydsa::eq::energy_pj 1.8 {{10 1.8} {20 0.5}}]
@@ -305,34 +316,47 @@ test size-eq-energy {1.8 V x (10 x 1.8 + 20 x 0.5) fC} -body {
 # alpha 2, klin 100 uA, W/L 4 and VDD 1.5 V: I = 200 + 2 x 200 = 600 uA and
 # g = 400 + 2 x 400 = 1200 uS. The node is saturated for 120 x 0.5 / 600 =
 # 100 ps, then tau = 120 / 1200 = 100 ps leaves 2 V / (1 + e^9) = 0.2468 mV.
-test size-latch-restore {the latch node residual worked by hand} -body {
-    set size_device {vt_v 0.5 k_ua 50 alpha 2 klin_ua 100 cg_ff_um2 0 cov_ff_um 0 cj_ff_um2 0 cjsw_ff_um 0}
-    set size_cells {wire {sa 120 sab 120 saebuf 0 saeb 0 dout 0} load 0}
-    set size_sizes [hydsa::latch::sizes]
-    foreach size_name {MRSTL MRSTR MRSTEQ} {
-        dict set size_sizes $size_name w 0.6
-    }
-    lmap size_value [hydsa::size::latch_restore $size_device $size_device $size_cells $size_sizes 1.5] {
-        format %.4f $size_value
-    }
-} -result {0.2468 120.0000 200.0000 400.0000 200.0000 400.0000 1.0000 0.0000 0.0000}
+# A kit of one device with no capacitance at 1.5 V: the restore pfets of 0.6 um
+# carry 200 uA saturated and 400 uS at small Vds, and so do the data line's
+# precharge and equaliser, while the 0.42 um isolation pfet has 280 uS. The
+# latch node of 120 fF and the data line of 60 fF each restore through
+# 400 + 2 x 400 uS and share the 280 uS, so their slower mode has
+# a11 = 1480 / 120, a22 = 1480 / 60 and a12 a21 = 280^2 / 7200 per ns, and
+# tau = 86.912 ps. The node falls 0.5 V saturated at 600 uA in 100 ps, and
+# 2 V / (1 + e^(900 / 86.912)) = 0.0636 mV are left.
+proc size_restore_kit {junction} {
+    set device [dict create vt_v 0.5 k_ua 50 alpha 2 klin_ua 100 cg_ff_um2 0 cov_ff_um 0 cj_ff_um2 $junction cjsw_ff_um 0]
+    dict create vdd 1.5 corners [dict create tt [dict create nfet $device pfet $device]]
+}
 
-# The same with 1 fF/um2 of junction area and nothing else. The node gains the
-# drains of MNL (1.12 um2), MPL (0.56), MISOL (0.1113) and the restore column
-# (0.168), 121.959 fF. The tail has the sources of MNL and MNR and the footer's
-# drain, 2.52 fF, lifted by 1.0 V at 400 uA in 6.3 ps. Then 101.63 ps saturated
-# and tau = 101.63 ps leave 2 V / (1 + e^((993.7 - 101.63) / 101.63)) = 0.3083 mV.
-test size-latch-restore-tail {the tail lifted before the difference closes} -body {
-    set size_device {vt_v 0.5 k_ua 50 alpha 2 klin_ua 100 cg_ff_um2 0 cov_ff_um 0 cj_ff_um2 1 cjsw_ff_um 0}
-    set size_cells {wire {sa 120 sab 120 saebuf 0 saeb 0 dout 0} load 0}
+proc size_restore_cells {} {
+    set switch {fingers 1 w 0.6 l 0.15}
+    dict create wire {sa 120 sab 120 saebuf 0 saeb 0 dout 0} load 0 latch_coupling 0 slice_sa_wire 120 \
+        dataline_wire 60 precharge $switch equaliser $switch mux_n $switch mux_p $switch write $switch
+}
+
+test size-latch-restore {the latch node residual and its two-node tau worked by hand} -body {
     set size_sizes [hydsa::latch::sizes]
     foreach size_name {MRSTL MRSTR MRSTEQ} {
         dict set size_sizes $size_name w 0.6
     }
-    lmap size_value [hydsa::size::latch_restore $size_device $size_device $size_cells $size_sizes 1.5] {
-        format %.4f $size_value
+    set size_parts [hydsa::size::latch_restore [size_restore_kit 0] tt [size_restore_cells] $size_sizes]
+    list [format %.4f [lindex $size_parts 0]] [format %.3f [lindex $size_parts 9]] \
+        {*}[lmap size_value [lrange $size_parts 1 8] {format %.4f $size_value}]
+} -result {0.0636 86.912 120.0000 200.0000 400.0000 200.0000 400.0000 1.0000 0.0000 0.0000}
+
+# The same with 1 fF/um2 of junction area and nothing else. The tail has the
+# sources of MNL and MNR and the footer's drain, 2.52 fF, lifted by 1.0 V at
+# 400 uA in 6.3 ps, which the residual's 1 ns loses.
+test size-latch-restore-tail {the tail lifted before the difference closes} -body {
+    set size_sizes [hydsa::latch::sizes]
+    foreach size_name {MRSTL MRSTR MRSTEQ} {
+        dict set size_sizes $size_name w 0.6
     }
-} -result {0.3083 121.9593 200.0000 400.0000 200.0000 400.0000 1.0000 2.5200 6.3000}
+    set size_parts [hydsa::size::latch_restore [size_restore_kit 1] tt [size_restore_cells] $size_sizes]
+    list [format %.4f [lindex $size_parts 7]] [format %.4f [lindex $size_parts 8]] \
+        [expr {[lindex $size_parts 0] > 0.0636}]
+} -result {2.5200 6.3000 1}
 
 # Select inverter by hand: two 0.84/0.15 pfet gates at 2/3 of 10 fF/um2 load it
 # with 1.68 fF. Its nfet gives (50 x 5.6 x 1.3^2 + 20 x 0.84) / 2 = 245.0 uA, so
@@ -481,9 +505,9 @@ test size-print-figures {every figure at every corner} -body {
             "split at t_sae $size_corner *= * mV (* mV alone), access = *" \
             "sae to output $size_corner *= * + * + * + * = * ps" \
             "offset $size_corner *= |*| + 3 sqrt(*) = * mV" \
-            "kick $size_corner *= * fF x * V / * fF = * mV, row 4 *" \
+            "kick $size_corner *= (* fF x * V + * fC x *) / * fF = * mV, row 4 *" \
             "residual $size_corner *= * mV with the equaliser *" \
-            "restore $size_corner *= * mV (I * + 2 x * uA, g * + 2 x * uS, C_sa * fF, tau * ps, after * ps lifting * fF of tail), target $hydsa::size::restore_target mV holds" \
+            "restore $size_corner *= * mV (I * + 2 x * uA on C_sa * fF, after * ps lifting * fF of tail), target [format %g $hydsa::size::restore_target] mV holds" \
             "E $size_corner *= * pJ"] {
             if {![regexp -line -- "^ *[string map {* .* ( \\( ) \\) + \\+ | \\| / /} $size_pattern]\$" $size_output]} {
                 lappend size_missing $size_pattern
@@ -550,8 +574,7 @@ test size-file-restore {the restore pfets have the least width that holds the ta
     }
     set size_worst 0.0
     foreach size_corner {tt ss_hot ff_cold} {
-        set size_residual [lindex [hydsa::size::latch_restore [dict get $size_kit_data corners $size_corner nfet] \
-            [dict get $size_kit_data corners $size_corner pfet] $size_cells $size_narrower 1.8] 0]
+        set size_residual [lindex [hydsa::size::latch_restore $size_kit_data $size_corner $size_cells $size_narrower] 0]
         set size_worst [expr {max($size_worst, $size_residual)}]
     }
     list [llength [lsort -unique [lmap size_name {MRSTL MRSTR MRSTEQ} {dict get $size_auto_sizes $size_name w}]]] \

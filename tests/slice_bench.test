@@ -63,6 +63,15 @@ test slice-kick-1 {dividers known by hand, a then b} -body {
     }]
 } -result {0 {30.0 12.0 6.0 24.0 30.0 91.7}}
 
+# The steady lines step up by 30 and 6 mV from their lowest point, which is
+# the kick that the hand figure of 2.5 mV is held against
+test slice-kick-7 {the rise of the steady line after its lowest point, either way round} -body {
+    lmap slice_pair {{divider_a.txt divider_b.txt} {divider_b.txt divider_a.txt}} {
+        lassign [slice_run kickback kick.log [list kick0.txt [lindex $slice_pair 0] kick1.txt [lindex $slice_pair 1]]] status output
+        list $status {*}[lmap name {jump0_mv jump1_mv jump_mv kickback_error_pct} {format %.1f [slice_figure $output $name]}]
+    }
+} -result {{0 30.0 6.0 30.0 91.7} {0 6.0 30.0 30.0 91.7}}
+
 test slice-kick-2 {the same dividers, b then a} -body {
     lassign [slice_run kickback kick.log {kick0.txt divider_b.txt kick1.txt divider_a.txt}] status output
     list $status [format %.1f [slice_figure $output kickback_mv]]
@@ -169,16 +178,19 @@ test slice-write-2 {a written 1 that fell back to 1.619 V} -body {
     slice_run write write_fell_back.log {}
 } -result {1 {{Error: the written 1 did not hold, q ends at 1.619 V}}}
 
-# Latch recovery: 4 mV and 2 mV left at 3.025 ns, the worse in either order
+# Latch recovery: 4 mV and 2 mV left at 3.025 ns, the worse in either order.
+# Both differences fall linearly from 1.5 V at 2.0 ns to 4 and 2 mV at
+# 3.025 ns, so 100 to 30 mV take 1.025 ns x 70 mV / 1.496 V = 47.96 ps,
+# tau 47.96 / ln(10 / 3) = 39.84 ps, 201.24 % from the 120 ps of the size file.
 test slice-recovery-1 {the worse latch node after the restore} -body {
     lassign [slice_run latch_recovery recovery.log {recovery.txt recovery.txt}] status output
     list $status $output
-} -result {0 {{recovery0_mv = 4} {recovery1_mv = 2} {recovery_mv = 4}}}
+} -result {0 {{recovery0_mv = 4} {recovery1_mv = 2} {recovery_mv = 4} {tau_ps = 39.84} {tau_error_pct = 201.24}}}
 
 test slice-recovery-2 {the same with the data values swapped} -body {
     lassign [slice_run latch_recovery recovery.log {recovery.txt recovery_swapped.txt}] status output
-    list $status [lindex $output end]
-} -result {0 {recovery_mv = 4}}
+    list $status [slice_figure $output recovery_mv] [slice_figure $output tau_ps]
+} -result {0 4 39.84}
 
 test slice-recovery-3 {the read after it came out wrong} -body {
     slice_run latch_recovery recovery.log {recovery.txt recovery_wrong.txt}
@@ -187,6 +199,47 @@ test slice-recovery-3 {the read after it came out wrong} -body {
 test slice-recovery-4 {no bench named} -body {
     slice_run nothing recovery.log {}
 } -match glob -result {1 {{Error: usage: *}}}
+
+# Restore time constants. The RC discharges of rc.sp fall from 1.8 V with tau
+# 100 to 250 ps, so their time from 100 to 30 mV is tau ln(10 / 3). The slowest
+# is taken in either order, and held against the size file's 200 ps (equalise)
+# and 120 ps (latch_recovery), 20 % short of 250 and 150 ps.
+test slice-tau-1 {the slowest equalise restore, either way round} -body {
+    lmap slice_wave_file {rc_a.txt rc_b.txt} {
+        lassign [slice_run equalise equalise.log [list equalise.txt $slice_wave_file]] status output
+        list $status [expr {abs([slice_figure $output tau_ps] / 250.0 - 1) < 0.005}] [slice_figure $output tau_error_pct]
+    }
+} -result {{0 1 20.00} {0 1 20.00}}
+
+test slice-tau-2 {the slower latch restore, either way round} -body {
+    lmap slice_wave_file {rc_recovery.txt rc_recovery_b.txt} {
+        lassign [slice_run latch_recovery recovery_rc.log [list recovery.txt $slice_wave_file]] status output
+        list $status [expr {abs([slice_figure $output tau_ps] / 150.0 - 1) < 0.005}] [slice_figure $output tau_error_pct] \
+            [expr {abs([slice_figure $output recovery_mv] / (1800 * exp(-1000.0 / 150)) - 1) < 0.01}]
+    }
+} -result {{0 1 20.00 1} {0 1 20.00 1}}
+
+# decay_ps alone, in a child interpreter
+set slice_child [interp create]
+$slice_child eval {set argv0 slice_bench}
+$slice_child eval [list source $slice_post]
+
+test slice-tau-3 {an exponential sampled every ps, and one that starts under 100 mV} -body {
+    set slice_times {}
+    set slice_values {}
+    for {set slice_step 0} {$slice_step <= 1000} {incr slice_step} {
+        lappend slice_times [expr {1e-12 * $slice_step}]
+        lappend slice_values [expr {-1.8 * exp(-$slice_step / 80.0)}]
+    }
+    list [format %.2f [$slice_child eval [list slice::decay_ps $slice_times $slice_values 0.0 wave]]] \
+        [catch {$slice_child eval [list slice::decay_ps $slice_times $slice_values 400e-12 wave]} slice_message] $slice_message
+} -result {80.00 1 {wave: the difference is under 100 mV at the restore already}}
+
+test slice-tau-4 {a difference that never falls under 30 mV} -body {
+    $slice_child eval [list slice::decay_ps {0 1e-10 2e-10 3e-10} {0.5 0.2 0.05 0.04} 0.0 wave]
+} -returnCodes error -result {wave: the difference never falls under 30 mV after the restore}
+
+interp delete $slice_child
 
 # the committed decks are the generator's output
 test slice-decks-1 {benches/*.sp of the slice are the output of benches/slice_decks.tcl} -body {

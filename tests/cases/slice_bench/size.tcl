@@ -9,4 +9,6 @@ set figures {
     energy_pj {tt 0.5}
     kickback_mv {tt 2.5}
     residual_mv {tt 10.0}
+    residual_tau_ps {tt 200.0}
+    latch_tau_ps {tt 120.0}
 }
