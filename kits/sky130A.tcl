@@ -18,6 +18,7 @@
 #                   fitted from op capbd of three drains
 # cell              the laws above for the bitcell's nfet pass gate and pull-down at width w, and
 #                   body = (vt at Vsb = 0.25 V - vt) / 0.25 V of the pass gate
+# cell switch       the same for the slice's pfet at the precharge width, body with its source 0.25 V below the bulk
 # curves            id_ua and gm_us against vgs_v from 0.3 to 1.8 V at |Vds| = 0.85 V, gm at the terminals
 # mismatch          sigma of the pair difference of vt times sqrt(W L), 400 pairs of section tt_mm, seed 7
 
@@ -33,6 +34,7 @@ set kit {
             cell {
                 pass {w 0.42 vt_v 0.73411 k_ua 58.836 alpha 1.2217 fit_pct 2.8163 klin_ua 117.58 body 0.19985}
                 pulldown {w 0.64 vt_v 0.72961 k_ua 60.447 alpha 1.2378 fit_pct 2.3897 klin_ua 124.44}
+                switch {w 0.42 vt_v 0.69554 k_ua 21.466 alpha 1.5667 fit_pct 2.5444 klin_ua 29.505 body 0.18252}
             }
             curves {
                 nfet {
@@ -54,6 +56,7 @@ set kit {
             cell {
                 pass {w 0.42 vt_v 0.72069 k_ua 40.318 alpha 1.2923 fit_pct 2.5471 klin_ua 78.109 body 0.21958}
                 pulldown {w 0.64 vt_v 0.68855 k_ua 43.186 alpha 1.333 fit_pct 3.1025 klin_ua 82.8}
+                switch {w 0.42 vt_v 0.57102 k_ua 16.015 alpha 1.6347 fit_pct 4.8241 klin_ua 23.083 body 0.21415}
             }
             curves {
                 nfet {
@@ -75,6 +78,7 @@ set kit {
             cell {
                 pass {w 0.42 vt_v 0.74877 k_ua 80.329 alpha 1.07 fit_pct 2.1752 klin_ua 158.01 body 0.18282}
                 pulldown {w 0.64 vt_v 0.75608 k_ua 81.451 alpha 1.0627 fit_pct 1.7016 klin_ua 171.66}
+                switch {w 0.42 vt_v 0.76033 k_ua 27.093 alpha 1.4585 fit_pct 3.1531 klin_ua 35.742 body 0.15121}
             }
             curves {
                 nfet {

@@ -29,7 +29,8 @@ namespace eval hydsa::kit {
     # for the central difference at VDD, and the fits stop at VDD.
     variable curve {0.3 1.8 0.05}
 
-    # During a read the pass gate's source sits at the storage node, about 0.25 V
+    # During a read the pass gate's source sits at the storage node, about 0.25 V.
+    # The switch gets the same distance, its source below the bulk.
     variable vsb 0.25
 
     # drain area and perimeter of the junction fit: b moves the area only, c the perimeter only
@@ -55,6 +56,16 @@ namespace eval hydsa::kit {
     variable cell_keys {
         pass {w vt_v k_ua alpha fit_pct klin_ua body}
         pulldown {w vt_v k_ua alpha fit_pct klin_ua}
+        switch {w vt_v k_ua alpha fit_pct klin_ua body}
+    }
+
+    # Devices measured at their own width, with the entry of hydsa size's cells
+    # that gives the width, and the type. The switch takes the precharge pfet's
+    # width, which the equaliser and the data line's precharge share.
+    variable cell_devices {
+        pass {pass nfet}
+        pulldown {pulldown nfet}
+        switch {precharge pfet}
     }
     variable curve_keys {vgs_v id_ua gm_us}
 
@@ -73,8 +84,14 @@ namespace eval hydsa::kit {
             cj_vdd_ff_um2 {0.15 1.5} cjsw_vdd_ff_um {0.025 0.25} cjgate_vdd_ff_um {0.015 0.15}
         }
         cell {
-            w {0.3 2.0} vt_v {0.3 1.2} k_ua {20 200} alpha {0.75 2.0} fit_pct {0.5 15} klin_ua {40 500}
-            body {0.05 0.5}
+            nfet {
+                w {0.3 2.0} vt_v {0.3 1.2} k_ua {20 200} alpha {0.75 2.0} fit_pct {0.5 15} klin_ua {40 500}
+                body {0.05 0.5}
+            }
+            pfet {
+                w {0.3 2.0} vt_v {0.3 1.2} k_ua {7 70} alpha {0.75 2.2} fit_pct {0.5 15} klin_ua {10 100}
+                body {0.05 0.5}
+            }
         }
         mismatch {nfet_mv_um {3 40} pfet_mv_um {3 40}}
     }
@@ -158,16 +175,18 @@ proc hydsa::kit::library {} {
     return $path
 }
 
-# The bitcell's pass gate and pull-down, as hydsa size draws them. The benches
-# place one finger of the kit's length, so any other cell device is refused.
+# The cell devices as hydsa size draws them. The benches place one finger of the
+# kit's length, so any other cell device is refused.
 proc hydsa::kit::cell_widths {pdk} {
     variable length
+    variable cell_devices
     set cells [::hydsa::size::cells $pdk]
     set widths {}
-    foreach device {pass pulldown} {
-        set figures [dict get $cells $device]
+    dict for {device setting} $cell_devices {
+        set entry [lindex $setting 0]
+        set figures [dict get $cells $entry]
         if {[dict get $figures fingers] != 1 || abs([dict get $figures l] - $length) > 1e-9} {
-            error "the $device of the bitcell is not one finger of L = $length um"
+            error "the $entry device of hydsa size is not one finger of L = $length um"
         }
         dict set widths $device [dict get $figures w]
     }
@@ -217,7 +236,7 @@ proc hydsa::kit::probe {name type parameter} {
 
 # The pfet sits with source and bulk at 0 V and every other node below it, so both
 # devices share the sweep of vgate and every current keeps the sign of an nfet's.
-# cells holds the width of each bitcell device.
+# cells holds the width of each cell device.
 proc hydsa::kit::corner_deck {library corner process temp cells} {
     variable vdd
     variable vlin
@@ -225,6 +244,8 @@ proc hydsa::kit::corner_deck {library corner process temp cells} {
     variable step
     variable vsb
     variable drains
+    variable cell_devices
+    variable cell_keys
     set lines [list "hydsa kit: device curves and capacitances at $corner" ""]
     lappend lines ".lib \"$library\" $process" ".temp $temp" ""
     lappend lines "vgate gate 0 $vmid"
@@ -253,23 +274,32 @@ proc hydsa::kit::corner_deck {library corner process temp cells} {
         }
     }
 
-    lappend lines "" "* bitcell nfets"
+    lappend lines "" "* cell devices"
     dict for {device finger} $cells {
+        set type [lindex [dict get $cell_devices $device] 1]
+        set sign [expr {$type eq "nfet" ? 1 : -1}]
         foreach bench {lin sat} bias [list $vlin $vdd] {
-            lappend lines "v${bench}_$device ${bench}_$device 0 $bias"
-            lappend lines [instance ${bench}_$device ${bench}_$device gate_n nfet width $finger]
+            lappend lines "v${bench}_$device ${bench}_$device 0 [expr {$sign * $bias}]"
+            lappend lines [instance ${bench}_$device ${bench}_$device gate_[string index $type 0] $type width $finger]
             lappend saved i(v${bench}_$device)
         }
     }
 
-    # gate and drain ride on the raised source, the bulk stays at 0 V
-    lappend lines "" "* pass gate with its source at vsb"
-    set finger [dict get $cells pass]
-    lappend lines "vsource_body source_body 0 $vsb"
-    lappend lines "egate_body gate_body source_body gate 0 1"
-    lappend lines "vlin_body lin_body source_body $vlin"
-    lappend lines [instance lin_body lin_body gate_body nfet width $finger source source_body]
-    lappend saved i(vlin_body)
+    # gate and drain ride on the moved source, the bulk stays at 0 V
+    dict for {device finger} $cells {
+        if {"body" ni [dict get $cell_keys $device]} {
+            continue
+        }
+        set type [lindex [dict get $cell_devices $device] 1]
+        set sign [expr {$type eq "nfet" ? 1 : -1}]
+        set source source_body_$device
+        lappend lines "" "* $device with its source $vsb V from the bulk"
+        lappend lines "v$source $source 0 [expr {$sign * $vsb}]"
+        lappend lines "egate_body_$device gate_body_$device $source gate 0 $sign"
+        lappend lines "vbody_$device body_$device $source [expr {$sign * $vlin}]"
+        lappend lines [instance body_$device body_$device gate_body_$device $type width $finger source $source]
+        lappend saved i(vbody_$device)
+    }
 
     lappend lines "" ".control" "op"
     foreach type {nfet pfet} {
@@ -654,21 +684,25 @@ proc hydsa::kit::curve {corner type table} {
     return $result
 }
 
-# A bitcell nfet at its own width, with the same fits as the 1 um finger. The pass
-# gate also gives body, the rise of vt per volt of source above the bulk.
+# A cell device at its own width, with the same fits as the 1 um finger. The pass
+# gate and the switch also give body, the rise of |vt| per volt of reverse bias
+# between source and bulk.
 proc hydsa::kit::cell {corner device finger table} {
     variable length
     variable vlin
     variable vsb
+    variable cell_devices
+    variable cell_keys
+    set type [lindex [dict get $cell_devices $device] 1]
     set gate [column $table v-sweep]
     try {
         set result [dict create w $finger]
-        set lin [current $table lin_$device nfet]
-        set sat [current $table sat_$device nfet]
+        set lin [current $table lin_$device $type]
+        set sat [current $table sat_$device $type]
         set result [dict merge $result [laws $gate $lin $sat [expr {$finger / $length}]]]
-        if {$device eq "pass"} {
-            lassign [to_vdd $gate [current $table lin_body nfet]] raised body
-            set shift [expr {[threshold $raised $body $vlin] - [dict get $result vt_v]}]
+        if {"body" in [dict get $cell_keys $device]} {
+            lassign [to_vdd $gate [current $table body_$device $type]] moved body
+            set shift [expr {[threshold $moved $body $vlin] - [dict get $result vt_v]}]
             dict set result body [expr {$shift / $vsb}]
         }
     } on error {message} {
@@ -766,6 +800,7 @@ proc hydsa::kit::text {pdk corners mismatch} {
         "#                   fitted from op capbd of three drains" \
         "# cell              the laws above for the bitcell's nfet pass gate and pull-down at width w, and" \
         "#                   body = (vt at Vsb = $vsb V - vt) / $vsb V of the pass gate" \
+        "# cell switch       the same for the slice's pfet at the precharge width, body with its source $vsb V below the bulk" \
         "# curves            id_ua and gm_us against vgs_v from $first to $last V at |Vds| = $vmid V, gm at the terminals" \
         "# mismatch          sigma of the pair difference of vt times sqrt(W L), $samples pairs of section tt_mm, seed $seed" \
         "" \
@@ -951,6 +986,7 @@ proc hydsa::kit::curve_problem {place curve} {
 proc hydsa::kit::out_of_range {kit} {
     variable ranges
     variable curve_ranges
+    variable cell_devices
     set places {}
     set curves {}
     if {[dict exists $kit corners] && ![catch {dict keys [dict get $kit corners]} corners]} {
@@ -961,8 +997,8 @@ proc hydsa::kit::out_of_range {kit} {
             foreach type {nfet pfet} {
                 lappend places [list corners $corner $type] [dict get $ranges $type]
             }
-            foreach device {pass pulldown} {
-                lappend places [list corners $corner cell $device] [dict get $ranges cell]
+            dict for {device setting} $cell_devices {
+                lappend places [list corners $corner cell $device] [dict get $ranges cell [lindex $setting 1]]
             }
         }
     }
