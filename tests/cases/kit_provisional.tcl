@@ -3,7 +3,7 @@
 # alpha and vt over |Vgs| = 1.0 to 1.8 V at |Vds| = 1.8 V, klin at |Vds| = 50 mV, cg
 # and cov from op cgg (intrinsic) and cgdo at |Vgs| = 1.8 V, cj and cjsw from capbd with the drain
 # reverse-biased by VDD. The mismatch coefficients are the architecture's. The cell and
-# curves blocks are those that hydsa kit wrote into kits/sky130A.tcl at commit 9a576ce.
+# curves blocks are those that hydsa kit wrote into kits/sky130A.tcl at commit 9f5084c.
 set kit {
     pdk sky130A
     vdd 1.8
@@ -17,6 +17,7 @@ set kit {
             cell {
                 pass {w 0.42 vt_v 0.73411 k_ua 58.836 alpha 1.2217 fit_pct 2.8163 klin_ua 117.58 body 0.19985}
                 pulldown {w 0.64 vt_v 0.72961 k_ua 60.447 alpha 1.2378 fit_pct 2.3897 klin_ua 124.44}
+                switch {w 0.42 vt_v 0.69554 k_ua 21.466 alpha 1.5667 fit_pct 2.5444 klin_ua 29.505 body 0.18252}
             }
             curves {
                 nfet {
@@ -40,6 +41,7 @@ set kit {
             cell {
                 pass {w 0.42 vt_v 0.72069 k_ua 40.318 alpha 1.2923 fit_pct 2.5471 klin_ua 78.109 body 0.21958}
                 pulldown {w 0.64 vt_v 0.68855 k_ua 43.186 alpha 1.333 fit_pct 3.1025 klin_ua 82.8}
+                switch {w 0.42 vt_v 0.57102 k_ua 16.015 alpha 1.6347 fit_pct 4.8241 klin_ua 23.083 body 0.21415}
             }
             curves {
                 nfet {
@@ -63,6 +65,7 @@ set kit {
             cell {
                 pass {w 0.42 vt_v 0.74877 k_ua 80.329 alpha 1.07 fit_pct 2.1752 klin_ua 158.01 body 0.18282}
                 pulldown {w 0.64 vt_v 0.75608 k_ua 81.451 alpha 1.0627 fit_pct 1.7016 klin_ua 171.66}
+                switch {w 0.42 vt_v 0.76033 k_ua 27.093 alpha 1.4585 fit_pct 3.1531 klin_ua 35.742 body 0.15121}
             }
             curves {
                 nfet {
