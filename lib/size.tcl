@@ -279,7 +279,8 @@ proc hydsa::size::check_kit {kit pdk source} {
     lappend places mismatch {nfet_mv_um pfet_mv_um}
     foreach corner $corners {
         lappend places [list corners $corner cell pass] {w vt_v k_ua alpha klin_ua body} \
-            [list corners $corner cell pulldown] {w vt_v k_ua alpha klin_ua}
+            [list corners $corner cell pulldown] {w vt_v k_ua alpha klin_ua} \
+            [list corners $corner cell switch] {w vt_v k_ua alpha klin_ua body}
     }
     foreach {place names} $places {
         if {[catch {dict get $kit {*}$place} part] || [catch {dict size $part}]} {
@@ -330,17 +331,22 @@ proc hydsa::size::device {constants width {length 0.15}} {
 }
 
 # Kit device for the read transient. The bitcell's pass gate and pull-down
-# take the constants that the kit measured at their own widths, and every nfet
-# takes the pass gate's body effect. The kit measures no body effect of the
-# pfet, whose sources stay within a few hundred mV of its bulk during a read.
+# take the constants that the kit measured at their own widths, and so does a
+# pfet of the slice's switch width. Every nfet takes the pass gate's body effect
+# and every pfet the switch's.
 proc hydsa::size::read_device {kit corner type size {role ""}} {
     set constants [dict get $kit corners $corner $type]
+    set switch [dict get $kit corners $corner cell switch]
     if {$role ne ""} {
         set constants [dict merge $constants [dict get $kit corners $corner cell $role]]
+    } elseif {$type eq "pfet" && abs([dict get $switch w] - [dict get $size w]) < 1e-9} {
+        set constants [dict merge $constants $switch]
     }
     set result [device $constants [width $size] [dict get $size l]]
-    dict set result body [expr {$type eq "nfet" ? [dict get $kit corners $corner cell pass body] : 0.0}]
-    if {$type eq "pfet"} {
+    if {$type eq "nfet"} {
+        dict set result body [dict get $kit corners $corner cell pass body]
+    } else {
+        dict set result body [dict get $switch body]
         dict set result bulk [dict get $kit vdd]
     }
     return $result
@@ -720,8 +726,7 @@ proc hydsa::size::dataline_ff {n p cells sizes} {
 # VDD. A device of the slice's switch width takes the switch's own laws.
 proc hydsa::size::pfet_g_us {kit corner size} {
     set constants [dict get $kit corners $corner pfet]
-    if {[dict exists $kit corners $corner cell switch]
-            && abs([dict get $kit corners $corner cell switch w] - [dict get $size w]) < 1e-9} {
+    if {abs([dict get $kit corners $corner cell switch w] - [dict get $size w]) < 1e-9} {
         set constants [dict merge $constants [dict get $kit corners $corner cell switch]]
     }
     expr {1000.0 / [hydsa::eq::on_kohm [dict get $constants klin_ua] [dict get $constants vt_v] [width $size] \

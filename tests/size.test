@@ -326,7 +326,8 @@ test size-eq-energy {1.8 V x (10 x 1.8 + 20 x 0.5) fC} -body {
 # 2 V / (1 + e^(900 / 86.912)) = 0.0636 mV are left.
 proc size_restore_kit {junction} {
     set device [dict create vt_v 0.5 k_ua 50 alpha 2 klin_ua 100 cg_ff_um2 0 cov_ff_um 0 cj_ff_um2 $junction cjsw_ff_um 0]
-    dict create vdd 1.5 corners [dict create tt [dict create nfet $device pfet $device]]
+    dict create vdd 1.5 corners [dict create tt [dict create nfet $device pfet $device \
+        cell [dict create switch [dict merge $device {w 0.6 body 0.2}]]]]
 }
 
 proc size_restore_cells {} {

@@ -3,7 +3,7 @@
 # alpha and vt over |Vgs| = 1.0 to 1.8 V at |Vds| = 1.8 V, klin at |Vds| = 50 mV, cg
 # and cov from op cgg (intrinsic) and cgdo at |Vgs| = 1.8 V, cj and cjsw from capbd with the drain
 # reverse-biased by VDD. The mismatch coefficients are the architecture's. The cell and
-# curves blocks are those that hydsa kit wrote into kits/sky130A.tcl at commit 9f5084c.
+# curves blocks are those that hydsa kit wrote into kits/sky130A.tcl at commit fe370d4.
 set kit {
     pdk sky130A
     vdd 1.8
