@@ -16,8 +16,9 @@ namespace eval slice {
     variable window 500e-12
     variable restore 1e-9
 
-    # the second read of latch_recovery is checked 825 ps after its wordline
-    variable second_check 825e-12
+    # the second read of latch_recovery is checked t_sae and row 2's 300 ps
+    # after its wordline
+    variable second_check 300e-12
 }
 
 # wrdata output of count vectors: a list of times, then one list per vector
@@ -323,7 +324,11 @@ proc slice::bench_latch_recovery {figures} {
     variable second_check
     set vdd [vdd]
     set at [expr {1e-12 * [figure $figures restore_ps] + $restore}]
-    set check [expr {1e-12 * [figure $figures second_ps] + $second_check}]
+    set values [size_values]
+    if {![dict exists $values figures t_sae_ps]} {
+        error "$hand::size_file has no t_sae_ps"
+    }
+    set check [expr {1e-12 * ([figure $figures second_ps] + [dict get $values figures t_sae_ps]) + $second_check}]
     lassign [read_waves [file join $::env(SIGNOFF_DIR) recovery.txt] 6] times latch0 latch1 dout0 dout_n0 dout1 dout_n1
 
     # the second read reads a 1 in copy 0 and a 0 in copy 1

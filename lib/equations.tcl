@@ -248,6 +248,42 @@ proc hydsa::eq::restore_mv {vdd overdrive_v t_ps c_ff i_ua tau_ps} {
     expr {1000.0 * 2.0 * $overdrive_v / (1.0 + $ratio * exp(($t_ps - $t_sat) / $tau_ps))}
 }
 
+# Two lines of c_ff each, one at 0 V and one at high_v, restored by a
+# precharge pfet on each (gate at 0 V, source at VDD) and an equaliser between
+# them, stepped in time. Returns the times in ps and the difference of the lines.
+proc hydsa::eq::line_restore {vdd c_ff high_v precharge equaliser step_ps end_ps} {
+    if {!($c_ff > 0) || !($step_ps > 0) || !($end_ps > 0) || $end_ps / $step_ps > 20000} {
+        error "a restore of $c_ff fF over $end_ps ps in steps of $step_ps ps"
+    }
+    set low 0.0
+    set high $high_v
+    set times {}
+    set differences {}
+    set count [expr {int(round($end_ps / $step_ps))}]
+    for {set index 0} {$index <= $count} {incr index} {
+        lappend times [expr {$index * $step_ps}]
+        lappend differences [expr {$high - $low}]
+        set into_low [expr {[switch_ua $precharge pfet 0.0 $vdd $low] + [switch_ua $equaliser pfet 0.0 $high $low]}]
+        set into_high [expr {[switch_ua $precharge pfet 0.0 $vdd $high] - [switch_ua $equaliser pfet 0.0 $high $low]}]
+        set low [expr {$low + 1e-3 * $step_ps * $into_low / $c_ff}]
+        set high [expr {$high + 1e-3 * $step_ps * $into_high / $c_ff}]
+    }
+    dict create times $times differences $differences
+}
+
+# Time constant of a decaying difference, from 100 to 30 mV over ln(10 / 3)
+proc hydsa::eq::decay_ps {times values} {
+    set falls [lmap value $values {expr {-abs($value)}}]
+    foreach level {0.1 0.03} {
+        if {[catch {crossing_ps $times $falls -$level} time]} {
+            error "the difference never falls under [format %.0f [expr {1000 * $level}]] mV"
+        }
+        lappend crossings $time
+    }
+    lassign $crossings high low
+    expr {($low - $high) / log(10.0 / 3.0)}
+}
+
 # Slower time constant of two nodes that each restore through their own
 # conductance and share a third between them, in ps from fF and uS
 proc hydsa::eq::two_node_tau_ps {c1_ff g1_us c2_ff g2_us g12_us} {

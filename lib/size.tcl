@@ -925,10 +925,19 @@ proc hydsa::size::evaluate {kit cells setup sizes} {
         set g_pre [pfet_g_us $kit $corner $precharge]
         set i_eq [full_ua $p $equaliser $vdd]
         set g_eq [pfet_g_us $kit $corner $equaliser]
-        set tau_alone [expr {1000.0 * $c_bl / $g_pre}]
-        set tau_both [expr {1000.0 * $c_bl / ($g_pre + 2 * $g_eq)}]
-        set alone [hydsa::eq::restore_mv $vdd $overdrive 1000.0 $c_bl $i_pre $tau_alone]
-        set both [hydsa::eq::restore_mv $vdd $overdrive 1000.0 $c_bl [expr {$i_pre + 2 * $i_eq}] $tau_both]
+        # Both lines of a column after a write, one at 0 V and one at VDD,
+        # stepped in time with and without the equaliser. The difference closes
+        # while the pair is still well below VDD, where the equaliser and the
+        # precharge pfets have less drive than at small Vds from VDD.
+        set pre_device [read_device $kit $corner pfet $precharge]
+        set eq_device [read_device $kit $corner pfet $equaliser]
+        set parts {}
+        foreach device [list $eq_device [dict replace $eq_device w 0]] {
+            set run [hydsa::eq::line_restore $vdd $c_bl $vdd $pre_device $device 0.5 1200.0]
+            lappend parts [expr {1000.0 * abs([hydsa::eq::sample_at [dict get $run times] [dict get $run differences] 1000.0])}] \
+                [hydsa::eq::decay_ps [dict get $run times] [dict get $run differences]]
+        }
+        lassign $parts both tau_both alone tau_alone
         dict set figures residual [list $both $alone $i_pre $g_pre $i_eq $g_eq $overdrive $tau_both $tau_alone]
         dict set figures latch_restore [latch_restore $kit $corner $cells $sizes]
 
@@ -1202,7 +1211,7 @@ proc hydsa::size::report {kit source cells setup start sizes steps result before
     }
     lappend lines "      Q_channel = W L C_g (VDD - |vt,p|) of the isolation pfet"
 
-    lappend lines "" "Residual after 1 ns of precharge: saturated to |Vds| = Vov, then v = 2 Vov / (1 + exp(t / tau)), tau = C_bl / g"
+    lappend lines "" "Residual after 1 ns of precharge: both lines from 0 V and VDD, stepped in time with the switch's laws, tau from 100 to 30 mV"
     foreach corner $corners {
         lassign [dict get $result $corner residual] both alone i_pre g_pre i_eq g_eq overdrive
         set c_bl [lindex [dict get $result $corner bitline] 0]

@@ -169,6 +169,29 @@ test equations-sample-1 {between two samples, and past the end} -body {
     list [hydsa::eq::sample_at {0 10 20} {0.0 0.2 0.4} 15] [catch {hydsa::eq::sample_at {0 10 20} {0.0 0.2 0.4} 25} equations_message] $equations_message
 } -result {0.30000000000000004 1 {the run ends before 25.0 ps}}
 
+# Joined by the equaliser alone, the two lines only share their charge, so
+# the difference closes towards a common 0.9 V and the sum stays 1.8 V. With
+# the precharge alone, the high line at VDD carries no current and stays.
+test equations-line-restore-1 {the equaliser shares charge, the precharge lifts the low line alone} -body {
+    set equations_pfet {vt_v 0.5 k_ua 20 alpha 1.3 klin_ua 30 w 0.42 l 0.15 body 0.0 bulk 1.8}
+    set equations_shared [hydsa::eq::line_restore 1.8 10.0 1.8 [dict replace $equations_pfet w 0] $equations_pfet 0.5 1000.0]
+    set equations_lifted [hydsa::eq::line_restore 1.8 10.0 1.8 $equations_pfet [dict replace $equations_pfet w 0] 0.5 1000.0]
+    set equations_end [lindex [dict get $equations_shared differences] end]
+    list [expr {$equations_end < 0.02}] \
+        [expr {[lindex [dict get $equations_shared differences] 100] > [lindex [dict get $equations_shared differences] 200]}] \
+        [expr {[lindex [dict get $equations_lifted differences] end] < 0.01}]
+} -result {1 1 1}
+
+test equations-line-restore-2 {a run of too many steps, and a line of no capacitance} -body {
+    set equations_eq {vt_v 0.0 k_ua 1e6 alpha 1 klin_ua 1e6 w 1e-5 l 1.0}
+    list [catch {hydsa::eq::line_restore 1.8 10.0 1.8 $equations_eq $equations_eq 0.01 1000.0}] \
+        [catch {hydsa::eq::line_restore 1.8 0.0 1.8 $equations_eq $equations_eq 0.5 1000.0}]
+} -result {1 1}
+
+test equations-decay {a difference that never falls to 30 mV} -body {
+    hydsa::eq::decay_ps {0 10 20} {0.5 0.08 0.05}
+} -returnCodes error -result {the difference never falls under 30 mV}
+
 # Metastable point
 
 set equations_curve {vgs_v {0.5 1.0 1.5} id_ua {10.0 40.0 90.0} gm_us {40.0 80.0 120.0}}
