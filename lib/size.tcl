@@ -722,13 +722,19 @@ proc hydsa::size::dataline_ff {n p cells sizes} {
     list [expr {$devices + [dict get $cells dataline_wire]}] $devices
 }
 
-# Conductance of a pfet at small Vds with its gate at 0 V and its source at
-# VDD. A device of the slice's switch width takes the switch's own laws.
-proc hydsa::size::pfet_g_us {kit corner size} {
+# the kit's pfet laws, or the switch's for a pfet of the switch's width
+proc hydsa::size::pfet_constants {kit corner size} {
     set constants [dict get $kit corners $corner pfet]
     if {abs([dict get $kit corners $corner cell switch w] - [dict get $size w]) < 1e-9} {
         set constants [dict merge $constants [dict get $kit corners $corner cell switch]]
     }
+    return $constants
+}
+
+# Conductance of a pfet at small Vds with its gate at 0 V and its source at
+# VDD. A device of the slice's switch width takes the switch's own laws.
+proc hydsa::size::pfet_g_us {kit corner size} {
+    set constants [pfet_constants $kit $corner $size]
     expr {1000.0 / [hydsa::eq::on_kohm [dict get $constants klin_ua] [dict get $constants vt_v] [width $size] \
         [dict get $size l] [dict get $kit vdd]]}
 }
@@ -912,7 +918,8 @@ proc hydsa::size::evaluate {kit cells setup sizes} {
         set iso [dict get $sizes MISOL]
         set c_ov [overlap $p $iso]
         set line [expr {$c_bl + $c_dl}]
-        set channel [expr {[width $iso] * [dict get $iso l] * [dict get $p cg_ff_um2] * ($vdd - [dict get $p vt_v])}]
+        set channel [expr {[width $iso] * [dict get $iso l] * [dict get $p cg_ff_um2]
+            * ($vdd - [dict get [pfet_constants $kit $corner $iso] vt_v])}]
         set share [expr {$line / ($line + $c_sa)}]
         set kick [hydsa::eq::kick_mv [expr {$c_ov * $vdd + $share * $channel}] $line]
         dict set figures kickback [list $kick $c_ov $channel $share $line]
@@ -934,8 +941,16 @@ proc hydsa::size::evaluate {kit cells setup sizes} {
         set parts {}
         foreach device [list $eq_device [dict replace $eq_device w 0]] {
             set run [hydsa::eq::line_restore $vdd $c_bl $vdd $pre_device $device 0.5 1200.0]
-            lappend parts [expr {1000.0 * abs([hydsa::eq::sample_at [dict get $run times] [dict get $run differences] 1000.0])}] \
-                [hydsa::eq::decay_ps [dict get $run times] [dict get $run differences]]
+            lappend parts [expr {1000.0 * abs([hydsa::eq::sample_at [dict get $run times] [dict get $run differences] 1000.0])}]
+
+            # a line too heavy to reach 30 mV in the window runs again for
+            # ten of its precharge time constants
+            if {[catch {hydsa::eq::decay_ps [dict get $run times] [dict get $run differences]} tau]} {
+                set end [expr {10000.0 * $c_bl / $g_pre}]
+                set run [hydsa::eq::line_restore $vdd $c_bl $vdd $pre_device $device [expr {$end / 2400.0}] $end]
+                set tau [hydsa::eq::decay_ps [dict get $run times] [dict get $run differences]]
+            }
+            lappend parts $tau
         }
         lassign $parts both tau_both alone tau_alone
         dict set figures residual [list $both $alone $i_pre $g_pre $i_eq $g_eq $overdrive $tau_both $tau_alone]
