@@ -22,11 +22,11 @@ SG13G2 configuration does not exist yet. R9, R15 and R16 quote run I of
 ``doc/slice.md``, the same command on the tree of commit aad2e6b, after the
 write path was resized and t_sae moved. In run I 30 of the 32 spec items
 passed, the two open ones again those of the pattern test, and the same three
-faults were caught. R4, R16 and C2 also quote run K of
-``doc/hand_figures.md``, the same command on the tree of commit 51d2ffc, after
-the hand equations of the timing were repaired and the latch resized from
-them. In run K 33 of the 35 spec items passed, the two open ones those of the
-pattern test, and the same three faults were caught. The figures in the failing cases come
+faults were caught. R4, R16 and C2 also quote run N of
+``doc/hand_figures.md``, the same command on the tree of commit 39f2dc9, after
+the hand equations of the timing and the charge were repaired and the latch
+resized from them. In run N 37 of the 39 spec items passed, the two open ones
+those of the pattern test, and the same three faults were caught. The figures in the failing cases come
 from the short ngspice decks of the design review and not from the project's
 benches.
 
@@ -133,9 +133,9 @@ Findings
        %. The schematic gave 152.2, 186.0 and 126.8 ps for row 2 and 570.5,
        604.8 and 546.4 ps for row 3 in run C. Since the hand equations of the
        timing were repaired, every timing figure of ``hydsa size`` lies within
-       13.1 % of its bench in run K (``doc/hand_figures.md``), and the latch
-       sized from them gives 216.0, 263.1 and 181.9 ps for row 2 and 771.5,
-       821.0 and 738.0 ps for row 3.
+       15.2 % of its bench in run N (``doc/hand_figures.md``), and the latch
+       sized from them gives 216.0, 263.1 and 181.9 ps for row 2 and 800.4,
+       849.3 and 767.3 ps for row 3.
    * - R5
      - A pfet isolation switch held closed turns itself off once the latch
        node falls below its threshold, and the cell keeps pulling the losing
@@ -303,11 +303,12 @@ Findings
        run I the split at ``sae`` is 237.5, 153.1 and 317.4 mV and the margin
        63.3, 27.7 and 105.2 %. The hand split now comes from the node
        equations of the column, 4.0 % from the bench at ss_hot, and t_sae is
-       1.2 / 0.8 of it, 570 ps. In run K the split at ``sae`` is 284.7, 188.6
-       and 366.1 mV and the margin 84.6, 44.7 and 131.4 %. At ss 125 C and
-       1.62 V the margin is 17 % (3 % at 525 ps), every one of 30 mismatch
-       samples holds 100 mV (13 fell under it at 525 ps), 25 of them keep
-       under 20 % of margin, and every read decides (``tests/misses``). A 3-sigma weak read cell with opposing neighbours
+       1.2 / 0.8 of it, 600 ps since the slice's pfets take the laws of their
+       own width. In run N the split at ``sae`` is 303.8, 205.0 and 383.6 mV
+       and the margin 94.3, 52.3 and 143.6 %. At ss 125 C and 1.62 V the
+       margin is 23.2 % (3 % at 525 ps), every one of 30 mismatch samples
+       holds 100 mV (13 fell under it at 525 ps), 14 of them keep under 20 %
+       of margin, and every read decides (``tests/misses``). A 3-sigma weak read cell with opposing neighbours
        gave 125.3 mV at ``sae`` at ss_hot. The data-line straps are not
        shielded.
 
@@ -376,6 +377,6 @@ by benches of the extracted slice.
        the ``read`` bench, with the three half-selected columns holding the
        opposing data, and ``read_core`` prints its split for the hand figure
        only. In run I of ``doc/slice.md``, with t_sae at 525 ps, they gave
-       237.5, 153.1 and 317.4 mV and 63.3, 27.7 and 105.2 %, and in run K of
-       ``doc/hand_figures.md``, with t_sae at 570 ps, 284.7, 188.6 and
-       366.1 mV and 84.6, 44.7 and 131.4 %.
+       237.5, 153.1 and 317.4 mV and 63.3, 27.7 and 105.2 %, and in run N of
+       ``doc/hand_figures.md``, with t_sae at 600 ps, 303.8, 205.0 and
+       383.6 mV and 94.3, 52.3 and 143.6 %.

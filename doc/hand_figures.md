@@ -51,36 +51,54 @@ So sae to output = buffer + footer turn-on + regeneration to VDD/2 + output. At 
 
 Row 1 refers the pfet pair's mismatch to the nfet gates by the ratio of their g_m. The kit's g_m at 0.85 V gave 0.104, 0.157 and 0.065 at tt, ss_hot and ff_cold, against 0.351, 0.348 and 0.324 that the `latch_gm` bench found on the schematic at the metastable point (`signoff sim signoff/sa_col4_sky130.toml latch_gm --corner C --schematic` at commit a425e65, with 8 x 1.4 um nfets). There the nodes sit at 0.81 V and the tail at 0.05 V, so the nfets, starved by the footer, barely clear their threshold while the pfets have a full volt of gate drive. `hydsa size` now finds that point from the kit's curves of one finger at |Vds| = 0.85 V: each nfet and pfet has its gate and drain at the node voltage, one current flows through both, and the two nfets share the footer's current. At those sizes it gives the nodes at 0.809 V, the tail at 0.053 V and the ratios 0.352, 0.348 and 0.326 (`tests/size.test`, size-metastable-bench). At the sizes of run K the hand 3 sigma is 31.4, 31.3 and 31.1 mV, against 30.8, 30.6 and 30.9 mV from run K's 30 samples (half the spread between the two figures of row 1), within 2 %. The sizes do not move, as row 1 was never the target that stopped the sizing.
 
+## The charge
+
+The charge figures missed in run K by the same kind of omission as the timing: charge that leaves vdd without charging a node of the hand sum, and restores taken at the wrong bias.
+
+- Restore energy of `read_core`. When `pre_n` falls, every pfet it gates draws its whole channel and both overlaps from vdd: W L C_g (VDD - |vt,p|) + 2 C_ov W VDD. The slice has fifteen such pfets of 0.42 um (two precharge pfets and an equaliser on each of four columns and on the data line) and the three restore pfets of the latch, 13.3 fC at tt. The hand restore energy, VDD (sum(C dV) + Q_pre) with the run's own node drops, was 13.5, 23.7 and 7.2 % short in run K without this term.
+- Energy of a read. Besides Q_pre, the hand sum now counts the select inverter's output, the latch node with the slice's extracted wire (14.11 fF rather than the latch core's 10.9 fF) and the crowbar current of the latch. While the split regenerates, the nfet whose gate is the falling node still conducts, from half the stack current down to none, and that current comes from vdd through the winning pfet, I_stack t_regeneration / 4 (13.9 fC at tt). A probe of the `read` deck of run K at tt, which integrated the supply current over the phases of the cycle, found 12 fC before `sae`, 112 fC while the latch fires, 65 fC around the falling edges and 168 fC in the restore (643 fJ in all). The hand sum without these terms counted 284 fC of the 357 fC.
+- Kickback. The `kickback` bench takes the largest excursion of the steady bitline in the 500 ps after `sae`. At tt in run K that line was falling by 0.15 mV/ps when `sae` fired, as `sab` follows `sa` down through the straps' coupling and pulls `dlb` and `blb` through the open isolation pfet, and its lowest point came 52 ps later, 7.35 mV down. The row's figure is therefore mostly drift. The kick itself is the rise that follows as `saebuf` opens the isolation pfet: the gate's overlap and the share of the pfet's channel charge that leaves towards the data line, which splits with the capacitances on either side, C_line / (C_line + C_sa). The post step now prints that rise (`jump_mv`), and the hand kick, (C_ov VDD + Q_channel C_line / (C_line + C_sa)) / C_line with the isolation pfet's channel at the switch's own threshold, is held against it. The three models of run C (the overlap alone, overlap and half the channel, the channel split by capacitance) were held against the row's figure instead, and none came within 40 %.
+- The latch restore. After a full read the isolation pfets are open again, so the latch nodes restore together with the data lines, which were also pulled low and restore through their own precharge and equaliser. The difference of the latch nodes closes with the slower mode of the two nodes, C_sa + C_x (the coupling counts twice for a difference) with MRSTL + 2 MRSTEQ, and the data line with its precharge and equaliser, joined by the isolation pfet. The old figure took the latch node alone and came out 5 to 20 times short.
+- The residual of row 5. After a write both lines of a column are restored from 0 V and VDD. The difference closes while both lines are still 200 to 300 mV below VDD (a probe of the `equalise` deck of run L, the sign-off run on the tree of commit 5cf6fc8, read 1.53 and 1.59 V at tt when the difference passed 60 mV), where the precharge pfets carry a larger Vds and the equaliser less gate drive than at small Vds from VDD. `hydsa size` now steps both lines in time with the switch's laws (`hydsa::eq::line_restore`), from 0 V and VDD.
+- The pfets of the slice's switch width (precharge, equaliser and isolation, 0.42 um) take the laws that `hydsa kit` now measures at that width, with their body effect. At |Vgs| = 1.8 V and |Vds| = 0.05 V such a pfet carries 7.7, 10.6 and 4.3 % less current per um than the kit's 1 um finger.
+
+Both residuals lie far under 1 mV in the benches (0.043 mV for row 5 and 0.28 mV for the latch at tt), where the simulator's tolerance and small leaks, not the decay, set the figure. The post steps of `equalise` and `latch_recovery` therefore also time the difference from 100 to 30 mV and print the time constant over ln(10 / 3), and our rows `residual_tau_hand` and `recovery_tau_hand` hold the hand time constants against them. The residuals themselves are still printed. The latch restore's target in the sizing of the restore pfets moved from 0.1 mV (a fiftieth of the 5 mV row, while the equation was 20 times optimistic) to 1 mV (a fifth), as the restore runs for about ten time constants and a 10 % error of tau moves the residual by a factor of 2 to 3. The width stays at 0.72 um.
+
 ## Comparison
 
-Every simulated figure below comes from `signoff run signoff/sa_col4_sky130.toml` on the tree of commit 51d2ffc, which we call run K, on the netlists that Magic extracts from the layout, with the latch core built at the sizes of `size.tcl` of that commit. The hand figures are those of `hydsa size` at the same commit. The post steps print the error, 100 abs(hand - sim) / sim, and our own rows hold it under 40 %. A factor of 2 either way is at least 50 %, so those rows catch it.
+Every simulated figure below comes from `signoff run signoff/sa_col4_sky130.toml` on the tree of commit 39f2dc9, which we call run N, on the netlists that Magic extracts from the layout, with the latch core built at the sizes of `size.tcl` of that commit. The hand figures are those of `hydsa size` at the same commit. The post steps print the error, 100 abs(hand - sim) / sim, and our own rows hold it under 40 %. A factor of 2 either way is at least 50 %, so those rows catch it. Where a row gives two figures, the first is the hand figure and the second the bench.
 
 | figure | bench | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
 | C_bl, 16 rows with precharge, equaliser and mux | `discharge` | 3.07 % | 3.73 % | 2.78 % |
 | I_read into a bitline at VDD | `bitcell_read` | 120.7 / 124.8 uA, 3.25 % | 83.1 / 84.7 uA, 1.88 % | 166.4 / 173.3 uA, 3.96 % |
-| bare bitline to the 100 mV split (`hand_error`) | `discharge` | 3.39 % | 4.32 % | 3.42 % |
+| bare bitline to the 100 mV split (`hand_error`) | `discharge` | 30.5 / 31.5 ps, 3.39 % | 40.4 / 42.2 ps, 4.32 % | 24.2 / 25.1 ps, 3.42 % |
 | bare bitline to VDD/2 | `discharge`, `steps` | 122.2 / 128.0 ps, 4.55 % | 178.6 / 190.8 ps, 6.42 % | 88.3 / 92.3 ps, 4.25 % |
-| bitline with the latch on the data lines to VDD/2 | `steps` | 193.6 / 217.9 ps, 11.16 % | 325.4 / 370.1 ps, 12.06 % | 127.1 / 142.8 ps, 10.99 % |
-| wordline to a 100 mV split at the latch nodes | `read_core` | 264.8 / 269.0 ps, 1.54 % | 330.5 / 345.5 ps, 4.35 % | 215.8 / 215.5 ps, 0.14 % |
-| split at the latch nodes at t_sae = 570 ps | `read_core` | 352.6 / 332.4 mV, 6.07 % | 251.1 / 225.7 mV, 11.27 % | 428.3 / 420.6 mV, 1.83 % |
-| the same two against the opposing half-selected columns | `read` | 301.6 / 308.8 ps, 2.34 % | 378.1 / 393.9 ps, 4.03 % | 245.6 / 246.4 ps, 0.30 % |
-| | `read` | 309.4 / 284.7 mV, 8.69 % | 213.2 / 188.6 mV, 13.03 % | 381.5 / 366.1 mV, 4.22 % |
+| bitline with the latch on the data lines to VDD/2 | `steps` | 189.8 / 217.9 ps, 12.90 % | 314.0 / 370.1 ps, 15.14 % | 125.8 / 142.8 ps, 11.90 % |
+| wordline to a 100 mV split at the latch nodes | `read_core` | 273.8 / 269.0 ps, 1.80 % | 347.4 / 345.5 ps, 0.53 % | 218.2 / 215.5 ps, 1.28 % |
+| split at the latch nodes at t_sae = 600 ps | `read_core` | 347.3 / 352.9 mV, 1.58 % | 248.5 / 243.8 mV, 1.94 % | 429.4 / 439.3 mV, 2.25 % |
+| the same two against the opposing half-selected columns | `read` | 311.8 / 308.8 ps, 0.97 % | 397.6 / 393.9 ps, 0.93 % | 248.0 / 246.4 ps, 0.66 % |
+| | `read` | 303.6 / 303.8 mV, 0.06 % | 210.7 / 205.0 mV, 2.77 % | 381.4 / 383.6 mV, 0.59 % |
 | `sae` to the rising output at 90 %, 100 mV split | `latch_delay` | 218.6 / 218.8 ps, 0.06 % | 254.8 / 266.8 ps, 4.51 % | 196.4 / 183.7 ps, 6.91 % |
 | regeneration tau, split from 0.2 to 0.6 V | `latch_delay` | 32.0 / 31.8 ps, 0.61 % | 42.0 / 42.9 ps, 2.09 % | 25.8 / 24.5 ps, 5.50 % |
 | regeneration tau, split from 10 to 30 mV | `latch_delay` | 25.4 / 26.8 ps, 5.18 % | 32.3 / 36.8 ps, 12.22 % | 18.4 / 19.1 ps, 3.41 % |
-| offset, 3 sigma (hand of commit 428662a) | `offset`, 30 samples | 31.4 / 30.8 mV, 1.8 % | 31.3 / 30.6 mV, 2.5 % | 31.1 / 30.9 mV, 0.6 % |
-| wordline to output, row 3 | `read` | 0.44 % | 1.69 % | 1.04 % |
+| offset, 3 sigma | `offset`, 30 samples | 31.4 / 30.8 mV, 1.8 % | 31.3 / 30.6 mV, 2.5 % | 31.1 / 30.9 mV, 0.6 % |
+| wordline to output, row 3 | `read` | 0.23 % | 1.39 % | 1.09 % |
 | 5 pF bus to VDD/2, C (VDD/2) / I_read | `bus5p` | ratio 0.983 | ratio 0.969 | ratio 0.979 |
-| steps after `sae`, switches open and closed | `steps` | 0.16 %, 0.01 % | 1.43 %, 1.19 % | 0.55 %, 0.69 % |
+| steps after `sae`, switches open and closed | `steps` | 0.05 %, 0.09 % | 1.20 %, 0.98 % | 0.61 %, 0.73 % |
+| restore energy after a read | `read_core` | 8.55 % | 6.90 % | 9.86 % |
+| energy of a read | `read` | 583.5 / 641.8 fJ, 9.09 % | 589.1 / 648.9 fJ, 9.22 % | 574.6 / 624.8 fJ, 8.04 % |
+| kick of the opening isolation pfet on the steady bitline | `kickback`, `jump_mv` | 9.67 / 8.74 mV, 10.64 % | 10.30 / 9.21 mV, 11.77 % | 9.46 / 11.56 mV, 18.12 % |
+| latch restore, tau from 100 to 30 mV | `latch_recovery` | 90.7 / 86.0 ps, 5.40 % | 101.5 / 99.8 ps, 1.69 % | 81.8 / 74.2 ps, 10.34 % |
+| row 5 restore, tau from 100 to 30 mV | `equalise` | 61.9 / 62.2 ps, 0.47 % | 73.1 / 75.8 ps, 3.61 % | 52.3 / 51.3 ps, 1.86 % |
 
-Where a row gives two figures, the first is the hand figure and the second the bench. `read_core` reads one column of 16 extracted cells through its mux onto the data lines and the extracted latch core, with `sae` held low, once for each data value. The other columns' bitlines stay at VDD there, and the data lines carry the 12.94 fF of wire. `read` is the whole extracted slice, whose three half-selected columns hold the opposite data. Its rows `opposed_hand` and `sae_split_hand` hold the hand time to the 100 mV split against the slower read and the hand split at t_sae against the smaller one. The split at t_sae alone is held by `core_split_hand` against `read_core`. The tau rows, stretch rows until run K, now hold their 40 % too.
+`read_core` reads one column of 16 extracted cells through its mux onto the data lines and the extracted latch core, with `sae` held low, once for each data value. The other columns' bitlines stay at VDD there, and the data lines carry the 12.94 fF of wire. `read` is the whole extracted slice, whose three half-selected columns hold the opposite data. Its rows `opposed_hand` and `sae_split_hand` hold the hand time to the 100 mV split against the slower read and the hand split at t_sae against the smaller one. The split at t_sae alone is held by `core_split_hand` against `read_core`. The tau rows, stretch rows until run K, now hold their 40 % too. The offset is the hand figure of commit 428662a against the samples of run K, which run N repeats.
 
-The charge figures (the restore energy of `read_core` at ss_hot, the energy of a read, the kickback's overlap term, the latch restore and the residual of row 5) still miss. They stay listed in `tests/misses` until the equations of the charge are repaired in their turn.
+The residuals themselves stay apart from the table. The latch nodes keep 0.224, 0.662 and 0.082 mV by hand after 1 ns against 0.278, 1.144 and 0.046 mV of `latch_recovery`, and row 5 keeps 6e-5, 1.3e-3 and 1.4e-6 mV by hand against 0.043, 0.141 and 0.0096 mV of `equalise`. The row 5 figures of the bench lie at the simulator's floor, and those of the latch under 1.2 mV, where a time constant within 10 % moves the residual by a factor of 2.
 
 ## t_sae and its margin
 
-t_sae must come 20 % after the time at which the slower data value reaches the 100 mV split at the slowest corner in the `read` bench, with the opposing half-selected columns in place. A hand figure counts as held while it lies within 20 % of its bench, so `hydsa size` divides the hand time by 0.8 as well: t_sae = 1.2 x 378.1 ps / 0.8 at ss_hot, rounded up to 570 ps. In run I the hand time had been 25.6 % short of the bench at ss_hot, and t_sae was 1.2 t_opposed / 0.7 = 525 ps. Run K gives `sae_margin` 84.6, 44.7 and 131.4 % and `sae_split` 284.7, 188.6 and 366.1 mV at tt, ss_hot and ff_cold, against the 20 % and 100 mV they need. Row 3 reads 771.5, 821.0 and 738.0 ps in run K, against 720.3, 767.6 and 687.9 ps in run I.
+t_sae must come 20 % after the time at which the slower data value reaches the 100 mV split at the slowest corner in the `read` bench, with the opposing half-selected columns in place. A hand figure counts as held while it lies within 20 % of its bench, so `hydsa size` divides the hand time by 0.8 as well: t_sae = 1.2 x 397.6 ps / 0.8 at ss_hot, rounded up to 600 ps. In run I the hand time had been 25.6 % short of the bench at ss_hot, and t_sae was 1.2 t_opposed / 0.7 = 525 ps. In run K, the sign-off run on the tree of commit 51d2ffc, before the isolation pfet took the switch's laws, the hand time was 378.1 ps and t_sae 570 ps, and every timing figure already lay within 20 % of its bench. Run N gives `sae_margin` 94.3, 52.3 and 143.6 % and `sae_split` 303.8, 205.0 and 383.6 mV at tt, ss_hot and ff_cold, against the 20 % and 100 mV they need. Row 3 reads 800.4, 849.3 and 767.3 ps in run N, against 720.3, 767.6 and 687.9 ps in run I.
 
 ## Attempts on the bare discharge
 
@@ -115,7 +133,7 @@ The narrower latch nfets uncovered a fault in the layout generator. Our planted 
 
 ## Printout for 16 rows
 
-`./hydsa size -pdk sky130A -rows 16 -mux 4 -split 0.10 -cbl auto`, as `make` runs it, at commit 428662a. It differs from the printout of run K's commit 51d2ffc in the words of one line and in the offset, whose g_m ratio now comes from the metastable point.
+`./hydsa size -pdk sky130A -rows 16 -mux 4 -split 0.10 -cbl auto`, as `make` runs it, at commit 39f2dc9, the tree of run N:
 
 ```
 hydsa size: sky130A at 1.8 V, 16 rows, 4:1 mux, split 100 mV at the latch, C_bl from the bitcell
@@ -140,24 +158,24 @@ Read transient from the wordline at 0 %, stepped in time: every switch at its ow
   the mux pair and the isolation pfet, the nfets with body effect, and the couplings bl-dl, sa-sab and half-selected bitline to dlb
   kick tt      = (released + lifted) / C_bl = (0.660 + 0.186) fC / 13.77 fF = 61.5 mV above VDD
   t_bl tt      = 30.5 ps to the split, 122.2 ps to VDD/2, bare bitline of 13.77 fF
-      with the mux, the data line and the closed isolation switch on it: 193.6 ps to VDD/2
+      with the mux, the data line and the closed isolation switch on it: 189.8 ps to VDD/2
   kick ss_hot  = (released + lifted) / C_bl = (0.736 + 0.180) fC / 14.27 fF = 64.1 mV above VDD
   t_bl ss_hot  = 40.4 ps to the split, 178.6 ps to VDD/2, bare bitline of 14.27 fF
-      with the mux, the data line and the closed isolation switch on it: 325.4 ps to VDD/2
+      with the mux, the data line and the closed isolation switch on it: 314.0 ps to VDD/2
   kick ff_cold = (released + lifted) / C_bl = (0.611 + 0.193) fC / 13.21 fF = 60.9 mV above VDD
   t_bl ff_cold = 24.2 ps to the split, 88.3 ps to VDD/2, bare bitline of 13.21 fF
-      with the mux, the data line and the closed isolation switch on it: 127.1 ps to VDD/2
+      with the mux, the data line and the closed isolation switch on it: 125.8 ps to VDD/2
       released = (W L C_g (VDD - |vt,p|) / 2 + C_ov W VDD) of precharge and equaliser as pre_n rises, lifted = C_ov,pass VDD
-  t_split tt      = 264.8 ps to 100 mV at the latch nodes alone, 301.6 ps against the opposing half-selected columns
+  t_split tt      = 273.8 ps to 100 mV at the latch nodes alone, 311.8 ps against the opposing half-selected columns
       C_bl 13.77, C_dl 18.22, C_sa 39.12, C_x 10.62, C_c 0.705 fF, 912 ps run in steps of 2 ps
-  t_split ss_hot  = 330.5 ps to 100 mV at the latch nodes alone, 378.1 ps against the opposing half-selected columns
+  t_split ss_hot  = 347.4 ps to 100 mV at the latch nodes alone, 397.6 ps against the opposing half-selected columns
       C_bl 14.27, C_dl 18.59, C_sa 39.19, C_x 10.45, C_c 0.705 fF, 1102 ps run in steps of 2 ps
-  t_split ff_cold = 215.8 ps to 100 mV at the latch nodes alone, 245.6 ps against the opposing half-selected columns
+  t_split ff_cold = 218.2 ps to 100 mV at the latch nodes alone, 248.0 ps against the opposing half-selected columns
       C_bl 13.21, C_dl 17.80, C_sa 38.99, C_x 10.81, C_c 0.705 fF, 775 ps run in steps of 2 ps
-  t_sae = 378.1 ps at ss_hot (slowest) x 1.20 / 0.80, rounded up to 5 ps = 570 ps after the wordline
-  split at t_sae tt      = 309 mV (353 mV alone), access = t_sae + sae to output = 570 + 198.0 = 768.0 ps, row 3 holds
-  split at t_sae ss_hot  = 213 mV (251 mV alone), access = t_sae + sae to output = 570 + 237.2 = 807.2 ps, row 3 holds
-  split at t_sae ff_cold = 381 mV (428 mV alone), access = t_sae + sae to output = 570 + 175.6 = 745.6 ps, row 3 holds
+  t_sae = 397.6 ps at ss_hot (slowest) x 1.20 / 0.80, rounded up to 5 ps = 600 ps after the wordline
+  split at t_sae tt      = 304 mV (347 mV alone), access = t_sae + sae to output = 600 + 198.6 = 798.6 ps, row 3 holds
+  split at t_sae ss_hot  = 211 mV (248 mV alone), access = t_sae + sae to output = 600 + 237.5 = 837.5 ps, row 3 holds
+  split at t_sae ff_cold = 381 mV (429 mV alone), access = t_sae + sae to output = 600 + 175.6 = 775.6 ps, row 3 holds
 
 sae to output at 90 %, with a 100 mV split = t_buffer + t_turn-on + t_regeneration to VDD/2 + t_out
   each stage = slope share of its input edge + C (VDD/2) / I_eff, I_eff = (I_sat at VDD + I at 0.85 V) / 2
@@ -196,30 +214,36 @@ Offset = |mean| + 3 sqrt(sigma_n^2 + (g_m,p / g_m,n)^2 sigma_p^2), sigma = A / s
   worst 31.37 mV at tt. A latch nfet needs W L = 0.377 um2 for the 60 mV limit and 0.770 um2 for the 42 mV target, and has 1.380 um2
       (the pfet pair scaled with it, g_m ratio held)
 
-Kickback = C_ov,iso VDD / (C_bl + C_dl)
-  kick tt      = 0.0311 fF x 1.8 V / 31.99 fF = 1.75 mV, row 4 holds. Half the channel charge, 0.274 fC, would add 8.57 mV
-  kick ss_hot  = 0.0302 fF x 1.8 V / 32.87 fF = 1.65 mV, row 4 holds. Half the channel charge, 0.313 fC, would add 9.54 mV
-  kick ff_cold = 0.0321 fF x 1.8 V / 31.01 fF = 1.86 mV, row 4 holds. Half the channel charge, 0.248 fC, would add 7.99 mV
+Kickback = (C_ov,iso VDD + Q_channel C_line / (C_line + C_sa)) / C_line, C_line = C_bl + C_dl
+  kick tt      = (0.0311 fF x 1.8 V + 0.563 fC x 0.450) / 31.99 fF = 9.67 mV, row 4 holds
+  kick ss_hot  = (0.0302 fF x 1.8 V + 0.623 fC x 0.456) / 32.87 fF = 10.30 mV, row 4 holds
+  kick ff_cold = (0.0321 fF x 1.8 V + 0.532 fC x 0.443) / 31.01 fF = 9.46 mV, row 4 holds
+      Q_channel = W L C_g (VDD - |vt,p|) of the isolation pfet
 
-Residual after 1 ns of precharge: saturated to |Vds| = Vov, then v = 2 Vov / (1 + exp(t / tau)), tau = C_bl / g
-  residual tt      = 2.71e-06 mV with the equaliser (I 69.3 + 2 x 69.3 uA, g 98.8 + 2 x 98.8 uS), row 5 holds
-      4.61 mV without it (I 69.3 uA, g 98.8 uS, tau 139.4 ps), Vov 1.076 V
-  residual ss_hot  = 4.12e-05 mV with the equaliser (I 66.4 + 2 x 66.4 uA, g 88.8 + 2 x 88.8 uS), row 5 holds
-      10.4 mV without it (I 66.4 uA, g 88.8 uS, tau 160.7 ps), Vov 1.237 V
-  residual ff_cold = 1.38e-07 mV with the equaliser (I 68.6 + 2 x 68.6 uA, g 108.7 + 2 x 108.7 uS), row 5 holds
-      1.93 mV without it (I 68.6 uA, g 108.7 uS, tau 121.5 ps), Vov 0.968 V
+Residual after 1 ns of precharge: both lines from 0 V and VDD, stepped in time with the switch's laws, tau from 100 to 30 mV
+  residual tt      = 6.12e-05 mV with the equaliser (I 69.3 + 2 x 69.3 uA, g 91.2 + 2 x 91.2 uS, tau 61.9 ps), row 5 holds
+      5.67 mV without it (I 69.3 uA, g 91.2 uS, tau 153.6 ps), Vov 1.076 V
+  residual ss_hot  = 0.0013 mV with the equaliser (I 66.4 + 2 x 66.4 uA, g 79.4 + 2 x 79.4 uS, tau 73.1 ps), row 5 holds
+      15.8 mV without it (I 66.4 uA, g 79.4 uS, tau 182.8 ps), Vov 1.237 V
+  residual ff_cold = 1.43e-06 mV with the equaliser (I 68.6 + 2 x 68.6 uA, g 104.0 + 2 x 104.0 uS, tau 52.3 ps), row 5 holds
+      1.62 mV without it (I 68.6 uA, g 104.0 uS, tau 129.2 ps), Vov 0.968 V
 
-Latch nodes after 1 ns of pre_n from a full read, by the same equation on C_sa with MRSTL (MRSTR) and MRSTEQ
-  restore tt      = 0.0152 mV (I 118.8 + 2 x 118.8 uA, g 169.4 + 2 x 169.4 uS, C_sa 35.91 fF, tau 70.7 ps, after 88.9 ps lifting 19.86 fF of tail), target 0.1 mV holds
-  restore ss_hot  = 0.0579 mV (I 113.9 + 2 x 113.9 uA, g 152.2 + 2 x 152.2 uS, C_sa 35.98 fF, tau 78.8 ps, after 100.8 ps lifting 20.77 fF of tail), target 0.1 mV holds
-  restore ff_cold = 0.00442 mV (I 117.6 + 2 x 117.6 uA, g 186.4 + 2 x 186.4 uS, C_sa 35.78 fF, tau 64.0 ps, after 84.1 ps lifting 18.93 fF of tail), target 0.1 mV holds
-      MRSTL, MRSTR and MRSTEQ at 0.72/0.15, the least width in 0.05 um steps from 0.42 um that holds 0.1 mV (a fiftieth of the 5 mV row) at every corner
-      at 0.67 um the worst is 0.139 mV at ss_hot
+Latch nodes after 1 ns of pre_n from a full read, by the same equation with MRSTL (MRSTR) and MRSTEQ,
+  tau the slower mode of the latch nodes (C_sa + C_x) and the data lines, joined by the open isolation pfets
+  restore tt      = 0.224 mV (I 118.8 + 2 x 118.8 uA on C_sa 39.12 fF, after 88.9 ps lifting 19.86 fF of tail), target 1 mV holds
+      tau 90.7 ps: 49.74 fF with 169.4 + 2 x 169.4 uS, 18.22 fF of data line with 273.7 uS, 91.2 uS between
+  restore ss_hot  = 0.662 mV (I 113.9 + 2 x 113.9 uA on C_sa 39.19 fF, after 100.8 ps lifting 20.77 fF of tail), target 1 mV holds
+      tau 101.5 ps: 49.64 fF with 152.2 + 2 x 152.2 uS, 18.59 fF of data line with 238.3 uS, 79.4 uS between
+  restore ff_cold = 0.0821 mV (I 117.6 + 2 x 117.6 uA on C_sa 38.99 fF, after 84.1 ps lifting 18.93 fF of tail), target 1 mV holds
+      tau 81.8 ps: 49.80 fF with 186.4 + 2 x 186.4 uS, 17.80 fF of data line with 312.1 uS, 104.0 uS between
+      MRSTL, MRSTR and MRSTEQ at 0.72/0.15, the least width in 0.05 um steps from 0.42 um that holds 1 mV at every corner
+      at 0.67 um the worst is 1.19 mV at ss_hot
 
-Energy per read = VDD sum(C dV), wordline held until the output is valid
-  E tt      = 1.8 V x (32.0 fF x 1.800 V selected line + 41.3 fF x 1.800 V three half-selected bitlines + 35.9 fF x (1.8 + 0.724) V latch nodes + 13.6 fF x 1.8 V output + 9.4 + 11.4 fF x 1.8 V sae buffer) = 0.512 pJ
-  E ss_hot  = 1.8 V x (32.9 fF x 1.800 V selected line + 42.8 fF x 1.800 V three half-selected bitlines + 36.0 fF x (1.8 + 0.563) V latch nodes + 13.9 fF x 1.8 V output + 9.6 + 11.5 fF x 1.8 V sae buffer) = 0.512 pJ
-  E ff_cold = 1.8 V x (31.0 fF x 1.800 V selected line + 39.6 fF x 1.800 V three half-selected bitlines + 35.8 fF x (1.8 + 0.832) V latch nodes + 13.3 fF x 1.8 V output + 9.3 + 11.3 fF x 1.8 V sae buffer) = 0.508 pJ
+Energy per read = VDD (sum(C dV) + Q_pre + Q_crowbar), wordline held until the output is valid
+  E tt      = 1.8 V x (32.0 fF x 1.800 V selected line + 41.3 fF x 1.800 V three half-selected bitlines + 39.1 fF x (1.8 + 0.724) V latch nodes + 13.6 fF x 1.8 V output + 9.4 + 11.4 fF x 1.8 V sae buffer + 2.44 fF x 1.8 V select + 13.30 fC pre_n pfets + 13.88 fC crowbar) = 0.584 pJ
+  E ss_hot  = 1.8 V x (32.9 fF x 1.800 V selected line + 42.8 fF x 1.800 V three half-selected bitlines + 39.2 fF x (1.8 + 0.563) V latch nodes + 13.9 fF x 1.8 V output + 9.6 + 11.5 fF x 1.8 V sae buffer + 2.54 fF x 1.8 V select + 14.82 fC pre_n pfets + 16.01 fC crowbar) = 0.589 pJ
+  E ff_cold = 1.8 V x (31.0 fF x 1.800 V selected line + 39.6 fF x 1.800 V three half-selected bitlines + 39.0 fF x (1.8 + 0.832) V latch nodes + 13.3 fF x 1.8 V output + 9.3 + 11.3 fF x 1.8 V sae buffer + 2.33 fF x 1.8 V select + 12.31 fC pre_n pfets + 12.08 fC crowbar) = 0.575 pJ
+      Q_pre = W L C_g (VDD - |vt,p|) + 2 C_ov W VDD of each pfet that pre_n gates, Q_crowbar = I_stack t_regeneration / 4
 
 Inverters of the slice, input at 50 % to output at 50 % after a 50 ps edge
   select tt      = 22.6 ps into 2.44 fF (two mux pfets) at 201.8 uA, din 38.2 ps into 2.97 fF (write nfet) at 100.9 uA
@@ -229,17 +253,17 @@ Inverters of the slice, input at 50 % to output at 50 % after a 50 ps edge
 
 Reference steps from the wordline at 50 %, with the latch pair, footer and switches alone on the data lines (benches/steps.sp)
   t_bare  tt      = t_bl to VDD/2 = 122.2 ps
-  t_latch tt      = the line to VDD/2 by the cell = 193.6 ps, before t_sae = 570 ps, so the latch takes no part
-  t_iso   tt      = t_sae + turn-on + C_node (VDD/2) / I_stack = 570 + 11.7 + 17.61 fF x 0.90 V / 1059.4 uA = 596.7 ps
-  t_noiso tt      = t_iso = 596.7 ps, as the line is below VDD/2 at t_sae and a closed switch feeds the node nothing
+  t_latch tt      = the line to VDD/2 by the cell = 189.8 ps, before t_sae = 600 ps, so the latch takes no part
+  t_iso   tt      = t_sae + turn-on + C_node (VDD/2) / I_stack = 600 + 11.7 + 17.61 fF x 0.90 V / 1059.4 uA = 626.7 ps
+  t_noiso tt      = t_iso = 626.7 ps, as the line is below VDD/2 at t_sae and a closed switch feeds the node nothing
   t_bare  ss_hot  = t_bl to VDD/2 = 178.6 ps
-  t_latch ss_hot  = the line to VDD/2 by the cell = 325.4 ps, before t_sae = 570 ps, so the latch takes no part
-  t_iso   ss_hot  = t_sae + turn-on + C_node (VDD/2) / I_stack = 570 + 11.9 + 17.75 fF x 0.90 V / 806.5 uA = 601.7 ps
-  t_noiso ss_hot  = t_iso = 601.7 ps, as the line is below VDD/2 at t_sae and a closed switch feeds the node nothing
+  t_latch ss_hot  = the line to VDD/2 by the cell = 314.0 ps, before t_sae = 600 ps, so the latch takes no part
+  t_iso   ss_hot  = t_sae + turn-on + C_node (VDD/2) / I_stack = 600 + 11.9 + 17.75 fF x 0.90 V / 806.5 uA = 631.7 ps
+  t_noiso ss_hot  = t_iso = 631.7 ps, as the line is below VDD/2 at t_sae and a closed switch feeds the node nothing
   t_bare  ff_cold = t_bl to VDD/2 = 88.3 ps
-  t_latch ff_cold = the line to VDD/2 by the cell = 127.1 ps, before t_sae = 570 ps, so the latch takes no part
-  t_iso   ff_cold = t_sae + turn-on + C_node (VDD/2) / I_stack = 570 + 11.2 + 17.42 fF x 0.90 V / 1314.2 uA = 593.1 ps
-  t_noiso ff_cold = t_iso = 593.1 ps, as the line is below VDD/2 at t_sae and a closed switch feeds the node nothing
+  t_latch ff_cold = the line to VDD/2 by the cell = 125.8 ps, before t_sae = 600 ps, so the latch takes no part
+  t_iso   ff_cold = t_sae + turn-on + C_node (VDD/2) / I_stack = 600 + 11.2 + 17.42 fF x 0.90 V / 1314.2 uA = 623.1 ps
+  t_noiso ff_cold = t_iso = 623.1 ps, as the line is below VDD/2 at t_sae and a closed switch feeds the node nothing
       turn-on is the footer's share of the 50 ps sae edge, I_switch the saturated current of a closed isolation pfet
 
 Sizes after 61 steps of 0.05 um (fingers x W / L in um; the layout draws these finger counts and L = 0.15 only)
@@ -268,8 +292,8 @@ Sizes after 61 steps of 0.05 um (fingers x W / L in um; the layout draws these f
 Rows by hand, worst corner
   row 1 offset, |mean| + 3 sigma        31.4 mV at tt      limit 60 mV, holds
   row 2 sae to output                    255 ps at ss_hot  limit 300 ps, holds
-  row 3 wordline to output               807 ps at ss_hot  limit 1500 ps, holds
-  row 4 kickback, overlap term          1.86 mV at ff_cold limit 30 mV, holds
-  row 5 residual after 1 ns         4.12e-05 mV at ss_hot  limit 5 mV, holds
-  split at t_sae less the offset        182 mV at ss_hot  the read decides on the signal
+  row 3 wordline to output               837 ps at ss_hot  limit 1500 ps, holds
+  row 4 kickback, overlap and channel      10.3 mV at ss_hot  limit 30 mV, holds
+  row 5 residual after 1 ns           0.0013 mV at ss_hot  limit 5 mV, holds
+  split at t_sae less the offset        179 mV at ss_hot  the read decides on the signal
 ```

@@ -4,7 +4,7 @@ The method of the slice comes from the exercise "Exercise 8: CAM, Part 3: RAM Se
 
 ## The bench
 
-Every circuit of the bench is a column of 16 extracted `hydsa_bitcell`s with its precharge pair, equaliser and transmission-gate mux from `benches/column.inc`, each device with the junctions that the layout draws. Cell 0 of every column holds a 0, so `bl` falls. All columns share one wordline, one `pre_n` and one `sae`, so the wordline rises at the same moment in each, and every time is taken from the wordline at 50 %. `sae` crosses 50 % at t_sae after it, the t_sae of `hydsa size` (570 ps since run K of `doc/hand_figures.md`, 430 ps in run F).
+Every circuit of the bench is a column of 16 extracted `hydsa_bitcell`s with its precharge pair, equaliser and transmission-gate mux from `benches/column.inc`, each device with the junctions that the layout draws. Cell 0 of every column holds a 0, so `bl` falls. All columns share one wordline, one `pre_n` and one `sae`, so the wordline rises at the same moment in each, and every time is taken from the wordline at 50 %. `sae` crosses 50 % at t_sae after it, the t_sae of `hydsa size` (600 ps since run N of `doc/hand_figures.md`, 430 ps in run F).
 
 | circuit | on the selected bitlines | figure |
 |---|---|---|
@@ -17,34 +17,34 @@ The exercise's latch is a plain cross-coupled pair with an enable. Ours is built
 
 ## Figures
 
-The simulated figures come from `signoff run signoff/sa_col4_sky130.toml` on the tree of commit 51d2ffc, run K of `doc/hand_figures.md`, on the extracted netlists, with t_sae = 570 ps and the sizes of that commit. The hand figures are those of `hydsa size` at the same commit. The post step `benches/hand.tcl` prints each error from the unrounded hand figures of `size.tcl`, and rows of our own hold it under 40 %. In brackets stand the figures of run F (`signoff run` at commit 37cd70c, t_sae = 430 ps, 4.83 fF on each data line and the older hand model), which the answers below quote.
+The simulated figures come from `signoff run signoff/sa_col4_sky130.toml` on the tree of commit 39f2dc9, run N of `doc/hand_figures.md`, on the extracted netlists, with t_sae = 600 ps and the sizes of that commit. The hand figures are those of `hydsa size` at the same commit. The post step `benches/hand.tcl` prints each error from the unrounded hand figures of `size.tcl`, and rows of our own hold it under 40 %. In brackets stand the figures of run F (`signoff run` at commit 37cd70c, t_sae = 430 ps, 4.83 fF on each data line and the older hand model), which the answers below quote.
 
 | step | figure | corner | hand | simulated | error |
 |---|---|---|---|---|---|
 | 1 | `t_bare_ps` | tt | 122.2 ps (108.0) | 128.0 ps (126.0) | 4.55 % (14.3 %) |
 | | | ss_hot | 178.6 ps (146.7) | 190.8 ps (187.6) | 6.42 % (21.8 %) |
 | | | ff_cold | 88.3 ps (83.7) | 92.3 ps (90.9) | 4.25 % (8.0 %) |
-| 2 | `t_latch_ps` | tt | 193.6 ps (167.6) | 217.9 ps (191.9) | 11.16 % (12.7 %) |
-| | | ss_hot | 325.4 ps (230.7) | 370.1 ps (315.7) | 12.06 % (26.9 %) |
-| | | ff_cold | 127.1 ps (128.2) | 142.8 ps (129.1) | 10.99 % (0.7 %) |
-| 3 | `t_iso_ps` | tt | 596.7 ps (456.0) | 597.7 ps (459.7) | 0.16 % (0.8 %) |
-| | | ss_hot | 601.7 ps (460.7) | 610.4 ps (472.0) | 1.43 % (2.4 %) |
-| | | ff_cold | 593.1 ps (452.5) | 589.9 ps (451.8) | 0.55 % (0.2 %) |
-| 4 | `t_noiso_ps` | tt | 596.7 ps (456.0) | 596.8 ps (458.7) | 0.01 % (0.6 %) |
-| | | ss_hot | 601.7 ps (460.7) | 609.0 ps (470.7) | 1.19 % (2.1 %) |
-| | | ff_cold | 593.1 ps (452.5) | 589.1 ps (451.0) | 0.69 % (0.3 %) |
+| 2 | `t_latch_ps` | tt | 189.8 ps (167.6) | 217.9 ps (191.9) | 12.90 % (12.7 %) |
+| | | ss_hot | 314.0 ps (230.7) | 370.1 ps (315.7) | 15.14 % (26.9 %) |
+| | | ff_cold | 125.8 ps (128.2) | 142.8 ps (129.1) | 11.90 % (0.7 %) |
+| 3 | `t_iso_ps` | tt | 626.7 ps (456.0) | 627.0 ps (459.7) | 0.05 % (0.8 %) |
+| | | ss_hot | 631.7 ps (460.7) | 639.4 ps (472.0) | 1.20 % (2.4 %) |
+| | | ff_cold | 623.1 ps (452.5) | 619.3 ps (451.8) | 0.61 % (0.2 %) |
+| 4 | `t_noiso_ps` | tt | 626.7 ps (456.0) | 626.2 ps (458.7) | 0.09 % (0.6 %) |
+| | | ss_hot | 631.7 ps (460.7) | 638.0 ps (470.7) | 0.98 % (2.1 %) |
+| | | ff_cold | 623.1 ps (452.5) | 618.6 ps (451.0) | 0.73 % (0.3 %) |
 
-Steps 1 and 2 are over before `sae` rises, so t_sae does not enter them. In run F the bare discharge and the bitline with the latch missed 20 % at ss_hot, where the hand read current was 21 % above the DC run of the extracted cell. The hand figures now come from the node equations of the column with the cell's own devices (`doc/hand_figures.md`), and every step holds 20 % at every corner in run K.
+Steps 1 and 2 are over before `sae` rises, so t_sae does not enter them. In run F the bare discharge and the bitline with the latch missed 20 % at ss_hot, where the hand read current was 21 % above the DC run of the extracted cell. The hand figures now come from the node equations of the column with the cell's own devices (`doc/hand_figures.md`), and every step holds 20 % at every corner in run N.
 
 The simplified latch stands in for the product, so its falling node is held against that of the extracted `sa_latch` in the same run. The row `iso_core` takes 100 abs(t_iso - t_core) / t_core and must stay within 20 %.
 
 | corner | `t_iso_ps` | `t_core_ps` | `iso_core_pct` |
 |---|---|---|---|
-| tt | 597.7 (459.7) | 688.2 (549.1) | 13.15 (16.3) |
-| ss_hot | 610.4 (472.0) | 724.3 (583.5) | 15.72 (19.1) |
-| ff_cold | 589.9 (451.8) | 666.0 (527.2) | 11.44 (14.3) |
+| tt | 627.0 (459.7) | 717.2 (549.1) | 12.57 (16.3) |
+| ss_hot | 639.4 (472.0) | 752.8 (583.5) | 15.06 (19.1) |
+| ff_cold | 619.3 (451.8) | 695.3 (527.2) | 10.93 (14.3) |
 
-These are the figures of run K, and in brackets of run F. The following explanation quotes run F. The product is 75 to 112 ps later, because its isolation gates and footer see `sae` through the two-inverter buffer (70 to 88 ps by hand) and its latch nodes also carry the output inverters and about 13.9 fF each of extracted wiring (the sum of the capacitors on `sa` in run F's extraction of `sa_latch`). At ss_hot the row is 0.9 percentage points inside its limit.
+These are the figures of run N, and in brackets of run F. The following explanation quotes run F. The product is 75 to 112 ps later, because its isolation gates and footer see `sae` through the two-inverter buffer (70 to 88 ps by hand) and its latch nodes also carry the output inverters and about 13.9 fF each of extracted wiring (the sum of the capacitors on `sa` in run F's extraction of `sa_latch`). At ss_hot the row is 0.9 percentage points inside its limit.
 
 ![the four steps at tt](reference_steps.png)
 
@@ -54,7 +54,7 @@ The picture shows the run at tt of run F (`build/signoff/sa_col4_sky130/spec/ste
 
 ### How long does a cell take to discharge the bus, and does it agree with its current?
 
-On the 5 pF bus of the exercise (`benches/bus5p.sp`, one extracted cell and no column devices), the bus reaches VDD/2 after 37.9 ns at tt in run F. By hand, t = C (VDD/2) / I_read with the 139.7 uA that `hydsa size` solves for the pass gate in saturation over the pull-down in triode gives 32.2 ns, so the hand time is the ratio 0.85 of the simulated one. Most of the difference is in the current. The DC run of the extracted cell (`bitcell_read`, run F) gives 124.8 uA into a bitline at VDD, 11 % below the hand figure, and as the bus falls the pass gate's current drops further with its drain voltage. At ss_hot the hand time was 21.5 % short (the ratio 0.785 in run F). With the laws of the cell's own devices and the pass gate's body effect, `hydsa size` now solves 120.7 uA at tt, and the ratio is 0.983, 0.969 and 0.979 at tt, ss_hot and ff_cold in run K.
+On the 5 pF bus of the exercise (`benches/bus5p.sp`, one extracted cell and no column devices), the bus reaches VDD/2 after 37.9 ns at tt in run F. By hand, t = C (VDD/2) / I_read with the 139.7 uA that `hydsa size` solves for the pass gate in saturation over the pull-down in triode gives 32.2 ns, so the hand time is the ratio 0.85 of the simulated one. Most of the difference is in the current. The DC run of the extracted cell (`bitcell_read`, run F) gives 124.8 uA into a bitline at VDD, 11 % below the hand figure, and as the bus falls the pass gate's current drops further with its drain voltage. At ss_hot the hand time was 21.5 % short (the ratio 0.785 in run F). With the laws of the cell's own devices and the pass gate's body effect, `hydsa size` now solves 120.7 uA at tt, and the ratio is 0.983, 0.969 and 0.979 at tt, ss_hot and ff_cold in runs K and N.
 
 On our own 16-row column the same discharge takes 126.0 ps at tt (run F). Here the plain t = C dV / I came out 31 % short to VDD/2 and 69 % short to the 100 mV split in run A of `doc/hand_figures.md`, because the bitline does not start at VDD. As `pre_n` rises, the precharge pfet and the equaliser release half their channel charge and their overlap charge onto the floating bitline, 0.66 fC at tt, which lifts it 49 mV above VDD. The rising wordline adds the pass gate's overlap, another 14 mV. The cell's current also starts only once the wordline has passed vt + V(q), about 0.98 V, 2 ps after its 50 % point, and grows over the rest of the 50 ps edge. The hand model now carries all three terms (see "Hand figures" below). On the 5 pF bus they are lost in the noise, 0.2 mV and 15 ps against 32 ns.
 
@@ -82,19 +82,19 @@ The release of `pre_n` lifts both bitlines of a pair alike, by 49 mV at tt, and 
 
 ## Hand figures
 
-`hydsa size` prints the discharge and the four steps with their numbers. These are the tt lines of its printout at commit 51d2ffc (`build/sa_col4/sky130A/size.txt`), with the committed kit:
+`hydsa size` prints the discharge and the four steps with their numbers. These are the tt lines of its printout at commit 39f2dc9 (`build/sa_col4/sky130A/size.txt`), with the committed kit:
 
 ```
 Read transient from the wordline at 0 %, stepped in time: every switch at its own bias by the kit's laws
   kick tt      = (released + lifted) / C_bl = (0.660 + 0.186) fC / 13.77 fF = 61.5 mV above VDD
   t_bl tt      = 30.5 ps to the split, 122.2 ps to VDD/2, bare bitline of 13.77 fF
-      with the mux, the data line and the closed isolation switch on it: 193.6 ps to VDD/2
+      with the mux, the data line and the closed isolation switch on it: 189.8 ps to VDD/2
 
 Reference steps from the wordline at 50 %, with the latch pair, footer and switches alone on the data lines (benches/steps.sp)
   t_bare  tt      = t_bl to VDD/2 = 122.2 ps
-  t_latch tt      = the line to VDD/2 by the cell = 193.6 ps, before t_sae = 570 ps, so the latch takes no part
-  t_iso   tt      = t_sae + turn-on + C_node (VDD/2) / I_stack = 570 + 11.7 + 17.61 fF x 0.90 V / 1059.4 uA = 596.7 ps
-  t_noiso tt      = t_iso = 596.7 ps, as the line is below VDD/2 at t_sae and a closed switch feeds the node nothing
+  t_latch tt      = the line to VDD/2 by the cell = 189.8 ps, before t_sae = 600 ps, so the latch takes no part
+  t_iso   tt      = t_sae + turn-on + C_node (VDD/2) / I_stack = 600 + 11.7 + 17.61 fF x 0.90 V / 1059.4 uA = 626.7 ps
+  t_noiso tt      = t_iso = 626.7 ps, as the line is below VDD/2 at t_sae and a closed switch feeds the node nothing
       turn-on is the footer's share of the 50 ps sae edge, I_switch the saturated current of a closed isolation pfet
 ```
 

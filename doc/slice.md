@@ -44,7 +44,7 @@ All times below are from the benches, in which every edge takes 50 ps and the wo
 |---|---|---|---|
 | precharge | until 0.9 ns | `pre_n` low, every select, `sae` and `we` low | bitlines, data lines and latch nodes at VDD and equal |
 | access | from 0.9 ns | `pre_n` and `sel0` rise, the wordline rises at 1.0 ns | the cell discharges one bitline of column 0, and the split reaches the latch nodes through the mux and the closed isolation switches |
-| sense | `sae` at 50 % t_sae after the wordline | t_sae = 570 ps from `hydsa size` | the isolation switches open, the latch regenerates and one output rises |
+| sense | `sae` at 50 % t_sae after the wordline | t_sae = 600 ps from `hydsa size` | the isolation switches open, the latch regenerates and one output rises |
 | write | with the wordline, for 1 ns | `sel0` from 0.9 ns, `we` from 0.95 ns, once `pre_n` is high, and `din` held for the whole access | the write stack pulls one data line and, through the mux, one bitline to 0 V, and the cell flips |
 | restore | 1 ns | wordline, `sae`, `sel0` and `we` low, then `pre_n` low | bitlines, data lines and latch nodes return to VDD |
 
@@ -145,7 +145,7 @@ The array is extracted with capacitance only in this bench. With `parasitics = "
 
 Every unselected bitline couples 0.634 fF into the data line beside its mux in the extraction of run I, and 0.705 fF in that of run K (`Cw9 bl1 dl` and its kin). The `read` bench holds the three half-selected columns at the data that opposes the read, so as their cells discharge the other bitline of each column, the coupling pulls the data line that should stay high. The rows `sae_split` and `sae_margin` now come from this bench and no longer from `read_core`, which has no half-selected columns and no wiring of the slice. `read_core` still prints its own split at t_sae, for the hand figure `split_hand`. On f6aa736 with the new deck, `signoff sim signoff/sa_col4_sky130.toml read --corner ss_hot` gave 115.55 mV at `sae` and a margin of 8.82 %.
 
-We mended the margin with a later t_sae and left the data-line straps unshielded. A metal2 supply track between each bitline and its data-line strap needs 0.56 um between their centres where the plan has 0.43 um, and part of the coupling lies in the local interconnect of the mux islands, where a metal2 track shields nothing. Row 3 had about 820 ps to spare at ss_hot. `hydsa size` now counts the opposing columns in the split it picks t_sae from. The three half-selected bitlines fall like a lone bitline, and the charge they couple into the other data line spreads over the whole read load, so the split grows more slowly by the factor 1 - 3 C_c / C_bl. That adds only 6 to 10 ps to the hand split (t_opposed), because most of the hand split is the lag through the mux and the isolation switch. The hand split was still 13.6 to 25.6 % short of the bench (257.3, 305.8 and 221.0 ps against the 321.4, 411.1 and 255.8 ps at which the read bench reaches 100 mV in run I), which is beyond the 20 % that t_sae allowed for. So t_sae became 1.2 t_opposed / 0.7 = 525 ps at ss_hot, the slowest corner, where it was 1.2 t_split / 0.8 = 430 ps. The hand split has since been rebuilt on the node equations of the column (`doc/hand_figures.md`), and it lies within 4.0 % of the bench in run K, so t_sae is again 1.2 / 0.8 of it, 570 ps.
+We mended the margin with a later t_sae and left the data-line straps unshielded. A metal2 supply track between each bitline and its data-line strap needs 0.56 um between their centres where the plan has 0.43 um, and part of the coupling lies in the local interconnect of the mux islands, where a metal2 track shields nothing. Row 3 had about 820 ps to spare at ss_hot. `hydsa size` now counts the opposing columns in the split it picks t_sae from. The three half-selected bitlines fall like a lone bitline, and the charge they couple into the other data line spreads over the whole read load, so the split grows more slowly by the factor 1 - 3 C_c / C_bl. That adds only 6 to 10 ps to the hand split (t_opposed), because most of the hand split is the lag through the mux and the isolation switch. The hand split was still 13.6 to 25.6 % short of the bench (257.3, 305.8 and 221.0 ps against the 321.4, 411.1 and 255.8 ps at which the read bench reaches 100 mV in run I), which is beyond the 20 % that t_sae allowed for. So t_sae became 1.2 t_opposed / 0.7 = 525 ps at ss_hot, the slowest corner, where it was 1.2 t_split / 0.8 = 430 ps. The hand split has since been rebuilt on the node equations of the column (`doc/hand_figures.md`), and it lies within 4.0 % of the bench in run K, so t_sae is again 1.2 / 0.8 of it, 570 ps. Since the slice's pfets of the switch width take their own laws it lies within 1.0 % in run N, and t_sae is 600 ps.
 
 | figure, run I | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -158,48 +158,51 @@ We mended the margin with a later t_sae and left the data-line straps unshielded
 
 The cost is about 90 ps of row 3, which keeps 732 ps to spare at ss_hot, and up to 2 % more energy per read. The later `sae` also moved the 500 ps window of the `kickback` bench past the falling edges of the wordline and `sel0` at 1.95 ns. In `signoff run signoff/sa_col4_sky130.toml --only lef,pex,spec` at commit 295c9c1, with t_sae = 445 ps, row 4 read 29.43 mV at tt, almost all of it the falling select coupling into the bitline through the wider mux nfets, against 11.49 mV in run E. The `kickback` deck now holds the wordline and `sel0` high until 2.3 ns, and row 4 reads 7.64, 5.37 and 7.58 mV in run I.
 
-The specification binds at 1.8 V, and the rows above hold there. At the supply's low tolerance we ran `signoff sim signoff/sa_col4_sky130.toml read --corner ss_hot --at vdd=1.62` on aad2e6b, with mismatch off and with 30 samples of the kit's mismatch (`--samples 30`). Mismatch off, the split at `sae` is 105.1 mV and the margin 3.05 %, against 80.1 mV before the change (R16). Over the 30 samples the smaller split of each sample lies between 82.0 and 117.5 mV (62 to 94 mV before), and 13 of the 30 samples are under 100 mV, so the bench refuses them. Every read in them still came out right, with the other output at 6.0 mV at most and the output valid 832 ps after the wordline at the latest. The margin at 1.62 V is not met, and it is listed in `tests/misses` for the crossing study. With t_sae at 570 ps (run K's tree, the same commands on 5e518ef) the split at `sae` is 129.5 mV and the margin 17.0 % with mismatch off, and over the 30 samples the split lies between 101.3 and 147.6 mV, so every sample holds 100 mV, while 25 of the 30 keep less than 20 % of margin (0.75 % the least).
+The specification binds at 1.8 V, and the rows above hold there. At the supply's low tolerance we ran `signoff sim signoff/sa_col4_sky130.toml read --corner ss_hot --at vdd=1.62` on aad2e6b, with mismatch off and with 30 samples of the kit's mismatch (`--samples 30`). Mismatch off, the split at `sae` is 105.1 mV and the margin 3.05 %, against 80.1 mV before the change (R16). Over the 30 samples the smaller split of each sample lies between 82.0 and 117.5 mV (62 to 94 mV before), and 13 of the 30 samples are under 100 mV, so the bench refuses them. Every read in them still came out right, with the other output at 6.0 mV at most and the output valid 832 ps after the wordline at the latest. The margin at 1.62 V is not met, and it is listed in `tests/misses` for the crossing study. With t_sae at 570 ps (run K's tree, the same commands on 5e518ef) the split at `sae` is 129.5 mV and the margin 17.0 % with mismatch off, and over the 30 samples the split lies between 101.3 and 147.6 mV, so every sample holds 100 mV, while 25 of the 30 keep less than 20 % of margin (0.75 % the least). With t_sae at 600 ps (run N's tree, 39f2dc9) the margin is 23.2 % with mismatch off, the split lies between 110.6 and 160.5 mV over the 30 samples, and 14 of them keep less than 20 % of margin (6.1 % the least).
 
 A cell whose pass gate and pull-down on the side that reads 0 are both 3 sigma weak (174.6 and 109.9 mV) was run once at ss_hot, with the opposing half-selected columns in place. `benches/study/weak_read/decks.tcl` wrote the deck from the ss_hot folder of run I (`build/signoff/sa_col4_sky130/spec/read/ss_hot`), and ngspice ran it alone. The split at `sae` was 125.3 mV for both data values, and the split reached 100 mV 461 ps after the wordline (a margin of 13.9 % at the weak cell). That is 99 mV above the 26.0 mV of row 1's 3-sigma offset at ss_hot in run I.
 
 ## Figures
 
-The figures come from `signoff run signoff/sa_col4_sky130.toml` on the tree of commit 51d2ffc, which we call run K after `doc/hand_figures.md`, on Magic's extraction of the slice with capacitance and of the bitcells with resistance and capacitance. Row 1 takes 30 samples with fixed seeds at each corner. Between run I (commit aad2e6b) and run K the hand equations of the timing were repaired, and `hydsa size` chose narrower latch nfets (8 x 1.15 um), buffers, output inverters and restore pfets and a t_sae of 570 ps (`doc/hand_figures.md`, Sizes). Run I's figures stand in brackets.
+The figures come from `signoff run signoff/sa_col4_sky130.toml` on the tree of commit 39f2dc9, which we call run N after `doc/hand_figures.md`, on Magic's extraction of the slice with capacitance and of the bitcells with resistance and capacitance. Row 1 takes 30 samples with fixed seeds at each corner. Between run I (commit aad2e6b) and run N the hand equations of the timing and the charge were repaired, and `hydsa size` chose narrower latch nfets (8 x 1.15 um), buffers, output inverters and restore pfets and a t_sae of 600 ps (`doc/hand_figures.md`, Sizes). Run I's figures stand in brackets.
 
 | row | figure | limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|---|
 | 1 | `offset.offset_mv`, mean - 3 sigma and mean + 3 sigma | -60 to 60 mV | -26.3, +35.3 (-26.1, +24.9) | -26.2, +34.9 (-26.0, +24.7) | -26.4, +35.4 (-26.1, +25.0) |
 | own | `offset.offset_mv`, mismatch off | -0.2 to 0.2 mV | -0.0017 | -0.0017 | -0.0017 |
 | 2 | `sense.sae_to_out_ps` | at most 300 ps | 216.0 (205.9) | 263.1 (249.6) | 181.9 (173.8) |
-| 3 | `read.wl_to_data_ps` | at most 1500 ps | 771.5 (720.3) | 821.0 (767.6) | 738.0 (687.9) |
-| 4 | `kickback.kickback_mv` | at most 30 mV | 7.35 (7.64) | 5.69 (5.37) | 6.79 (7.58) |
+| 3 | `read.wl_to_data_ps` | at most 1500 ps | 800.4 (720.3) | 849.3 (767.6) | 767.3 (687.9) |
+| 4 | `kickback.kickback_mv` | at most 30 mV | 7.18 (7.64) | 5.88 (5.37) | 6.44 (7.58) |
 | 5 | `equalise.residual_mv` | at most 5 mV | 0.0430 (0.0429) | 0.141 (0.141) | 0.0096 (0.0096) |
 | 6 | `pitch_ratio`, slice width over bitcell width | at most 4 | 16.96 / 4.24 = 4.0 | | |
-| stretch | `read.energy_fj` | printed | 642.5 (674.1) | 651.2 (686.9) | 625.1 (654.4) |
+| stretch | `read.energy_fj` | printed | 641.8 (674.1) | 648.9 (686.9) | 624.8 (654.4) |
 | own | `write.write_ps` | at most 1000 ps | 190.1 (190.4) | 305.7 (306.4) | 125.1 (125.3) |
 | own | `write_weak.write_weak_ps` | at most 1000 ps | 222.2 (222.7) | 382.6 (384.1) | 142.5 (142.7) |
-| own | `read.sae_split_mv` | at least 100 mV | 284.7 (237.5) | 188.6 (153.1) | 366.1 (317.4) |
-| own | `read.sae_margin_pct` | at least 20 % | 84.6 (63.3) | 44.7 (27.7) | 131.4 (105.2) |
-| own | `latch_recovery.recovery_mv` | at most 5 mV | 0.279 (0.403) | 1.16 (1.62) | 0.046 (0.077) |
+| own | `read.sae_split_mv` | at least 100 mV | 303.8 (237.5) | 205.0 (153.1) | 383.6 (317.4) |
+| own | `read.sae_margin_pct` | at least 20 % | 94.3 (63.3) | 52.3 (27.7) | 143.6 (105.2) |
+| own | `latch_recovery.recovery_mv` | at most 5 mV | 0.278 (0.403) | 1.14 (1.62) | 0.046 (0.077) |
 
-Every row holds at every corner after extraction. Row 2 lost 64 to 77 ps against the schematic of run C (152.2, 186.0 and 126.8 ps, at the sizes before run K), and has 37 ps to spare at ss_hot, where the latch is now sized to 255 ps by a hand path that lies within 4.5 % of `latch_delay` there. The narrower latch nfets widened row 1 from about -26.1 and +25.0 mV in run I to -26.4 and +35.4 mV, still well inside its 60 mV. In run I the wider mux nfets had moved it from about -20.5 and +22.6 mV in run E.
+Every row holds at every corner after extraction. Row 2 lost 64 to 77 ps against the schematic of run C (152.2, 186.0 and 126.8 ps, at the sizes before run K), and has 37 ps to spare at ss_hot, where the latch is now sized to 255 ps by a hand path that lies within 4.5 % of `latch_delay` there. The narrower latch nfets widened row 1 from about -26.1 and +25.0 mV in run I to -26.4 and +35.4 mV (the same samples in runs K and N), still well inside its 60 mV. In run I the wider mux nfets had moved it from about -20.5 and +22.6 mV in run E.
 
 The Monte Carlo of row 1 is tighter at the bitlines than at the latch core alone, whose own row `latch_offset` gave -27.0 and +26.0 mV at tt in the same run with 17 fF ideal data lines. A first version of the `offset` deck released precharge 0.4 ns before the hold ended, and the latch nodes were still settling through the mux and the isolation pfets, with a time constant of about 300 ps, when `sae` fired. The latch then saw only part of dV, and row 1 read +61.1 mV at ss_hot. A 20 mV shift on the gate of one of the 16 latch nfet fingers moved that deck's offset by 6.7 mV, while the same shift on a mux pfet, a mux nfet, an isolation pfet, a write nfet or a precharge pfet moved it by 0.3 mV at most (trials on the tt deck of `signoff sim`). The deck now keeps precharge off and the column selected from the start, so the operating point already holds the split at the latch nodes.
 
-`hydsa size` has a hand figure for rows 3 to 5 and for the read energy. The post step prints 100 abs(hand - sim) / sim. The errors are those of run K, on the extraction, and in brackets those of run C on the schematic.
+`hydsa size` has a hand figure for rows 3 to 5 and for the read energy. The post step prints 100 abs(hand - sim) / sim. The errors are those of run N, on the extraction, and in brackets those of run C on the schematic.
 
 | figure | bench | error |
 |---|---|---|
-| row 3, t_sae + `sae` to output | `read` | 0.4 / 1.7 / 1.0 % (11.3 / 9.3 / 12.5 %) |
-| energy of a read, VDD sum(C dV) | `read` | 20.3 / 21.4 / 18.8 % (2.0 / 3.4 / 5.8 %), miss |
-| row 4, overlap term | `kickback` | 76.2 / 71.0 / 72.6 % (64.7 / 81.7 / 61.6 %), miss |
-| row 5, with the equaliser | `equalise` | 99.99 / 99.97 / 100 % (97.7 / 97.6 / 99.3 %), miss |
+| row 3, t_sae + `sae` to output | `read` | 0.2 / 1.4 / 1.1 % (11.3 / 9.3 / 12.5 %) |
+| energy of a read, VDD (sum(C dV) + Q) | `read` | 9.1 / 9.2 / 8.0 % (2.0 / 3.4 / 5.8 %) |
+| row 4, overlap and channel, against the rise of the steady line | `kickback` | 10.6 / 11.8 / 18.1 % (the overlap alone against the row's figure: 64.7 / 81.7 / 61.6 %) |
+| row 5, with the equaliser, time constant from 100 to 30 mV | `equalise` | 0.5 / 3.6 / 1.9 % (the residual: 97.7 / 97.6 / 99.3 %) |
+| latch recovery, time constant from 100 to 30 mV | `latch_recovery` | 5.4 / 1.7 / 10.3 % |
 
-The energy compared well on the schematic only because the bench carries the three half-selected columns that the hand sum counts (a trial of the deck without them read 340 fJ at tt). On the extraction the hand sum, which counts the devices, the bitline wire and the data line's extracted wire but no other wiring of the slice, is 19 to 21 % short (23 to 27 % in run I, before the data line's wire was counted), so the miss is listed. It still holds our row at 40 %.
+The energy compared well on the schematic only because the bench carries the three half-selected columns that the hand sum counts (a trial of the deck without them read 340 fJ at tt). On the extraction the old hand sum was 23 to 27 % short in run I. It now counts the data line's extracted wire, the latch node's wire in the slice, the charge that the pfets gated by `pre_n` draw, the select inverter and the latch's crowbar current, and lies within 9.2 % (`doc/hand_figures.md`, The charge).
 
-The kickback bench measures the undischarged bitline from its value at the `sae` edge, while that line is still settling from the 49 mV that the precharge release left on it, about 0.2 mV per ps at tt. The buffered `sae` reaches the isolation gates about 30 ps later, so the figure mixes that drift with the kick. In a probe of the kickback deck at tt, which wrote out the latch's inner nodes, the data line jumped by 44 mV when `saebuf` rose, and the bitline by about 13 mV from its lowest point, which the overlap and half the channel charge of the isolation pfet (14.9 mV by hand) describe better than the overlap alone. Three hand models were worked against the bench at tt: the overlap alone (2.54 mV, 64.7 % short), overlap and half the channel charge (14.9 mV, 108 % high), and the channel charge split between the two sides by their capacitance (11.5 mV, 60 % high). None holds 40 %, so the row `kickback_hand` is a stretch row and the miss is listed. The printout keeps the overlap term, the closest.
+The kickback bench measures the undischarged bitline from its value at the `sae` edge, while that line is still drifting down, about 0.15 mV per ps at tt in run K, because `sab` follows the falling `sa` through the straps' coupling and pulls `dlb` and `blb` with it through the still open isolation pfet. The row's figure is mostly that drift, and the kick is the rise that follows when `saebuf` opens the isolation pfet. In run C three hand models were worked against the row's figure at tt: the overlap alone (2.54 mV, 64.7 % short), overlap and half the channel charge (14.9 mV, 108 % high), and the channel charge split between the two sides by their capacitance (11.5 mV, 60 % high). The post step now also prints the rise of the steady line from its lowest point in the window (`jump_mv`), and the hand kick, the overlap and the channel charge split by capacitance, holds within 18.1 % of it in run N. The row `kickback_hand` stays a stretch row.
 
-The residual of row 5 is a difference of 1e-4 mV and less on both sides, where the simulator's tolerance and not the circuit sets the number, so `residual_hand` is a stretch row too. Its equation is right for the difference of the two lines: the precharge pfets pull each line towards VDD, and the equaliser moves charge from one to the other, so the difference falls with g_pre + 2 g_eq. A check of the equation at a time where the difference is still large (200 ps into the restore) would need the write's 1.3 V start rather than a full swing, and is not built.
+The residual of row 5 is a difference of 1e-4 mV and less on both sides, where the simulator's tolerance and not the circuit sets the number, so `residual_hand` stays a stretch row. Both the `equalise` and the `latch_recovery` post steps now time the difference from 100 to 30 mV, well above that floor, and our rows `residual_tau_hand` and `recovery_tau_hand` hold the hand time constants against them.
+
+The check of the second read of `latch_recovery` waits t_sae and row 2's 300 ps after its wordline. It used to wait a fixed 825 ps, which was t_sae + 300 ps at t_sae = 525 ps. With t_sae at 600 ps in run L (the sign-off run on the tree of commit 5cf6fc8) the output at ss_hot had reached 1.408 V at 825 ps, and the post step refused the run.
 
 ## Faults
 
@@ -207,11 +210,11 @@ Three planted faults are patches in `tests/faults/` that change the generator, s
 
 | fault | patch | row | with the fault, tt / ss_hot / ff_cold | caught |
 |---|---|---|---|---|
-| `iso_closed_kickback` | `iso_closed.patch`: `MISOL` and `MISOR` have their gates on `vss` | 4, at most 30 mV | 93.4 / 160.8 / 70.8 mV | yes |
+| `iso_closed_kickback` | `iso_closed.patch`: `MISOL` and `MISOR` have their gates on `vss` | 4, at most 30 mV | 88.4 / 154.1 / 67.9 mV | yes |
 | `no_equaliser` | `no_equaliser.patch`: `MEQ0` to `MEQ3` and `MDEQ` removed, the precharge diffusions split | 5, at most 5 mV | 8.21 / 25.5 / 1.90 mV, two corners over | yes |
 | `iso_closed` | `iso_closed.patch` | 2, at most 300 ps | 206.9 / 253.2 / 173.7 ps | no |
 
-The figures come from run K, against 216.0, 263.1 and 181.9 ps of row 2 without the fault. In run I `iso_closed_kickback` gave 109.4 / 179.9 / 85.1 mV and `iso_closed` 197.7 / 240.8 / 166.5 ps. In run F, `signoff run signoff/sa_col4_sky130.toml` at commit 37cd70c, which restored the `iso_closed` entry (`fails = "spec:sae_to_out"`), the same faults gave 99.5 to 139.9 mV, 1.5 to 21.6 mV and 197.9 / 240.7 / 166.6 ps, equal to those of run E. The study of `iso_closed` below was made on the sizes of run F.
+The figures come from run N, against 216.0, 263.1 and 181.9 ps of row 2 without the fault. In run I `iso_closed_kickback` gave 109.4 / 179.9 / 85.1 mV and `iso_closed` 197.7 / 240.8 / 166.5 ps. In run F, `signoff run signoff/sa_col4_sky130.toml` at commit 37cd70c, which restored the `iso_closed` entry (`fails = "spec:sae_to_out"`), the same faults gave 99.5 to 139.9 mV, 1.5 to 21.6 mV and 197.9 / 240.7 / 166.6 ps, equal to those of run E. The study of `iso_closed` below was made on the sizes of run F.
 
 ### `iso_closed` against row 2
 
@@ -332,4 +335,4 @@ Not run: the kit's own mismatch on the slice (attempt 2 uses fixed offsets on on
 
 ## Still open
 
-The pattern test on `sa_col4_array` is not built yet, so `pattern_errors` and `pattern_bits` stay pending. At ss 125 C and 1.62 V the split at `sae` keeps 17 % of margin with mismatch off, and 25 of 30 mismatch samples keep less than 20 %, although every sample holds 100 mV and every read decides, and the write of the weak cell at fs 125 C has not been run. Both belong to the crossing study. The `iso_closed` fault does not break row 2, and the analysis and three attempts above show it out of reach with the design as it is. Its row stays in `signoff/pending` with its best figure. At ss, 125 C and 1.62 V the nominal slice reads 296.35 ps on row 2 (run H), 3.65 ps inside the limit, which the crossing study must take up. The hand figures of the read energy, the kick and the residual miss their 20 % (`tests/misses`).
+The pattern test on `sa_col4_array` is not built yet, so `pattern_errors` and `pattern_bits` stay pending. At ss 125 C and 1.62 V the split at `sae` keeps 23.2 % of margin with mismatch off, but 14 of 30 mismatch samples keep less than 20 %, although every sample holds 100 mV and every read decides, and the write of the weak cell at fs 125 C has not been run. Both belong to the crossing study. The `iso_closed` fault does not break row 2, and the analysis and three attempts above show it out of reach with the design as it is. Its row stays in `signoff/pending` with its best figure. At ss, 125 C and 1.62 V the nominal slice reads 296.35 ps on row 2 (run H), 3.65 ps inside the limit, which the crossing study must take up. The residuals of row 5 and of the latch recovery are held through their time constants, as the figures lie at the simulator's floor (`tests/misses`).
