@@ -2,7 +2,7 @@
 
 `hydsa size` computes every figure of the read path from the device constants in `kits/sky130A.tcl` and the drawn geometry of the bitcell, the slice and the latch core. It then picks t_sae and the latch-core sizes, and writes both to `build/sa_col4/sky130A/size.tcl`, from which `make` rebuilds the latch core. This page describes the equations, holds each kind of hand figure against one simulation of the same circuit, and names every figure that misses by more than 20 %.
 
-The device constants come from `hydsa kit -pdk sky130A`, which runs four short ngspice decks on the kit's models (one per locked corner and a 400-pair Monte Carlo at tt). Beside the laws of a 1 um finger of each type, it measures the bitcell's pass gate and pull-down at their own widths (0.42 and 0.64 um), the body effect of the pass gate (vt at 0.25 V of source bias) and the current and g_m of one finger against |Vgs| at |Vds| = 0.85 V. It is not rerun by `make`. `tests/kit.test` reruns it and holds every constant to the committed file within 1 %, and checks the cell's laws once against a direct ngspice run of the same devices. `hydsa::kit::load` refuses a kit file with any constant outside the ranges of SKY130 1.8 V devices in `lib/kit.tcl`.
+The device constants come from `hydsa kit -pdk sky130A`, which runs four short ngspice decks on the kit's models (one per locked corner and a 400-pair Monte Carlo at tt). Beside the laws of a 1 um finger of each type, it measures the bitcell's pass gate and pull-down at their own widths (0.42 and 0.64 um), the slice's pfet switch at the precharge width (0.42 um), the body effect of the pass gate and of the switch (vt at 0.25 V of source bias) and the current and g_m of one finger against |Vgs| at |Vds| = 0.85 V. It is not rerun by `make`. `tests/kit.test` reruns it and holds every constant to the committed file within 1 %, and checks the cell's laws once against a direct ngspice run of the same devices. `hydsa::kit::load` refuses a kit file with any constant outside the ranges of SKY130 1.8 V devices in `lib/kit.tcl`.
 
 ## The read
 
