@@ -314,9 +314,8 @@ proc hydsa::eq::energy_pj {vdd swings {charges {}}} {
 # Read transient of one column
 
 # Current of a switch from node a to node b. The source is the lower end of an
-# nfet and the upper end of a pfet, and the smaller of the saturated and the
-# triode law holds. A device with a body key raises its vt by body times the
-# source's distance from the bulk (bulk, 0 V unless given).
+# nfet and the upper end of a pfet. A device with a body key raises its vt by
+# body times the source's distance from the bulk (bulk, 0 V unless given).
 proc hydsa::eq::switch_ua {device type vg va vb} {
     if {[dict get $device w] <= 0} {
         return 0.0
