@@ -16,7 +16,7 @@ The units also run on their own with `tclsh tests/all.tcl` from the top of the t
 
 Only a sign-off run whose last line is `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` has failing items, and every one of them is listed in `signoff/pending`.
 
-A complete `bash .ci/run` on a fresh clone of commit b829711, with an empty HOME and under `taskset -c 2,3`, took 16 min 47 s of wall time and 25 min 50 s of user CPU time. Inside it the sign-off run gave 478 s for the rows and 276 s for the four faults, since each fault rebuilds the slice in a copy of the project and runs its row at the three corners, and under 20 s for DRC, LVS and extraction of the five cells. The tcltest units, the build, the installation of CACE from PyPI and its short check took the rest. At commit f6aa736, before `write_weak` and the longer `kickback` deck, the same command under `taskset -c 0,1` took 15 min 23 s, and a second run of that commit under `taskset -c 2,3` with PATH cut down to /usr/local/bin, /usr/bin and /bin, so that Debian's own `python3` built the CACE venv and `.ci/run` installed `python3-tk`, took 15 min 31 s, and CACE ran the short check there too. At commit 362fde8, whose `hydsa size` steps the read of the column in time and whose sign-off holds 37 spec items, the same command under `taskset -c 0,1` with an empty HOME took 19 min 2 s of wall time and 28 min 32 s of user CPU time, with 485 s for the rows and 301 s for the faults. The pattern test on `sa_col4_array` is not built yet, so the CI time will grow.
+A complete `bash .ci/run` on a fresh clone of commit b829711, with an empty HOME and under `taskset -c 2,3`, took 16 min 47 s of wall time and 25 min 50 s of user CPU time. Inside it the sign-off run gave 478 s for the rows and 276 s for the four faults, since each fault rebuilds the slice in a copy of the project and runs its row at the three corners, and under 20 s for DRC, LVS and extraction of the five cells. The tcltest units, the build, the installation of CACE from PyPI and its short check took the rest. At commit f6aa736, before `write_weak` and the longer `kickback` deck, the same command under `taskset -c 0,1` took 15 min 23 s, and a second run of that commit under `taskset -c 2,3` with PATH cut down to /usr/local/bin, /usr/bin and /bin, so that Debian's own `python3` built the CACE venv and `.ci/run` installed `python3-tk`, took 15 min 31 s, and CACE ran the short check there too. At commit 362fde8, whose `hydsa size` steps the read of the column in time and whose sign-off holds 37 spec items, the same command under `taskset -c 0,1` with an empty HOME took 19 min 2 s of wall time and 28 min 32 s of user CPU time, with 485 s for the rows and 301 s for the faults. At commit 7127229, with 39 spec items and 575 units, it took 24 min 16 s of wall time and 34 min 53 s of user CPU time, with 551 s for the rows and 315 s for the faults. The pattern test on `sa_col4_array` is not built yet, so the CI time will grow.
 
 ## Tools
 
