@@ -258,13 +258,18 @@ proc slice::bench_equalise {figures} {
 
     # the slowest of the four restores, timed where the difference is far
     # above the simulator's tolerance
-    set taus {}
-    foreach name {written0 half0 written1 half1} {
-        lappend taus [decay_ps $times [set $name] [expr {1e-12 * [figure $figures restore_ps]}] $name]
-    }
+    print_decay $figures $times [dict create written0 $written0 half0 $half0 written1 $written1 half1 $half1] residual_tau_ps
+}
+
+# the slowest time constant of named differences after the restore, and its
+# error against the hand figure
+proc slice::print_decay {figures times waves hand_name} {
+    set taus [lmap {name values} $waves {
+        decay_ps $times $values [expr {1e-12 * [figure $figures restore_ps]}] $name
+    }]
     set tau [worse $taus]
     print tau_ps $tau
-    print tau_error_pct [hand::error_pct [hand_figure residual_tau_ps] $tau]
+    print tau_error_pct [hand::error_pct [hand_figure $hand_name] $tau]
 }
 
 # Time constant of a difference that decays towards 0 after start: the time
@@ -347,13 +352,7 @@ proc slice::bench_latch_recovery {figures} {
         lappend residuals $residual
     }
     print recovery_mv [worse $residuals] %.4g
-    set taus {}
-    foreach value {0 1} {
-        lappend taus [decay_ps $times [set latch$value] [expr {1e-12 * [figure $figures restore_ps]}] "latch of a $value"]
-    }
-    set tau [worse $taus]
-    print tau_ps $tau
-    print tau_error_pct [hand::error_pct [hand_figure latch_tau_ps] $tau]
+    print_decay $figures $times [dict create "latch of a 0" $latch0 "latch of a 1" $latch1] latch_tau_ps
 }
 
 proc slice::main {words} {

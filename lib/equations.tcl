@@ -166,9 +166,9 @@ proc hydsa::eq::release_fc {cg_ff_um2 cov_ff_um w l overdrive_v vdd} {
 }
 
 # Charge a pfet with its source at vdd draws as its gate falls from VDD to 0:
-# its whole channel and both overlaps, in fC
+# its whole channel and both overlaps, twice what it releases as it turns off
 proc hydsa::eq::gate_charge_fc {cg_ff_um2 cov_ff_um w l overdrive_v vdd} {
-    expr {$w * $l * $cg_ff_um2 * $overdrive_v + 2.0 * $cov_ff_um * $w * $vdd}
+    expr {2.0 * [release_fc $cg_ff_um2 $cov_ff_um $w $l $overdrive_v $vdd]}
 }
 
 # effective switching current of an inverter, the mean of the saturated current at

@@ -335,18 +335,18 @@ proc hydsa::size::device {constants width {length 0.15}} {
 # pfet of the slice's switch width. Every nfet takes the pass gate's body effect
 # and every pfet the switch's.
 proc hydsa::size::read_device {kit corner type size {role ""}} {
-    set constants [dict get $kit corners $corner $type]
-    set switch [dict get $kit corners $corner cell switch]
     if {$role ne ""} {
-        set constants [dict merge $constants [dict get $kit corners $corner cell $role]]
-    } elseif {$type eq "pfet" && abs([dict get $switch w] - [dict get $size w]) < 1e-9} {
-        set constants [dict merge $constants $switch]
+        set constants [dict merge [dict get $kit corners $corner $type] [dict get $kit corners $corner cell $role]]
+    } elseif {$type eq "pfet"} {
+        set constants [pfet_constants $kit $corner $size]
+    } else {
+        set constants [dict get $kit corners $corner $type]
     }
     set result [device $constants [width $size] [dict get $size l]]
     if {$type eq "nfet"} {
         dict set result body [dict get $kit corners $corner cell pass body]
     } else {
-        dict set result body [dict get $switch body]
+        dict set result body [dict get $kit corners $corner cell switch body]
         dict set result bulk [dict get $kit vdd]
     }
     return $result
@@ -683,7 +683,7 @@ proc hydsa::size::latch_restore {kit corner cells sizes} {
     set n [dict get $kit corners $corner nfet]
     set p [dict get $kit corners $corner pfet]
     set vdd [dict get $kit vdd]
-    set c_sa [expr {[dict get [nodes $n $p $cells $sizes] sa] + [dict get $cells slice_sa_wire] - [dict get $cells wire sa]}]
+    set c_sa [slice_sa_ff $n $p $cells $sizes]
     set overdrive [expr {$vdd - [dict get $p vt_v]}]
     set parts {}
     foreach name {MRSTL MRSTEQ} {
@@ -711,6 +711,12 @@ proc hydsa::size::latch_restore {kit corner cells sizes} {
     set tau [hydsa::eq::two_node_tau_ps $c_diff [expr {$g_pre + 2 * $g_eq}] $c_dl $g_line $g_iso]
     set residual [hydsa::eq::restore_mv $vdd $overdrive $left $c_sa [expr {$i_pre + 2 * $i_eq}] $tau]
     list $residual $c_sa $i_pre $g_pre $i_eq $g_eq $overdrive $c_tail $lift $tau $c_diff $c_dl $g_line $g_iso
+}
+
+# latch node in the slice: the latch core's node with the slice's wire in
+# place of the latch core's
+proc hydsa::size::slice_sa_ff {n p cells sizes} {
+    expr {[dict get [nodes $n $p $cells $sizes] sa] + [dict get $cells slice_sa_wire] - [dict get $cells wire sa]}
 }
 
 # data line: four mux terminals, its own precharge, equaliser and write
@@ -829,11 +835,8 @@ proc hydsa::size::evaluate {kit cells setup sizes} {
         set c_bl [expr {[dict get $setup cbl] eq "auto" ? $c_auto : [dict get $setup cbl]}]
         dict set figures bitline [list $c_bl $c_auto $cell_junction $cell_overlap $wire $column]
 
-        # data line: four mux terminals, its own precharge, equaliser and write
-        # stack, the isolation switch, and a wire across the slice
-        set latch [nodes $n $p $cells $sizes]
         lassign [dataline_ff $n $p $cells $sizes] c_dl devices
-        set c_sa [expr {[dict get $latch sa] + [dict get $cells slice_sa_wire] - [dict get $cells wire sa]}]
+        set c_sa [slice_sa_ff $n $p $cells $sizes]
         set c_read [expr {$c_bl + $c_dl + $c_sa}]
         dict set figures dataline [list $c_dl $devices [dict get $cells dataline_wire]]
         dict set figures read_load [list $c_read $c_bl $c_dl $c_sa]
@@ -860,7 +863,7 @@ proc hydsa::size::evaluate {kit cells setup sizes} {
             pass $pass_device pulldown $pulldown_device iso [read_device $kit $corner pfet [dict get $sizes MISOL]] \
             mux_n [read_device $kit $corner nfet [dict get $cells mux_n]] mux_p [read_device $kit $corner pfet [dict get $cells mux_p]]]
 
-        # bare bitline, and the line with the data line, with the mux off
+        # bare bitline, with the mux off
         set estimate [expr {1000.0 * $line * $vdd / $i_read}]
         set step [expr {min(8.0, max(2.0, $estimate / 1500.0))}]
         set bare [dict merge $read [dict create c_bl $c_bl c_dl $c_dl opposed 0 step_ps $step end_ps $estimate \
@@ -917,7 +920,6 @@ proc hydsa::size::evaluate {kit cells setup sizes} {
         # channel charge splits between the two sides by their capacitance.
         set iso [dict get $sizes MISOL]
         set c_ov [overlap $p $iso]
-        set line [expr {$c_bl + $c_dl}]
         set channel [expr {[width $iso] * [dict get $iso l] * [dict get $p cg_ff_um2]
             * ($vdd - [dict get [pfet_constants $kit $corner $iso] vt_v])}]
         set share [expr {$line / ($line + $c_sa)}]
