@@ -95,9 +95,9 @@ namespace eval hydsa::size {
     variable step 0.05
     variable steps 400
 
-    # The four slices of a 16-column array share one sae line, so the first buffer
-    # stage may load its pin with at most 5 fF. That keeps the line within reach of
-    # one strong standard-cell buffer at the 50 ps edge the benches use.
+    # The four slices of a 16-column array share one sae line, so the gates of the
+    # first buffer stage may load its pin with at most 5 fF. The pin carries more
+    # than that, because the sae wire and the stage's gate-drain charge add to it.
     variable pin_budget 5.0
 
     # After a full read the latch nodes must come back within the 5 mV of our
@@ -579,12 +579,12 @@ proc hydsa::size::offset {kit corner cells sizes} {
         area_n $area_n area_p $area_p ratio $ratio a_n $a_n a_p $a_p node $node tail $tail
 }
 
-# load of the first buffer stage on the sae pin
+# gates of the first buffer stage on the sae pin
 proc hydsa::size::pin {n p sizes} {
     expr {[gate $n [dict get $sizes MBUF1N]] + [gate $p [dict get $sizes MBUF1P]]}
 }
 
-# worst-corner path, offset and sae pin load of one set of sizes
+# worst-corner path, offset and sae buffer gates of one set of sizes
 proc hydsa::size::score {kit cells setup sizes} {
     variable corners
     set delays {}
@@ -630,7 +630,7 @@ proc hydsa::size::best {gains} {
 # Greedy sizing from the starting sizes: each step widens the group that buys the
 # most offset (while row 1 misses its target) or the most delay (while row 2
 # misses) per um of gate width, until both targets hold or no step helps. A step
-# that would load the sae pin beyond its budget is not taken.
+# that would put more buffer gate on the sae pin than its budget is not taken.
 proc hydsa::size::choose {kit cells setup start} {
     variable groups
     variable step
@@ -1322,7 +1322,7 @@ proc hydsa::size::report {kit source cells setup start sizes steps result before
         dict set pins $corner [pin [dict get $kit corners $corner nfet] [dict get $kit corners $corner pfet] $sizes]
     }
     set corner [worst $pins]
-    lappend lines [format "  sae pin %.2f fF at %s, budget %.1f fF" [dict get $pins $corner] $corner $::hydsa::size::pin_budget]
+    lappend lines [format "  sae buffer gates %.2f fF at %s, budget %.1f fF" [dict get $pins $corner] $corner $::hydsa::size::pin_budget]
     set slice_sizes [lmap key $::hydsa::slice::size_keys {
         format "%s %s" $key [size_text [dict get $cells $key]]
     }]

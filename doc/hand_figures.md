@@ -114,7 +114,7 @@ The kick is the charge that the precharge pfet and the equaliser leave on the li
 
 ## Sizes
 
-`hydsa size` widens one group of devices at a time by 0.05 um until row 1 holds at 0.7 of its limit (42 mV) and row 2 at 0.85 of its limit (255 ps) at every corner by hand. Finger counts stay as the layout generator draws them, so the latch core stays 13.17 um wide. The first buffer stage may load the `sae` pin with at most 5 fF.
+`hydsa size` widens one group of devices at a time by 0.05 um until row 1 holds at 0.7 of its limit (42 mV) and row 2 at 0.85 of its limit (255 ps) at every corner by hand. Finger counts stay as the layout generator draws them, so the latch core stays 13.17 um wide. The gates of the first buffer stage may load the `sae` pin with at most 5 fF. The pin's load is larger, because it also carries the `sae` wire and the stage's gate-drain charge.
 
 | device | starting size | run I | run K |
 |---|---|---|---|
@@ -285,7 +285,7 @@ Sizes after 61 steps of 0.05 um (fingers x W / L in um; the layout draws these f
   MRSTL   0.72/0.15   (starting 0.42)
   MRSTR   0.72/0.15   (starting 0.42)
   MRSTEQ  0.72/0.15   (starting 0.42)
-  sae pin 4.91 fF at ff_cold, budget 5.0 fF
+  sae buffer gates 4.91 fF at ff_cold, budget 5.0 fF
   slice devices, as the architecture's table gives them: precharge 0.42/0.15, equaliser 0.42/0.15, mux_n 0.84/0.15, mux_p 0.84/0.15, select_n 0.84/0.15, select_p 0.84/0.15, write 2/0.15, data_n 0.42/0.15, data_p 0.84/0.15
   latch core width 13.17 um of 16.96 um (4 bitcell pitches), as finger widths set the height only
 

@@ -11,7 +11,7 @@ After the read one latch node sits near 0 V. While `pre_n` is low, two precharge
 | `dl`, `dlb` | inout | data lines from the column mux |
 | `sae` | input | sense enable, buffered inside the cell |
 | `pre_n` | input | precharge and equalise of the latch nodes, active low |
-| `dout`, `dout_n` | output | read data and its complement, from equal inverters on `sab` and `sa` |
+| `dout`, `dout_n` | output | read data and its complement, from equal inverters on `sab` and `sa`. Row 2 holds with 10 fF on each output. A heavier load slows the output, and row 2 can be missed at ss_hot |
 | `vdd`, `vss` | supply | |
 
 ## Devices

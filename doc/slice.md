@@ -14,7 +14,7 @@
 | `sae` | input | sense enable, buffered inside `sa_latch` |
 | `we` | input | write enable |
 | `din` | input | write data. A 1 pulls `dlb` low and stores a 1 that reads back as `dout` high |
-| `dout`, `dout_n` | output | read data and its complement, valid while `sae` is high |
+| `dout`, `dout_n` | output | read data and its complement, valid while `sae` is high. Row 2 holds with 10 fF on each output. A heavier load slows the output, and row 2 can be missed at ss_hot |
 | `vdd`, `vss` | supply | |
 
 ## Devices
@@ -198,7 +198,7 @@ The Monte Carlo of row 1 is tighter at the bitlines than at the latch core alone
 
 The energy compared well on the schematic only because the bench carries the three half-selected columns that the hand sum counts (a trial of the deck without them read 340 fJ at tt). On the extraction the old hand sum was 23 to 27 % short in run I. It now counts the data line's extracted wire, the latch node's wire in the slice, the charge that the pfets gated by `pre_n` draw, the select inverter and the latch's crowbar current, and lies within 9.2 % (`doc/hand_figures.md`, The charge).
 
-The kickback bench measures the undischarged bitline from its value at the `sae` edge, while that line is still drifting down, about 0.15 mV per ps at tt in run K, because `sab` follows the falling `sa` through the straps' coupling and pulls `dlb` and `blb` with it through the still open isolation pfet. The row's figure is mostly that drift, and the kick is the rise that follows when `saebuf` opens the isolation pfet. In run C three hand models were worked against the row's figure at tt: the overlap alone (2.54 mV, 64.7 % short), overlap and half the channel charge (14.9 mV, 108 % high), and the channel charge split between the two sides by their capacitance (11.5 mV, 60 % high). The post step now also prints the rise of the steady line from its lowest point in the window (`jump_mv`), and the hand kick, the overlap and the channel charge split by capacitance, holds within 18.1 % of it in run N. The row `kickback_hand` stays a stretch row.
+Row 4's figures are for the `kickback` read, with the wordline high through `sae`. Where the bitlines float when `sae` fires, as with the wordline turned off before `sae`, the kick on the steady bitline is larger, because `saebuf` lifts both latch nodes while the isolation pfets still conduct. The kickback bench measures the undischarged bitline from its value at the `sae` edge, while that line is still drifting down, about 0.15 mV per ps at tt in run K, because `sab` follows the falling `sa` through the straps' coupling and pulls `dlb` and `blb` with it through the still open isolation pfet. The row's figure is mostly that drift, and the kick is the rise that follows when `saebuf` opens the isolation pfet. In run C three hand models were worked against the row's figure at tt: the overlap alone (2.54 mV, 64.7 % short), overlap and half the channel charge (14.9 mV, 108 % high), and the channel charge split between the two sides by their capacitance (11.5 mV, 60 % high). The post step now also prints the rise of the steady line from its lowest point in the window (`jump_mv`), and the hand kick, the overlap and the channel charge split by capacitance, holds within 18.1 % of it in run N. The row `kickback_hand` stays a stretch row.
 
 The residual of row 5 is a difference of 1e-4 mV and less on both sides, where the simulator's tolerance and not the circuit sets the number, so `residual_hand` stays a stretch row. Both the `equalise` and the `latch_recovery` post steps now time the difference from 100 to 30 mV, well above that floor, and our rows `residual_tau_hand` and `recovery_tau_hand` hold the hand time constants against them.
 
@@ -325,7 +325,7 @@ Run H ran the nominal slice at the corners of the crossing study that bear on ro
 | ff_hot_1v62 | ff, 125 C, 1.62 V | 218.41 | 209.30 | -9.11 |
 | ss_hot_1v62, weak cell | ss, 125 C, 1.62 V | 296.87 | 286.83 | -10.04 |
 
-Row 2 is tightest at ss, 125 C and 1.62 V, where the nominal slice reads 296.35 ps. The faulted slice reads 285.63 ps there, and 286.83 ps with the weak cell of attempt 2 (`weak_ss_hot_1v62_faulted.sp`), the largest faulted figure of the study. Row 2 did not break. Note that the nominal slice itself is only 3.1 to 3.7 ps inside the limit at this corner, with either cell. The row binds at 1.8 V only, so sign-off does not see this, but the crossing study should list it.
+Row 2 is tightest at ss, 125 C and 1.62 V, where the nominal slice reads 296.35 ps with an ideal 50 ps ramp on `sae`. With a kit buffer driving `sae` from the same 1.62 V supply, row 2 fails there. The faulted slice reads 285.63 ps there, and 286.83 ps with the weak cell of attempt 2 (`weak_ss_hot_1v62_faulted.sp`), the largest faulted figure of the study. The fault did not break row 2 on the `sense` bench. With the ideal ramp the nominal slice itself is only 3.1 to 3.7 ps inside the limit at this corner, with either cell. The row binds at 1.8 V only, so sign-off does not see this, but the crossing study should list it.
 
 #### What the attempts show
 
@@ -335,4 +335,4 @@ Not run: the kit's own mismatch on the slice (attempt 2 uses fixed offsets on on
 
 ## Still open
 
-The pattern test on `sa_col4_array` is not built yet, so `pattern_errors` and `pattern_bits` stay pending. At ss 125 C and 1.62 V the split at `sae` keeps 23.2 % of margin with mismatch off, but 14 of 30 mismatch samples keep less than 20 %, although every sample holds 100 mV and every read decides, and the write of the weak cell at fs 125 C has not been run. Both belong to the crossing study. The `iso_closed` fault does not break row 2, and the analysis and three attempts above show it out of reach with the design as it is. Its row stays in `signoff/pending` with its best figure. At ss, 125 C and 1.62 V the nominal slice reads 296.35 ps on row 2 (run H), 3.65 ps inside the limit, which the crossing study must take up. The residuals of row 5 and of the latch recovery are held through their time constants, as the figures lie at the simulator's floor (`tests/misses`).
+The pattern test on `sa_col4_array` is not built yet, so `pattern_errors` and `pattern_bits` stay pending. At ss 125 C and 1.62 V the split at `sae` keeps 23.2 % of margin with mismatch off, but 14 of 30 mismatch samples keep less than 20 %, although every sample holds 100 mV and every read decides, and the write of the weak cell at fs 125 C has not been run. Both belong to the crossing study. The `iso_closed` fault does not break row 2, and the analysis and three attempts above show it out of reach with the design as it is. Its row stays in `signoff/pending` with its best figure. At ss, 125 C and 1.62 V the nominal slice reads 296.35 ps on row 2 (run H) with an ideal 50 ps ramp on `sae`. With a kit buffer driving `sae` from the same 1.62 V supply, row 2 fails there, which the crossing study must take up. The residuals of row 5 and of the latch recovery are held through their time constants, as the figures lie at the simulator's floor (`tests/misses`).
